@@ -1,0 +1,52 @@
+# Kentri clock generator
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kentri.toml
+COSIM_DIR ?= build/cosim
+IVERILOG ?= iverilog
+
+.PHONY: all setup lock test unit rtl-test synth-check cosim signoff clean
+
+all: test
+
+# Tools the project needs, installed where missing
+setup:
+	@sh scripts/setup.sh
+
+# Main job: the whole transistor loop locking at the typical corner
+lock: setup
+	$(SIGNOFF) sim $(CONFIG) lock --corner typical
+
+# Build, own tests, then sign-off on every configuration
+test: setup cosim unit rtl-test synth-check signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o build/rtl/mash2_tb.vvp tests/rtl/mash2_tb.sv rtl/mash2.sv
+	vvp -n build/rtl/mash2_tb.vvp | tee build/rtl/mash2_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/mash2_tb.log
+
+# The MASH must read and map in Yosys
+synth-check:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/mash2_synth.log -p "read_slang rtl/mash2.sv; synth -top mash2; stat"
+
+# MASH for d_cosim, spread off (N = 14, fraction 0)
+cosim: $(COSIM_DIR)/mash2_loop.vvp
+
+$(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
+	@mkdir -p $(COSIM_DIR)
+	$(IVERILOG) -g2012 -DKENTRI_INTEGER=14 -DKENTRI_FRACTION=0 -s mash2_loop -o $@ rtl/mash2.sv benches/cosim/mash2_loop.sv
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Lock bench: the whole loop from a preset bank code and ctrl, started with a phase error."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kentri import measure, netlist, raw  # noqa: E402
+
+F_REF = 125e6
+RATIO = 28
+F_TARGET = RATIO * F_REF
+STEP = 1 / (F_TARGET * 50)
+STOP = 2.2e-6
+PRESET_STOP = 40e-9
+# fb leads the first reference edge by this much, so the detector starts 1.3 ns out
+START_OFFSET = 1.3e-9
+WINDOW = (0.30, 0.84)
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# bank code nearest 3.5 GHz at vmid at the typical corner, from the vco bench
+BANK_CODE = 3
+
+GROUPS = {
+    "filter": ["loop_filter"],
+    "pfd": ["pfd"],
+    "pump": ["bias", "charge_pump", "bandwidth_control"],
+    "divider": ["divide_by_2", "cvs_preamp", "prescaler_45", "modulus_counter"],
+    "oscillator": ["vco", "output_buffer"],
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def behavioural(groups, folder):
+    """Write the behavioural subcircuits of the named groups to a file, or return None."""
+    if not groups:
+        return None
+    wanted = {name for group in groups for name in GROUPS[group]}
+    text = (ROOT / "benches/models/behavioural.sp").read_text()
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text)
+    bodies = [match.group(0) for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text)
+              if match.group(1).lower() in wanted]
+    if len(bodies) != len(wanted) or not blocks:
+        raise BenchError(f"behavioural models missing for some of {sorted(wanted)}")
+    path = folder / "behavioural.sp"
+    path.write_text("* behavioural stand-ins\n" + "".join(bodies))
+    return path
+
+
+def logic_driver(name, node, level):
+    """A DC logic level reaching an input through a kit buffer, as a register output would."""
+    return [f"v{name}_set {name}_set 0 {{{level}}}", f"x{name}_drive {node} {name}_set vdd 0 sg13g2_buf_1"]
+
+
+def common(settings, includes):
+    lines = [f".include {settings['header']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".include {settings['netlist']}", f".include {ROOT / 'circuits/kentri_core.sp'}",
+              f".include {STDCELLS}", f".include {ROOT / 'benches/cosim/mash_logic.sp'}"]
+    lines += ["vdd vdd 0 {vdd}"]
+    bits = [(BANK_CODE >> bit) & 1 for bit in range(3)]
+    for bit, value in enumerate(bits):
+        lines += logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if value else 0)
+    lines += logic_driver("en", "en", "vdd")
+    # serializer clock load, 80 fF of cap_cmim a side
+    lines += ["xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u", "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u"]
+    lines += ["xlogic fb sel0 sel1 sel2 vdd 0 mash_logic vlogic={vdd}"]
+    return lines
+
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", path.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.split("\n")
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                            r"could not find|Unable to open|singular matrix", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
+    return raw.read(folder / f"{name}.raw")
+
+
+def preset_run(settings, includes, folder, ctrl, index):
+    """Open loop at a fixed ctrl: output frequency after start-up, and the first fb edge."""
+    lines = [f"* lock bench preset run, ctrl {ctrl:.4f} V"]
+    lines += common(settings, includes)
+    lines += [
+        f"vctrl ctrl 0 {ctrl:.6f}",
+        "xbias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
+        "xvco ctrl bank0 bank1 bank2 ibias_vco tankp tankn vdd 0 vco",
+        "xbuffer tankp tankn ibias_buf ckout_p ckout_n vdd 0 output_buffer",
+        "xhalf tankp tankn ibias_div halfp halfn vdd 0 divide_by_2",
+        "xpreamp halfp halfn divclk vdd 0 cvs_preamp",
+        "xprescaler divclk mode prescaled vdd 0 prescaler_45",
+        "xcounter prescaled sel0 sel1 sel2 mode fb vdd 0 modulus_counter",
+        "xwire_tankp tankp 0 cparasitic c=15f",
+        "xwire_tankn tankn 0 cparasitic c=15f",
+        "xwire_fb fb 0 cparasitic c=20f",
+        ".save v(ckout_p) v(ckout_n) v(fb)",
+        f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g}",
+        ".end",
+    ]
+    vectors = run_ngspice("\n".join(lines) + "\n", folder, f"preset{index}")
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(ckout_p)"] - vectors["v(ckout_n)"], 0.0)
+    late = edges[edges > PRESET_STOP / 2]
+    if len(late) < 20:
+        raise BenchError(f"the oscillator gave only {len(late)} cycles in the second half of the preset run at ctrl {ctrl:.3f} V")
+    frequency = (len(late) - 1) / (late[-1] - late[0])
+    fb_edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
+    return frequency, fb_edges
+
+
+def preset(settings, includes, folder):
+    """Find the ctrl that puts the oscillator at its target, by secant steps from two points."""
+    points = []
+    for index, ctrl in enumerate((0.50, 0.64)):
+        frequency, edges = preset_run(settings, includes, folder, ctrl, index)
+        points.append((ctrl, frequency, edges))
+    for index in range(2, 5):
+        (c0, f0, _), (c1, f1, _) = points[-2], points[-1]
+        if f1 == f0:
+            raise BenchError("the oscillator frequency does not move with ctrl")
+        ctrl = c1 + (F_TARGET - f1) * (c1 - c0) / (f1 - f0)
+        if not WINDOW[0] <= ctrl <= WINDOW[1]:
+            raise BenchError(f"bank code {BANK_CODE} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
+        frequency, edges = preset_run(settings, includes, folder, ctrl, index)
+        points.append((ctrl, frequency, edges))
+        if abs(frequency / F_TARGET - 1) < 2e-4:
+            break
+    ctrl, frequency, edges = points[-1]
+    if abs(frequency / F_TARGET - 1) > 1e-3:
+        raise BenchError(f"the preset search ended at {frequency / 1e9:.5f} GHz")
+    first = edges[edges > 0.5e-9]
+    if first.size == 0:
+        raise BenchError("the divider gave no fb edge in the preset run")
+    return ctrl, frequency, first[0]
+
+
+def lock_run(settings, includes, folder, ctrl, first_fb, filter_nodes):
+    delay = first_fb + START_OFFSET
+    period = 1 / F_REF
+    lines = ["* lock bench closed loop"]
+    lines += common(settings, includes)
+    lines += logic_driver("fallback", "fallback", 0)
+    lines += logic_driver("cal", "cal", 0)
+    lines += [
+        # reference: a CMOS clock with 50 ps edges, through a kit buffer
+        f"vref ref_source 0 pulse(0 {{vdd}} {delay - 25e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
+        "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
+        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in filter_nodes),
+        ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide)",
+        f".tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+        ".end",
+    ]
+    return run_ngspice("\n".join(lines) + "\n", folder, "lock")
+
+
+def filter_nodes():
+    """ctrl and every node of the loop filter's capacitors, so the filter starts charged to the preset."""
+    text = (ROOT / "circuits/loop_filter.sp").read_text()
+    nodes = {"xcore.ctrl"}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith(("xc", "c")) and any("cap_cmim" in word.lower() for word in words):
+            for node in words[1:3]:
+                if node.lower() not in ("vss", "0", "gnd"):
+                    nodes.add("xcore.xfilter." + node if node.lower() != "ctrl" else "xcore.ctrl")
+    return sorted(nodes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help="groups run as behavioural models: " + ", ".join(GROUPS))
+    args = parser.parse_args()
+    groups = [group for group in args.behavioural.split(",") if group]
+    if unknown := [group for group in groups if group not in GROUPS]:
+        raise BenchError(f"unknown groups {unknown}")
+    try:
+        settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                    "dir": os.environ["SIGNOFF_DIR"], "vdd": os.environ["SIGNOFF_VDD"]}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+    folder = Path(settings["dir"])
+    made = subprocess.run(["make", "-s", "-C", str(ROOT), f"COSIM_DIR={folder}", "cosim"], capture_output=True, text=True)
+    if made.returncode:
+        raise BenchError(f"the MASH did not build: {made.stdout}{made.stderr}")
+
+    includes = [path for path in [behavioural(groups, folder)] if path]
+    ctrl, frequency, first_fb = preset(settings, includes, folder)
+    print(f"bank_code = {BANK_CODE}")
+    print(f"ctrl_preset_v = {ctrl:.5f}")
+    print(f"preset_frequency_ghz = {frequency / 1e9:.6f}")
+
+    nodes = ["xcore.ctrl", "xcore.xfilter.lower"] if "filter" in groups else filter_nodes()
+    vectors = lock_run(settings, includes, folder, ctrl, first_fb, nodes)
+    figures = measure.lock_figures(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vectors["v(ckout_p)"],
+                                   vectors["v(ckout_n)"], float(settings["vdd"]), RATIO, stop=STOP)
+    texts = [Path(settings["netlist"]).read_text(), (ROOT / "circuits/kentri_core.sp").read_text()]
+    texts += [path.read_text() for path in includes]
+    transistors = netlist.count(list(reversed(texts)) if includes else texts, "kentri_core")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"devices = {transistors}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    print(f"ctrl_final_v = {vectors['v(xcore.ctrl)'][-1]:.4f}")
+    print(f"vb_final_v = {vectors['v(xcore.vb)'][-1]:.4f}")
+    print(f"wide_final_v = {vectors['v(xcore.wide)'][-1]:.3f}")
+    np.savez_compressed(folder / "lock_summary.npz", **{key.replace("(", "_").replace(")", "").replace(".", "_"): value[::20]
+                                                         for key, value in vectors.items()})
+    for name in ("error_ppm", "wander_ps", "start_error_ps"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, raw.RawError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

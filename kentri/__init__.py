@@ -1,0 +1,1 @@
+"""Kentri's own measurement code, shared by the benches."""

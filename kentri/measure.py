@@ -1,0 +1,86 @@
+"""Edge timing figures of a locked loop: frequency error, phase wander, starting phase error."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, found by linear interpolation between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = signal[index], signal[index + 1]
+    share = (level - first) / (second - first)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def _nearest(edges, moments):
+    """For each moment, the edge nearest to it."""
+    place = np.clip(np.searchsorted(edges, moments), 1, len(edges) - 1)
+    before, after = edges[place - 1], edges[place]
+    return np.where(moments - before <= after - moments, before, after)
+
+
+def lock_figures(time, ref, fb, outp, outn, vdd, ratio, cycles=32, stop=None):
+    """Lock figures of a run.
+
+    error_ppm is the mean output frequency over the last `cycles` reference cycles against ratio times the
+    reference frequency, as a magnitude. wander_ps is the peak-to-peak spread of the delay from each of the
+    last `cycles` reference edges to the nearest feedback edge. start_error_ps is that delay, as a
+    magnitude, at the first reference edge that has a feedback edge within half a reference period.
+    `stop` is the time the run was asked to reach; a waveform that ends short of it is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the waveform ends at {time[-1]:.4g} s, short of {stop:.4g} s")
+    ref_edges = crossings(time, ref, vdd / 2)
+    fb_edges = crossings(time, fb, vdd / 2)
+    out_edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0)
+    if len(ref_edges) < cycles + 2:
+        raise MeasureError(f"only {len(ref_edges)} reference edges, and {cycles + 2} are needed")
+    if len(fb_edges) < cycles + 2:
+        raise MeasureError(f"only {len(fb_edges)} feedback edges, and {cycles + 2} are needed")
+    period = np.median(np.diff(ref_edges))
+
+    # The window runs from the first output edge after one reference edge to the first after another,
+    # 32 cycles later, so ripple within a reference cycle falls out of the mean.
+    last_edge = len(ref_edges) - 1 if out_edges.size and out_edges[-1] > ref_edges[-1] else len(ref_edges) - 2
+    start, end = ref_edges[last_edge - cycles], ref_edges[last_edge]
+    first, final = np.searchsorted(out_edges, [start, end])
+    if final >= len(out_edges):
+        raise MeasureError("the output stops before the end of the window")
+    counted = final - first
+    expected = ratio * cycles
+    if not 0.9 * expected < counted < 1.1 * expected:
+        raise MeasureError(f"{counted} output cycles in the window, against about {expected:.0f}")
+    output = counted / (out_edges[final] - out_edges[first])
+    reference = cycles / (end - start)
+    error_ppm = abs(output / (ratio * reference) - 1) * 1e6
+
+    last = ref_edges[-cycles:]
+    if fb_edges[-1] < last[-1] - period / 2:
+        raise MeasureError("the feedback edges stop before the end of the window")
+    delays = _nearest(fb_edges, last) - last
+    if np.max(np.abs(delays)) > period / 2:
+        raise MeasureError("a reference edge in the window has no feedback edge within half a period")
+    wander_ps = (delays.max() - delays.min()) * 1e12
+
+    nearest = _nearest(fb_edges, ref_edges)
+    paired = np.nonzero(np.abs(nearest - ref_edges) <= period / 2)[0]
+    if paired.size == 0:
+        raise MeasureError("no reference edge has a feedback edge within half a period")
+    start_error_ps = abs(nearest[paired[0]] - ref_edges[paired[0]]) * 1e12
+    return {"error_ppm": error_ppm, "wander_ps": wander_ps, "start_error_ps": start_error_ps}

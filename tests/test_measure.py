@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from kentri.measure import MeasureError, crossings, lock_figures
+
+VDD = 1.2
+F_REF = 125e6
+RATIO = 28
+
+
+def square(time, frequency, delay=0.0, edge=50e-12):
+    """A clock with linear edges of the given length, rising at delay + k / frequency."""
+    phase = ((time - delay) * frequency) % 1.0
+    period = 1 / frequency
+    rise = np.clip(phase * period / edge, 0, 1)
+    fall = np.clip((phase - 0.5) * period / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def run(error=0.0, fb_delay=0.0, wobble=0.0, stop=600e-9, step=10e-12):
+    time = np.arange(0, stop + step / 2, step)
+    ref = square(time, F_REF, delay=1e-9)
+    frequency = F_REF * (1 + error)
+    fb = square(time, frequency, delay=1e-9 + fb_delay)
+    if wobble:
+        # a slow sinusoidal phase wobble of the feedback edges, peak amplitude `wobble` seconds
+        fb = square(time + wobble * np.sin(2 * np.pi * time / 97e-9), frequency, delay=1e-9 + fb_delay)
+    out = 0.3 * np.sin(2 * np.pi * RATIO * frequency * time)
+    return time, ref, fb, 0.6 + out, 0.6 - out
+
+
+def test_crossings_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
+    assert crossings(time, signal, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_a_known_frequency_error_is_read_in_ppm():
+    figures = lock_figures(*run(error=15e-6), vdd=VDD, ratio=RATIO)
+    assert figures["error_ppm"] == pytest.approx(15, abs=0.5)
+
+
+def test_a_low_frequency_reads_the_same_magnitude():
+    figures = lock_figures(*run(error=-15e-6), vdd=VDD, ratio=RATIO)
+    assert figures["error_ppm"] == pytest.approx(15, abs=0.5)
+
+
+def test_a_wrong_ratio_is_refused():
+    with pytest.raises(MeasureError):
+        lock_figures(*run(), vdd=VDD, ratio=RATIO / 2)
+
+
+def test_an_error_of_one_part_in_a_thousand_is_read_as_such():
+    figures = lock_figures(*run(error=1e-3), vdd=VDD, ratio=RATIO)
+    assert figures["error_ppm"] == pytest.approx(1000, rel=0.01)
+
+
+def test_a_locked_clean_run_reads_near_zero():
+    figures = lock_figures(*run(), vdd=VDD, ratio=RATIO)
+    assert figures["error_ppm"] < 0.5
+    assert figures["wander_ps"] < 0.5
+
+
+def test_wander_is_peak_to_peak_of_the_edge_delay():
+    figures = lock_figures(*run(wobble=5e-12), vdd=VDD, ratio=RATIO)
+    assert figures["wander_ps"] == pytest.approx(10, abs=1.0)
+
+
+@pytest.mark.parametrize("delay", [1.2e-9, -1.2e-9])
+def test_start_error_is_the_first_delay_in_either_direction(delay):
+    figures = lock_figures(*run(fb_delay=delay), vdd=VDD, ratio=RATIO)
+    assert figures["start_error_ps"] == pytest.approx(1200, abs=2)
+
+
+def test_start_error_and_wander_differ_for_unequal_offsets():
+    small = lock_figures(*run(fb_delay=0.3e-9), vdd=VDD, ratio=RATIO)
+    large = lock_figures(*run(fb_delay=2.1e-9), vdd=VDD, ratio=RATIO)
+    assert small["start_error_ps"] == pytest.approx(300, abs=2)
+    assert large["start_error_ps"] == pytest.approx(2100, abs=2)
+
+
+def test_a_run_cut_short_is_refused():
+    with pytest.raises(MeasureError):
+        lock_figures(*run(stop=400e-9), vdd=VDD, ratio=RATIO, stop=600e-9)
+
+
+def test_too_few_edges_are_refused():
+    with pytest.raises(MeasureError):
+        lock_figures(*run(stop=150e-9), vdd=VDD, ratio=RATIO)
+
+
+def test_a_stopped_feedback_is_refused():
+    time, ref, fb, outp, outn = run()
+    fb[time > 400e-9] = 0.0
+    with pytest.raises(MeasureError):
+        lock_figures(time, ref, fb, outp, outn, vdd=VDD, ratio=RATIO)
+
+
+def test_a_garbled_waveform_is_refused():
+    time, ref, fb, outp, outn = run()
+    ref[100] = np.nan
+    with pytest.raises(MeasureError):
+        lock_figures(time, ref, fb, outp, outn, vdd=VDD, ratio=RATIO)
