@@ -1,0 +1,82 @@
+* Adaptive bandwidth controller, drives the pump bias V_B
+.subckt bandwidth_control up dn fallback vfloor vb wide vdd vss
+
+* fallback inverter
+XPFI fallbackb fallback vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter
+XNFI fallbackb fallback vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+
+* phase error pulse, up xor dn
+XPN1 pn1 up vdd vdd sg13_lv_pmos w=1u l=0.13u ; nor
+XPN2 both0 dn pn1 vdd sg13_lv_pmos w=1u l=0.13u ; nor
+XNN1 both0 up vss vss sg13_lv_nmos w=0.5u l=0.13u ; nor
+XNN2 both0 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ; nor
+XPX1 px up vdd vdd sg13_lv_pmos w=1u l=0.13u ; aoi
+XPX2 px dn vdd vdd sg13_lv_pmos w=1u l=0.13u ; aoi
+XPX3 error both0 px vdd sg13_lv_pmos w=1u l=0.13u ; aoi
+XNX1 error up nx vss sg13_lv_nmos w=0.5u l=0.13u ; aoi
+XNX2 nx dn vss vss sg13_lv_nmos w=0.5u l=0.13u ; aoi
+XNX3 error both0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; aoi
+
+* blanking delay, hides the detector's own reset overlap
+XPD1 ed1 error vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
+XND1 ed1 error vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
+XPD2 ed2 ed1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
+XND2 ed2 ed1 vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
+XPD3 ed3 ed2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
+XND3 ed3 ed2 vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
+XPD4 errord ed3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
+XND4 errord ed3 vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
+XCD2 ed2 vss cparasitic c=4f ; trims blanking to about 150 ps
+
+* charge enable, low at the clamp or in fallback
+XPCL clamped below vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; minimum inverter
+XNCL clamped below vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+XPE1 pe1 clamped vdd vdd sg13_lv_pmos w=1u l=0.13u ; nor
+XPE2 enable fallback pe1 vdd sg13_lv_pmos w=1u l=0.13u ; nor
+XNE1 enable clamped vss vss sg13_lv_nmos w=0.5u l=0.13u ; nor
+XNE2 enable fallback vss vss sg13_lv_nmos w=0.5u l=0.13u ; nor
+
+* delta-theta, nand of error, delayed error and enable
+XPT1 dthetab error vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand3
+XPT2 dthetab errord vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand3
+XPT3 dthetab enable vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand3
+XNT1 dthetab error nt1 vss sg13_lv_nmos w=1.5u l=0.13u ; series stack
+XNT2 nt1 errord nt2 vss sg13_lv_nmos w=1.5u l=0.13u ; series stack
+XNT3 nt2 enable vss vss sg13_lv_nmos w=1.5u l=0.13u ; series stack
+
+* charge path into C_BW
+* The series resistor sets the charge current, so it spreads less over corners than a bare switch.
+XPCH charge dthetab vdd vdd sg13_lv_pmos w=6u l=0.13u ; low-ohmic switch
+XRCH charge vb vss rppd w=1u l=8u ; 2.1 kOhm, about 210 to 370 uA
+
+* C_BW and R_BW to the floor
+XCBW vb vss cap_cmim w=90u l=90u ; 12 pF
+XRBW vb vfloor vss rppd w=0.5u l=404u ; 208 kOhm, 2.8 us with C_BW
+
+* fallback pins vb to the floor
+XNFB vb fallback vfloor vss sg13_lv_nmos w=2u l=0.13u ; low-ohmic to the floor
+XPFB vb fallbackb vfloor vdd sg13_lv_pmos w=4u l=0.13u ; low-ohmic to the floor
+
+* replica comparators, one pump finger at vb against the mirrored floor current
+XNRF pref vfloor vss vss sg13_lv_nmos w=4u l=2u ; one finger of the pump device
+XPRF pref pref vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ; 5 units, floor reference
+XPRC below pref vdd vdd sg13_lv_pmos w=30u l=2u ng=30 ; 30 units, clamp at 6 times floor
+XNRC below vb vss vss sg13_lv_nmos w=4u l=2u ; one finger of the pump device
+XPRW narrow pref vdd vdd sg13_lv_pmos w=15u l=2u ng=15 ; 15 units, 3 times floor
+XPRH hyst pref vdd vdd sg13_lv_pmos w=1u l=2u ; 1 unit of hysteresis
+XPHS narrow wide hyst vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
+XNRW narrow vb vss vss sg13_lv_nmos w=4u l=2u ; one finger of the pump device
+
+* wide output
+XPW1 wn1 narrow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; minimum inverter
+XNW1 wn1 narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+XPW2 wideb wn1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; minimum inverter
+XNW2 wideb wn1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+XPW3 wide wideb vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives the filter switch
+XNW3 wide wideb vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives the filter switch
+
+* wire loads
+XCW1 vb vss cparasitic c=10f
+XCW2 error vss cparasitic c=2f
+XCW3 dthetab vss cparasitic c=2f
+.ends bandwidth_control

@@ -1,0 +1,48 @@
+* Threshold-referenced bias with start-up and power-down
+.subckt bias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd vss
+
+* enable inverter
+XPEN enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter
+XNEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+
+* reference core, I = Vgs(XNM1) / XRR1, XNM1 near its zero-TC point
+XNM1 gate2 src2 vss vss sg13_lv_nmos w=2u l=2u ; about 0.45 V at 10 uA, near zero TC
+XNM2 pgate gate2 src2 vss sg13_lv_nmos w=20u l=1u ng=2 ; wide, keeps gate2 below 0.9 V
+XRR1 src2 vss vss rppd w=1u l=179.5u ; 46 kOhm, 10 uA
+XPM1 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u ; 10 uA unit
+XPM2 gate2 pgate vdd vdd sg13_lv_pmos w=4u l=1u ; 10 uA unit
+XCC1 gate2 vss cap_cmim w=15u l=15u ; 0.34 pF, core loop stability
+
+* start-up, kicks pgate low while the core carries no current
+XPS1 kick enb vdd vdd sg13_lv_pmos w=0.5u l=20u ; weak pull-up, under 1 uA
+XNS2 kick src2 vss vss sg13_lv_nmos w=1u l=0.5u ; senses core current
+XNS3 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds kick low when off
+XNS4 pgate kick vss vss sg13_lv_nmos w=0.5u l=0.5u ; kicks the mirror gate
+
+* power-down clamps
+XPPD pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ; turns the mirrors off
+XNPD gate2 enb vss vss sg13_lv_nmos w=1u l=0.13u ; turns the core off
+
+* output mirrors, 10 uA a unit
+XPOV ibias_vco pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20 ; 20 units, 200 uA
+XPOD ibias_div pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=10 ; 10 units, 100 uA
+XPOB ibias_buf pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=10 ; 10 units, 100 uA
+XPOP ibias_pump pgate vdd vdd sg13_lv_pmos w=4u l=1u ; 1 unit, 10 uA
+
+* window centre, 20 uA into rppd
+XPOM vmid pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2 units, 20 uA
+XRMD vmid vss vss rppd w=1u l=111u ; 28.5 kOhm for 0.57 V
+XCMD vmid vss cap_cmim w=30u l=30u ; 1.35 pF, quiet vmid
+
+* floor of V_B, replica of the pump's vb device at a quarter of its 40 uA
+* The follower lifts the replica's drain to about mid-window, where the pump's device works.
+XPOF fdrain pgate vdd vdd sg13_lv_pmos w=1.9u l=1u ; under half a unit, trimmed for 18 uA in the pump with Kvco near 550 MHz/V
+XNFR fdrain vfloor vss vss sg13_lv_nmos w=12u l=2u ng=3 ; a quarter of the pump device
+XNFF vdd fdrain vfloor vss sg13_lv_nmos w=2u l=0.5u ; level shift about 0.3 V
+XRFL vfloor vss vss rppd w=0.5u l=110u ; follower load, 10 uA
+XCFL vfloor vss cap_cmim w=20u l=20u ; 0.6 pF, quiet vfloor
+
+* wire loads
+XCW1 pgate vss cparasitic c=10f
+XCW2 gate2 vss cparasitic c=5f
+.ends bias

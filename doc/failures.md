@@ -13,3 +13,67 @@ With a 10 ps `d_cosim` delay, the co-simulation cut time steps shorter than ngsp
 ## The MASH started unknown in Icarus
 
 A reset held low from time zero leaves Icarus's flip-flops unknown until the first clock edge, because no falling edge of the reset ever happens. The testbench and the co-simulation wrapper now drive the reset low one delta after time zero.
+
+## Varactor tuning curve centred outside the window
+
+With the varactors' source, drain and well tied to the tank (at vdd) and their gates on ctrl, the tuning curve was centred near ctrl = 0.75 V and flat below 0.4 V, so code 0 tuned only −78 and +102 MHz around vmid. The varactors are now AC coupled to the tank through cap_cmim, with source, drain and well biased through rppd at 0.82 vdd, which centres the curve on vmid.
+
+## Slow varactor bias moved the frequency during the bench
+
+The first varactor bias network (21 kΩ and 2.5 pF, 50 ns) let rectified charge move the frequency by 11 MHz over 150 ns, so the stepped vco bench read wrong values. It is now 2.9 kΩ and 1.6 pF (about 6 ns), and each ctrl level runs 15 ns.
+
+## Kvco is twice the plan's figure
+
+The plan took Kvco as about 250 MHz/V at the lock point. The varactors needed for the bank overlap and for the temperature case of the second review (S1) give 482 to 636 MHz/V at vmid over codes and corners (vco bench and its scratch runs at typical, slow and fast). The pump currents are scaled down in proportion so that the product of pump current, filter resistance and Kvco stays where the loop plan puts it.
+
+## The divide-by-2 with a tail did not divide at the slow corner
+
+Four stacked devices (load, latch pair, clock device, tail) left no headroom at 1.14 V and 125 °C. The tail is gone, and the clock devices are biased as mirrors of the ibias diode through the AC coupling.
+
+## The divide-by-2 sat at its balanced point
+
+With identical halves and no device noise, the MCML latch never left its balanced DC solution. One master load resistor is 3% longer, which is far below the mismatch of a real pair. A latch gain of about 1.2 also made it marginal, so the loads went to 1 kΩ and the latch pairs to 5 µm.
+
+## The divide-by-2 failed behind the real VCO at the slow corner
+
+With the VCO's 0.41 V tank swing at slow, the clock devices were biased so high that they never switched off. Widening the bias diode from 1 µm to 3 µm lowered their gate bias, and the current with it.
+
+## The prescaler divided by 6 at 4 GHz at the slow corner
+
+The CVS preamplifier's output had a 30% duty cycle, because its cross-coupled node rises more slowly than it falls. Stronger PMOS loads and an equal-width first inverter bring it to 48 to 50% at every corner.
+
+## Divide-by-4 became divide-by-5 at 2.2 GHz
+
+The prescaler's large output buffer loaded q2b, which is inside the divide-by-4 loop. The output is now buffered off q2.
+
+## The whole divider chain has no DC solution at slow and −40 °C
+
+Each block converges alone, but the chain's operating point gives NaN at ss, 1.14 V and −40 °C, a crossing outside the three sign-off corners. `.option rshunt=1e12` lets it converge. No fix in the circuit has been found, so the crossing runs list it as open.
+
+## Pump pull device in weak inversion did not match the push side
+
+With the pull device in weak inversion, drain-induced barrier lowering moved the DN current by 25% over ctrl = 0.30 to 0.84 V, a 27% UP/DN mismatch, and lengths of 2 to 4 µm still left 13 to 19%. A one-third-scale replica branch, its drain held at out by an amplifier, now sets the push gate so that push equals pull at the present out. The mismatch is under 1% at the floor and 3% at the clamp (block bench `benches/blocks/charge_pump.sp`, three corners).
+
+## UP current was slow to settle
+
+The UP current took about 75 ns to settle after switch-on, because the switched source swung the push device's gate-source capacitance and kicked its gate by 120 mV. The push device is shorter (1 µm to 0.5 µm), and its gate has 2 pF of cap_cmim to vdd.
+
+## Floor current 6% low
+
+The vfloor replica ran with its own gate voltage as its drain voltage and without the pump's switch drop, so the pump carried 37.7 µA instead of 40 µA. A source follower now lifts the replica's drain to mid-window, and its feed mirror is 6% wider.
+
+## Detector reset overlap of 400 ps
+
+Two delay inverters in the reset path gave 400 ps of overlap. They are removed and the reset path is larger, which gives 133 to 245 ps over the corners.
+
+## V_B reached the clamp in 565 ns at the slow corner
+
+A bare charge PMOS gave only 53 µA at slow, with about 340 ps of blanking, against the 0.2 µs the relock budget needs. The charge path is now a switch and a 2.1 kΩ rppd (210 to 370 µA over corners) with 120 to 175 ps of blanking, and V_B reaches the clamp in 44 to 145 ns.
+
+## R_BW · C_BW was 4.47 µs at the slow corner
+
+The bias-dependent gate capacitance on vb and the rppd temperature coefficient add to the +10% of the passives. R_BW went from 247 kΩ to 208 kΩ, which gives 2.2 to 3.6 µs over the corners.
+
+## Filter switch of about 1 kΩ at mid-window
+
+The first switch that shorts half of R had about 1 kΩ at ctrl = 0.57 V against 4 kΩ. It is five times wider now (250 Ω or less), and it is a transmission gate, since an NMOS alone cannot conduct at ctrl = 0.84 V with a 1.14 V supply.
