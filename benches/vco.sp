@@ -208,7 +208,7 @@ if failed > 0
   quit 1
 end
 
-print freq
+echo "tuning table (GHz, code 0 to 7, ctrl 0.30 to 0.84 V):" $&freq
 
 * range, Kvco and overlap of adjacent codes. The step between two codes is the
 * difference of their frequencies at vmid (level 3); the overlap is how far the

@@ -25,8 +25,8 @@ XV1 vsp ctrl vsp vsp sg13_lv_pmos w=48u l=1u ng=24 $ about 550 MHz/V at vmid
 XV2 vsn ctrl vsn vsn sg13_lv_pmos w=48u l=1u ng=24 $ about 550 MHz/V at vmid
 XCVP outp vsp cap_cmim w=32.6u l=32.6u $ 2.7x varactor maximum
 XCVN outn vsn cap_cmim w=32.6u l=32.6u $ 2.7x varactor maximum
-XRVP vsp vbv vss rppd w=0.5u l=5.4u $ 3 kohm, settles in 6 ns
-XRVN vsn vbv vss rppd w=0.5u l=5.4u $ 3 kohm, settles in 6 ns
+XRVP vsp vbv vss rppd w=0.5u l=5.4u $ 3 kohm, about 11 ns from start-up and 25 ns after a ctrl step through vbv
+XRVN vsn vbv vss rppd w=0.5u l=5.4u $ 3 kohm, about 11 ns from start-up and 25 ns after a ctrl step through vbv
 
 * varactor bias divider
 XRB1 vdd vbv vss rppd w=0.5u l=6u $ vbv near 0.82 vdd
