@@ -30,6 +30,9 @@ Xbuf0 tankp0 tankn0 ibias_buf0 ckp0 ckn0 vdd vss output_buffer
 XCLP0 ckp0 vss cap_cmim w=7.25u l=7.25u
 XCLN0 ckn0 vss cap_cmim w=7.25u l=7.25u
 Xdiv0 tankp0 tankn0 ibias_div0 divp0 divn0 vdd vss divide_by_2
+* tank wire loads, as in kentri_core
+XWTP0 tankp0 vss cparasitic c=15f
+XWTN0 tankn0 vss cparasitic c=15f
 XCDP0 divp0 vss cparasitic c=10f
 XCDN0 divn0 vss cparasitic c=10f
 
@@ -50,6 +53,8 @@ Xbuf1 tankp1 tankn1 ibias_buf1 ckp1 ckn1 vdd vss output_buffer
 XCLP1 ckp1 vss cap_cmim w=7.25u l=7.25u
 XCLN1 ckn1 vss cap_cmim w=7.25u l=7.25u
 Xdiv1 tankp1 tankn1 ibias_div1 divp1 divn1 vdd vss divide_by_2
+XWTP1 tankp1 vss cparasitic c=15f
+XWTN1 tankn1 vss cparasitic c=15f
 XCDP1 divp1 vss cparasitic c=10f
 XCDN1 divn1 vss cparasitic c=10f
 
@@ -70,6 +75,8 @@ Xbuf2 tankp2 tankn2 ibias_buf2 ckp2 ckn2 vdd vss output_buffer
 XCLP2 ckp2 vss cap_cmim w=7.25u l=7.25u
 XCLN2 ckn2 vss cap_cmim w=7.25u l=7.25u
 Xdiv2 tankp2 tankn2 ibias_div2 divp2 divn2 vdd vss divide_by_2
+XWTP2 tankp2 vss cparasitic c=15f
+XWTN2 tankn2 vss cparasitic c=15f
 XCDP2 divp2 vss cparasitic c=10f
 XCDN2 divn2 vss cparasitic c=10f
 
@@ -90,6 +97,8 @@ Xbuf3 tankp3 tankn3 ibias_buf3 ckp3 ckn3 vdd vss output_buffer
 XCLP3 ckp3 vss cap_cmim w=7.25u l=7.25u
 XCLN3 ckn3 vss cap_cmim w=7.25u l=7.25u
 Xdiv3 tankp3 tankn3 ibias_div3 divp3 divn3 vdd vss divide_by_2
+XWTP3 tankp3 vss cparasitic c=15f
+XWTN3 tankn3 vss cparasitic c=15f
 XCDP3 divp3 vss cparasitic c=10f
 XCDN3 divn3 vss cparasitic c=10f
 

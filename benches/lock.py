@@ -21,9 +21,14 @@ RATIO = 28
 F_TARGET = RATIO * F_REF
 STEP = 1 / (F_TARGET * 50)
 STOP = 2.2e-6
-PRESET_STOP = 40e-9
-# fb leads the first reference edge by this much, so the detector starts 1.3 ns out
+# the varactors' bias network settles in about 25 ns, so the frequency is read over the last 15 ns
+PRESET_STOP = 60e-9
+PRESET_READ = 45e-9
+# The first reference edge leads the first fb edge by this much. The reference starts low, so an
+# UP left set at the operating point only lengthens the first UP pulse and cannot pair the first
+# reference edge with a later fb edge.
 START_OFFSET = 1.3e-9
+FIRST_FB = 3e-9
 WINDOW = (0.30, 0.84)
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -33,7 +38,8 @@ BANK_CODE = 3
 GROUPS = {
     "filter": ["loop_filter"],
     "pfd": ["pfd"],
-    "pump": ["bias", "charge_pump", "bandwidth_control"],
+    "bias": ["bias"],
+    "pump": ["charge_pump", "bandwidth_control"],
     "divider": ["divide_by_2", "cvs_preamp", "prescaler_45", "modulus_counter"],
     "oscillator": ["vco", "output_buffer"],
 }
@@ -112,6 +118,8 @@ def preset_run(settings, includes, folder, ctrl, index):
         "xwire_tankp tankp 0 cparasitic c=15f",
         "xwire_tankn tankn 0 cparasitic c=15f",
         "xwire_fb fb 0 cparasitic c=20f",
+        # ngspice's devices are silent, so the tank starts from a small imbalance
+        f".ic v(tankp)={float(settings['vdd']) - 0.1:.3f}",
         ".save v(ckout_p) v(ckout_n) v(fb)",
         f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g}",
         ".end",
@@ -119,9 +127,9 @@ def preset_run(settings, includes, folder, ctrl, index):
     vectors = run_ngspice("\n".join(lines) + "\n", folder, f"preset{index}")
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(ckout_p)"] - vectors["v(ckout_n)"], 0.0)
-    late = edges[edges > PRESET_STOP / 2]
+    late = edges[edges > PRESET_READ]
     if len(late) < 20:
-        raise BenchError(f"the oscillator gave only {len(late)} cycles in the second half of the preset run at ctrl {ctrl:.3f} V")
+        raise BenchError(f"the oscillator gave only {len(late)} cycles at the end of the preset run at ctrl {ctrl:.3f} V")
     frequency = (len(late) - 1) / (late[-1] - late[0])
     fb_edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
     return frequency, fb_edges
@@ -147,14 +155,14 @@ def preset(settings, includes, folder):
     ctrl, frequency, edges = points[-1]
     if abs(frequency / F_TARGET - 1) > 1e-3:
         raise BenchError(f"the preset search ended at {frequency / 1e9:.5f} GHz")
-    first = edges[edges > 0.5e-9]
+    first = edges[edges > FIRST_FB]
     if first.size == 0:
         raise BenchError("the divider gave no fb edge in the preset run")
     return ctrl, frequency, first[0]
 
 
 def lock_run(settings, includes, folder, ctrl, first_fb, filter_nodes):
-    delay = first_fb + START_OFFSET
+    delay = first_fb - START_OFFSET
     period = 1 / F_REF
     lines = ["* lock bench closed loop"]
     lines += common(settings, includes)
@@ -165,8 +173,8 @@ def lock_run(settings, includes, folder, ctrl, first_fb, filter_nodes):
         f"vref ref_source 0 pulse(0 {{vdd}} {delay - 25e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
         "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
         "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
-        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in filter_nodes),
-        ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide)",
+        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in filter_nodes) + f" v(xcore.tankp)={float(settings['vdd']) - 0.1:.3f}",
+        ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
         f".tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
         ".end",
     ]

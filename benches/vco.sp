@@ -29,6 +29,9 @@ Xbuf0 tankp0 tankn0 ibias_buf0 ckp0 ckn0 vdd vss output_buffer
 XCLP0 ckp0 vss cap_cmim w=7.25u l=7.25u
 XCLN0 ckn0 vss cap_cmim w=7.25u l=7.25u
 Xdiv0 tankp0 tankn0 ibias_div0 divp0 divn0 vdd vss divide_by_2
+* tank wire loads, as in kentri_core
+XWTP0 tankp0 vss cparasitic c=15f
+XWTN0 tankn0 vss cparasitic c=15f
 XCDP0 divp0 vss cparasitic c=10f
 XCDN0 divn0 vss cparasitic c=10f
 
@@ -48,6 +51,8 @@ Xbuf1 tankp1 tankn1 ibias_buf1 ckp1 ckn1 vdd vss output_buffer
 XCLP1 ckp1 vss cap_cmim w=7.25u l=7.25u
 XCLN1 ckn1 vss cap_cmim w=7.25u l=7.25u
 Xdiv1 tankp1 tankn1 ibias_div1 divp1 divn1 vdd vss divide_by_2
+XWTP1 tankp1 vss cparasitic c=15f
+XWTN1 tankn1 vss cparasitic c=15f
 XCDP1 divp1 vss cparasitic c=10f
 XCDN1 divn1 vss cparasitic c=10f
 
@@ -67,6 +72,8 @@ Xbuf2 tankp2 tankn2 ibias_buf2 ckp2 ckn2 vdd vss output_buffer
 XCLP2 ckp2 vss cap_cmim w=7.25u l=7.25u
 XCLN2 ckn2 vss cap_cmim w=7.25u l=7.25u
 Xdiv2 tankp2 tankn2 ibias_div2 divp2 divn2 vdd vss divide_by_2
+XWTP2 tankp2 vss cparasitic c=15f
+XWTN2 tankn2 vss cparasitic c=15f
 XCDP2 divp2 vss cparasitic c=10f
 XCDN2 divn2 vss cparasitic c=10f
 
@@ -86,6 +93,8 @@ Xbuf3 tankp3 tankn3 ibias_buf3 ckp3 ckn3 vdd vss output_buffer
 XCLP3 ckp3 vss cap_cmim w=7.25u l=7.25u
 XCLN3 ckn3 vss cap_cmim w=7.25u l=7.25u
 Xdiv3 tankp3 tankn3 ibias_div3 divp3 divn3 vdd vss divide_by_2
+XWTP3 tankp3 vss cparasitic c=15f
+XWTN3 tankn3 vss cparasitic c=15f
 XCDP3 divp3 vss cparasitic c=10f
 XCDN3 divn3 vss cparasitic c=10f
 
@@ -105,6 +114,8 @@ Xbuf4 tankp4 tankn4 ibias_buf4 ckp4 ckn4 vdd vss output_buffer
 XCLP4 ckp4 vss cap_cmim w=7.25u l=7.25u
 XCLN4 ckn4 vss cap_cmim w=7.25u l=7.25u
 Xdiv4 tankp4 tankn4 ibias_div4 divp4 divn4 vdd vss divide_by_2
+XWTP4 tankp4 vss cparasitic c=15f
+XWTN4 tankn4 vss cparasitic c=15f
 XCDP4 divp4 vss cparasitic c=10f
 XCDN4 divn4 vss cparasitic c=10f
 
@@ -124,6 +135,8 @@ Xbuf5 tankp5 tankn5 ibias_buf5 ckp5 ckn5 vdd vss output_buffer
 XCLP5 ckp5 vss cap_cmim w=7.25u l=7.25u
 XCLN5 ckn5 vss cap_cmim w=7.25u l=7.25u
 Xdiv5 tankp5 tankn5 ibias_div5 divp5 divn5 vdd vss divide_by_2
+XWTP5 tankp5 vss cparasitic c=15f
+XWTN5 tankn5 vss cparasitic c=15f
 XCDP5 divp5 vss cparasitic c=10f
 XCDN5 divn5 vss cparasitic c=10f
 
@@ -143,6 +156,8 @@ Xbuf6 tankp6 tankn6 ibias_buf6 ckp6 ckn6 vdd vss output_buffer
 XCLP6 ckp6 vss cap_cmim w=7.25u l=7.25u
 XCLN6 ckn6 vss cap_cmim w=7.25u l=7.25u
 Xdiv6 tankp6 tankn6 ibias_div6 divp6 divn6 vdd vss divide_by_2
+XWTP6 tankp6 vss cparasitic c=15f
+XWTN6 tankn6 vss cparasitic c=15f
 XCDP6 divp6 vss cparasitic c=10f
 XCDN6 divn6 vss cparasitic c=10f
 
@@ -162,6 +177,8 @@ Xbuf7 tankp7 tankn7 ibias_buf7 ckp7 ckn7 vdd vss output_buffer
 XCLP7 ckp7 vss cap_cmim w=7.25u l=7.25u
 XCLN7 ckn7 vss cap_cmim w=7.25u l=7.25u
 Xdiv7 tankp7 tankn7 ibias_div7 divp7 divn7 vdd vss divide_by_2
+XWTP7 tankp7 vss cparasitic c=15f
+XWTN7 tankn7 vss cparasitic c=15f
 XCDP7 divp7 vss cparasitic c=10f
 XCDN7 divn7 vss cparasitic c=10f
 
