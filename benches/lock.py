@@ -21,14 +21,16 @@ RATIO = 28
 F_TARGET = RATIO * F_REF
 STEP = 1 / (F_TARGET * 50)
 STOP = 2.2e-6
-# the varactors' bias network settles in about 25 ns, so the frequency is read over the last 15 ns
-PRESET_STOP = 60e-9
-PRESET_READ = 45e-9
-# The first reference edge leads the first fb edge by this much. The reference starts low, so an
-# UP left set at the operating point only lengthens the first UP pulse and cannot pair the first
-# reference edge with a later fb edge.
+# power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 40 ns
+PRESET_STOP = 150e-9
+PRESET_READ = 110e-9
+# The reference starts 1.3 ns after an fb edge, once the oscillator runs. fb edges before it leave DN
+# set, which the first reference edge clears, so the detector starts with fb 1.3 ns early. Until then
+# fallback holds V_B at its floor, as the sequencer does before acquisition, so the DN left set pulls
+# ctrl down by only a few mV.
 START_OFFSET = 1.3e-9
-FIRST_FB = 3e-9
+FIRST_FB = 30e-9
+KICK = 0.1
 WINDOW = (0.30, 0.84)
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -75,6 +77,9 @@ def common(settings, includes):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {settings['netlist']}", f".include {ROOT / 'circuits/kentri_core.sp'}",
               f".include {STDCELLS}", f".include {ROOT / 'benches/cosim/mash_logic.sp'}"]
+    # The runs start from zero state with the supply already up, rather than from an operating point,
+    # because the whole loop's operating point converged only now and then (gmin and source stepping
+    # both failed). A ramped supply would forward-bias the PMOS drains on the preset ctrl and drain it.
     lines += ["vdd vdd 0 {vdd}"]
     bits = [(BANK_CODE >> bit) & 1 for bit in range(3)]
     for bit, value in enumerate(bits):
@@ -103,7 +108,7 @@ def run_ngspice(deck, folder, name):
 
 
 def preset_run(settings, includes, folder, ctrl, index):
-    """Open loop at a fixed ctrl: output frequency after start-up, and the first fb edge."""
+    """Open loop at a fixed ctrl: the output frequency once the oscillator has settled."""
     lines = [f"* lock bench preset run, ctrl {ctrl:.4f} V"]
     lines += common(settings, includes)
     lines += [
@@ -119,9 +124,9 @@ def preset_run(settings, includes, folder, ctrl, index):
         "xwire_tankn tankn 0 cparasitic c=15f",
         "xwire_fb fb 0 cparasitic c=20f",
         # ngspice's devices are silent, so the tank starts from a small imbalance
-        f".ic v(tankp)={float(settings['vdd']) - 0.1:.3f}",
+        f".ic v(tankp)={KICK} v(tankn)=0",
         ".save v(ckout_p) v(ckout_n) v(fb)",
-        f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g}",
+        f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g} uic",
         ".end",
     ]
     vectors = run_ngspice("\n".join(lines) + "\n", folder, f"preset{index}")
@@ -130,64 +135,80 @@ def preset_run(settings, includes, folder, ctrl, index):
     late = edges[edges > PRESET_READ]
     if len(late) < 20:
         raise BenchError(f"the oscillator gave only {len(late)} cycles at the end of the preset run at ctrl {ctrl:.3f} V")
-    frequency = (len(late) - 1) / (late[-1] - late[0])
-    fb_edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
-    return frequency, fb_edges
+    return (len(late) - 1) / (late[-1] - late[0])
 
 
 def preset(settings, includes, folder):
     """Find the ctrl that puts the oscillator at its target, by secant steps from two points."""
-    points = []
-    for index, ctrl in enumerate((0.50, 0.64)):
-        frequency, edges = preset_run(settings, includes, folder, ctrl, index)
-        points.append((ctrl, frequency, edges))
+    points = [(ctrl, preset_run(settings, includes, folder, ctrl, index)) for index, ctrl in enumerate((0.55, 0.68))]
     for index in range(2, 5):
-        (c0, f0, _), (c1, f1, _) = points[-2], points[-1]
+        (c0, f0), (c1, f1) = points[-2], points[-1]
         if f1 == f0:
             raise BenchError("the oscillator frequency does not move with ctrl")
         ctrl = c1 + (F_TARGET - f1) * (c1 - c0) / (f1 - f0)
         if not WINDOW[0] <= ctrl <= WINDOW[1]:
             raise BenchError(f"bank code {BANK_CODE} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
-        frequency, edges = preset_run(settings, includes, folder, ctrl, index)
-        points.append((ctrl, frequency, edges))
-        if abs(frequency / F_TARGET - 1) < 2e-4:
+        points.append((ctrl, preset_run(settings, includes, folder, ctrl, index)))
+        if abs(points[-1][1] / F_TARGET - 1) < 2e-4:
             break
-    ctrl, frequency, edges = points[-1]
+    ctrl, frequency = points[-1]
     if abs(frequency / F_TARGET - 1) > 1e-3:
         raise BenchError(f"the preset search ended at {frequency / 1e9:.5f} GHz")
-    first = edges[edges > FIRST_FB]
-    if first.size == 0:
-        raise BenchError("the divider gave no fb edge in the preset run")
-    return ctrl, frequency, first[0]
+    return ctrl, frequency
 
 
-def lock_run(settings, includes, folder, ctrl, first_fb, filter_nodes):
-    delay = first_fb - START_OFFSET
+def closed_run(settings, includes, folder, ctrl, nodes, name, stop, ref_delay=None):
+    """The whole loop from power-up, ctrl preset; with no ref_delay the reference stays low."""
     period = 1 / F_REF
-    lines = ["* lock bench closed loop"]
+    lines = [f"* lock bench closed loop, {name}"]
     lines += common(settings, includes)
-    lines += logic_driver("fallback", "fallback", 0)
     lines += logic_driver("cal", "cal", 0)
+    if ref_delay is None:
+        lines += logic_driver("fallback", "fallback", "vdd")
+        lines += ["vref ref_source 0 0"]
+    else:
+        release = ref_delay - 1e-9
+        lines += ["vfallback_set fallback_set 0 pwl(0 {vdd} " + f"{release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
+                  "xfallback_drive fallback fallback_set vdd 0 sg13g2_buf_1"]
+        # a CMOS clock with 50 ps edges, through a kit buffer
+        lines += [f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay - 25e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"]
     lines += [
-        # reference: a CMOS clock with 50 ps edges, through a kit buffer
-        f"vref ref_source 0 pulse(0 {{vdd}} {delay - 25e-12:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
         "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
         "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
-        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in filter_nodes) + f" v(xcore.tankp)={float(settings['vdd']) - 0.1:.3f}",
+        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in nodes) + f" v(xcore.tankp)={KICK} v(xcore.tankn)=0",
         ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
-        f".tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+        f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
         ".end",
     ]
-    return run_ngspice("\n".join(lines) + "\n", folder, "lock")
+    return run_ngspice("\n".join(lines) + "\n", folder, name)
+
+
+def first_feedback(settings, includes, folder, ctrl, nodes):
+    """The first fb edge after start-up, from the closed loop with the reference held low.
+
+    The lock run is the same circuit from the same start, so it has this edge too, and its first
+    reference edge can be placed a known time after it.
+    """
+    vectors = closed_run(settings, includes, folder, ctrl, nodes, "start", FIRST_FB + 3 / F_REF)
+    edges = measure.crossings(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2)
+    late = edges[edges > FIRST_FB]
+    if late.size == 0:
+        raise BenchError(f"the divider gave no fb edge between {FIRST_FB * 1e9:.0f} and {(FIRST_FB + 3 / F_REF) * 1e9:.0f} ns")
+    return late[0]
 
 
 def filter_nodes():
-    """ctrl and every node of the loop filter's capacitors, so the filter starts charged to the preset."""
+    """ctrl and both plates of the loop filter's capacitors, so the filter starts charged to the preset.
+
+    The kit's cap_cmim is a subcircuit with a series resistor, and its capacitor hangs on the inner
+    node 1. With uic that node must be set too, or the capacitor starts empty and pulls ctrl to 0.
+    """
     text = (ROOT / "circuits/loop_filter.sp").read_text()
     nodes = {"xcore.ctrl"}
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0].lower().startswith(("xc", "c")) and any("cap_cmim" in word.lower() for word in words):
+        if words and words[0].lower().startswith("x") and any(word.lower() == "cap_cmim" for word in words):
+            nodes.add(f"xcore.xfilter.{words[0].lower()}.1")
             for node in words[1:3]:
                 if node.lower() not in ("vss", "0", "gnd"):
                     nodes.add("xcore.xfilter." + node if node.lower() != "ctrl" else "xcore.ctrl")
@@ -197,6 +218,7 @@ def filter_nodes():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="groups run as behavioural models: " + ", ".join(GROUPS))
+    parser.add_argument("--ctrl", type=float, help="skip the preset search and start from this ctrl (bring-up only)")
     args = parser.parse_args()
     groups = [group for group in args.behavioural.split(",") if group]
     if unknown := [group for group in groups if group not in GROUPS]:
@@ -212,13 +234,17 @@ def main():
         raise BenchError(f"the MASH did not build: {made.stdout}{made.stderr}")
 
     includes = [path for path in [behavioural(groups, folder)] if path]
-    ctrl, frequency, first_fb = preset(settings, includes, folder)
+    if args.ctrl is None:
+        ctrl, frequency = preset(settings, includes, folder)
+    else:
+        ctrl, frequency = args.ctrl, float("nan")
     print(f"bank_code = {BANK_CODE}")
     print(f"ctrl_preset_v = {ctrl:.5f}")
     print(f"preset_frequency_ghz = {frequency / 1e9:.6f}")
 
     nodes = ["xcore.ctrl", "xcore.xfilter.lower"] if "filter" in groups else filter_nodes()
-    vectors = lock_run(settings, includes, folder, ctrl, first_fb, nodes)
+    first_fb = first_feedback(settings, includes, folder, ctrl, nodes)
+    vectors = closed_run(settings, includes, folder, ctrl, nodes, "lock", STOP, first_fb + START_OFFSET)
     figures = measure.lock_figures(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vectors["v(ckout_p)"],
                                    vectors["v(ckout_n)"], float(settings["vdd"]), RATIO, stop=STOP)
     texts = [Path(settings["netlist"]).read_text(), (ROOT / "circuits/kentri_core.sp").read_text()]

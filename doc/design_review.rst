@@ -65,8 +65,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - S1
      - serious
      - After the bank search at −40 °C, heating to 125 °C moves the tank about 70 MHz, and a code that tunes only ±60 MHz around vmid runs ctrl out of its window.
-     - S1_FIX
-     - S1_COVER
+     - Each code tunes over about twice the plan's range (Kvco of 480 to 640 MHz/V at vmid, so ±100 to ±160 MHz around vmid), and the pump currents are scaled down in proportion. Simulated, the drift of one code from −40 to 125 °C is about 40 MHz rather than 70 MHz.
+     - Project row ``temperature_hold`` of the ``drift`` bench (built): the code chosen at either end of the temperature range must still reach 3.4825 and 3.5 GHz within the window at the other end, at all three corners.
    * - S2
      - serious
      - A steady error below 1/256 (for example 0.29%) never makes two windows of 256 reference cycles differ by 2, so loss of lock is never declared.
@@ -75,5 +75,5 @@ The plan was reviewed against the specification before design work began, and a 
    * - S3
      - serious
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
-     - S3_FIX
-     - S3_COVER
+     - The settling run must continue until ``wide`` has fallen and V_B is at its floor, judge the last 32 cycles after that, and fail if either never happens.
+     - ``settle`` bench at every corner. Not built yet (the rule is written into the pending item ``settle_return_to_floor``). The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.

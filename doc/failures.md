@@ -77,3 +77,15 @@ The bias-dependent gate capacitance on vb and the rppd temperature coefficient a
 ## Filter switch of about 1 kΩ at mid-window
 
 The first switch that shorts half of R had about 1 kΩ at ctrl = 0.57 V against 4 kΩ. It is five times wider now (250 Ω or less), and it is a transmission gate, since an NMOS alone cannot conduct at ctrl = 0.84 V with a 1.14 V supply.
+
+## Stepped ctrl read the drift bench's frequencies 6 to 13 MHz off
+
+The first temperature-hold bench stepped ctrl within one transient, as the vco bench does. After a ctrl step, the varactors' bias network settles with a time constant of about 25 ns through the common-mode divider, so the readings were 6 to 13 MHz off. The drift bench now holds ctrl fixed from time zero in every run. The vco bench still steps ctrl every 15 ns, so its readings above 0.30 V can be a few MHz low; this is listed as open.
+
+## The whole loop's operating point did not converge
+
+With every block as transistors, ngspice's operating point failed gmin and source stepping and fell back on its transient ramp, which drops `.ic`, so the lock run started with ctrl at 0.21 V instead of its preset and took many minutes before the first time step. The lock bench now starts from zero state with the supply already up (`uic`), so it needs no operating point. Two traps came with that. A ramped supply forward-biased the PMOS drains on the preset ctrl and drained it, so the supply is up from the start. The kit's cap_cmim is a subcircuit with a series resistor, so an `.ic` on ctrl alone left the capacitor itself empty and ctrl fell to 0.15 V in the first picosecond, and the bench now also sets the capacitors' inner nodes.
+
+## The detector paired the first reference edge with the wrong fb edge
+
+The detector's start state after the operating point had UP set, so the first fb edge only cleared it, and the first reference edge was paired with the next fb edge, 6.6 ns away. The loop pumped the wrong way for about 80 ns and slipped a cycle before it locked (bring-up run with the oscillator and divider behavioural). The lock bench now places the first reference edge 1.3 ns after an fb edge, once the oscillator runs. DN is set by then, the first reference edge clears it, and every later pair is 1.3 ns apart. Until that edge, fallback holds V_B at its floor, as the sequencer will before acquisition, so the DN left set pulls ctrl down by only a few millivolts instead of driving it to the rail at the clamp current.
