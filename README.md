@@ -1,0 +1,53 @@
+# Kentri
+
+Kentri is a spread-spectrum LC clock generator IP in IHP SG13G2 (1.2 V, −40 to 125 °C) for the transmit side of 7 Gb/s serial lanes. A type-II charge-pump PLL multiplies a 125 MHz reference by 28 to give a 3.5 GHz half-rate clock, and a second-order MASH on a 12-to-16 divider lowers the ratio along a 31.25 kHz triangle for a 0.5% down-spread. Its technique is an adaptive bandwidth controller: while the detector sees a large phase error, a Δθ pulse charges C_BW and raises the pump bias V_B, so the pump current and the bandwidth rise and half of the filter resistor is shorted to move the zero with them. Once the error is small, V_B falls back through R_BW to a floor. A register bit (fallback) pins V_B at that floor.
+
+```
+ refclk ──► pfd ──up/dn──► charge_pump ──► loop_filter ──ctrl──► vco ──► output_buffer ──► ckout_p/n
+  125 MHz   │   │            ▲ vb            ▲ wide              │ 3.5 GHz      (serializer clock load)
+            │   └──► bandwidth_control (Δθ, C_BW, R_BW) ─────────┘
+            │                                       divide_by_2 (MCML) ► cvs_preamp ► prescaler_45 ◄─► modulus_counter
+            └─────────────────── fb, 125 MHz ◄──────────────────────────────────────────────────────────┘
+                                                    sel[2:0] = N − 12 ◄── mash2 (SystemVerilog, clocked by fb)
+```
+
+Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices (PSP MOS, rppd, cap_cmim), with the coils as pi models. `circuits/kentri_core.sp` joins them. The MASH is synthesisable SystemVerilog in `rtl/` and runs inside the transistor loop through ngspice's `d_cosim` on Icarus, driving the divider's select pins through kit standard-cell buffers.
+
+## Results
+
+RESULTS_TABLE
+
+Figures are from the schematic (transistor netlists with estimated wire loads and the kit's junction estimates), never from a layout, since nothing is drawn yet. Rows of the specification that have no figure yet are listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+Two commands do everything on a fresh machine of this kind. Both first run `scripts/setup.sh`, which installs whatever of ngspice, Icarus, Yosys and the Python packages is missing.
+
+| Command | What it does |
+|---|---|
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It takes about LOCK_MINUTES minutes of one core. |
+| `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
+
+The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code, ctrl over 0.30 to 0.84 V | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
+| `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked | `divider_counts` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own short oscillator runs, 1.3 ns starting phase error, adaptive mode, 2.2 µs with trap and 50 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+
+`lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`, which has its own tests in `tests/`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`; `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced, which is how the loop was brought up.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One analog block a file, and the top level `kentri_core.sp` |
+| `rtl/` | The MASH (`mash2.sv`) |
+| `benches/` | Sign-off benches, co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
+| `kentri/` | Measurement code shared by the benches |
+| `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
+| `tests/` | Unit tests, the MASH testbench, planted faults (`faults/`) |
+| `doc/` | The design review table and the notes on design failures |
