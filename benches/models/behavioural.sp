@@ -89,10 +89,6 @@ ivco vdd ibias_vco 200u
 idiv vdd ibias_div 100u
 ibuf vdd ibias_buf 100u
 ipump vdd ibias_pump 10u
-rvco ibias_vco vss 3k
-rdiv ibias_div vss 6k
-rbuf ibias_buf vss 6k
-rpump ibias_pump vss 60k
 vmid vmid vss 0.57
 vfloor vfloor vss 0.4
 .ends bias
