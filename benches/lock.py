@@ -21,9 +21,9 @@ RATIO = 28
 F_TARGET = RATIO * F_REF
 STEP = 1 / (F_TARGET * 50)
 STOP = 2.2e-6
-# power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 40 ns
-PRESET_STOP = 150e-9
-PRESET_READ = 110e-9
+# power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 30 ns
+PRESET_STOP = 120e-9
+PRESET_READ = 90e-9
 # The reference starts 1.3 ns after an fb edge, once the oscillator runs. fb edges before it leave DN
 # set, which the first reference edge clears, so the detector starts with fb 1.3 ns early. Until then
 # fallback holds V_B at its floor, as the sequencer does before acquisition, so the DN left set pulls
@@ -85,8 +85,6 @@ def common(settings, includes):
     for bit, value in enumerate(bits):
         lines += logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if value else 0)
     lines += logic_driver("en", "en", "vdd")
-    # serializer clock load, 80 fF of cap_cmim a side
-    lines += ["xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u", "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u"]
     lines += ["xlogic fb sel0 sel1 sel2 vdd 0 mash_logic vlogic={vdd}"]
     return lines
 
@@ -107,54 +105,56 @@ def run_ngspice(deck, folder, name):
     return raw.read(folder / f"{name}.raw")
 
 
-def preset_run(settings, includes, folder, ctrl, index):
-    """Open loop at a fixed ctrl: the output frequency once the oscillator has settled."""
-    lines = [f"* lock bench preset run, ctrl {ctrl:.4f} V"]
+def preset(settings, includes, folder):
+    """The ctrl that puts the oscillator at its target, interpolated between two open-loop copies.
+
+    Both copies run in one deck at two fixed ctrl levels that bracket the target, each with its own
+    bias block, the output buffer and its load, the divider chain and the loop's wire loads.
+    """
+    levels = (0.58, 0.70)
+    lines = ["* lock bench preset run"]
     lines += common(settings, includes)
+    kicks = []
+    for copy, ctrl in enumerate(levels):
+        fb = "fb" if copy == 0 else f"fb{copy}"
+        lines += [
+            f"vctrl{copy} ctrl{copy} 0 {ctrl:.6f}",
+            f"xbias{copy} en ibias_vco{copy} ibias_div{copy} ibias_buf{copy} ibias_pump{copy} vmid{copy} vfloor{copy} vdd 0 bias",
+            f"xvco{copy} ctrl{copy} bank0 bank1 bank2 ibias_vco{copy} tankp{copy} tankn{copy} vdd 0 vco",
+            f"xbuffer{copy} tankp{copy} tankn{copy} ibias_buf{copy} ckout_p{copy} ckout_n{copy} vdd 0 output_buffer",
+            f"xhalf{copy} tankp{copy} tankn{copy} ibias_div{copy} halfp{copy} halfn{copy} vdd 0 divide_by_2",
+            f"xpreamp{copy} halfp{copy} halfn{copy} divclk{copy} vdd 0 cvs_preamp",
+            f"xprescaler{copy} divclk{copy} mode{copy} prescaled{copy} vdd 0 prescaler_45",
+            f"xcounter{copy} prescaled{copy} sel0 sel1 sel2 mode{copy} {fb} vdd 0 modulus_counter",
+            f"xwire_tankp{copy} tankp{copy} 0 cparasitic c=15f",
+            f"xwire_tankn{copy} tankn{copy} 0 cparasitic c=15f",
+            f"xwire_fb{copy} {fb} 0 cparasitic c=20f",
+            f"xload_p{copy} ckout_p{copy} 0 cap_cmim w=7.3u l=7.3u",
+            f"xload_n{copy} ckout_n{copy} 0 cap_cmim w=7.3u l=7.3u",
+        ]
+        kicks.append(f"v(tankp{copy})={KICK} v(tankn{copy})=0")
     lines += [
-        f"vctrl ctrl 0 {ctrl:.6f}",
-        "xbias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
-        "xvco ctrl bank0 bank1 bank2 ibias_vco tankp tankn vdd 0 vco",
-        "xbuffer tankp tankn ibias_buf ckout_p ckout_n vdd 0 output_buffer",
-        "xhalf tankp tankn ibias_div halfp halfn vdd 0 divide_by_2",
-        "xpreamp halfp halfn divclk vdd 0 cvs_preamp",
-        "xprescaler divclk mode prescaled vdd 0 prescaler_45",
-        "xcounter prescaled sel0 sel1 sel2 mode fb vdd 0 modulus_counter",
-        "xwire_tankp tankp 0 cparasitic c=15f",
-        "xwire_tankn tankn 0 cparasitic c=15f",
-        "xwire_fb fb 0 cparasitic c=20f",
-        # ngspice's devices are silent, so the tank starts from a small imbalance
-        f".ic v(tankp)={KICK} v(tankn)=0",
-        ".save v(ckout_p) v(ckout_n) v(fb)",
+        # ngspice's devices are silent, so each tank starts from a small imbalance
+        ".ic " + " ".join(kicks),
+        ".save " + " ".join(f"v(ckout_p{copy}) v(ckout_n{copy})" for copy in range(2)),
         f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g} uic",
         ".end",
     ]
-    vectors = run_ngspice("\n".join(lines) + "\n", folder, f"preset{index}")
-    time = vectors["time"]
-    edges = measure.crossings(time, vectors["v(ckout_p)"] - vectors["v(ckout_n)"], 0.0)
-    late = edges[edges > PRESET_READ]
-    if len(late) < 20:
-        raise BenchError(f"the oscillator gave only {len(late)} cycles at the end of the preset run at ctrl {ctrl:.3f} V")
-    return (len(late) - 1) / (late[-1] - late[0])
-
-
-def preset(settings, includes, folder):
-    """Find the ctrl that puts the oscillator at its target, by secant steps from two points."""
-    points = [(ctrl, preset_run(settings, includes, folder, ctrl, index)) for index, ctrl in enumerate((0.55, 0.68))]
-    for index in range(2, 5):
-        (c0, f0), (c1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise BenchError("the oscillator frequency does not move with ctrl")
-        ctrl = c1 + (F_TARGET - f1) * (c1 - c0) / (f1 - f0)
-        if not WINDOW[0] <= ctrl <= WINDOW[1]:
-            raise BenchError(f"bank code {BANK_CODE} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
-        points.append((ctrl, preset_run(settings, includes, folder, ctrl, index)))
-        if abs(points[-1][1] / F_TARGET - 1) < 2e-4:
-            break
-    ctrl, frequency = points[-1]
-    if abs(frequency / F_TARGET - 1) > 1e-3:
-        raise BenchError(f"the preset search ended at {frequency / 1e9:.5f} GHz")
-    return ctrl, frequency
+    vectors = run_ngspice("\n".join(lines) + "\n", folder, "preset")
+    frequencies = []
+    for copy, ctrl in enumerate(levels):
+        edges = measure.crossings(vectors["time"], vectors[f"v(ckout_p{copy})"] - vectors[f"v(ckout_n{copy})"], 0.0)
+        late = edges[edges > PRESET_READ]
+        if len(late) < 20:
+            raise BenchError(f"the oscillator gave only {len(late)} cycles at the end of the preset run at ctrl {ctrl:.3f} V")
+        frequencies.append((len(late) - 1) / (late[-1] - late[0]))
+    (c0, c1), (f0, f1) = levels, frequencies
+    if f1 <= f0:
+        raise BenchError(f"the oscillator frequency does not rise with ctrl ({f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz)")
+    ctrl = c0 + (F_TARGET - f0) * (c1 - c0) / (f1 - f0)
+    if not WINDOW[0] <= ctrl <= WINDOW[1]:
+        raise BenchError(f"bank code {BANK_CODE} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
+    return ctrl, frequencies
 
 
 def closed_run(settings, includes, folder, ctrl, nodes, name, stop, ref_delay=None):
@@ -175,6 +175,9 @@ def closed_run(settings, includes, folder, ctrl, nodes, name, stop, ref_delay=No
     lines += [
         "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
         "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
+        # serializer clock load, 80 fF of cap_cmim a side
+        "xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u",
+        "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
         ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in nodes) + f" v(xcore.tankp)={KICK} v(xcore.tankn)=0",
         ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
         f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
@@ -235,12 +238,13 @@ def main():
 
     includes = [path for path in [behavioural(groups, folder)] if path]
     if args.ctrl is None:
-        ctrl, frequency = preset(settings, includes, folder)
+        ctrl, frequencies = preset(settings, includes, folder)
+        print(f"preset_low_ghz = {frequencies[0] / 1e9:.6f}")
+        print(f"preset_high_ghz = {frequencies[1] / 1e9:.6f}")
     else:
-        ctrl, frequency = args.ctrl, float("nan")
+        ctrl = args.ctrl
     print(f"bank_code = {BANK_CODE}")
     print(f"ctrl_preset_v = {ctrl:.5f}")
-    print(f"preset_frequency_ghz = {frequency / 1e9:.6f}")
 
     nodes = ["xcore.ctrl", "xcore.xfilter.lower"] if "filter" in groups else filter_nodes()
     first_fb = first_feedback(settings, includes, folder, ctrl, nodes)

@@ -11,7 +11,7 @@ def subcircuits(texts):
     found, inside = {}, None
     for text in texts:
         for line in text.replace("\n+", " ").split("\n"):
-            words = re.sub(r"\s*=\s*", "=", line.split("$")[0]).split()
+            words = re.sub(r"\s*=\s*", "=", re.split(r"\s[$;]", line)[0]).split()
             if not words or words[0].startswith("*"):
                 continue
             first = words[0].lower()

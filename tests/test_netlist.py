@@ -5,12 +5,12 @@ from kentri.netlist import KIT_DEVICE, count
 TEXT = """
 .subckt inv a y vdd vss
 XM1 y a vss vss sg13_lv_nmos w=1u l=0.13u
-XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ; pull-up, twice the width
 .ends
 .subckt pair a y vdd vss
 x1 a b vdd vss inv
 x2 b y vdd vss inv
-XR1 y vss vss rppd w=1u l=2u
+XR1 y vss vss rppd w=1u l=2u $ load
 .ends
 """
 

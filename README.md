@@ -15,9 +15,28 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic: transistor netlists with the kit's junction estimates and estimated wire loads, and no layout. The `lock` figures come from the lock bench run of the CI check on a clean clone (`.ci/run`, 2026-12-20, LOCK_RUN); the other benches' figures come from the same run. Rows of the specification that have no figure yet are in `signoff/pending`, which CI prints.
 
-Figures are from the schematic (transistor netlists with estimated wire loads and the kit's junction estimates), never from a layout, since nothing is drawn yet. Rows of the specification that have no figure yet are listed in `signoff/pending`, which CI prints.
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | LOCK_PPM ppm | typical | `lock` |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | LOCK_WANDER ps | typical | `lock` |
+| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | LOCK_START ps | typical | `lock` |
+| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.260 GHz (worst, fast) | all three | `vco` |
+| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.767 GHz (worst, slow) | all three | `vco` |
+| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 243% (worst, slow) | all three | `vco` |
+| `kvco_bound`, largest Kvco | at most 800 MHz/V | 683 MHz/V (worst, fast) | all three | `vco` |
+| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 396 mV (worst, fast) | all three | `vco` |
+| `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 41 a corner | all three | `divider` |
+| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 39.2 MHz (worst, slow) | all three | `drift` |
+
+The lock run simulated LOCK_DEVICES transistors of the IP for 2.2 µs of loop time in LOCK_CPU minutes of one core, including its preset and start-up runs. The plots were made from bench runs by `scripts/plots.py`: `doc/lock_typical.png` from a run of the lock bench at typical (bring-up harness, ctrl preset given directly, the same circuit and start) and `doc/tuning_typical.png` from the vco bench at typical in the CI run.
+
+![Lock transient at typical](doc/lock_typical.png)
+
+![VCO tuning at typical](doc/tuning_typical.png)
+
+Random jitter, phase noise, spur, power and the loop's phase margin and relock times have no figures yet. Random jitter and phase noise will be estimates from `.noise` and the oscillator's impulse sensitivity function, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Using it
 
@@ -36,9 +55,10 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|---|
 | `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code, ctrl over 0.30 to 0.84 V | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked | `divider_counts` |
-| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own short oscillator runs, 1.3 ns starting phase error, adaptive mode, 2.2 µs with trap and 50 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `drift` (`benches/drift.sp`) | The oscillator as in `vco`, with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 2.2 µs with trap and 50 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 
-`lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`, which has its own tests in `tests/`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`; `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced, which is how the loop was brought up.
+The lock bench starts the loop from zero state with the supply up, since the whole loop's operating point does not converge reliably. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`, which has its own tests in `tests/`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`; `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced, which is how the loop was brought up.
 
 ## Layout of the repository
 
