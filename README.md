@@ -71,3 +71,7 @@ The lock bench starts the loop from zero state with the supply up, since the who
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | Unit tests, the MASH testbench, planted faults (`faults/`) |
 | `doc/` | The design review table and the notes on design failures |
+
+## Planted faults and documents
+
+Two deliberate test bugs are planted by signoff in copies of the project: `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`, and `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.

@@ -89,3 +89,7 @@ With every block as transistors, ngspice's operating point failed gmin and sourc
 ## The detector paired the first reference edge with the wrong fb edge
 
 The detector's start state after the operating point had UP set, so the first fb edge only cleared it, and the first reference edge was paired with the next fb edge, 6.6 ns away. The loop pumped the wrong way for about 80 ns and slipped a cycle before it locked (bring-up run with the oscillator and divider behavioural). The lock bench now places the first reference edge 1.3 ns after an fb edge, once the oscillator runs. DN is set by then, the first reference edge clears it, and every later pair is 1.3 ns apart. Until that edge, fallback holds V_B at its floor, as the sequencer will before acquisition, so the DN left set pulls ctrl down by only a few millivolts instead of driving it to the rail at the clamp current.
+
+## The lock bench ran out of its 60 minutes in CI
+
+The first full CI run on a clean clone ran the lock bench while the rest of the machine was busy with other simulations. Its preset search (up to four open-loop runs of 150 ns, one after another) and the 2.2 µs closed-loop run together passed the bench's 60-minute limit, and signoff reported the three lock rows as not measured. The closed-loop run alone had taken about 51 minutes of CPU in the bring-up harness on the same loaded machine. The preset search is now one open-loop run of 120 ns with two oscillator copies at 0.58 and 0.70 V, and ctrl is interpolated between them, which saves about five minutes. The closed-loop run itself is unchanged.
