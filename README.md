@@ -15,13 +15,13 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-All figures below are from the schematic: transistor netlists with the kit's junction estimates and estimated wire loads, and no layout. The `lock` figures come from the lock bench run of the CI check on a clean clone (`.ci/run`, 2026-12-20, LOCK_RUN); the other benches' figures come from the same run. Rows of the specification that have no figure yet are in `signoff/pending`, which CI prints.
+All figures below are from the schematic: transistor netlists with the kit's junction estimates and estimated wire loads, and no layout. The `lock` figures come from the lock bench run of the CI check on a clean clone (`.ci/run`, 2026-12-20, commit 4500bd6, whose circuits and benches the submitted commit keeps unchanged); the other benches' figures come from the same run. Rows of the specification that have no figure yet are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | LOCK_PPM ppm | typical | `lock` |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | LOCK_WANDER ps | typical | `lock` |
-| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | LOCK_START ps | typical | `lock` |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 1.09 ppm | typical | `lock` |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 0.28 ps | typical | `lock` |
+| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` |
 | `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.260 GHz (worst, fast) | all three | `vco` |
 | `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.767 GHz (worst, slow) | all three | `vco` |
 | `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 243% (worst, slow) | all three | `vco` |
@@ -30,7 +30,7 @@ All figures below are from the schematic: transistor netlists with the kit's jun
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 41 a corner | all three | `divider` |
 | `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 39.2 MHz (worst, slow) | all three | `drift` |
 
-The lock run simulated LOCK_DEVICES transistors of the IP for 2.2 µs of loop time in LOCK_CPU minutes of one core, including its preset and start-up runs. The plots were made from bench runs by `scripts/plots.py`: `doc/lock_typical.png` from a run of the lock bench at typical (bring-up harness, ctrl preset given directly, the same circuit and start) and `doc/tuning_typical.png` from the vco bench at typical in the CI run.
+The lock run simulated 275 transistors of the IP for 2.2 µs of loop time in 48 minutes of one core (47.5 as printed), including its preset and start-up runs, with V_B at 0.33 V and wide still asserted at the end. The plots were made from bench runs by `scripts/plots.py`: `doc/lock_typical.png` from a run of the lock bench at typical (bring-up harness, ctrl preset given directly, the same circuit and start) and `doc/tuning_typical.png` from the vco bench at typical in the CI run.
 
 ![Lock transient at typical](doc/lock_typical.png)
 
@@ -44,7 +44,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It takes about LOCK_MINUTES minutes of one core. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It takes about 48 minutes of one core. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
