@@ -1,0 +1,3 @@
+from model.parameters import LoopParameters
+
+__all__ = ["LoopParameters"]

@@ -1,0 +1,98 @@
+"""Loop parameters at one corner, as measured by the model bench or written by hand, all in SI units."""
+
+import dataclasses
+import json
+
+import numpy as np
+
+
+@dataclasses.dataclass
+class LoopParameters:
+    corner: str
+    vdd: float
+    f_ref: float
+    ratio: float
+
+    # oscillator: DC tuning of the 3.5 GHz output per bank code, and the varactor bias network
+    tuning: dict
+    fast_gain_ratio: float
+    varactor_tau: float
+
+    # pump currents against V_B
+    pump_vb: list
+    pump_up: list
+    pump_dn: list
+
+    # bandwidth controller
+    vb_floor: float
+    vb_clamp: float
+    wide_on: float
+    wide_off: float
+    charge_vb: list
+    charge_current: list
+    c_bw: float
+    r_bw: float
+
+    # filter
+    r_filter: float
+    r_filter_wide: float
+    c1: float
+    c2: float
+
+    # detector
+    reset_delay: float
+    blanking: float
+
+    window: list = dataclasses.field(default_factory=lambda: [0.30, 0.84])
+
+    def __post_init__(self):
+        self.tuning = {
+            int(code): {"ctrl": [float(v) for v in curve["ctrl"]], "frequency": [float(f) for f in curve["frequency"]]}
+            for code, curve in self.tuning.items()
+        }
+        for name in ("pump_vb", "pump_up", "pump_dn", "charge_vb", "charge_current", "window"):
+            setattr(self, name, [float(v) for v in np.ravel(getattr(self, name))])
+        self.check()
+
+    def check(self):
+        """Refuse a parameter set that the model cannot use."""
+        for code, curve in self.tuning.items():
+            ctrl = np.asarray(curve["ctrl"])
+            frequency = np.asarray(curve["frequency"])
+            if ctrl.size < 4 or ctrl.size != frequency.size:
+                raise ValueError(f"code {code}: the tuning curve needs at least 4 equal-length points")
+            if np.any(np.diff(ctrl) <= 0):
+                raise ValueError(f"code {code}: ctrl must increase along the tuning curve")
+        for name in ("pump_vb", "charge_vb"):
+            if np.any(np.diff(getattr(self, name)) <= 0):
+                raise ValueError(f"{name} must increase")
+        if not (len(self.pump_vb) == len(self.pump_up) == len(self.pump_dn)):
+            raise ValueError("pump tables must have equal lengths")
+        if len(self.charge_vb) != len(self.charge_current):
+            raise ValueError("charge tables must have equal lengths")
+        values = [getattr(self, field.name) for field in dataclasses.fields(self)
+                  if isinstance(getattr(self, field.name), float)]
+        if not np.all(np.isfinite(values)):
+            raise ValueError("a parameter is not finite")
+        if not self.vb_floor < self.wide_off <= self.wide_on < self.vb_clamp:
+            raise ValueError("V_B levels must run floor < wide_off <= wide_on < clamp")
+
+    def to_json(self, path):
+        with open(path, "w") as file:
+            json.dump(self.as_dict(), file, indent=1)
+
+    def as_dict(self):
+        data = dataclasses.asdict(self)
+        data["tuning"] = {str(code): curve for code, curve in self.tuning.items()}
+        return data
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as file:
+            data = json.load(file)
+        return cls(**data)
+
+    def replace(self, **changes):
+        data = self.as_dict()
+        data.update(changes)
+        return LoopParameters(**data)
