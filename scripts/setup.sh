@@ -13,4 +13,4 @@ if [ -n "$missing" ]; then
 fi
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed on this machine"; exit 1; }
 
-python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
+python3 -c "import numpy, scipy, control, pytest" 2>/dev/null || python3 -m pip install -q numpy scipy control pytest
