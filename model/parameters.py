@@ -83,7 +83,7 @@ class LoopParameters:
 
     def as_dict(self):
         data = dataclasses.asdict(self)
-        data["tuning"] = {str(code): curve for code, curve in self.tuning.items()}
+        data["tuning"] = {str(code): curve for code, curve in data["tuning"].items()}
         return data
 
     @classmethod

@@ -1,0 +1,45 @@
+"""Divider word: MASH 1-1 on 24 bits and the spread triangle, both stepped by the loop."""
+
+FRACTION_BITS = 24
+FRACTION_ONE = 1 << FRACTION_BITS
+FRACTION_TOP = FRACTION_ONE - 1
+
+SPREAD_INTEGER = 13
+SPREAD_STEP = 587
+SPREAD_HALF = 2000
+SPREAD_BOTTOM = FRACTION_TOP - SPREAD_HALF * SPREAD_STEP
+
+
+class Mash:
+    """Integer plus the carries c1 + c2 - c2 delayed, clocked once per fb edge."""
+
+    def __init__(self):
+        self.accumulator1 = 0
+        self.accumulator2 = 0
+        self.carry2_delayed = 0
+
+    def next(self, integer, fraction):
+        sum1 = self.accumulator1 + fraction
+        carry1, sum1 = sum1 >> FRACTION_BITS, sum1 & FRACTION_TOP
+        sum2 = self.accumulator2 + sum1
+        carry2, sum2 = sum2 >> FRACTION_BITS, sum2 & FRACTION_TOP
+        modulus = integer + carry1 + carry2 - self.carry2_delayed
+        self.accumulator1, self.accumulator2, self.carry2_delayed = sum1, sum2, carry2
+
+        # the divider takes 12 to 16 only, as the select saturates in the RTL
+        return min(max(modulus, 12), 16)
+
+
+class Triangle:
+    """Fraction word of the down-spread, one step of 587 LSB a reference cycle."""
+
+    def __init__(self, position=SPREAD_HALF):
+        self.position = position % (2 * SPREAD_HALF)
+
+    @property
+    def fraction(self):
+        rise = self.position if self.position <= SPREAD_HALF else 2 * SPREAD_HALF - self.position
+        return SPREAD_BOTTOM + SPREAD_STEP * rise
+
+    def advance(self):
+        self.position = (self.position + 1) % (2 * SPREAD_HALF)

@@ -1,0 +1,271 @@
+"""The loop stepped once a reference cycle, with the detector, pump, controller and filter solved exactly
+between edges and the oscillator phase integrated to give each fb edge."""
+
+import math
+
+import numpy as np
+
+from model.divider import SPREAD_INTEGER, Mash, Triangle
+from model.tuning import tunings
+
+
+class Loop:
+    """Sampled loop model.
+
+    A step covers the time from the middle of one reference period to the middle of the next, so it
+    holds the reference edge and, in lock, one fb edge. Times are absolute, with reference edge k at
+    k / f_ref + ref_offset. The oscillator phase is counted in output cycles, and fb rises each time it
+    reaches the next target, which grows by twice the divider modulus at every fb edge.
+    """
+
+    def __init__(self, params, code, fallback=False, ctrl=None, vb=None, phase_error=0.0,
+                 integer=14, fraction=0, spread=False, frequency_offset=0.0):
+        self.params = params
+        self.curves = tunings(params)
+        self.code = code
+        self.fallback = fallback
+        self.cal = False
+        self.integer = integer
+        self.fraction = fraction
+        self.spread = spread
+        self.triangle = Triangle()
+        self.mash = Mash()
+        self.frequency_offset = frequency_offset
+
+        self.period = 1.0 / params.f_ref
+        self.vmid = float(np.mean(params.window))
+        self.cycle = 0
+        self.ref_offset = 0.0
+        self.time = -self.period / 2
+
+        # filter, varactor bias and controller
+        ctrl = self.vmid if ctrl is None else ctrl
+        self.c1 = ctrl
+        self.ctrl = ctrl
+        self.varactor = ctrl
+        self.vb = params.vb_floor if vb is None or fallback else vb
+        self.wide = self.vb >= params.wide_on
+
+        # detector
+        self.up = False
+        self.dn = False
+        self.reset_at = None
+        self.xor_start = None
+        self.xor_credited = 0.0
+        self.dtheta = 0.0
+
+        # oscillator phase and divider
+        self.phase = 0.0
+        self.target = 0.0
+        self.last_fb = math.nan
+        self.phase_error = phase_error
+        self.set_phase_error(phase_error)
+
+    # oscillator
+
+    def tuning_input(self, ctrl, varactor):
+        """The fast part of the gain is carried by the varactor bias lagging ctrl."""
+        ratio = self.params.fast_gain_ratio
+        return ratio * ctrl - (ratio - 1) * varactor
+
+    def frequency(self):
+        return float(self.curves[self.code](self.tuning_input(self.ctrl, self.varactor))) + self.frequency_offset
+
+    def set_phase_error(self, error):
+        """Place the oscillator phase so that the next fb edge comes `error` after the next reference edge,
+        taking the present frequency as constant until then."""
+        ref_edge = self.cycle * self.period + self.ref_offset
+        self.phase = self.target - self.frequency() * (ref_edge + error - self.time)
+        self.phase_error = error
+
+    def settle_filter(self, ctrl):
+        self.c1 = self.ctrl = self.varactor = ctrl
+
+    # filter and varactor over an interval with constant pump current
+
+    def _resistance(self):
+        return self.params.r_filter_wide if self.wide else self.params.r_filter
+
+    def _trajectory(self, current, times):
+        """ctrl, C1 and varactor voltages at the given times after the present moment."""
+        p = self.params
+        total = p.c1 + p.c2
+        series = p.c1 * p.c2 / total
+        tau_filter = self._resistance() * series
+        tau_varactor = p.varactor_tau
+        if abs(tau_varactor / tau_filter - 1) < 1e-6:
+            # the closed form divides by the difference of the two time constants
+            tau_varactor *= 1 + 2e-6
+
+        charge = p.c1 * self.c1 + p.c2 * self.ctrl
+        difference = self.ctrl - self.c1
+        difference_end = current * tau_filter / p.c2
+        decay = np.exp(-times / tau_filter)
+        charge_t = charge + current * times
+        difference_t = difference_end + (difference - difference_end) * decay
+        ctrl_t = (charge_t + p.c1 * difference_t) / total
+        c1_t = (charge_t - p.c2 * difference_t) / total
+
+        # ctrl is offset + slope * t + fading * exp(-t / tau_filter); the varactor bias lags it
+        offset = (charge + p.c1 * difference_end) / total
+        slope = current / total
+        fading = p.c1 * (difference - difference_end) / total
+        follow = fading / (1 - tau_varactor / tau_filter)
+        forced_start = offset - slope * tau_varactor + follow
+        varactor_t = (offset + slope * (times - tau_varactor) + follow * decay
+                      + (self.varactor - forced_start) * np.exp(-times / tau_varactor))
+        return ctrl_t, c1_t, varactor_t
+
+    def _span(self, current, duration):
+        """Output cycles gained over the duration (Simpson's rule on the tuning curve), the frequency at
+        its end and the filter and varactor voltages there."""
+        times = np.array([0.0, duration / 2, duration])
+        ctrl, c1, varactor = self._trajectory(current, times)
+        frequency = self.curves[self.code](self.tuning_input(ctrl, varactor)) + self.frequency_offset
+        gain = duration * (frequency[0] + 4 * frequency[1] + frequency[2]) / 6
+        return gain, frequency[2], (float(ctrl[2]), float(c1[2]), float(varactor[2]))
+
+    def _apply(self, span, duration):
+        gain, _, voltages = span
+        self.ctrl, self.c1, self.varactor = voltages
+        self.phase += gain
+        self.time += duration
+
+    def _run(self, current, duration):
+        """Advance by the duration, or only up to the fb edge if it comes first; True on an fb edge."""
+        span = self._span(current, duration)
+        if self.phase + span[0] < self.target:
+            self._apply(span, duration)
+            return False
+        moment = (self.target - self.phase) / self.frequency()
+        for _ in range(2):
+            moment = min(max(moment, 0.0), duration)
+            span = self._span(current, moment)
+            moment -= (self.phase + span[0] - self.target) / span[1]
+        moment = min(max(moment, 0.0), duration)
+        self._apply(self._span(current, moment), moment)
+        self.phase = max(self.phase, self.target)
+        return True
+
+    # detector, pump and controller
+
+    def _pump_current(self):
+        if self.cal:
+            return 0.0
+        p = self.params
+        current = 0.0
+        if self.up:
+            current += float(np.interp(self.vb, p.pump_vb, p.pump_up))
+        if self.dn:
+            current -= float(np.interp(self.vb, p.pump_vb, p.pump_dn))
+        return current
+
+    def _detector(self, up=None, dn=None, reset=False):
+        was_xor = self.up != self.dn
+        if reset:
+            self.up = self.dn = False
+            self.reset_at = None
+        elif self.reset_at is None:
+            self.up = self.up or bool(up)
+            self.dn = self.dn or bool(dn)
+            if self.up and self.dn:
+                self.reset_at = self.time + self.params.reset_delay
+        is_xor = self.up != self.dn
+        if is_xor and not was_xor:
+            self.xor_start = self.time
+            self.xor_credited = 0.0
+        elif was_xor and not is_xor:
+            self._credit_dtheta()
+            self.xor_start = None
+
+    def _credit_dtheta(self):
+        """Delta-theta is asserted for the part of a lone UP or DN pulse beyond the blanking."""
+        asserted = max(0.0, self.time - self.xor_start - self.params.blanking)
+        self.dtheta += asserted - self.xor_credited
+        self.xor_credited = asserted
+
+    def _fb_edge(self):
+        self.last_fb = self.time
+        self._detector(dn=True)
+        integer, fraction = self.word()
+        self.target += 2 * self.mash.next(integer, fraction)
+
+    def word(self):
+        if self.spread:
+            return SPREAD_INTEGER, self.triangle.fraction
+        return self.integer, self.fraction
+
+    def _controller(self, duration):
+        p = self.params
+        if self.fallback:
+            self.vb = p.vb_floor
+        else:
+            if self.vb < p.vb_clamp:
+                charge = float(np.interp(self.vb, p.charge_vb, p.charge_current)) * self.dtheta
+                self.vb += charge / p.c_bw
+            self.vb = p.vb_floor + (self.vb - p.vb_floor) * math.exp(-duration / (p.r_bw * p.c_bw))
+            self.vb = min(self.vb, p.vb_clamp)
+        if self.vb >= p.wide_on:
+            self.wide = True
+        elif self.vb <= p.wide_off:
+            self.wide = False
+        self.dtheta = 0.0
+
+    # one reference cycle
+
+    def step(self, integer=None, fraction=None, spread=None, code=None, cal=None, fallback=None):
+        """Run to the middle of the next reference period and return the time of the fb edge in it
+        (NaN when the cycle has none). Arguments left as None keep their present value."""
+        if integer is not None:
+            self.integer = integer
+        if fraction is not None:
+            self.fraction = fraction
+        if spread is not None:
+            self.spread = spread
+        if code is not None:
+            self.code = code
+        if cal is not None:
+            self.cal = cal
+        if fallback is not None:
+            self.fallback = fallback
+
+        start = self.time
+        ref_edge = self.cycle * self.period + self.ref_offset
+        end = ref_edge + self.period / 2
+        ref_pending = True
+        fb_time = math.nan
+        while self.time < end:
+            events = [(end, "end")]
+            if ref_pending:
+                events.append((ref_edge, "ref"))
+            if self.reset_at is not None:
+                events.append((self.reset_at, "reset"))
+            moment, kind = min(events)
+            if self._run(self._pump_current(), moment - self.time):
+                self._fb_edge()
+                fb_time = self.time
+                continue
+            self.time = moment
+            if kind == "ref":
+                self._detector(up=True)
+                ref_pending = False
+            elif kind == "reset":
+                self._detector(reset=True)
+            else:
+                break
+
+        if self.xor_start is not None:
+            self._credit_dtheta()
+        self._controller(self.time - start)
+        if self.cal:
+            self.settle_filter(self.vmid)
+        if self.spread:
+            self.triangle.advance()
+        if not math.isnan(fb_time):
+            self.phase_error = fb_time - ref_edge
+        self.cycle += 1
+        return fb_time
+
+    def state(self):
+        return {"ctrl": self.ctrl, "c1": self.c1, "varactor": self.varactor, "vb": self.vb, "wide": self.wide,
+                "phase_error": self.phase_error, "code": self.code, "time": self.time, "phase": self.phase}

@@ -1,0 +1,258 @@
+import itertools
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model import LoopParameters, Loop, figures, phase_step_response, relock_time
+from model.divider import SPREAD_BOTTOM, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
+from model.linear import linear_figures, margins, open_loop
+from model.runs import cycle_frequencies, settled_loop, spread_depth_pct
+from model.sizing import scaled
+
+CASES = pathlib.Path(__file__).parent / "cases"
+F_OUT = 3.5e9
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return LoopParameters.from_json(CASES / "nominal_parameters.json")
+
+
+# parameter file
+
+def test_parameters_round_trip(nominal, tmp_path):
+    path = tmp_path / "parameters.json"
+    nominal.to_json(path)
+    assert LoopParameters.from_json(path) == nominal
+    assert set(json.loads(path.read_text())["tuning"]) == {str(code) for code in range(8)}
+
+
+@pytest.mark.parametrize("damage", ["short_curve", "falling_ctrl", "nan", "levels"])
+def test_unusable_parameters_are_refused(nominal, damage):
+    data = nominal.as_dict()
+    if damage == "short_curve":
+        data["tuning"]["3"] = {"ctrl": [0.3, 0.5, 0.7], "frequency": [3.4e9, 3.5e9, 3.6e9]}
+    elif damage == "falling_ctrl":
+        data["tuning"]["3"]["ctrl"] = data["tuning"]["3"]["ctrl"][::-1]
+    elif damage == "nan":
+        data["c1"] = math.nan
+    elif damage == "levels":
+        data["wide_on"] = data["vb_floor"] - 0.05
+    with pytest.raises(ValueError):
+        LoopParameters(**data)
+
+
+# linear loop
+
+def textbook(current, resistance, c1, c2, kvco, ratio):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the continuous type-II loop with one pole."""
+    total, series = c1 + c2, c1 * c2 / (c1 + c2)
+
+    def gain(omega):
+        return (current * kvco / ratio * math.hypot(1, omega * resistance * c1)
+                / (omega ** 2 * total * math.hypot(1, omega * resistance * series)))
+
+    crossover = brentq(lambda omega: math.log(gain(omega)), 1e4, 1e9)
+    margin = math.degrees(math.atan(crossover * resistance * c1) - math.atan(crossover * resistance * series))
+    return crossover / (2 * math.pi), margin
+
+
+@pytest.mark.parametrize("current, resistance, kvco", [(26e-6, 8e3, 410e6), (19e-6, 8e3, 300e6),
+                                                        (130e-6, 4.2e3, 250e6)])
+def test_linear_loop_matches_the_textbook_type_two_loop(nominal, current, resistance, kvco):
+    params = nominal.replace(fast_gain_ratio=1.0)
+    bandwidth, margin = margins(open_loop(params, current, resistance, kvco))
+    expected_bandwidth, expected_margin = textbook(current, resistance, params.c1, params.c2, kvco, params.ratio)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.03)
+    assert margin == pytest.approx(expected_margin, rel=0.03)
+
+
+def test_more_kvco_gives_more_bandwidth(nominal):
+    low = linear_figures(scaled(nominal, kvco=0.8))
+    high = linear_figures(scaled(nominal, kvco=1.2))
+    assert high["bw_fallback_mhz"] > low["bw_fallback_mhz"] * 1.3
+    assert high["bw_adaptive_mhz"] > low["bw_adaptive_mhz"] * 1.3
+
+
+def test_the_worst_margin_comes_from_the_flattest_code_segment(nominal):
+    # flatten the bottom of code 7 only; the fallback margin must fall
+    data = nominal.as_dict()
+    curve = data["tuning"]["7"]
+    frequency = np.array(curve["frequency"])
+    frequency[0] = frequency[1] - 0.3 * (frequency[1] - frequency[0])
+    curve["frequency"] = frequency.tolist()
+    flattened = LoopParameters(**data)
+    assert linear_figures(flattened)["pm_fallback_deg"] < linear_figures(nominal)["pm_fallback_deg"] - 2
+
+
+# divider word
+
+def test_mash_gives_the_mean_of_a_constant_fraction():
+    mash = Mash()
+    fraction = int(0.37 * FRACTION_ONE)
+    moduli = np.array([mash.next(13, fraction) for _ in range(1 << 14)])
+    assert moduli.mean() == pytest.approx(13 + fraction / FRACTION_ONE, abs=3 / len(moduli))
+    assert set(moduli) <= {12, 13, 14, 15}
+    assert {12, 15} & set(moduli)
+
+
+def test_mash_without_a_fraction_is_integer():
+    mash = Mash()
+    assert {mash.next(14, 0) for _ in range(100)} == {14}
+
+
+def test_triangle_runs_from_the_top_down_and_back():
+    triangle = Triangle(position=SPREAD_HALF)
+    fractions = []
+    for _ in range(2 * SPREAD_HALF):
+        fractions.append(triangle.fraction)
+        triangle.advance()
+    fractions = np.array(fractions)
+    assert fractions[0] == FRACTION_ONE - 1
+    assert fractions.min() == SPREAD_BOTTOM
+    assert np.all(np.abs(np.diff(fractions)) == SPREAD_STEP)
+    assert 2 * (fractions.max() - fractions.min()) / FRACTION_ONE / 28 == pytest.approx(0.004998, abs=1e-6)
+
+
+def test_a_constant_fraction_gives_the_right_mean_ratio(nominal):
+    fraction = int(0.37 * FRACTION_ONE)
+    ratio = 2 * (13 + fraction / FRACTION_ONE)
+    loop = settled_loop(nominal, "fallback", ratio * nominal.f_ref, integer=13, fraction=fraction)
+    cycle_frequencies(loop, 800)
+    times, frequencies = cycle_frequencies(loop, 1024)
+    assert frequencies.mean() / nominal.f_ref == pytest.approx(ratio, rel=2e-6)
+
+
+# stepped loop
+
+def test_a_loop_started_in_lock_stays_there(nominal):
+    loop = settled_loop(nominal, "fallback", F_OUT)
+    errors = [loop.step() - cycle / nominal.f_ref for cycle in range(50)]
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_loop_pulls_a_phase_error_in_with_the_right_sign(nominal, sign):
+    loop = Loop(nominal, 3, fallback=True, ctrl=0.57, phase_error=sign * 300e-12)
+    loop.step()
+    first = loop.phase_error
+    assert first == pytest.approx(sign * 300e-12, abs=2e-12)
+    for _ in range(5):
+        loop.step()
+    assert 0 < sign * loop.phase_error < sign * first
+    assert sign * (loop.ctrl - 0.57) > 0
+
+
+def test_a_large_error_raises_vb_to_the_clamp_and_it_falls_back(nominal):
+    loop = Loop(nominal, 3, fallback=False, ctrl=0.57, phase_error=1.2e-9)
+    trace = []
+    for _ in range(2000):
+        loop.step()
+        trace.append((loop.vb, loop.wide))
+    vb = np.array([level for level, _ in trace])
+    wide = np.array([flag for _, flag in trace])
+    rise = np.argmax(vb >= nominal.vb_clamp - 1e-3)
+    assert 0 < rise < 0.2e-6 * nominal.f_ref
+    assert wide[rise]
+    assert vb[-1] < nominal.vb_floor + 0.005
+    assert not wide[-1]
+
+    # wide is released only once V_B has fallen to wide_off
+    release = np.nonzero(wide[:-1] & ~wide[1:])[0][-1] + 1
+    assert vb[release] <= nominal.wide_off < vb[release - 1]
+
+
+def test_fallback_pins_vb_at_the_floor(nominal):
+    loop = Loop(nominal, 3, fallback=True, ctrl=0.57, phase_error=1.2e-9)
+    for _ in range(100):
+        loop.step()
+        assert loop.vb == nominal.vb_floor and not loop.wide
+
+
+def test_the_fast_gain_relaxes_to_the_dc_gain(nominal):
+    loop = settled_loop(nominal, "fallback", F_OUT)
+    before = loop.frequency()
+    loop.ctrl += 0.01
+    jump = loop.frequency() - before
+    slope = 0.01 * (nominal.tuning[3]["frequency"][5] - nominal.tuning[3]["frequency"][4]) / 0.06
+    assert jump == pytest.approx(nominal.fast_gain_ratio * slope, rel=1e-6)
+    loop.varactor = loop.ctrl
+    assert loop.frequency() - before == pytest.approx(slope, rel=1e-6)
+
+
+def test_phase_step_response_starts_at_the_step_and_settles(nominal):
+    state = {"code": 3, "ctrl": 0.57, "vb": nominal.vb_floor}
+    response = phase_step_response(nominal, "fallback", state, 1e-9, 1000)
+    assert response[0] == pytest.approx(-1e-9, abs=5e-12)
+    assert abs(response[-1]) < 5e-12
+    adaptive = phase_step_response(nominal, "adaptive", state, 1e-9, 1000)
+    assert np.argmax(adaptive > -0.1e-9) < np.argmax(response > -0.1e-9)
+
+
+def test_phase_step_response_keeps_the_measured_frequency_error(nominal):
+    state = {"code": 3, "ctrl": 0.58, "vb": nominal.vb_floor, "frequency_error": 100e-6}
+    response = phase_step_response(nominal, "fallback", state, 0.0, 3)
+
+    # the fb period is short by the error, so fb edges come earlier each cycle
+    drift = np.diff(response)
+    assert drift == pytest.approx(-100e-6 / nominal.f_ref, rel=0.05)
+
+
+# runs
+
+def test_relock_is_faster_in_adaptive_mode(nominal):
+    adaptive = relock_time(nominal, "adaptive")
+    fallback = relock_time(nominal, "fallback")
+    assert 0.3e-6 < adaptive < fallback < 20e-6
+
+
+def test_spread_off_gives_zero_depth(nominal, monkeypatch):
+    import model.runs as runs
+    original = runs.settled_loop
+
+    def spread_off(*args, **options):
+        options["spread"] = False
+        return original(*args, **options)
+
+    monkeypatch.setattr(runs, "settled_loop", spread_off)
+    assert spread_depth_pct(nominal, "fallback", code=3) < 1e-4
+
+
+def test_nominal_figures(nominal):
+    result = figures(nominal)
+    print()
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    assert set(result) == {"pm_fallback_deg", "pm_adaptive_deg", "bw_fallback_mhz", "bw_adaptive_mhz",
+                           "relock_adaptive_us", "relock_fallback_us", "spread_adaptive_pct",
+                           "spread_fallback_pct"}
+    assert result["spread_fallback_pct"] == pytest.approx(0.4998, abs=0.01)
+    assert result["spread_adaptive_pct"] == pytest.approx(0.4998, abs=0.02)
+
+
+# process sweep of the nominal set
+
+def test_sweep_of_kvco_resistance_capacitance_and_current(nominal):
+    worst = {"pm_fallback_deg": (math.inf, None), "bw_adaptive_mhz": (0.0, None), "relock_adaptive_us": (0.0, None)}
+    for kvco, resistance, capacitance, current in itertools.product((0.8, 1.2), (0.9, 1.1), (0.9, 1.1), (0.9, 1.1)):
+        corner = (kvco, resistance, capacitance, current)
+        params = scaled(nominal, kvco=kvco, resistance=resistance, capacitance=capacitance, current=current)
+        linear = linear_figures(params)
+        relock = relock_time(params, "adaptive") * 1e6
+        if linear["pm_fallback_deg"] < worst["pm_fallback_deg"][0]:
+            worst["pm_fallback_deg"] = (linear["pm_fallback_deg"], corner)
+        if linear["bw_adaptive_mhz"] > worst["bw_adaptive_mhz"][0]:
+            worst["bw_adaptive_mhz"] = (linear["bw_adaptive_mhz"], corner)
+        if relock > worst["relock_adaptive_us"][0]:
+            worst["relock_adaptive_us"] = (relock, corner)
+
+    print()
+    for name, (value, corner) in worst.items():
+        print(f"{name} = {value:.4g}  (Kvco, R, C, I scaled by {corner})")
+    assert all(math.isfinite(value) for value, _ in worst.values())
+    assert worst["pm_fallback_deg"][1][0] == 0.8
+    assert worst["bw_adaptive_mhz"][1][0] == 1.2
