@@ -78,7 +78,7 @@ def spread_run(params, mode, code=None, settle=SPREAD_SETTLE):
 def spread_depth_pct(params, mode, code=None):
     times, frequencies = spread_run(params, mode, code=code)
     period = 2 * SPREAD_HALF / params.f_ref
-    return 100 * spread_depth(times, frequencies, period, window=SPREAD_AVERAGE).depth
+    return float(100 * spread_depth(times, frequencies, period, window=SPREAD_AVERAGE).depth)
 
 
 def phase_step_response(params, mode, state, step_s, cycles):

@@ -3,13 +3,14 @@ import json
 import math
 import pathlib
 
+import control
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from model import LoopParameters, Loop, figures, phase_step_response, relock_time
 from model.divider import SPREAD_BOTTOM, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
-from model.linear import linear_figures, margins, open_loop
+from model.linear import linear_figures, lock_kvco, margins, mode_settings, open_loop
 from model.runs import cycle_frequencies, settled_loop, spread_depth_pct
 from model.sizing import scaled
 
@@ -256,3 +257,13 @@ def test_sweep_of_kvco_resistance_capacitance_and_current(nominal):
     assert all(math.isfinite(value) for value, _ in worst.values())
     assert worst["pm_fallback_deg"][1][0] == 0.8
     assert worst["bw_adaptive_mhz"][1][0] == 1.2
+
+
+def test_stepped_and_linear_loops_agree_on_a_small_step(nominal):
+    current, resistance = mode_settings(nominal, "fallback")
+    sampled = open_loop(nominal, current, resistance, lock_kvco(nominal))
+    cycles = 400
+    _, linear = control.step_response(control.feedback(1, sampled), T=np.arange(cycles) * sampled.dt)
+    stepped = phase_step_response(nominal, "fallback", {"code": 3, "ctrl": 0.57}, 10e-12, cycles)
+    assert np.max(np.abs(stepped + 10e-12 * linear)) < 0.01e-12
+    assert stepped.max() > 1e-12
