@@ -73,9 +73,18 @@ class Loop:
 
     def set_phase_error(self, error):
         """Place the oscillator phase so that the next fb edge comes `error` after the next reference edge,
-        taking the present frequency as constant until then."""
+        with UP driving the pump from the reference edge when fb is late."""
         ref_edge = self.cycle * self.period + self.ref_offset
-        self.phase = self.target - self.frequency() * (ref_edge + error - self.time)
+        quiet = min(ref_edge, ref_edge + error) - self.time
+        gain, _, voltages = self._span(0.0, quiet)
+        if error > 0:
+            saved = (self.ctrl, self.c1, self.varactor)
+            self.ctrl, self.c1, self.varactor = voltages
+            self.up = True
+            gain += self._span(self._pump_current(), error)[0]
+            self.up = False
+            self.ctrl, self.c1, self.varactor = saved
+        self.phase = self.target - gain
         self.phase_error = error
 
     def settle_filter(self, ctrl):
@@ -266,6 +275,27 @@ class Loop:
         self.cycle += 1
         return fb_time
 
+    # state
+
+    @property
+    def c2(self):
+        return self.ctrl
+
+    @c2.setter
+    def c2(self, value):
+        self.ctrl = value
+
     def state(self):
         return {"ctrl": self.ctrl, "c1": self.c1, "varactor": self.varactor, "vb": self.vb, "wide": self.wide,
-                "phase_error": self.phase_error, "code": self.code, "time": self.time, "phase": self.phase}
+                "phase_error": self.phase_error, "code": self.code}
+
+    def set_state(self, **values):
+        """Set any of the keys that state() returns. A phase error read from state() is that of the step
+        just run, while one set here is that of the step to come, and is placed after the voltages."""
+        for name in ("code", "ctrl", "c1", "varactor", "vb", "wide"):
+            if name in values:
+                setattr(self, name, values[name])
+        if "vb" in values and "wide" not in values:
+            self.wide = self.vb >= self.params.wide_on
+        if "phase_error" in values:
+            self.set_phase_error(values["phase_error"])

@@ -267,3 +267,25 @@ def test_stepped_and_linear_loops_agree_on_a_small_step(nominal):
     stepped = phase_step_response(nominal, "fallback", {"code": 3, "ctrl": 0.57}, 10e-12, cycles)
     assert np.max(np.abs(stepped + 10e-12 * linear)) < 0.01e-12
     assert stepped.max() > 1e-12
+
+
+def test_a_loop_restarts_from_another_loop_state(nominal):
+    first = Loop(nominal, 3, fallback=False, ctrl=0.57, phase_error=0.8e-9)
+    for _ in range(30):
+        first.step()
+    state = first.state()
+    following = []
+    for _ in range(20):
+        first.step()
+        following.append(first.phase_error)
+
+    # a state read after a step carries that step's error; the error set is that of the next step
+    second = Loop(nominal, 2, fallback=False)
+    second.set_state(**dict(state, phase_error=following[0]))
+    assert second.c2 == state["ctrl"] and second.vb == state["vb"] and second.wide == state["wide"]
+    restarted = []
+    for _ in range(20):
+        second.step()
+        restarted.append(second.phase_error)
+    assert restarted[0] == pytest.approx(following[0], abs=1e-15)
+    assert np.max(np.abs(np.array(restarted) - following)) < 0.1e-12
