@@ -12,10 +12,8 @@ XRB1 ckp ibias vss rppd w=0.5u l=20u $ 10 kohm, 160 MHz high-pass
 XRB2 ckn ibias vss rppd w=0.5u l=20u $ 10 kohm, 160 MHz high-pass
 
 * master latch, transparent while ckp is high
-* XRM2 is 3% longer than XRM1 to push the divider off its balanced DC point, which
-* a noiseless simulation never leaves on its own.
 XRM1 vdd mp vss rppd w=1u l=3.6u $ 1 kohm, 0.6 V swing
-XRM2 vdd mn vss rppd w=1u l=3.7u $ 1 kohm, 3% long
+XRM2 vdd mn vss rppd w=1u l=3.6u $ 1 kohm, 0.6 V swing
 XMS1 mn outn sm vss sg13_lv_nmos w=3u l=0.13u ng=2 $ sense pair
 XMS2 mp outp sm vss sg13_lv_nmos w=3u l=0.13u ng=2 $ sense pair
 XML1 mn mp lm vss sg13_lv_nmos w=5u l=0.13u ng=2 $ latch loop gain above 2
