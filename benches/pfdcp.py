@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Reference spur bench: detector, pump, controller, filter and bias in lock around a phase-domain oscillator."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kentri import measure, raw, spur  # noqa: E402
+
+F_REF = 125e6
+PERIOD = 1 / F_REF
+RATIO = 28
+KVCO_BOUND = 800e6
+CYCLES = 32
+WINDOW = (0.30, 0.84)
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# oscillator of code 3 at typical near vmid: DC gain from the fixed-ctrl runs, fast gain on a step
+VCENTER = 0.57
+KVCO_DC = 444e6
+KVCO_FAST = 562e6
+TAU = 25e-9
+
+# closed loop, judged over its last CYCLES cycles
+FIRST_EDGE = 2e-9
+STOP = FIRST_EDGE + 80 * PERIOD + PERIOD / 2
+WANDER_LIMIT = 5e-12
+
+# open-loop runs that find the fb delay of zero net pump charge, read after the first few cycles
+BALANCE_LAGS = (0.0, 250e-12)
+BALANCE_CYCLES = 16
+BALANCE_SKIP = 6
+# capacitance on ctrl (C2, varactors and wires, 5.2 pF) over C1 (90 pF)
+SHARE = 5.2 / 90
+
+# Steps of up to 250 ps between edges cost nothing in accuracy, but the default chgtol of 10 fC
+# moved the pump's net charge by about 0.4 fC a cycle and the static offset by 20 ps. With 1 fC
+# the offset agrees within 0.3 ps with 20 ps steps and reltol 1e-4.
+MAX_STEP = 250e-12
+OPTIONS = "chgtol=1e-15"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def logic_driver(name, node, level):
+    """A DC logic level reaching an input through a kit buffer, as a register output would."""
+    return [f"v{name}_set {name}_set 0 {{{level}}}", f"x{name}_drive {node} {name}_set vdd 0 sg13g2_buf_1"]
+
+
+def filter_nodes():
+    """The filter's plates and the inner nodes of its cap_cmim, preset with ctrl."""
+    text = (ROOT / "circuits/loop_filter.sp").read_text()
+    nodes = {"ctrl"}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and any(word.lower() == "cap_cmim" for word in words):
+            nodes.add(f"xfilter.{words[0].lower()}.1")
+            for node in words[1:3]:
+                if node.lower() not in ("vss", "0", "gnd", "ctrl"):
+                    nodes.add(f"xfilter.{node.lower()}")
+    return sorted(nodes)
+
+
+def deck(settings, gain, lag, stop):
+    """The bench deck. gain scales the oscillator's tuning (0 holds fb at 125 MHz), lag delays fb.
+
+    Every deck has the same instances in the same order, so a seed draws the same mismatch in each.
+    """
+    vdd = float(settings["vdd"])
+    lines = ["* pfdcp bench, reference spur in lock with fallback asserted",
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {STDCELLS}",
+             f".include {ROOT / 'benches/models/phase_domain.sp'}",
+             "vdd vdd 0 {vdd}"]
+
+    # controls, fallback asserted so V_B sits at its floor
+    lines += logic_driver("en", "en", "vdd")
+    lines += logic_driver("cal", "cal", 0)
+    lines += logic_driver("fallback", "fallback", "vdd")
+
+    # a CMOS reference with 50 ps edges, through a kit buffer
+    lines += [f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
+              "xref_drive refclk ref_source vdd 0 sg13g2_buf_1"]
+
+    lines += [
+        "xbias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
+        "xpfd refclk fb up upb dn dnb vdd 0 pfd",
+        "xpump up upb dn dnb vb ibias_pump cal vmid ctrl vdd 0 charge_pump",
+        "xcontrol up dn fallback vfloor vb wide vdd 0 bandwidth_control",
+        "xfilter ctrl wide vdd 0 loop_filter",
+        # The oscillator's edges are functions of time with no breakpoints of their own. This source
+        # places breakpoints 80 ps either side of each, so a long step cannot land across one.
+        f"vmark mark 0 pulse(0 1 {FIRST_EDGE + lag - 80e-12:.6e} 160p 160p {PERIOD / 2 - 160e-12:.6e} {PERIOD:.6e})",
+        "rmark mark 0 1k",
+        f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF:g} vcenter={VCENTER} "
+        f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge=50p",
+
+        # mirror inputs of the oscillator, divider and buffer that the bias block feeds
+        "xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+        "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=3u l=0.13u",
+        "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+
+        # wire loads of the top level
+        "xwire_fb fb 0 cparasitic c=20f",
+        "xwire_ctrl ctrl 0 cparasitic c=15f",
+        "xwire_up up 0 cparasitic c=5f",
+        "xwire_dn dn 0 cparasitic c=5f",
+        "xwire_upb upb 0 cparasitic c=5f",
+        "xwire_dnb dnb 0 cparasitic c=5f",
+        "xwire_ibias_vco ibias_vco 0 cparasitic c=30f",
+        "xwire_ibias_div ibias_div 0 cparasitic c=30f",
+        "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
+        "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
+    ]
+
+    # The operating point is solved with ctrl and the filter held at the level that gives 3.5 GHz and
+    # the detector idle, so the run starts in lock with every other node at its own DC level.
+    preset = [f"v({node})={VCENTER}" for node in filter_nodes()]
+    preset += [f"v(xpfd.yup)={vdd}", f"v(xpfd.ydn)={vdd}"]
+    lines += [".ic " + " ".join(preset),
+              f".options {OPTIONS}",
+              ".save v(refclk) v(fb) v(ctrl) v(xfilter.top) v(up) v(dn) v(vb) v(wide)",
+              f".tran 10p {stop:.6e} 0 {MAX_STEP:.4g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", path.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.split("\n")
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                            r"could not find|Unable to open|singular matrix", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
+    return raw.read(folder / f"{name}.raw")
+
+
+def balance(settings, folder, vdd):
+    """The fb lag at which the pump's net charge in a cycle is zero, from two open-loop runs.
+
+    The oscillator's gain is set to zero, so fb runs at exactly 125 MHz a fixed time after the
+    reference, and the slope of the filter's charge (C1's voltage plus SHARE times ctrl) gives the
+    net current. C1's voltage alone would carry the redistribution from C2 through R, which lasts
+    about 34 ns. The net charge grows with the delay as the UP pulse does, so two delays give the
+    balance. Starting the loop there saves the microseconds that the fallback loop needs to walk
+    from zero to its static offset.
+    """
+    stop = FIRST_EDGE + BALANCE_CYCLES * PERIOD + PERIOD / 2
+    points = []
+    for index, lag in enumerate(BALANCE_LAGS):
+        vectors = run_ngspice(deck(settings, 0.0, lag, stop), folder, f"balance{index}")
+        time = vectors["time"]
+        ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)[BALANCE_SKIP:]
+        fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+        if len(ref_edges) < BALANCE_CYCLES - BALANCE_SKIP or len(fb_edges) < BALANCE_CYCLES - BALANCE_SKIP:
+            raise BenchError(f"the open-loop run {index} gave too few edges")
+        delay = float(np.mean(measure._nearest(fb_edges, ref_edges) - ref_edges))
+        start, end = ref_edges[0], ref_edges[-1]
+        grid = np.linspace(start, end, 4000)
+        charge = np.interp(grid, time, vectors["v(xfilter.top)"]) + SHARE * np.interp(grid, time, vectors["v(ctrl)"])
+        slope = np.polyfit(grid - start, charge, 1)[0]
+        points.append((lag, delay, slope))
+        print(f"balance_delay{index}_ps = {delay * 1e12:.3f}")
+        print(f"balance_slope{index}_mv_per_us = {slope * 1e-3:.4f}")
+    (lag0, delay0, slope0), (lag1, delay1, slope1) = points
+    if not slope1 > slope0:
+        raise BenchError("the pump's net charge does not rise with the fb delay")
+    target = delay0 - slope0 * (delay1 - delay0) / (slope1 - slope0)
+    if abs(target) > PERIOD / 4:
+        raise BenchError(f"the pump balances only at {target * 1e12:.0f} ps of delay")
+    return lag0 + target - delay0, target
+
+
+def pulse_widths(time, signal, level, start, end):
+    """Mean length of the high pulses that begin in [start, end)."""
+    rises = measure.crossings(time, signal, level)
+    falls = measure.crossings(time, signal, level, rising=False)
+    widths = []
+    for rise in rises[(rises >= start) & (rises < end)]:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise BenchError(f"a pulse that rises at {rise * 1e9:.3f} ns never falls")
+        widths.append(after[0] - rise)
+    if not widths:
+        raise BenchError("no pulse in the judged cycles")
+    return float(np.mean(widths)), len(widths)
+
+
+def figures(vectors, vdd):
+    time = vectors["time"]
+    if time[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"the run ends at {time[-1]:.4g} s, short of {STOP:.4g} s")
+    end = time[-1]
+    start = end - CYCLES * PERIOD
+    ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)
+    fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+    judged = ref_edges[(ref_edges >= start) & (ref_edges < end - PERIOD / 4)]
+    if len(judged) < CYCLES - 1 or len(fb_edges) < CYCLES:
+        raise BenchError(f"{len(judged)} reference and {len(fb_edges)} fb edges in the judged cycles")
+    delays = measure._nearest(fb_edges, judged) - judged
+    if np.max(np.abs(delays)) > PERIOD / 4:
+        raise BenchError(f"a reference edge has no fb edge within a quarter period (largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
+
+    inside = (time >= start) & (time <= end)
+    ctrl = vectors["v(ctrl)"]
+    amplitude, dbc = spur.reference_spur(time, ctrl, KVCO_BOUND, F_REF, cycles=CYCLES, end=end)
+    up_width, up_count = pulse_widths(time, vectors["v(up)"], vdd / 2, start, end)
+    dn_width, dn_count = pulse_widths(time, vectors["v(dn)"], vdd / 2, start, end)
+    half = len(delays) // 2
+    return {
+        "spur_dbc": dbc,
+        "ripple_125mhz_mv": amplitude * 1e3,
+        "static_offset_ps": float(np.mean(delays)) * 1e12,
+        "wander_ps": float(np.ptp(delays)) * 1e12,
+        "offset_drift_ps": float(np.mean(delays[half:]) - np.mean(delays[:half])) * 1e12,
+        "ctrl_ripple_mv": float(np.ptp(ctrl[inside])) * 1e3,
+        "ctrl_mean_v": float(np.mean(ctrl[inside])),
+        "ctrl_low_v": float(np.min(ctrl[inside])),
+        "ctrl_high_v": float(np.max(ctrl[inside])),
+        "up_width_ps": up_width * 1e12,
+        "dn_width_ps": dn_width * 1e12,
+        "pulses": min(up_count, dn_count),
+        "vb_v": float(np.mean(vectors["v(vb)"][inside])),
+        "wide_v": float(np.max(vectors["v(wide)"][inside])),
+    }
+
+
+def main():
+    try:
+        settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                    "dir": os.environ["SIGNOFF_DIR"], "vdd": os.environ["SIGNOFF_VDD"]}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+    folder = Path(settings["dir"])
+    vdd = float(settings["vdd"])
+
+    lag, target = balance(settings, folder, vdd)
+    print(f"start_delay_ps = {target * 1e12:.3f}")
+    vectors = run_ngspice(deck(settings, 1.0, lag, STOP), folder, "pfdcp")
+    result = figures(vectors, vdd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    np.savez_compressed(folder / "pfdcp_summary.npz", **{key.replace("(", "_").replace(")", ""): value
+                                                          for key, value in vectors.items()})
+
+    for name in ("static_offset_ps", "wander_ps", "offset_drift_ps", "ctrl_ripple_mv", "ripple_125mhz_mv",
+                 "ctrl_mean_v", "up_width_ps", "dn_width_ps", "vb_v"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+    # a spur read from a loop that is not in lock means nothing
+    if result["wander_ps"] > WANDER_LIMIT * 1e12:
+        raise BenchError(f"the delay wanders by {result['wander_ps']:.1f} ps over the last {CYCLES} cycles, "
+                         f"so the loop has not settled")
+    if result["ctrl_low_v"] < WINDOW[0] or result["ctrl_high_v"] > WINDOW[1]:
+        raise BenchError(f"ctrl left the window ({result['ctrl_low_v']:.3f} to {result['ctrl_high_v']:.3f} V)")
+    if result["wide_v"] > vdd / 2:
+        raise BenchError("wide is asserted with fallback set")
+    print(f"spur_dbc = {result['spur_dbc']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, raw.RawError, spur.SpurError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
