@@ -31,6 +31,8 @@ PRESET_READ = 90e-9
 START_OFFSET = 1.3e-9
 FIRST_FB = 30e-9
 KICK = 0.1
+# the divide-by-2 is symmetric, so its master latch starts this far apart
+LATCH_SPLIT = 0.6
 WINDOW = (0.30, 0.84)
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -89,6 +91,12 @@ def common(settings, includes):
     return lines
 
 
+def latch_start(instance, settings):
+    """.ic terms that start the divide-by-2's master latch unbalanced."""
+    vdd = float(settings["vdd"])
+    return f"v({instance}.mp)={vdd:.4f} v({instance}.mn)={vdd - LATCH_SPLIT:.4f}"
+
+
 def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -132,7 +140,7 @@ def preset(settings, includes, folder):
             f"xload_p{copy} ckout_p{copy} 0 cap_cmim w=7.3u l=7.3u",
             f"xload_n{copy} ckout_n{copy} 0 cap_cmim w=7.3u l=7.3u",
         ]
-        kicks.append(f"v(tankp{copy})={KICK} v(tankn{copy})=0")
+        kicks.append(f"v(tankp{copy})={KICK} v(tankn{copy})=0 " + latch_start(f"xhalf{copy}", settings))
     lines += [
         # ngspice's devices are silent, so each tank starts from a small imbalance
         ".ic " + " ".join(kicks),
@@ -178,7 +186,8 @@ def closed_run(settings, includes, folder, ctrl, nodes, name, stop, ref_delay=No
         # serializer clock load, 80 fF of cap_cmim a side
         "xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u",
         "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
-        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in nodes) + f" v(xcore.tankp)={KICK} v(xcore.tankn)=0",
+        ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in nodes) + f" v(xcore.tankp)={KICK} v(xcore.tankn)=0 "
+        + latch_start("xcore.xhalf", settings),
         ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
         f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
         ".end",
@@ -260,6 +269,10 @@ def main():
     print(f"ctrl_final_v = {vectors['v(xcore.ctrl)'][-1]:.4f}")
     print(f"vb_final_v = {vectors['v(xcore.vb)'][-1]:.4f}")
     print(f"wide_final_v = {vectors['v(xcore.wide)'][-1]:.3f}")
+    hold = measure.hold_figures(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vectors["v(xcore.ctrl)"],
+                                float(settings["vdd"]))
+    print(f"ctrl_ripple_mv = {hold['ctrl_ripple_mv']:.3f}")
+    print(f"static_offset_ps = {hold['static_offset_ps']:.2f}")
     np.savez_compressed(folder / "lock_summary.npz", **{key.replace("(", "_").replace(")", "").replace(".", "_"): value[::20]
                                                          for key, value in vectors.items()})
     for name in ("error_ppm", "wander_ps", "start_error_ps"):

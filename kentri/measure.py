@@ -84,3 +84,39 @@ def lock_figures(time, ref, fb, outp, outn, vdd, ratio, cycles=32, stop=None):
         raise MeasureError("no reference edge has a feedback edge within half a period")
     start_error_ps = abs(nearest[paired[0]] - ref_edges[paired[0]]) * 1e12
     return {"error_ppm": error_ppm, "wander_ps": wander_ps, "start_error_ps": start_error_ps}
+
+
+def hold_figures(time, ref, fb, ctrl, vdd, cycles=32):
+    """Ripple and offset in lock, over the last `cycles` reference cycles.
+
+    ctrl_ripple_mv is the largest peak-to-peak of ctrl within one reference cycle. static_offset_ps is
+    the mean delay from each reference edge to the nearest feedback edge, positive when fb lags.
+    """
+    time = np.asarray(time, dtype=float)
+    ctrl = np.asarray(ctrl, dtype=float)
+    if ctrl.shape != time.shape:
+        raise MeasureError("ctrl and time must be equal arrays")
+    ref_edges = crossings(time, ref, vdd / 2)
+    fb_edges = crossings(time, fb, vdd / 2)
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"only {len(ref_edges)} reference edges, and {cycles + 1} are needed")
+    if len(fb_edges) < cycles:
+        raise MeasureError(f"only {len(fb_edges)} feedback edges, and {cycles} are needed")
+    period = np.median(np.diff(ref_edges))
+
+    bounds = ref_edges[-cycles - 1:]
+    ripple = 0.0
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = (time > start) & (time < end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("a reference cycle holds too few ctrl samples")
+        values = np.concatenate([ctrl[inside], np.interp([start, end], time, ctrl)])
+        ripple = max(ripple, np.ptp(values))
+
+    last = ref_edges[-cycles:]
+    if fb_edges[-1] < last[-1] - period / 2:
+        raise MeasureError("the feedback edges stop before the end of the window")
+    delays = _nearest(fb_edges, last) - last
+    if np.max(np.abs(delays)) > period / 2:
+        raise MeasureError("a reference edge in the window has no feedback edge within half a period")
+    return {"ctrl_ripple_mv": ripple * 1e3, "static_offset_ps": float(np.mean(delays)) * 1e12}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kentri.measure import MeasureError, crossings, lock_figures
+from kentri.measure import MeasureError, crossings, hold_figures, lock_figures
 
 VDD = 1.2
 F_REF = 125e6
@@ -102,3 +102,53 @@ def test_a_garbled_waveform_is_refused():
     ref[100] = np.nan
     with pytest.raises(MeasureError):
         lock_figures(time, ref, fb, outp, outn, vdd=VDD, ratio=RATIO)
+
+
+def ripple_run(ripple=0.0, fb_delay=0.0, odd_cycle=None, odd_ripple=0.0, stop=600e-9, step=10e-12):
+    """A locked run whose ctrl carries a sawtooth of the given peak-to-peak each reference cycle,
+    and another peak-to-peak in one odd cycle."""
+    time, ref, fb, _, _ = run(fb_delay=fb_delay, stop=stop, step=step)
+    phase = ((time - 1e-9) * F_REF) % 1.0
+    cycle = np.floor((time - 1e-9) * F_REF)
+    size = np.where(cycle == odd_cycle, odd_ripple, ripple)
+    return time, ref, fb, 0.57 + size * (phase - 0.5)
+
+
+def test_ctrl_ripple_is_peak_to_peak_within_a_cycle():
+    figures = hold_figures(*ripple_run(ripple=4e-3), vdd=VDD)
+    assert figures["ctrl_ripple_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ripple, odd, largest", [(2e-3, 7e-3, 7.0), (6e-3, 1e-3, 6.0)])
+def test_ctrl_ripple_takes_the_largest_cycle_in_the_window(ripple, odd, largest):
+    figures = hold_figures(*ripple_run(ripple=ripple, odd_cycle=70, odd_ripple=odd), vdd=VDD)
+    assert figures["ctrl_ripple_mv"] == pytest.approx(largest, abs=0.05)
+
+
+def test_ctrl_ripple_ignores_a_cycle_before_the_window():
+    figures = hold_figures(*ripple_run(ripple=2e-3, odd_cycle=5, odd_ripple=50e-3), vdd=VDD)
+    assert figures["ctrl_ripple_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [35e-12, -35e-12])
+def test_static_offset_keeps_its_sign(delay):
+    figures = hold_figures(*ripple_run(fb_delay=delay), vdd=VDD)
+    assert figures["static_offset_ps"] == pytest.approx(delay * 1e12, abs=1.0)
+
+
+def test_hold_figures_refuse_a_short_run():
+    with pytest.raises(MeasureError):
+        hold_figures(*ripple_run(stop=200e-9), vdd=VDD)
+
+
+def test_hold_figures_refuse_ctrl_of_another_length():
+    time, ref, fb, ctrl = ripple_run()
+    with pytest.raises(MeasureError):
+        hold_figures(time, ref, fb, ctrl[:-5], vdd=VDD)
+
+
+def test_hold_figures_refuse_feedback_that_stops():
+    time, ref, fb, ctrl = ripple_run()
+    fb = np.where(time > 400e-9, 0.0, fb)
+    with pytest.raises(MeasureError):
+        hold_figures(time, ref, fb, ctrl, vdd=VDD)

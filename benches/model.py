@@ -1,0 +1,524 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model's parameters from block runs at the corner, then the model's figures."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kentri import blocks, raw  # noqa: E402
+from kentri.measure import MeasureError  # noqa: E402
+
+F_REF = 125e6
+RATIO = 28.0
+WINDOW = (0.30, 0.84)
+CODES = range(8)
+STEP = 1 / (RATIO * F_REF * 50)
+PARALLEL = 2
+
+# Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
+# with 16 copies in one matrix. The read window's own drift is checked.
+TUNE_LEVELS = (0.30, 0.48, 0.66, 0.84)
+TUNE_SETTLE = 60e-9
+TUNE_READ = 30e-9
+TUNE_DRIFT = 2e-4
+
+# ctrl step for the fast gain, on code 3 at the window centre
+STEP_CODE = 3
+STEP_FROM = 0.57
+STEP_SIZE = 0.04
+STEP_AT = 60e-9
+STEP_AFTER = 80e-9
+
+# controller: 1 ns UP pulses every reference cycle from 20 to 420 ns, then V_B decays; a second copy
+# has V_B ramped by a source
+HOLD_START = 20e-9
+HOLD_PULSES = 50
+HOLD_STOP = HOLD_START + HOLD_PULSES / F_REF
+CONTROL_STOP = 1.2e-6
+RAMP = (50e-9, 350e-9, 400e-9, 700e-9)
+
+# detector: fb lags ref by these amounts, reference edges every 8 ns from 1 ns
+LEADS = (0.0, 400e-12, 800e-12)
+PFD_CYCLES = 3
+GRID = 12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck; returns its transient or sweep vectors (None for a deck that only prints) and its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    result = folder / f"{name}.raw"
+    result.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "-r", result.name, path.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.split("\n")
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                            r"could not find|Unable to open|singular matrix|no simulations run", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {trouble[:2]}; see {log}")
+    printing = ".control" in deck
+    if not printing and not result.exists():
+        raise BenchError(f"ngspice wrote no results for {name}; see {log}")
+    return (None if printing else raw.read(result)), text
+
+
+def head(settings, title):
+    return [f"* model bench, {title}", f".include {settings['header']}", f".include {settings['netlist']}",
+            "vdd vdd 0 {vdd}",
+            "vhi hi_set 0 {vdd}", "rhi hi_set hi 1k", "rlo lo 0 1k"]
+
+
+def bias_deck(settings):
+    """Bias block into its receiving blocks, at its operating point."""
+    lines = head(settings, "bias operating point")
+    lines += [
+        "xbias hi ivco_out idiv_out ibuf_out ipump_out vmid vfloor vdd 0 bias",
+        "vsense_vco ivco_out ivco_in 0",
+        "vsense_div idiv_out idiv_in 0",
+        "vsense_buf ibuf_out ibuf_in 0",
+        "vsense_pump ipump_out ipump_in 0",
+        "xvco vmid lo lo lo ivco_in tankp tankn vdd 0 vco",
+        "xbuffer tankp tankn ibuf_in ckout_p ckout_n vdd 0 output_buffer",
+        "xhalf tankp tankn idiv_in halfp halfn vdd 0 divide_by_2",
+        "xpump lo hi lo hi vfloor ipump_in lo vmid out vdd 0 charge_pump",
+        "vout out vmid 0",
+        ".control",
+        "op",
+        "let ivco = i(vsense_vco)",
+        "let idiv = i(vsense_div)",
+        "let ibuf = i(vsense_buf)",
+        "let vmid = v(vmid)",
+        "let vfloor = v(vfloor)",
+        'echo "ivco = $&ivco"',
+        'echo "idiv = $&idiv"',
+        'echo "ibuf = $&ibuf"',
+        'echo "vmid = $&vmid"',
+        'echo "vfloor = $&vfloor"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator(index, code, ctrl_source, bias, vdd):
+    """One oscillator copy loaded as in the loop, and its .ic terms."""
+    k = index
+    lines = [ctrl_source]
+    for bit in range(3):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
+    lines += [
+        f"ivco{k} vdd ibias_vco{k} {bias['ivco']:.6e}",
+        f"ibuf{k} vdd ibias_buf{k} {bias['ibuf']:.6e}",
+        f"idiv{k} vdd ibias_div{k} {bias['idiv']:.6e}",
+        f"xvco{k} ctrl{k} bank{k}_0 bank{k}_1 bank{k}_2 ibias_vco{k} tankp{k} tankn{k} vdd 0 vco",
+        f"xbuffer{k} tankp{k} tankn{k} ibias_buf{k} ckout_p{k} ckout_n{k} vdd 0 output_buffer",
+        f"xload_p{k} ckout_p{k} 0 cap_cmim w=7.3u l=7.3u",
+        f"xload_n{k} ckout_n{k} 0 cap_cmim w=7.3u l=7.3u",
+        f"xhalf{k} tankp{k} tankn{k} ibias_div{k} halfp{k} halfn{k} vdd 0 divide_by_2",
+        f"xwire_tankp{k} tankp{k} 0 cparasitic c=15f",
+        f"xwire_tankn{k} tankn{k} 0 cparasitic c=15f",
+        f"xwire_halfp{k} halfp{k} 0 cparasitic c=10f",
+        f"xwire_halfn{k} halfn{k} 0 cparasitic c=10f",
+    ]
+    # the tank gets a small kick and the divider's master latch starts unbalanced
+    ic = [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
+    return lines, ic
+
+
+def tuning_deck(settings, bias, copies, title):
+    vdd = float(settings["vdd"])
+    lines, ic = head(settings, title), []
+    for index, code, ctrl in copies:
+        body, terms = oscillator(index, code, f"vctrl{index} ctrl{index} 0 {ctrl:.4f}", bias, vdd)
+        lines += body
+        ic += terms
+    stop = TUNE_SETTLE + TUNE_READ
+    lines += [".ic " + " ".join(ic),
+              ".save " + " ".join(f"v(tankp{k}) v(tankn{k})" for k, _, _ in copies),
+              f".tran {STEP:.5g} {stop:.5g} 0 {STEP:.5g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(settings, bias):
+    vdd = float(settings["vdd"])
+    source = (f"vctrl0 ctrl0 0 pwl(0 {STEP_FROM:.4f} {STEP_AT:.5g} {STEP_FROM:.4f} "
+              f"{STEP_AT + 50e-12:.5g} {STEP_FROM + STEP_SIZE:.4f})")
+    body, ic = oscillator(0, STEP_CODE, source, bias, vdd)
+    lines = head(settings, "ctrl step") + body
+    lines += [".ic " + " ".join(ic), ".save v(tankp0) v(tankn0)",
+              f".tran {STEP:.5g} {STEP_AT + STEP_AFTER:.5g} 0 {STEP:.5g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control_deck(settings, bias):
+    """A controller whose up input is held high and then released, and one with V_B ramped by a source."""
+    vdd = float(settings["vdd"])
+    floor, top = bias["vfloor"], vdd - 0.15
+    rise, high, fall, low = RAMP
+    lines = head(settings, "bandwidth controller")
+    lines += [
+        "xbias_free hi ivco_free idiv_free ibuf_free ipump_free vmid_free vfloor_free vdd 0 bias",
+        f"vup up_set 0 pulse(0 {{vdd}} {HOLD_START:.5g} 50p 50p 1n {1 / F_REF:.5g} {HOLD_PULSES})",
+        "rup up_set up 100",
+        "xcontrol_free up lo lo vfloor_free vb_free wide_free vdd 0 bandwidth_control",
+        # the pump's vb gate is part of the load on V_B
+        "xpump_free lo hi lo hi vb_free ipump_free lo vmid_free out_free vdd 0 charge_pump",
+        "vout_free out_free vmid_free 0",
+        "xbias_held hi ivco_held idiv_held ibuf_held ipump_held vmid_held vfloor_held vdd 0 bias",
+        "xcontrol_held lo lo lo vfloor_held vb_held wide_held vdd 0 bandwidth_control",
+        f"vvb_held vb_held 0 pwl(0 {floor:.4f} {rise:.5g} {floor:.4f} {high:.5g} {top:.4f} {fall:.5g} {top:.4f} {low:.5g} {floor:.4f})",
+        ".save v(vb_free) v(wide_free) v(vfloor_free) v(vb_held) v(wide_held) v(up)",
+        f".tran 10p {CONTROL_STOP:.5g} 0 1n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(settings, bias):
+    """Pump currents and the controller's V_B currents against a swept V_B."""
+    vdd = float(settings["vdd"])
+    lines = head(settings, "V_B sweep")
+    for name in ("up", "dn", "on", "off"):
+        lines.append(f"xbias_{name} hi ivco_{name} idiv_{name} ibuf_{name} ipump_{name} vmid_{name} vfloor_{name} vdd 0 bias")
+    lines += [
+        "vvb vbs 0 0.5",
+        "xpump_up hi lo lo hi vbs ipump_up lo vmid_up out_up vdd 0 charge_pump",
+        f"vout_up out_up 0 {bias['vmid']:.5f}",
+        "xpump_dn lo hi hi lo vbs ipump_dn lo vmid_dn out_dn vdd 0 charge_pump",
+        f"vout_dn out_dn 0 {bias['vmid']:.5f}",
+        "vsense_on vbs vb_on 0",
+        "xcontrol_on hi lo lo vfloor_on vb_on wide_on vdd 0 bandwidth_control",
+        "vsense_off vbs vb_off 0",
+        "xcontrol_off lo lo lo vfloor_off vb_off wide_off vdd 0 bandwidth_control",
+        f".dc vvb 0.1 {vdd - 0.1:.3f} 0.005",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck(settings, bias):
+    """Admittance of the filter at ctrl, wide low and high, at two frequencies."""
+    lines = head(settings, "loop filter")
+    lines += [
+        "xfilter_narrow ctrl_narrow lo vdd 0 loop_filter",
+        f"vctrl_narrow ctrl_narrow 0 dc {bias['vmid']:.5f} ac 1",
+        "xfilter_wide ctrl_wide hi vdd 0 loop_filter",
+        f"vctrl_wide ctrl_wide 0 dc {bias['vmid']:.5f} ac 1",
+        ".control",
+    ]
+    for label, frequency in (("high", "100meg"), ("low", "100k")):
+        lines += [f"ac lin 1 {frequency} {frequency}"]
+        for mode in ("narrow", "wide"):
+            lines += [f"let re_{mode}_{label} = real(-i(vctrl_{mode}))",
+                      f"let im_{mode}_{label} = imag(-i(vctrl_{mode}))",
+                      f'echo "re_{mode}_{label} = $&re_{mode}_{label}"',
+                      f'echo "im_{mode}_{label} = $&im_{mode}_{label}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(settings):
+    """Detector, pump and controller as in the loop, fb lagging ref by each lead."""
+    lines = head(settings, "detector")
+    lines += ["vref ref_set 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)", "rref ref_set ref 50"]
+    ic = []
+    for k, lead in enumerate(LEADS):
+        lines += [
+            f"vfb{k} fb_set{k} 0 pulse(0 {{vdd}} {1e-9 + lead:.5g} 50p 50p 3.95n 8n)",
+            f"rfb{k} fb_set{k} fb{k} 50",
+            f"xbias{k} hi ivco{k} idiv{k} ibuf{k} ipump{k} vmid{k} vfloor{k} vdd 0 bias",
+            f"xpfd{k} ref fb{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+            f"xpump{k} up{k} upb{k} dn{k} dnb{k} vb{k} ipump{k} lo vmid{k} out{k} vdd 0 charge_pump",
+            f"vout{k} out{k} vmid{k} 0",
+            f"xcontrol{k} up{k} dn{k} lo vfloor{k} vb{k} wide{k} vdd 0 bandwidth_control",
+        ]
+        lines += [f"xwire_{node}{k} {node}{k} 0 cparasitic c=5f" for node in ("up", "upb", "dn", "dnb")]
+        ic += [f"v(xpfd{k}.yup)={{vdd}}", f"v(xpfd{k}.ydn)={{vdd}}"]
+    lines += [".ic " + " ".join(ic),
+              ".save v(ref) " + " ".join(f"v(up{k}) v(dn{k}) v(vb{k})" for k in range(len(LEADS))),
+              f".tran 2p {1e-9 + PFD_CYCLES / F_REF:.5g} 0 10p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# measurements
+
+def tuning_curves(vectors_list, copies):
+    curves = {code: {"ctrl": [], "frequency": []} for code in CODES}
+    for vectors, group in zip(vectors_list, copies):
+        for index, code, ctrl in group:
+            time = vectors["time"]
+            signal = vectors[f"v(tankp{index})"] - vectors[f"v(tankn{index})"]
+            stop = TUNE_SETTLE + TUNE_READ
+            frequency = blocks.mean_frequency(time, signal, TUNE_SETTLE, stop)
+            first = blocks.mean_frequency(time, signal, TUNE_SETTLE, TUNE_SETTLE + TUNE_READ / 2)
+            second = blocks.mean_frequency(time, signal, TUNE_SETTLE + TUNE_READ / 2, stop)
+            if abs(second / first - 1) > TUNE_DRIFT:
+                raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(second - first) / 1e6:.2f} MHz "
+                                 "in the read window")
+            curves[code]["ctrl"].append(ctrl)
+            curves[code]["frequency"].append(frequency)
+    for code, curve in curves.items():
+        order = np.argsort(curve["ctrl"])
+        curve["ctrl"] = list(np.asarray(curve["ctrl"])[order])
+        curve["frequency"] = list(np.asarray(curve["frequency"])[order])
+        frequency = np.asarray(curve["frequency"])
+        if not np.all(np.diff(frequency) > 0):
+            raise BenchError(f"code {code}: the frequency does not rise with ctrl ({frequency / 1e9})")
+        if not np.all((frequency > 2.5e9) & (frequency < 4.5e9)):
+            raise BenchError(f"code {code}: a frequency is outside 2.5 to 4.5 GHz ({frequency / 1e9})")
+    for code in list(CODES)[1:]:
+        if not np.all(np.asarray(curves[code]["frequency"]) < np.asarray(curves[code - 1]["frequency"])):
+            raise BenchError(f"code {code} does not tune below code {code - 1}")
+    return curves
+
+
+def fast_gain(vectors):
+    time, frequency = blocks.cycle_frequencies(vectors["time"], vectors["v(tankp0)"] - vectors["v(tankn0)"])
+    before, jump, final, tau = blocks.step_fit(time, frequency, STEP_AT, 20e-9, STEP_AFTER)
+    if not (final - before) > 0:
+        raise BenchError("the oscillator does not rise after an upward ctrl step")
+    ratio = (jump - before) / (final - before)
+    if not 0.3 <= ratio < 3.0 or not 2e-9 < tau < 100e-9:
+        raise BenchError(f"the ctrl step gives a fast gain ratio of {ratio:.3f} and tau {tau * 1e9:.1f} ns")
+    return ratio, tau, (final - before) / STEP_SIZE
+
+
+def controller(vectors, vdd, r_bw):
+    time = vectors["time"]
+    vb = vectors["v(vb_free)"]
+    floor = blocks.value_at(time, vectors["v(vfloor_free)"], HOLD_STOP)
+    peak = float(np.max(vb[(time > HOLD_START) & (time < HOLD_STOP)]))
+    if not peak > floor + 0.05:
+        raise BenchError(f"V_B did not rise above its floor under a held phase error ({floor:.3f}, {peak:.3f} V)")
+    tau = blocks.decay_fit(time, vb, floor, HOLD_STOP + 100e-9, CONTROL_STOP)
+    rise, high, fall, low = RAMP
+    wide_on = blocks.value_at(time, vectors["v(vb_held)"],
+                              blocks.crossing(time, vectors["v(wide_held)"], vdd / 2, True, rise))
+    wide_off = blocks.value_at(time, vectors["v(vb_held)"],
+                               blocks.crossing(time, vectors["v(wide_held)"], vdd / 2, False, fall))
+    return {"vb_floor": floor, "vb_peak": peak, "wide_on": wide_on, "wide_off": wide_off,
+            "tau_bw": tau, "c_bw": tau / r_bw}
+
+
+def clamp_level(vectors, floor):
+    """V_B at which the clamp comparator cuts Δθ's charge current to half, at DC."""
+    vb = vectors["v(vbs)"]
+    charge = vectors["i(vsense_off)"] - vectors["i(vsense_on)"]
+    above = vb >= floor
+    clamp = blocks.cutoff(vb[above], charge[above])
+    if clamp < floor + 0.05:
+        raise BenchError(f"Δθ charges C_BW only up to {clamp:.3f} V")
+    return clamp
+
+
+def sweep(vectors, floor, clamp):
+    vb = vectors["v(vbs)"]
+    up = vectors["i(vout_up)"]
+    dn = -vectors["i(vout_dn)"]
+    charge = vectors["i(vsense_off)"] - vectors["i(vsense_on)"]
+    grid = np.linspace(floor, clamp, GRID)
+    pump_up, pump_dn = np.interp(grid, vb, up), np.interp(grid, vb, dn)
+    if not np.all(pump_up > 0) or not np.all(pump_dn > 0):
+        raise BenchError("a pump current has the wrong sign between the floor and the clamp")
+    if not (pump_up[-1] > 2 * pump_up[0] and pump_dn[-1] > 2 * pump_dn[0]):
+        raise BenchError("the pump current does not rise with V_B")
+
+    # the charge table ends one sweep step short of the clamp, where the comparator starts to cut in
+    charge_vb = np.linspace(floor, clamp - 0.01, GRID)
+    charge_current = np.interp(charge_vb, vb, charge)
+    if not np.all(charge_current > 0.5 * charge_current[0]):
+        raise BenchError("Δθ does not charge C_BW between the floor and the clamp")
+    return {"pump_vb": grid, "pump_up": pump_up, "pump_dn": pump_dn, "charge_vb": charge_vb,
+            "charge_current": charge_current}
+
+
+def discharge_resistance(vectors, floor):
+    """R_BW from the current that V_B's source delivers with Δθ low, over 0.3 V above the floor."""
+    vb, into = vectors["v(vbs)"], vectors["i(vsense_off)"]
+    span = (vb > floor + 0.02) & (vb < floor + 0.3)
+    if np.count_nonzero(span) < 5:
+        raise BenchError("the V_B sweep does not cover the floor")
+    slope = np.polyfit(vb[span], into[span], 1)[0]
+    if not slope > 0:
+        raise BenchError("R_BW draws no current from V_B")
+    return 1 / slope
+
+
+def loop_filter(values):
+    found = {}
+    for mode in ("narrow", "wide"):
+        high = complex(values[f"re_{mode}_high"], values[f"im_{mode}_high"])
+        low = complex(values[f"re_{mode}_low"], values[f"im_{mode}_low"])
+        found[mode] = blocks.filter_elements(high, low, 100e6, 100e3)
+    (r_narrow, c1, c2), (r_wide, _, _) = found["narrow"], found["wide"]
+    if not (1e3 < r_narrow < 50e3 and 0.2 * r_narrow < r_wide < 0.8 * r_narrow):
+        raise BenchError(f"filter resistance {r_narrow:.0f} Ohm, {r_wide:.0f} Ohm while wide")
+    if not (10e-12 < c1 < 1e-9 and 0.5e-12 < c2 < c1):
+        raise BenchError(f"filter capacitors {c1 * 1e12:.2f} pF and {c2 * 1e12:.2f} pF")
+    return {"r_filter": r_narrow, "r_filter_wide": r_wide, "c1": c1, "c2": c2}
+
+
+def detector(vectors, vdd):
+    time = vectors["time"]
+    level = vdd / 2
+    overlaps, differences, steps = [], [], []
+    for k in range(len(LEADS)):
+        up, dn, vb = vectors[f"v(up{k})"], vectors[f"v(dn{k})"], vectors[f"v(vb{k})"]
+        rows = []
+        for cycle in range(1, PFD_CYCLES):
+            edge = 1e-9 + cycle / F_REF
+            start, stop = edge - 0.3e-9, edge + 3e-9
+            widths = [blocks.pulse_width(time, signal, level, start, stop) for signal in (up, dn)]
+            overlaps.append(blocks.overlap(time, up, dn, level, start, stop))
+            rows.append((widths[0] - widths[1], blocks.value_at(time, vb, stop) - blocks.value_at(time, vb, start)))
+        differences.append(np.mean([row[0] for row in rows]))
+        steps.append(np.mean([row[1] for row in rows]))
+    # the lead-0 copy's V_B step is the kick of the switches alone, without Δθ
+    kick = steps[0]
+    blanking, slope = blocks.intercept(differences[1:], np.asarray(steps[1:]) - kick)
+    reset = float(np.mean(overlaps))
+    if not (slope > 0 and 10e-12 < blanking < 600e-12 and 10e-12 < reset < 600e-12):
+        raise BenchError(f"detector: blanking {blanking * 1e12:.0f} ps, reset overlap {reset * 1e12:.0f} ps")
+    return {"reset_delay": reset, "blanking": blanking}
+
+
+def measure(settings, folder):
+    vdd = float(settings["vdd"])
+    _, text = run_ngspice(bias_deck(settings), folder, "bias")
+    bias = blocks.read_figures(text, ["ivco", "idiv", "ibuf", "vmid", "vfloor"])
+    if not all(bias[name] > 1e-6 for name in ("ivco", "idiv", "ibuf")):
+        raise BenchError(f"the bias block gives too little current: {bias}")
+
+    groups = {f"tune_{code}_{round(ctrl * 100):02d}": [(0, code, ctrl)] for code in CODES for ctrl in TUNE_LEVELS}
+    decks = {name: tuning_deck(settings, bias, group, f"tuning, code {group[0][1]} at {group[0][2]:.2f} V")
+             for name, group in groups.items()}
+    decks.update({
+        "step": step_deck(settings, bias),
+        "control": control_deck(settings, bias),
+        "sweep": sweep_deck(settings, bias),
+        "filter": filter_deck(settings, bias),
+        "pfd": pfd_deck(settings),
+    })
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = {name: pool.submit(run_ngspice, deck, folder, name) for name, deck in decks.items()}
+        try:
+            results = {name: job.result() for name, job in jobs.items()}
+        except Exception:
+            # one failed deck fails the bench, so the decks still queued are dropped
+            for job in jobs.values():
+                job.cancel()
+            raise
+
+    curves = tuning_curves([results[name][0] for name in groups], list(groups.values()))
+    ratio, tau, kvco_step = fast_gain(results["step"][0])
+    r_bw = discharge_resistance(results["sweep"][0], bias["vfloor"])
+    control = controller(results["control"][0], vdd, r_bw)
+    control["vb_clamp"] = clamp_level(results["sweep"][0], control["vb_floor"])
+    swept = sweep(results["sweep"][0], control["vb_floor"], control["vb_clamp"])
+    swept["r_bw"] = r_bw
+    names = [f"{part}_{mode}_{label}" for part in ("re", "im") for mode in ("narrow", "wide") for label in ("high", "low")]
+    filtered = loop_filter(blocks.read_figures(results["filter"][1], names))
+    detected = detector(results["pfd"][0], vdd)
+
+    parameters = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=RATIO,
+                      tuning={code: {"ctrl": [float(v) for v in curve["ctrl"]],
+                                     "frequency": [float(f) for f in curve["frequency"]]} for code, curve in curves.items()},
+                      fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW))
+    parameters.update({key: control[key] for key in ("vb_floor", "vb_clamp", "wide_on", "wide_off", "c_bw")})
+    parameters.update({key: value for key, value in swept.items()})
+    parameters.update(filtered)
+    parameters.update(detected)
+    extra = {"tau_bw": control["tau_bw"], "kvco_step": kvco_step, "bias": bias, "vb_peak": control["vb_peak"]}
+    return parameters, extra
+
+
+def kvco_near(curve, ctrl):
+    x, y = np.asarray(curve["ctrl"]), np.asarray(curve["frequency"])
+    index = int(np.clip(np.searchsorted(x, ctrl) - 1, 0, len(x) - 2))
+    return (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+
+
+def report(parameters, extra):
+    code3 = parameters["tuning"][3]
+    figures = {
+        "kvco_dc_code3_mhz_v": kvco_near(code3, 0.57) / 1e6,
+        "f_code3_vmid_ghz": float(np.interp(0.57, code3["ctrl"], code3["frequency"])) / 1e9,
+        "fast_gain_ratio": parameters["fast_gain_ratio"],
+        "varactor_tau_ns": parameters["varactor_tau"] * 1e9,
+        "pump_floor_ua": (parameters["pump_up"][0] + parameters["pump_dn"][0]) / 2 * 1e6,
+        "pump_clamp_ua": (parameters["pump_up"][-1] + parameters["pump_dn"][-1]) / 2 * 1e6,
+        "vb_floor_v": parameters["vb_floor"],
+        "vb_clamp_v": parameters["vb_clamp"],
+        "vb_peak_v": extra["vb_peak"],
+        "wide_on_v": parameters["wide_on"],
+        "wide_off_v": parameters["wide_off"],
+        "charge_floor_ua": parameters["charge_current"][0] * 1e6,
+        "tau_bw_us": extra["tau_bw"] * 1e6,
+        "c_bw_pf": parameters["c_bw"] * 1e12,
+        "r_bw_kohm": parameters["r_bw"] / 1e3,
+        "r_filter_kohm": parameters["r_filter"] / 1e3,
+        "r_filter_wide_kohm": parameters["r_filter_wide"] / 1e3,
+        "c1_pf": parameters["c1"] * 1e12,
+        "c2_pf": parameters["c2"] * 1e12,
+        "reset_delay_ps": parameters["reset_delay"] * 1e12,
+        "blanking_ps": parameters["blanking"] * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--agreement", choices=("fallback", "adaptive"),
+                        help="go on to the whole transistor loop and compare it with the model")
+    args = parser.parse_args()
+    if args.agreement:
+        raise BenchError("the agreement runs are not built yet")
+    try:
+        settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                    "dir": os.environ["SIGNOFF_DIR"], "vdd": os.environ["SIGNOFF_VDD"],
+                    "corner": os.environ["SIGNOFF_CORNER"]}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+    folder = Path(settings["dir"])
+
+    values, extra = measure(settings, folder)
+    from model.parameters import LoopParameters
+    parameters = LoopParameters(**values)
+    parameters.to_json(folder / "parameters.json")
+    report(values, extra)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+    try:
+        from model import figures
+    except ImportError as error:
+        raise BenchError(f"the parameters are written, but the model does not import: {error}") from None
+    for name, value in figures(parameters).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, raw.RawError, ValueError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
