@@ -2,17 +2,17 @@
 
 .subckt vco ctrl bank0 bank1 bank2 ibias outp outn vdd vss
 
-* tail mirror, 200 uA in, 12x out
+* tail mirror, 200 uA in, 15x out
 XM3 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ mirror reference, long L
-XM4 tsrc ibias vss vss sg13_lv_nmos w=48u l=0.5u ng=24 $ 2.4 mA tail, the tank swing follows it
+XM4 tsrc ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=30 $ 3 mA tail, less raises the DC Kvco past 800 MHz/V at fast
 XCT tsrc vss cap_cmim w=20u l=20u $ shorts tail noise
 
 * tail filter, high impedance at 2 f0
 XLT tail tsrc vss coil_tail
 
 * cross-coupled pair
-XM1 outp outn tail vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 1.2 mA each, starts at slow
-XM2 outn outp tail vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 1.2 mA each, starts at slow
+XM1 outp outn tail vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 1.5 mA each, starts at slow
+XM2 outn outp tail vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 1.5 mA each, starts at slow
 
 * centre-tapped tank
 XLP vdd outp vss coil_tank
