@@ -60,7 +60,7 @@ XPFB vb fallbackb vfloor vdd sg13_lv_pmos w=4u l=0.13u ; low-ohmic to the floor
 * replica comparators, one pump finger at vb against the mirrored floor current
 XNRF pref vfloor vss vss sg13_lv_nmos w=4u l=2u ; one finger of the pump device
 XPRF pref pref vdd vdd sg13_lv_pmos w=5u l=2u ng=5 ; 5 units, floor reference
-XPRC below pref vdd vdd sg13_lv_pmos w=30u l=2u ng=30 ; 30 units, clamp at 6 times floor
+XPRC below pref vdd vdd sg13_lv_pmos w=25u l=2u ng=25 ; 25 units, clamp at 5 times floor
 XNRC below vb vss vss sg13_lv_nmos w=4u l=2u ; one finger of the pump device
 XPRW narrow pref vdd vdd sg13_lv_pmos w=15u l=2u ng=15 ; 15 units, 3 times floor
 XPRH hyst pref vdd vdd sg13_lv_pmos w=1u l=2u ; 1 unit of hysteresis

@@ -1,27 +1,53 @@
-* Low-voltage push-current charge pump with source switches
+* Low-voltage push-current charge pump with steered current sources
 .subckt charge_pump up upb dn dnb vb ibias cal vmid out vdd vss
 
 * cal inverter
 XPCI calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum inverter
 XNCI calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
 
-* up switch drive, nand of up and calb
-XPGU1 upsw up vdd vdd sg13_lv_pmos w=2u l=0.13u ; nand, falls with up
-XPGU2 upsw calb vdd vdd sg13_lv_pmos w=2u l=0.13u ; nand
-XNGU1 upsw up ngu vss sg13_lv_nmos w=3u l=0.13u ; series stack, fast fall
-XNGU2 ngu calb vss vss sg13_lv_nmos w=3u l=0.13u ; series stack, fast fall
+* push steering drive, nand and nor of up and calb
+* The two gates of a pair are interlocked: each leaves its on level only after the other has reached its own,
+* so the source always has a path (after 1-V 7-mW Dual-Band Fast-Locked Frequency Synthesizer, section 3.3).
+XNUA upon up nua vss sg13_lv_nmos w=6u l=0.13u ; series stack, turns the out side on
+XNUB nua calb vss vss sg13_lv_nmos w=6u l=0.13u ; series stack
+XPUA pua up vdd vdd sg13_lv_pmos w=4u l=0.13u ; nand pull-up
+XPUB pua calb vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand pull-up, static in operation
+XPUC upon upoff pua vdd sg13_lv_pmos w=4u l=0.13u ; interlock, waits for the dump side
+XNUC upoff upb vss vss sg13_lv_nmos w=0.7u l=0.13u ; nor, weak, trims push charge against pull
+XNUD upoff cal vss vss sg13_lv_nmos w=1u l=0.13u ; nor
+XPUD pud upb vdd vdd sg13_lv_pmos w=6u l=0.13u ; series stack, no cal device since upon blocks it in cal
+XPUF upoff upon pud vdd sg13_lv_pmos w=6u l=0.13u ; interlock, waits for the out side
 
-* down switch drive, nor of dnb and cal
-XPGD1 pgd cal vdd vdd sg13_lv_pmos w=6u l=0.13u ; series stack, fast rise
-XPGD2 dnsw dnb pgd vdd sg13_lv_pmos w=6u l=0.13u ; series stack, fast rise
-XNGD1 dnsw dnb vss vss sg13_lv_nmos w=1u l=0.13u ; nor
-XNGD2 dnsw cal vss vss sg13_lv_nmos w=1u l=0.13u ; nor
+* pull steering drive, the dual of the push side
+XPDA pda dnb vdd vdd sg13_lv_pmos w=6u l=0.13u ; series stack, turns the out side on
+XPDB dnon cal pda vdd sg13_lv_pmos w=6u l=0.13u ; series stack
+XNDA nda dnb vss vss sg13_lv_nmos w=1.5u l=0.13u ; nor pull-down
+XNDB nda cal vss vss sg13_lv_nmos w=1u l=0.13u ; nor pull-down, static in operation
+XNDC dnon dnoff nda vss sg13_lv_nmos w=1.5u l=0.13u ; interlock, waits for the dump side
+XPDC dnoff dn vdd vdd sg13_lv_pmos w=2u l=0.13u ; nand, trims pull charge against push
+XPDD dnoff calb vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand
+XNDD dnoff dn ndd vss sg13_lv_nmos w=3u l=0.13u ; series stack, no cal device since dnon blocks it in cal
+XNDF ndd dnon vss vss sg13_lv_nmos w=3u l=0.13u ; interlock, waits for the out side
 
-* replica branch at one third scale with always-on switches, its drain held at out
-XNRS rsn vdd vss vss sg13_lv_nmos w=6u l=0.13u ; replica of pull switch
-XNRV rep vb rsn vss sg13_lv_nmos w=16u l=2u ng=4 ; one third of the pull device
-XPRV rep pgate rsp vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; one third of the push device
-XPRS rsp vss vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; replica of push switch
+* push source, never off
+XPSO sp pgate vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; saturated down to 0.25 V
+
+* push steering, a cascode near the bottom of the window and a switch above
+XPPO sp upon out vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; to out
+XPPD sp upoff dump vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; to dump
+
+* pull source, never off
+XNSO sn vb vss vss sg13_lv_nmos w=48u l=2u ng=12 ; long against DIBL
+
+* pull steering, a switch near the bottom of the window and a cascode above
+XNNO sn dnon out vss sg13_lv_nmos w=3u l=0.13u ; to out
+XNND sn dnoff dump vss sg13_lv_nmos w=3u l=0.13u ; to dump
+
+* replica branch at one third scale with its switches always on, its middle held at out
+XNRV rsn vb vss vss sg13_lv_nmos w=16u l=2u ng=4 ; one third of the pull device
+XNRS rsn vdd rep vss sg13_lv_nmos w=1u l=0.13u ; one third of the pull switch, on
+XPRS rsp vss rep vdd sg13_lv_pmos w=2u l=0.13u ; one third of the push switch, on
+XPRV rsp pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; one third of the push device
 
 * replica amplifier, sets pgate so that push equals pull at the present out
 * Low-threshold NMOS pair in weak inversion, so the input range reaches down to 0.3 V.
@@ -31,16 +57,20 @@ XNA1 amir rep tail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
 XNA2 pgate out tail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
 XPA1 amir amir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
 XPA2 pgate amir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
-* pgate is decoupled to vdd to hold it still against the push switch's source swing
+* pgate is decoupled to vdd to hold it still against the push source's drain swing
 XCPG pgate vdd cap_cmim w=36.5u l=36.5u ; 2 pF against kick
 
-* push side, switch at the supply so it sees full gate drive
-XPSW sp upsw vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ; about 20 mV drop at 240 uA
-XPSO out pgate sp vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; saturated down to 0.25 V
-
-* pull side
-XNSO out vb sn vss sg13_lv_nmos w=48u l=2u ng=12 ; long against DIBL, 40 uA at vfloor
-XNSW sn dnsw vss vss sg13_lv_nmos w=18u l=0.13u ng=3 ; about 10 mV drop at 240 uA
+* dump follower, holds dump at out
+* Its sink is a vb device, so its standing current follows the pump current.
+XNBT btail ibias vss vss sg13_lv_nmos w=2u l=2u ; 6.7 uA tail
+XNB1 bmir dump btail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
+XNB2 bgate out btail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
+XPB1 bmir bmir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
+XPB2 bgate bmir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
+XPBO dump bgate vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; sources up to the clamp current
+XNBS dump vb vss vss sg13_lv_nmos w=60u l=2u ng=15 ; 1.25 times the pull device
+XCBM bgate dump cap_cmim w=18u l=18u ; 0.5 pF Miller
+XCBD dump vss cap_cmim w=14u l=14u ; 0.3 pF
 
 * calibration hold of out at vmid
 XNCH out cal vmid vss sg13_lv_nmos w=2u l=0.13u ; holds 95 pF at vmid
@@ -49,6 +79,11 @@ XPCH out calb vmid vdd sg13_lv_pmos w=4u l=0.13u ; holds 95 pF at vmid
 * wire loads
 XCW1 out vss cparasitic c=10f
 XCW2 pgate vss cparasitic c=5f
-XCW3 upsw vss cparasitic c=3f
-XCW4 dnsw vss cparasitic c=3f
+XCW3 upon vss cparasitic c=3f
+XCW4 upoff vss cparasitic c=3f
+XCW5 dnon vss cparasitic c=3f
+XCW6 dnoff vss cparasitic c=3f
+XCW7 dump vss cparasitic c=10f
+XCW8 sp vss cparasitic c=5f
+XCW9 sn vss cparasitic c=5f
 .ends charge_pump
