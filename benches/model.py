@@ -48,7 +48,7 @@ CONTROL_STOP = 1.2e-6
 RAMP = (50e-9, 350e-9, 400e-9, 700e-9)
 
 # detector: fb lags ref by these amounts, reference edges every 8 ns from 1 ns
-LEADS = (0.0, 400e-12, 800e-12)
+LEADS = (0.0, 600e-12, 1000e-12)
 PFD_CYCLES = 3
 GRID = 12
 
@@ -152,7 +152,7 @@ def tuning_deck(settings, bias, copies, title):
         ic += terms
     stop = TUNE_SETTLE + TUNE_READ
     lines += [".ic " + " ".join(ic),
-              ".save " + " ".join(f"v(tankp{k}) v(tankn{k})" for k, _, _ in copies),
+              ".save " + " ".join(f"v(tankp{k}) v(tankn{k}) v(halfp{k}) v(halfn{k})" for k, _, _ in copies),
               f".tran {STEP:.5g} {stop:.5g} 0 {STEP:.5g}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -273,6 +273,12 @@ def tuning_curves(vectors_list, copies):
             if abs(second / first - 1) > TUNE_DRIFT:
                 raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(second - first) / 1e6:.2f} MHz "
                                  "in the read window")
+            # a divider that does not divide loads the tank otherwise, so its output is checked
+            half = blocks.mean_frequency(time, vectors[f"v(halfp{index})"] - vectors[f"v(halfn{index})"],
+                                         TUNE_SETTLE, stop, least=5)
+            if abs(2 * half / frequency - 1) > 1e-3:
+                raise BenchError(f"code {code} at {ctrl:.2f} V: the divide-by-2 gives {half / 1e9:.4f} GHz "
+                                 f"from {frequency / 1e9:.4f} GHz")
             curves[code]["ctrl"].append(ctrl)
             curves[code]["frequency"].append(frequency)
     for code, curve in curves.items():
@@ -376,28 +382,38 @@ def loop_filter(values):
     return {"r_filter": r_narrow, "r_filter_wide": r_wide, "c1": c1, "c2": c2}
 
 
-def detector(vectors, vdd):
+def detector(vectors, vdd, charge_vb, charge_current, c_bw):
+    """Reset overlap from UP and DN, and the blanking that gives the V_B steps with the DC charge current."""
     time = vectors["time"]
     level = vdd / 2
-    overlaps, differences, steps = [], [], []
+    overlaps, rows = [], []
     for k in range(len(LEADS)):
         up, dn, vb = vectors[f"v(up{k})"], vectors[f"v(dn{k})"], vectors[f"v(vb{k})"]
-        rows = []
         for cycle in range(1, PFD_CYCLES):
             edge = 1e-9 + cycle / F_REF
             start, stop = edge - 0.3e-9, edge + 3e-9
             widths = [blocks.pulse_width(time, signal, level, start, stop) for signal in (up, dn)]
             overlaps.append(blocks.overlap(time, up, dn, level, start, stop))
-            rows.append((widths[0] - widths[1], blocks.value_at(time, vb, stop) - blocks.value_at(time, vb, start)))
-        differences.append(np.mean([row[0] for row in rows]))
-        steps.append(np.mean([row[1] for row in rows]))
-    # the lead-0 copy's V_B step is the kick of the switches alone, without Δθ
-    kick = steps[0]
-    blanking, slope = blocks.intercept(differences[1:], np.asarray(steps[1:]) - kick)
-    reset = float(np.mean(overlaps))
-    if not (slope > 0 and 10e-12 < blanking < 600e-12 and 10e-12 < reset < 600e-12):
-        raise BenchError(f"detector: blanking {blanking * 1e12:.0f} ps, reset overlap {reset * 1e12:.0f} ps")
-    return {"reset_delay": reset, "blanking": blanking}
+            before, after = blocks.value_at(time, vb, start), blocks.value_at(time, vb, stop)
+            rows.append((k, widths[0] - widths[1], after - before, (before + after) / 2))
+    rows = np.asarray(rows)
+
+    # The lead-0 copy's V_B step is the kick of the switches alone, without Δθ. A lead inside the
+    # blanking would read as no charge, so every other lead must charge clearly.
+    kick = rows[rows[:, 0] == 0, 2].mean()
+    charging = rows[rows[:, 0] > 0]
+    steps = charging[:, 2] - kick
+    if not np.all(steps > max(10 * abs(kick), 1e-3)):
+        raise BenchError(f"a detector lead charges C_BW by only {np.min(steps) * 1e3:.2f} mV, inside the blanking")
+    currents = np.interp(charging[:, 3], charge_vb, charge_current)
+    estimates = blocks.blanking(charging[:, 1], steps, currents, c_bw)
+    blank, reset = float(np.mean(estimates)), float(np.mean(overlaps))
+    if np.ptp(estimates) > 100e-12:
+        raise BenchError(f"the blanking reads {np.min(estimates) * 1e12:.0f} to {np.max(estimates) * 1e12:.0f} ps "
+                         "over the leads")
+    if not (10e-12 < blank < 600e-12 and 10e-12 < reset < 600e-12):
+        raise BenchError(f"detector: blanking {blank * 1e12:.0f} ps, reset overlap {reset * 1e12:.0f} ps")
+    return {"reset_delay": reset, "blanking": blank}
 
 
 def measure(settings, folder):
@@ -436,7 +452,7 @@ def measure(settings, folder):
     swept["r_bw"] = r_bw
     names = [f"{part}_{mode}_{label}" for part in ("re", "im") for mode in ("narrow", "wide") for label in ("high", "low")]
     filtered = loop_filter(blocks.read_figures(results["filter"][1], names))
-    detected = detector(results["pfd"][0], vdd)
+    detected = detector(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"], control["c_bw"])
 
     parameters = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=RATIO,
                       tuning={code: {"ctrl": [float(v) for v in curve["ctrl"]],
@@ -501,7 +517,10 @@ def main():
     folder = Path(settings["dir"])
 
     values, extra = measure(settings, folder)
-    from model.parameters import LoopParameters
+    try:
+        from model.parameters import LoopParameters
+    except ImportError as error:
+        raise BenchError(f"the parameters are measured, but model.parameters does not import: {error}") from None
     parameters = LoopParameters(**values)
     parameters.to_json(folder / "parameters.json")
     report(values, extra)

@@ -131,16 +131,18 @@ def overlap(time, first, second, level, start, stop):
     return np.count_nonzero(both[:-1]) * (fine[1] - fine[0])
 
 
-def intercept(x, y):
-    """Where the straight line through the points crosses y = 0, and its slope."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.size < 2 or x.size != y.size or np.ptp(x) == 0:
-        raise MeasureError("a line needs two points or more at different x")
-    slope, offset = np.polyfit(x, y, 1)
-    if slope == 0:
-        raise MeasureError("the line is flat")
-    return -offset / slope, slope
+def blanking(difference, step, current, capacitance):
+    """Blanking that makes a charge current through C_BW give the V_B step seen after a pulse pair.
+
+    Δθ is taken to charge for the UP/DN difference less the blanking, so each step gives
+    difference - step * capacitance / current.
+    """
+    difference, step, current = (np.asarray(value, dtype=float) for value in (difference, step, current))
+    if not (difference.shape == step.shape == current.shape) or difference.size == 0:
+        raise MeasureError("differences, steps and currents must be equal arrays")
+    if np.any(step <= 0) or np.any(current <= 0) or capacitance <= 0:
+        raise MeasureError("every step, current and the capacitance must be positive")
+    return difference - step * capacitance / current
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

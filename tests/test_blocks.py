@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kentri.blocks import (crossing, cutoff, cycle_frequencies, decay_fit, filter_elements, intercept,
+from kentri.blocks import (blanking, crossing, cutoff, cycle_frequencies, decay_fit, filter_elements,
                            mean_frequency, overlap, pulse_width, read_figures, step_fit, value_at)
 from kentri.measure import MeasureError
 
@@ -159,17 +159,23 @@ def test_pulse_width_refuses_two_pulses_or_an_open_one():
         pulse_width(time, pulse(time, 3.5e-9, 1e-9), VDD / 2, 0.7e-9, 4e-9)
 
 
-def test_intercept_gives_the_blanking_of_a_charge_line():
-    difference = np.array([412e-12, 812e-12])
-    step = 31.7e6 * (difference - 228e-12)
-    blanking, slope = intercept(difference, step)
-    assert blanking == pytest.approx(228e-12, rel=1e-6)
-    assert slope == pytest.approx(31.7e6, rel=1e-6)
+def test_blanking_of_known_charge_steps():
+    difference = np.array([609e-12, 1009e-12])
+    current = np.array([455e-6, 430e-6])
+    step = current * (difference - 120e-12) / 11.6e-12
+    assert blanking(difference, step, current, 11.6e-12) == pytest.approx([120e-12, 120e-12], rel=1e-6)
 
 
-def test_intercept_refuses_one_point():
+def test_blanking_grows_when_the_step_shrinks():
+    small, large = blanking([609e-12, 609e-12], [10e-3, 20e-3], [455e-6, 455e-6], 11.6e-12)
+    assert small > large
+
+
+def test_blanking_refuses_a_step_without_charge():
     with pytest.raises(MeasureError):
-        intercept([400e-12, 400e-12], [5e-3, 6e-3])
+        blanking([609e-12], [-0.2e-3], [455e-6], 11.6e-12)
+    with pytest.raises(MeasureError):
+        blanking([609e-12, 1009e-12], [20e-3], [455e-6], 11.6e-12)
 
 
 # loop filter
