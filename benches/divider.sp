@@ -85,11 +85,17 @@ Xselbuf0_b sel0_b sel0_in_b vdd vss sg13g2_buf_1
 Xselbuf1_b sel1_b sel1_in_b vdd vss sg13g2_buf_1
 Xselbuf2_b sel2_b sel2_in_b vdd vss sg13g2_buf_1
 
+* divide-by-2 master latches start unbalanced, since the simulation is noiseless
+.ic v(xhalf_a.mp)={vdd} v(xhalf_a.mn)={vdd - 0.6} v(xhalf_b.mp)={vdd} v(xhalf_b.mn)={vdd - 0.6}
+
 .option method=trap
 
 .control
 set num_threads=1
-tran 5.2p 185n 0 5.2p
+
+* The chain has no operating point at slow and -40 C, so it starts from zero state
+* with the supply already up.
+tran 5.2p 185n 0 5.2p uic
 
 * Every rising edge of fb after 20 ns starts a period whose N is the sel seen at that edge.
 * A period is wrong when its length is more than half a tank cycle from 2N cycles, and a
@@ -156,6 +162,11 @@ foreach chain a b
 end
 echo miscount = $&miscount
 echo periods = $&periods
+
+* CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
+* figure in a vector. The line has no %, *, square brackets, braces or >, which ngspice
+* rewrites in a shell command.
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 
 .end

@@ -42,28 +42,40 @@ def lock(run, output):
     figure.savefig(output, dpi=80)
 
 
+def table(text, title, log):
+    """The numbers after a table's title line in a vco bench log, one row a bank code."""
+    match = re.search(re.escape(title) + r"[^\n]*:\s*([-\d.e+ \t]+)", text)
+    if not match:
+        raise SystemExit(f"{log} holds no {title}")
+    values = np.array(match.group(1).split(), dtype=float)
+    if values.size < 16 or values.size % 8:
+        raise SystemExit(f"{log}: the {title} has {values.size} values, not eight rows")
+    return values.reshape(8, -1)
+
+
 def tuning(log, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     text = Path(log).read_text()
-    match = re.search(r"tuning table \(GHz[^\n]*:\s*([-\d.e+\s]+)", text)
-    if not match:
-        raise SystemExit(f"{log} holds no tuning table")
-    values = np.array(match.group(1).split(), dtype=float)
-    if values.size != 56:
-        raise SystemExit(f"{log}: the tuning table has {values.size} values, not 56")
-    table = values.reshape(8, 7)
-    ctrl = np.linspace(0.30, 0.84, 7)
-    figure, axis = plt.subplots(figsize=(6, 4))
+    settled = table(text, "dc tuning table", log)
+    fast = table(text, "fast tuning table", log)
+    if fast.shape != settled.shape:
+        raise SystemExit(f"{log}: the DC and fast tables differ in size")
+    ctrl = np.linspace(0.30, 0.84, settled.shape[1])
+    # the fast gain is the slope of a 30 mV step up from each level, down from the top one
+    stepped = ctrl + np.where(ctrl < ctrl[-1], 0.015, -0.015)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6), sharex=True, height_ratios=[2, 1])
     for code in range(8):
-        axis.plot(ctrl, table[code], marker="o", markersize=3, label=f"code {code}")
-    axis.axhspan(3.4825, 3.5, color="0.85", label="3.4825 to 3.5 GHz")
-    axis.set_xlabel("ctrl (V)")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("VCO tuning at typical (schematic, vco bench)", fontsize=10)
-    axis.legend(fontsize=7, ncol=2)
+        line, = upper.plot(ctrl, settled[code], marker="o", markersize=3, label=f"code {code}")
+        lower.plot(stepped, fast[code], marker="o", markersize=3, color=line.get_color())
+    upper.axhspan(3.4825, 3.5, color="0.85", label="3.4825 to 3.5 GHz")
+    upper.set_ylabel("DC frequency (GHz)")
+    upper.set_title("VCO tuning at typical (schematic, vco bench)", fontsize=10)
+    upper.legend(fontsize=7, ncol=2)
+    lower.set_ylabel("fast Kvco (MHz/V)")
+    lower.set_xlabel("ctrl (V)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
