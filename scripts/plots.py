@@ -2,6 +2,7 @@
 """Plots for the README: the lock transient from a lock bench run, the tuning curves from a vco bench log."""
 
 import argparse
+import io
 import re
 import sys
 from pathlib import Path
@@ -57,6 +58,7 @@ def tuning(log, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     text = Path(log).read_text()
     settled = table(text, "dc tuning table", log)
@@ -77,7 +79,11 @@ def tuning(log, output):
     lower.set_ylabel("fast Kvco (MHz/V)")
     lower.set_xlabel("ctrl (V)")
     figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    # a 64-colour palette keeps the committed PNG small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=80, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(64).save(output, optimize=True)
 
 
 def main():
