@@ -102,8 +102,13 @@ XWTN3 tankn3 vss cparasitic c=15f
 XCDP3 divp3 vss cparasitic c=10f
 XCDN3 divn3 vss cparasitic c=10f
 
-* start-up imbalance
-.ic v(tankp0)=1.1 v(tankp1)=1.1 v(tankp2)=1.1 v(tankp3)=1.1
+* Start-up imbalance. The kick is only 5 mV, because the operating point drives
+* kick/2.4 ohm through the tank coil, and a larger kick overshoots the pair's voltages.
+.ic v(tankp0)={vdd - 0.005} v(tankp1)={vdd - 0.005} v(tankp2)={vdd - 0.005} v(tankp3)={vdd - 0.005}
+
+* divide-by-2 master latches start unbalanced, since the simulation is noiseless
+.ic v(xdiv0.mp)={vdd} v(xdiv0.mn)={vdd - 0.6} v(xdiv1.mp)={vdd} v(xdiv1.mn)={vdd - 0.6}
+.ic v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd - 0.6} v(xdiv3.mp)={vdd} v(xdiv3.mn)={vdd - 0.6}
 
 .option method=trap
 
@@ -115,6 +120,10 @@ set num_threads=1
 * run reads the frequency tens of MHz off. From a fixed level the frequency
 * is within about 1 MHz of its final value by 47 ns, where the eight periods
 * are timed.
+
+* Trap with a fixed step h reads an LC oscillator's frequency low by the factor
+* atan(pi f h)/(pi f h), 0.1% at 3.5 GHz and 5 ps, so every frequency is read back through tan.
+let time_step = 5e-12
 
 * run state, kept in the constants plot
 let target = 3.49125
@@ -158,7 +167,8 @@ foreach temp_c -40 125
         echo "drift bench: no oscillation in a search run at $temp_c C, no figures printed"
         quit 1
       end
-      let f_mid[8*stage + first + $slot] = 8/period/1e9
+      let f_read = 8/period
+      let f_mid[8*stage + first + $slot] = tan(pi*f_read*time_step)/(pi*time_step)/1e9
     end
     let runs = runs + 1
 
@@ -237,7 +247,8 @@ foreach temp_c -40 125
       echo "drift bench: no oscillation in an edge run at $temp_c C, no figures printed"
       quit 1
     end
-    let f_edge[4*stage + $slot] = 8/period/1e9
+    let f_read = 8/period
+    let f_edge[4*stage + $slot] = tan(pi*f_read*time_step)/(pi*time_step)/1e9
   end
   let stage = stage + 1
 end
@@ -268,6 +279,11 @@ echo "f_high_cold_ghz = $&f_high_cold_ghz"
 echo "f_low_hot_ghz = $&f_low_hot_ghz"
 echo "f_high_hot_ghz = $&f_high_hot_ghz"
 echo "margin_mhz = $&margin_mhz"
+
+* CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
+* figure in a vector. The line has no %, *, square brackets, braces or >, which ngspice
+* rewrites in a shell command.
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 
 .end
