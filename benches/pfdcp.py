@@ -32,10 +32,15 @@ TAU = 25e-9
 # closed loop, judged over its last CYCLES cycles
 FIRST_EDGE = 2e-9
 STOP = FIRST_EDGE + 80 * PERIOD + PERIOD / 2
-WANDER_LIMIT = 5e-12
+
+# Lock at the end: the mean delay of the last 16 cycles may differ from that of the 16 before by
+# DRIFT_LIMIT, and no delay may lie further than WANDER_LIMIT from another. Single cycles read up
+# to 4 ps off where the reference and fb edges coincide, which is the time grid and not the loop.
+DRIFT_LIMIT = 1e-12
+WANDER_LIMIT = 10e-12
 
 # open-loop runs that find the fb delay of zero net pump charge, read after the first few cycles
-BALANCE_LAGS = (0.0, 250e-12)
+BALANCE_LAGS = (-100e-12, 0.0)
 BALANCE_CYCLES = 16
 BALANCE_SKIP = 6
 # capacitance on ctrl (C2, varactors and wires, 5.2 pF) over C1 (90 pF)
@@ -265,9 +270,9 @@ def main():
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
     # a spur read from a loop that is not in lock means nothing
-    if result["wander_ps"] > WANDER_LIMIT * 1e12:
-        raise BenchError(f"the delay wanders by {result['wander_ps']:.1f} ps over the last {CYCLES} cycles, "
-                         f"so the loop has not settled")
+    if abs(result["offset_drift_ps"]) > DRIFT_LIMIT * 1e12 or result["wander_ps"] > WANDER_LIMIT * 1e12:
+        raise BenchError(f"the delay drifts by {result['offset_drift_ps']:.2f} ps and wanders by "
+                         f"{result['wander_ps']:.1f} ps over the last {CYCLES} cycles, so the loop has not settled")
     if result["ctrl_low_v"] < WINDOW[0] or result["ctrl_high_v"] > WINDOW[1]:
         raise BenchError(f"ctrl left the window ({result['ctrl_low_v']:.3f} to {result['ctrl_high_v']:.3f} V)")
     if result["wide_v"] > vdd / 2:
