@@ -52,5 +52,9 @@ echo "bias_vmid = $&vmid"
 echo "bias_vfloor = $&vfloor"
 echo "bias_power_mw = $&pwon"
 echo "bias_startup_ns = $&ton"
+
+* CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
+* figure in a vector. The line avoids %, [ and > because ngspice rewrites them here.
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 .end

@@ -363,5 +363,9 @@ meas tran wfb max v(wide) from=4.3u to=4.6u
 echo "bwc_fallback_wide = $&wfb"
 meas tran c1 find v(ctrl) at=0.6u
 echo "bwc_ctrl_at_lag_end = $&c1"
+
+* CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
+* figure in a vector. The line avoids %, [ and > because ngspice rewrites them here.
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 .end
