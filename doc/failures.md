@@ -93,3 +93,27 @@ The detector's start state after the operating point had UP set, so the first fb
 ## The lock bench ran out of its 60 minutes in CI
 
 The first full CI run on a clean clone ran the lock bench while the rest of the machine was busy with other simulations. Its preset search (up to four open-loop runs of 150 ns, one after another) and the 2.2 µs closed-loop run together passed the bench's 60-minute limit, and signoff reported the three lock rows as not measured. The closed-loop run alone had taken about 51 minutes of CPU in the bring-up harness on the same loaded machine. The preset search is now one open-loop run of 120 ns with two oscillator copies at 0.58 and 0.70 V, and ctrl is interpolated between them, which saves about five minutes. The closed-loop run itself is unchanged.
+
+## The source-switched pump kept the controller wide in lock
+
+The first pump switched its current sources at their sources, so those nodes shared charge with ctrl at every edge. In lock at typical fb lagged by 210 ps, UP lasted 254 ps longer than DN each cycle, and ctrl carried a 46 mV spike. Because 254 ps is more than the Δθ blanking, Δθ fired every cycle, V_B stayed at 0.335 V and `wide` stayed asserted (lock run on a clean clone of the first loop). The pump now keeps both sources on and steers each between ctrl and a dump node that a follower holds at ctrl, with interlocked switch drives. Its block bench gives a static offset of 11, 16 and 17 ps at typical, slow and fast.
+
+## Transmission-gate steering floated the source node
+
+The first rebuilt pump steered each source through CMOS transmission gates driven by one complementary pair that crossed at mid-rail. With ctrl near 0.57 V both gates were off at the crossing, so the source node floated and charged, and the static offset was 32, 166 and 207 ps at 0.57, 0.30 and 0.84 V (typical). Each source is now steered by single-polarity switches (PMOS for push, NMOS for pull), which act as cascodes at the end of the window where they cannot be fully on, and the pairs are interlocked.
+
+## The interlocked drive was too slow for the pulses in lock
+
+In lock the detector's pulses last about 175 ps at half supply. With three-device stacks in the interlocked drive, the push pair's dump switch never turned off (its gate reached only 0.36 V), so push current split between ctrl and the dump node and left 3.4 to 4.8 fC a cycle at zero skew, over 130 ps of offset. The cal device came out of the interlocked stacks, since the interlock already holds them in cal, and the remaining stacks were shortened.
+
+## Detector outputs loaded unevenly by the steering gates
+
+Large steering gates on up and upb slowed the detector's up edge to about 100 ps and put it 27 ps behind dn. Local input inverters balanced the load but made push start from upb and pull from dn, which was worse. The steering gates are now driven straight from the detector with small loads, and push is trimmed against pull with one device each.
+
+## Charge integrals at default tolerances were meaningless
+
+With trap at default tolerances and a 1 ns step limit, the pump bench's charge integral gave slopes of −50 to +210 µA against skew at the fast corner. With `trtol=1 reltol=1e-4` the figures agree with gear at 5 ps steps to 0.001 fC on a single-pump deck, for twice the CPU.
+
+## Sampled loop lost half a degree to badly scaled coefficients
+
+Sampling the linear loop with a small gain in seconds through `control.sample_system(..., method="impulse")` moved the phase margin by about 0.4°. The linear model now counts time in reference periods and takes the gain out before sampling, and agrees with an alias sum of the continuous loop for gains from 10⁻³ to 4·10⁸.
