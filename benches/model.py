@@ -382,8 +382,8 @@ def loop_filter(values):
     return {"r_filter": r_narrow, "r_filter_wide": r_wide, "c1": c1, "c2": c2}
 
 
-def detector(vectors, vdd, charge_vb, charge_current, c_bw):
-    """Reset overlap from UP and DN, and the blanking that gives the V_B steps with the DC charge current."""
+def detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw):
+    """Reset overlaps from UP and DN, and the blankings that give each V_B step with the DC charge current."""
     time = vectors["time"]
     level = vdd / 2
     overlaps, rows = [], []
@@ -406,16 +406,21 @@ def detector(vectors, vdd, charge_vb, charge_current, c_bw):
     if not np.all(steps > max(10 * abs(kick), 1e-3)):
         raise BenchError(f"a detector lead charges C_BW by only {np.min(steps) * 1e3:.2f} mV, inside the blanking")
     currents = np.interp(charging[:, 3], charge_vb, charge_current)
+    return np.asarray(overlaps), blocks.blanking(charging[:, 1], steps, currents, c_bw)
+
+
+def detector(vectors, vdd, charge_vb, charge_current, c_bw):
+    """Reset overlap and blanking for the model."""
     # At the slow corner the steps grow faster with the lead than the DC current says, so the two
-    # leads disagree. The mean is kept, and the spread is printed.
-    estimates = blocks.blanking(charging[:, 1], steps, currents, c_bw)
+    # leads disagree. The mean is kept, and the bench prints the spread.
+    overlaps, estimates = detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw)
     blank, reset = float(np.mean(estimates)), float(np.mean(overlaps))
     if np.ptp(estimates) > 300e-12:
         raise BenchError(f"the blanking reads {np.min(estimates) * 1e12:.0f} to {np.max(estimates) * 1e12:.0f} ps "
                          "over the leads")
     if not (10e-12 < blank < 600e-12 and 10e-12 < reset < 600e-12):
         raise BenchError(f"detector: blanking {blank * 1e12:.0f} ps, reset overlap {reset * 1e12:.0f} ps")
-    return {"reset_delay": reset, "blanking": blank}, float(np.ptp(estimates))
+    return {"reset_delay": reset, "blanking": blank}
 
 
 def measure(settings, folder):
@@ -454,7 +459,9 @@ def measure(settings, folder):
     swept["r_bw"] = r_bw
     names = [f"{part}_{mode}_{label}" for part in ("re", "im") for mode in ("narrow", "wide") for label in ("high", "low")]
     filtered = loop_filter(blocks.read_figures(results["filter"][1], names))
-    detected, spread = detector(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"], control["c_bw"])
+    detected = detector(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"], control["c_bw"])
+    spread = np.ptp(detector_estimates(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"],
+                                       control["c_bw"])[1])
 
     parameters = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=RATIO,
                       tuning={code: {"ctrl": [float(v) for v in curve["ctrl"]],
