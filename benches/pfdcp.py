@@ -34,10 +34,11 @@ FIRST_EDGE = 2e-9
 STOP = FIRST_EDGE + 80 * PERIOD + PERIOD / 2
 
 # Lock at the end: the mean delay of the last 16 cycles may differ from that of the 16 before by
-# DRIFT_LIMIT, and no delay may lie further than WANDER_LIMIT from another. Single cycles read up
-# to 4 ps off where the reference and fb edges coincide, which is the time grid and not the loop.
+# DRIFT_LIMIT, and no delay may lie further than WANDER_LIMIT from another. Single fb edges come up
+# to 9 ps late where the reference and fb edges lie within about 40 ps, while the edges on either
+# side stay put. That is the time grid and not the loop, so the bound on single cycles is loose.
 DRIFT_LIMIT = 1e-12
-WANDER_LIMIT = 10e-12
+WANDER_LIMIT = 20e-12
 
 # open-loop runs that find the fb delay of zero net pump charge, read after the first few cycles
 BALANCE_LAGS = (-100e-12, 0.0)
@@ -169,7 +170,9 @@ def balance(settings, folder, vdd):
     """
     stop = FIRST_EDGE + BALANCE_CYCLES * PERIOD + PERIOD / 2
     points = []
-    for index, lag in enumerate(BALANCE_LAGS):
+
+    def charge_slope(lag):
+        index = len(points)
         vectors = run_ngspice(deck(settings, 0.0, lag, stop), folder, f"balance{index}")
         time = vectors["time"]
         ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)[BALANCE_SKIP:]
@@ -184,13 +187,25 @@ def balance(settings, folder, vdd):
         points.append((lag, delay, slope))
         print(f"balance_delay{index}_ps = {delay * 1e12:.3f}")
         print(f"balance_slope{index}_mv_per_us = {slope * 1e-3:.4f}")
-    (lag0, delay0, slope0), (lag1, delay1, slope1) = points
-    if not slope1 > slope0:
-        raise BenchError("the pump's net charge does not rise with the fb delay")
-    target = delay0 - slope0 * (delay1 - delay0) / (slope1 - slope0)
-    if abs(target) > PERIOD / 4:
-        raise BenchError(f"the pump balances only at {target * 1e12:.0f} ps of delay")
-    return lag0 + target - delay0, target
+
+    def crossing(first, second):
+        (lag0, delay0, slope0), (lag1, delay1, slope1) = first, second
+        if not (slope1 - slope0) * (delay1 - delay0) > 0:
+            raise BenchError("the pump's net charge does not rise with the fb delay")
+        target = delay0 - slope0 * (delay1 - delay0) / (slope1 - slope0)
+        if abs(target) > PERIOD / 4:
+            raise BenchError(f"the pump balances only at {target * 1e12:.0f} ps of delay")
+        return lag0 + target - delay0, target
+
+    # The charge is not quite linear in the delay, so a third run at the first estimate is paired
+    # with whichever of the first two lies on the other side of the balance.
+    for lag in BALANCE_LAGS:
+        charge_slope(lag)
+    charge_slope(crossing(*points)[0])
+    third = points[2]
+    opposite = [point for point in points[:2] if point[2] * third[2] < 0]
+    partner = min(opposite or points[:2], key=lambda point: abs(point[1] - third[1]))
+    return crossing(partner, third)
 
 
 def pulse_widths(time, signal, level, start, end):
