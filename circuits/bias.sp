@@ -36,7 +36,7 @@ XCMD vmid vss cap_cmim w=30u l=30u ; 1.35 pF, quiet vmid
 
 * floor of V_B, replica of the pump's vb device at a quarter scale
 * The follower lifts the replica's drain to about mid-window, where the pump's device works.
-XPOF fdrain pgate vdd vdd sg13_lv_pmos w=2.55u l=1u ; sets the floor, 26 uA in the pump at typical for the DC Kvco
+XPOF fdrain pgate vdd vdd sg13_lv_pmos w=2.8u l=1u ; sets the floor, 27.7 uA in the pump at typical, fallback margin at fast
 XNFR fdrain vfloor vss vss sg13_lv_nmos w=12u l=2u ng=3 ; a quarter of the pump device
 XNFF vdd fdrain vfloor vss sg13_lv_nmos w=2u l=0.5u ; level shift about 0.3 V
 XRFL vfloor vss vss rppd w=0.5u l=110u ; follower load, 10 uA

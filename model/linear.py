@@ -4,7 +4,7 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
-from model.tuning import centre_code, tunings
+from model.tuning import centre_code, search_codes, tunings
 
 
 def open_loop(params, current, resistance, kvco):
@@ -69,8 +69,9 @@ def mode_settings(params, mode):
 
 
 def window_kvco(params):
-    """Every local DC slope of every code's curve over the ctrl window."""
-    slopes = np.concatenate([tuning.window_slopes(params.window) for tuning in tunings(params).values()])
+    """Every local DC slope over the ctrl window of each code that the bank search can leave the loop on."""
+    curves = tunings(params)
+    slopes = np.concatenate([curves[code].window_slopes(params.window) for code in search_codes(params)])
     if slopes.size == 0 or np.any(slopes <= 0):
         raise ValueError("a tuning curve has no rising segment in the window")
     return slopes

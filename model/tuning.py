@@ -53,3 +53,13 @@ def centre_code(params, frequency=None):
     centre = float(np.mean(params.window))
     distance = {code: abs(tuning.ctrl_for(frequency) - centre) for code, tuning in tunings(params).items()}
     return min(distance, key=distance.get)
+
+
+def search_codes(params, frequency=None):
+    """The codes that the bank search can leave the loop on: the centre code and its two neighbours.
+
+    The search keeps the nearer of two bracketing codes, so a target near a code boundary can end on
+    either neighbour, and an acquisition timeout steps once to the neighbour that ctrl points to.
+    """
+    centre = centre_code(params, frequency)
+    return [code for code in (centre - 1, centre, centre + 1) if code in tunings(params)]

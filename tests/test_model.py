@@ -9,6 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from model import LoopParameters, Loop, figures, phase_step_response, relock_time
+from model.tuning import search_codes
 from model.divider import SPREAD_BOTTOM, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
 from model.linear import linear_figures, lock_kvco, margins, mode_settings, open_loop
 from model.runs import cycle_frequencies, settled_loop, spread_depth_pct
@@ -79,15 +80,21 @@ def test_more_kvco_gives_more_bandwidth(nominal):
     assert high["bw_adaptive_mhz"] > low["bw_adaptive_mhz"] * 1.3
 
 
-def test_the_worst_margin_comes_from_the_flattest_code_segment(nominal):
-    # flatten the bottom of code 7 only; the fallback margin must fall
-    data = nominal.as_dict()
-    curve = data["tuning"]["7"]
+def flattened_bottom(params, code):
+    data = params.as_dict()
+    curve = data["tuning"][str(code)]
     frequency = np.array(curve["frequency"])
     frequency[0] = frequency[1] - 0.3 * (frequency[1] - frequency[0])
     curve["frequency"] = frequency.tolist()
-    flattened = LoopParameters(**data)
-    assert linear_figures(flattened)["pm_fallback_deg"] < linear_figures(nominal)["pm_fallback_deg"] - 2
+    return LoopParameters(**data)
+
+
+def test_the_worst_margin_comes_from_the_flattest_segment_of_a_searched_code(nominal):
+    # code 3 holds 3.5 GHz at the window centre, so the search can leave the loop on 2, 3 or 4
+    assert search_codes(nominal) == [2, 3, 4]
+    reference = linear_figures(nominal)["pm_fallback_deg"]
+    assert linear_figures(flattened_bottom(nominal, 4))["pm_fallback_deg"] < reference - 2
+    assert linear_figures(flattened_bottom(nominal, 7))["pm_fallback_deg"] == pytest.approx(reference)
 
 
 # divider word
