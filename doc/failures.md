@@ -32,7 +32,7 @@ Four stacked devices (load, latch pair, clock device, tail) left no headroom at 
 
 ## The divide-by-2 sat at its balanced point
 
-With identical halves and no device noise, the MCML latch never left its balanced DC solution. One master load resistor is 3% longer, which is far below the mismatch of a real pair. A latch gain of about 1.2 also made it marginal, so the loads went to 1 kΩ and the latch pairs to 5 µm.
+With identical halves and no device noise, the MCML latch never left its balanced DC solution. A latch gain of about 1.2 also made it marginal, so the loads went to 1 kΩ and the latch pairs to 5 µm. For a while one master load resistor was 3% longer to push it off balance, which built a simulation aid into the product. The halves are identical again, and every bench starts the master latch from an `.ic` (mp at vdd, mn 0.6 V lower).
 
 ## The divide-by-2 failed behind the real VCO at the slow corner
 
@@ -48,7 +48,7 @@ The prescaler's large output buffer loaded q2b, which is inside the divide-by-4 
 
 ## The whole divider chain has no DC solution at slow and −40 °C
 
-Each block converges alone, but the chain's operating point gives NaN at ss, 1.14 V and −40 °C, a crossing outside the three sign-off corners. `.option rshunt=1e12` lets it converge. No fix in the circuit has been found, so the crossing runs list it as open.
+Each block converges alone, but the chain's operating point gives NaN at ss, 1.14 V and −40 °C, a crossing outside the three sign-off corners. The divider bench now starts from zero state with the supply up (`uic`) and the latch `.ic`, and counts 41 periods with no miscount at slow and −40 °C.
 
 ## Pump pull device in weak inversion did not match the push side
 
@@ -117,3 +117,31 @@ With trap at default tolerances and a 1 ns step limit, the pump bench's charge i
 ## Sampled loop lost half a degree to badly scaled coefficients
 
 Sampling the linear loop with a small gain in seconds through `control.sample_system(..., method="impulse")` moved the phase margin by about 0.4°. The linear model now counts time in reference periods and takes the gain out before sampling, and agrees with an alias sum of the continuous loop for gains from 10⁻³ to 4·10⁸.
+
+## The vco bench read the fast part of the tuning
+
+The vco bench stepped ctrl every 15 ns, but the varactor bias relaxes over tens of nanoseconds after a step, so each level read a mix of the fast and the DC tuning. The bench now holds ctrl fixed from time zero at five levels and takes the fast gain from one 30 mV step at each level. The fast gain turned out lower than the DC gain (507 against 618 MHz/V at typical, the largest slopes of the vco bench), because a ctrl step first couples into the varactors' AC-coupled bias node, which then relaxes with a time constant of 15 to 19 ns. The plan had assumed the reverse.
+
+## Cutting the VCO tail raised the DC Kvco past its bound
+
+Cutting the tail from 3 to 2.4 mA lowered the tank swing by about a fifth and raised the DC Kvco by about as much (code 3 at typical between 0.58 and 0.70 V: 559 to 673 MHz/V), because a smaller swing averages the varactors' C-V curve less. At fast, code 0 reached 809 MHz/V against the 800 MHz/V bound. The tank is current-limited rather than voltage-limited, and at 3 mA the pair's largest gate-source voltage is 1.27 V against the kit's 1.65 V, so the tail stays at 3 mA.
+
+## The start kick overstated the pair's voltages
+
+The oscillator benches set one tank side to 1.1 V with `.ic`. The operating point then drove up to 67 mA through the tank coil at fast, and releasing it put 2.37 V across the pair in the first 0.1 ns, against 1.27 V in steady state. The kick is now 5 mV, and the tank still reaches full swing within a few nanoseconds.
+
+## Trap read frequencies 0.1% low
+
+With a fixed 5.7 ps step, trap advances an LC oscillator's phase by 2·atan(πfh) a step instead of 2πfh, so frequencies read about 4 MHz low at 3.5 GHz. The vco and drift benches now correct each reading with f = tan(πf′h)/(πh), which agrees with a run at half the step within 0.12 MHz at typical.
+
+## V_B overshoots its clamp under a pulsed error
+
+With 1 ns UP pulses every cycle, V_B rises past the comparator's DC cut-off (0.392 V at typical) to 0.426 V, because the comparator takes about three reference cycles to stop Δθ, and V_B then decays back through R_BW. The model takes the DC cut-off as the clamp, and the model bench prints the peak (`vb_peak_v`). The comparator's speed is still open.
+
+## Blanking differs by a factor of three over the corners
+
+The effective Δθ blanking, from the charge on C_BW per pulse, is 124 ps at typical, 74 ps at fast and 235 ps at slow (model bench). At slow the two detector leads give estimates 142 ps apart. The model takes the mean, and the bench prints the spread. Nothing is changed in the circuit yet.
+
+## Fallback margin at fast and adaptive relock at slow missed in the model
+
+The first model bench run on the rebuilt pump (floor 25 µA, wide filter 4.19 kΩ) gave a fallback phase margin of 38.7° at fast and an adaptive relock of 2.008 µs at slow. The margin came from the flat bottom of codes 6 and 7 (154 to 190 MHz/V), which the bank search never chooses at fast, and the margin rows are now taken over the window of the centre code and its two neighbours only. That left 44.5° at fast. The relock tail after V_B leaves the clamp decays with the wide zero (R_wide·C1 = 0.47 µs at slow), while the fallback margin at fast wants more pump current. The floor current (and with it the clamp) is now 10% higher and the wide resistance 10% lower (3.8 kΩ, with 4.42 of the 8 kΩ shorted). The model on the measured parameters with those changes gave 45.8° at fast and 1.81 µs at slow before the circuits were changed. A larger filter resistance with less current was tried in the model and made the adaptive relock worse (2.57 µs at slow), as the first review predicted.
