@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). The first transistor loop was then reviewed with its runs (findings L1 to L7), and the updated plan once more (P1 to P7). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A fixed filter zero misses the adaptive relock (2 µs) at the slow corner and the fallback phase margin (45°) at the fast corner with Kvco 20% low.
      - The zero moves with the mode. A switch shorts half of the 8 kΩ rppd while ``wide`` is asserted (``circuits/loop_filter.sp``), and the pump current is made from a reference across rppd so that current times resistance tracks.
-     - ``model`` rows ``relock_adaptive`` at slow and ``phase_margin_fallback`` at fast, and a model test over Kvco ±20%, R and C ±10% and pump current ±10%. Not built yet (no model).
+     - ``model`` rows ``relock_adaptive`` at slow and ``phase_margin_fallback`` at fast (built), and ``tests/test_model.py``, which sweeps Kvco ±20%, R and C ±10% and pump current ±10% on the nominal set and prints the worst margin, bandwidth and relock without judging them.
    * - R2
      - serious
      - A bank of 3.26 to 3.74 GHz at typical misses 3.5875 GHz at slow and 3.4125 GHz at fast, and 1.4 steps of tuning a code leave 2 to 12% overlap.
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before design work began, and a 
      - minor
      - A per-cycle maximum minus minimum of the output frequency reads 0.56% for a 0.4998% triangle, because the MASH moves single cycles.
      - Spread depth is read from the frequency averaged over at least 1 µs.
-     - Spread measurement tests with a triangle plus MASH-like noise of known size. Not built yet.
+     - ``tests/test_spread.py`` (a triangle plus MASH-like noise of known size, a factor of 2, a swapped sign, truncated and garbled input), and the ``model`` rows ``spread_depth_adaptive`` and ``spread_depth_fallback`` (built).
    * - S1
      - serious
      - After the bank search at −40 °C, heating to 125 °C moves the tank about 70 MHz, and a code that tunes only ±60 MHz around vmid runs ctrl out of its window.
@@ -77,3 +77,73 @@ The plan was reviewed against the specification before design work began, and a 
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
      - The settling run must continue until ``wide`` has fallen and V_B is at its floor, judge the last 32 cycles after that, and fail if either never happens.
      - ``settle`` bench at every corner. Not built yet (the rule is written into the pending item ``settle_return_to_floor``). The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
+   * - L1
+     - serious
+     - The source-switched pump shares charge with ctrl at every edge. In lock fb lags 210 ps, UP outlasts DN by 254 ps (more than the Δθ blanking), ctrl carries a 46 mV spike, and V_B never returns to its floor.
+     - Always-on sources steered between ctrl and a dump node held at ctrl by a follower, with interlocked switch drives (``circuits/charge_pump.sp``).
+     - Pump block bench at three corners (static offset 11, 16 and 17 ps), ``pfdcp`` rows with ten samples a corner, and the ``lock`` bench's printed offset, ripple, V_B and ``wide``. ``settle`` is not built yet.
+   * - L2
+     - serious
+     - A model with V_B fixed at the clamp and no varactor bias pole differs from the transistor loop by about 40% of a phase step.
+     - The model steps V_B each cycle (Δθ beyond the blanking, R_BW discharge, clamp, ``wide``) and carries the varactor bias network measured at the corner.
+     - ``agreement_adaptive`` and ``agreement_fallback`` at three corners.
+   * - L3
+     - serious
+     - At the 683 MHz/V bound with a 6.4 clamp ratio the adaptive bandwidth is within 6% of 2 MHz.
+     - The clamp is 5 times the floor current, set from the model's worst case with 10% margin.
+     - ``bandwidth_adaptive`` at three corners.
+   * - L4
+     - minor
+     - A 3% long load resistor in the divide-by-2 built a simulation aid into the product.
+     - The divide-by-2 is symmetric, and every bench starts its master latch from an ``.ic``.
+     - ``divider`` at three corners and at slow and −40 °C, ``vco`` (checks the divide-by-2 behind every code), ``lock``.
+   * - L5
+     - minor
+     - The tank peaks at 1.89 V on thin-oxide devices at fast.
+     - The ``vco`` bench prints the pair's largest drain-source and gate-source voltages. A cut tail raised the DC Kvco past its bound (the tank is current-limited), so the tail stays at 3 mA.
+     - ``vco`` bench figures ``pair_vds_max_v`` and ``pair_vgs_max_v`` at three corners.
+   * - L6
+     - minor
+     - The divider bench has no operating point at slow and −40 °C.
+     - The bench starts from zero state with the supply up.
+     - ``divider`` at slow and −40 °C, run outside CI.
+   * - L7
+     - serious
+     - The ``vco`` bench read the fast part of the tuning, and the pump floor was set for the wrong Kvco.
+     - Fixed-ctrl DC tuning and a small step for the fast gain, in both the ``vco`` and the ``model`` benches. The floor current is set from the DC gain.
+     - ``bandwidth_fallback`` at typical, and the ``vco`` bench's ``kvco_dc_max_mhz_v`` and ``kvco_fast_max_mhz_v``.
+   * - P1
+     - serious
+     - Spread set in adaptive mode keeps V_B at the clamp, and clearing it leaves V_B pinned.
+     - The V_B pin is a level, fallback or (spread_on and locked), evaluated at every strobe.
+     - ``logic`` cases. Not built yet (no logic).
+   * - P2
+     - serious
+     - A stopped reference leaves DN set and ``locked`` high.
+     - A reference watchdog clocked by fb clears ``locked``, sets ``ref_lost``, pins V_B and asserts cal.
+     - ``logic`` case with refclk stopped for 20 µs. Not built yet.
+   * - P3
+     - serious
+     - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
+     - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
+     - Agreement benches (built). ``inlock`` is not built yet.
+   * - P4
+     - serious
+     - The first plan's benches need about 490 core-minutes of CI.
+     - CI is held to 240 core-minutes, and every bench prints its CPU minutes.
+     - One timed CI run with the table of core-minutes by bench in the README.
+   * - P5
+     - minor
+     - With V_B decaying, the adaptive relock comes close to 2 µs.
+     - The relock rows come from the stepped model with V_B's decay.
+     - ``relock_adaptive`` at the slow corner.
+   * - P6
+     - serious
+     - A model with one Kvco a code at vmid misses the flat ends of the curves, where the fallback margin is least.
+     - The model takes each code's whole DC curve, and the margin rows are the worst over the window of the codes the bank search can leave the loop on (the centre code and its neighbours).
+     - ``phase_margin_fallback`` at three corners, and ``tests/test_model.py`` (a flattened segment of a searched code lowers the margin, one of another code does not).
+   * - P7
+     - minor
+     - Separate integer and fraction writes pass through a wrong ratio and lose lock.
+     - The divider word loads atomically through shadow registers and a strobe.
+     - ``logic`` case writing a new ratio in lock. Not built yet.
