@@ -23,7 +23,7 @@ RATIO = 28.0
 WINDOW = (0.30, 0.84)
 CODES = range(8)
 STEP = 1 / (RATIO * F_REF * 50)
-PARALLEL = 2
+PARALLEL = 1
 
 # Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
 # with 16 copies in one matrix. The read window's own drift is checked.

@@ -23,27 +23,30 @@ CYCLES = 32
 WINDOW = (0.30, 0.84)
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# oscillator of code 3 at typical near vmid: DC gain from the fixed-ctrl runs, fast gain on a step
+# oscillator of code 3 at typical near vmid, from the model bench: DC gain from the fixed-ctrl runs,
+# fast gain and its relaxation from a small ctrl step
 VCENTER = 0.57
-KVCO_DC = 444e6
-KVCO_FAST = 562e6
-TAU = 25e-9
+KVCO_DC = 430e6
+KVCO_FAST = 330e6
+TAU = 16e-9
 
 # closed loop, judged over its last CYCLES cycles
 FIRST_EDGE = 2e-9
-STOP = FIRST_EDGE + 80 * PERIOD + PERIOD / 2
+STOP = FIRST_EDGE + 64 * PERIOD + PERIOD / 2
 
 # Lock at the end: the mean delay of the last 16 cycles may differ from that of the 16 before by
-# DRIFT_LIMIT, and no delay may lie further than WANDER_LIMIT from another. Single fb edges come up
-# to 9 ps late where the reference and fb edges lie within about 40 ps, while the edges on either
-# side stay put. That is the time grid and not the loop, so the bound on single cycles is loose.
-DRIFT_LIMIT = 1e-12
+# DRIFT_LIMIT. The loop starts within a few ps of its offset and settles towards it at 0.5 MHz, so a
+# locked loop still moves 1 to 2 ps in that time, and the spur does not depend on it. No delay may
+# lie further than WANDER_LIMIT from another. Single fb edges come up to 9 ps late where the
+# reference and fb edges lie within about 40 ps, while the edges on either side stay put. That is
+# the time grid and not the loop, so the bound on single cycles is loose.
+DRIFT_LIMIT = 5e-12
 WANDER_LIMIT = 20e-12
 
 # open-loop runs that find the fb delay of zero net pump charge, read after the first few cycles
 BALANCE_LAGS = (-100e-12, 0.0)
-BALANCE_CYCLES = 16
-BALANCE_SKIP = 6
+BALANCE_CYCLES = 12
+BALANCE_SKIP = 4
 # capacitance on ctrl (C2, varactors and wires, 5.2 pF) over C1 (90 pF)
 SHARE = 5.2 / 90
 
