@@ -24,7 +24,9 @@ F_REF = 125e6
 RATIO = 28
 F_TARGET = RATIO * F_REF
 PERIOD = 1 / F_REF
-STEPS_PER_CYCLE = 50
+# At typical, 30 steps a cycle gave error_pct within 0.9 points of 50 steps, for two thirds of the CPU.
+# The oscillator copies that give the preset take the same step, so their trap offset matches the loop's.
+STEPS_PER_CYCLE = 30
 STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
 STOP = 0.5e-6
 PHASE_STEP = 1e-9
