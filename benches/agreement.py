@@ -34,6 +34,7 @@ WINDOW = (0.30, 0.84)
 
 # start-up, as in the lock bench
 FIRST_FB = 30e-9
+START_STOPS = (40e-9, 90e-9, 150e-9)
 KICK = 0.1
 LATCH_SPLIT = 0.6
 
@@ -201,18 +202,24 @@ def loop_deck(settings, code, ctrl, floor, mode, edges, stop, title):
 
 
 def first_feedback(settings, folder, code, ctrl, floor, mode):
-    stop = FIRST_FB + 1.25 * PERIOD
-    vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, floor, mode, [], stop, "start-up"), folder, "start")
-    edges = blocks.crossing(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2, True, FIRST_FB)
-    if edges > stop:
-        raise BenchError("no fb edge after start-up")
-    return edges
+    """The first fb edge after FIRST_FB, with the reference held low. The oscillator starts near 50 ns
+    at the slow corner, so a longer run follows when a run shows no edge."""
+    for stop in START_STOPS:
+        vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, floor, mode, [], stop, "start-up"),
+                                       folder, "start")
+        edges = measure.crossings(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2)
+        edges = edges[edges > FIRST_FB]
+        if edges.size:
+            return edges[0]
+    raise BenchError(f"the divider gave no fb edge by {START_STOPS[-1] * 1e9:.0f} ns")
 
 
 def reference_edges(first):
     """Reference edge times of the run, later by the phase step from STEP_EDGE on; the last one leaves
     half a period before the stop so that its fb edge is in the record."""
     count = int(math.floor((STOP - PERIOD / 2 - PHASE_STEP - first) / PERIOD)) + 1
+    if count < STEP_EDGE + 10:
+        raise BenchError(f"the first reference edge at {first * 1e9:.0f} ns leaves too few cycles after the step")
     return [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(count)]
 
 
