@@ -518,7 +518,8 @@ def main():
                         help="go on to the whole transistor loop and compare it with the model")
     args = parser.parse_args()
     if args.agreement:
-        raise BenchError("the agreement runs are not built yet")
+        from benches.agreement import main as agreement
+        sys.exit(agreement(args.agreement))
     try:
         settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                     "dir": os.environ["SIGNOFF_DIR"], "vdd": os.environ["SIGNOFF_VDD"],
