@@ -20,7 +20,10 @@ F_REF = 125e6
 RATIO = 28
 F_TARGET = RATIO * F_REF
 STEP = 1 / (F_TARGET * 50)
-STOP = 2.2e-6
+# On the steered pump the loop holds within 20 ppm by 1.2 us (16 ppm and 4 ps over the 32 cycles
+# before 1.2 us in a longer run at typical), and the whole loop costs 40 to 45 CPU-minutes a
+# microsecond on a loaded machine, so the run stops at 1.5 us.
+STOP = 1.5e-6
 # power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 30 ns
 PRESET_STOP = 120e-9
 PRESET_READ = 90e-9
