@@ -17,12 +17,12 @@ XM2 outn outp tail vss sg13_lv_nmos w=20u l=0.13u ng=10 $ 1.5 mA each, starts at
 * centre-tapped tank
 XLP vdd outp vss coil_tank
 XLN vdd outn vss coil_tank
-XCF outp outn cap_cmim w=16.3u l=16.3u $ sets the top code near 3.74 GHz
+XCF outp outn cap_cmim w=16.3u l=16.3u $ sets code 0 near 3.73 GHz at vmid
 
 * The tank sits at vdd, so the varactors hang on it through coupling caps and
 * their source, drain and well are biased lower (vbv) to centre the tuning on vmid.
-XV1 vsp ctrl vsp vsp sg13_lv_pmos w=48u l=1u ng=24 $ about 550 MHz/V at vmid
-XV2 vsn ctrl vsn vsn sg13_lv_pmos w=48u l=1u ng=24 $ about 550 MHz/V at vmid
+XV1 vsp ctrl vsp vsp sg13_lv_pmos w=48u l=1u ng=24 $ DC Kvco 430 to 670 MHz/V at vmid over the codes
+XV2 vsn ctrl vsn vsn sg13_lv_pmos w=48u l=1u ng=24 $ DC Kvco 430 to 670 MHz/V at vmid over the codes
 XCVP outp vsp cap_cmim w=32.6u l=32.6u $ 2.7x varactor maximum
 XCVN outn vsn cap_cmim w=32.6u l=32.6u $ 2.7x varactor maximum
 XRVP vsp vbv vss rppd w=0.5u l=5.4u $ 3 kohm, about 11 ns from start-up and 25 ns after a ctrl step through vbv
