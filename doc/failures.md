@@ -145,3 +145,27 @@ The effective Δθ blanking, from the charge on C_BW per pulse, is 124 ps at typ
 ## Fallback margin at fast and adaptive relock at slow missed in the model
 
 The first model bench run on the rebuilt pump (floor 25 µA, wide filter 4.19 kΩ) gave a fallback phase margin of 38.7° at fast and an adaptive relock of 2.008 µs at slow. The margin came from the flat bottom of codes 6 and 7 (154 to 190 MHz/V), which the bank search never chooses at fast, and the margin rows are now taken over the window of the centre code and its two neighbours only. That left 44.5° at fast. The relock tail after V_B leaves the clamp decays with the wide zero (R_wide·C1 = 0.47 µs at slow), while the fallback margin at fast wants more pump current. The floor current (and with it the clamp) is now 10% higher and the wide resistance 10% lower (3.8 kΩ, with 4.42 of the 8 kΩ shorted). The model on the measured parameters with those changes gave 45.8° at fast and 1.81 µs at slow before the circuits were changed. A larger filter resistance with less current was tried in the model and made the adaptive relock worse (2.57 µs at slow), as the first review predicted.
+
+## The spur bench's charge tolerance hid the offset
+
+With ngspice's default chgtol (10 fC), the open-loop balance of the source-switched pump read 187 ps and the closed loop settled at 193 ps, against 166 ps with 20 ps steps, reltol 1e-4 and chgtol 0.1 fC. One picosecond of offset is worth only about 20 aC a cycle at the fallback current, so the truncation check let the pump's spikes through as error. The bench sets chgtol=1e-15, which agrees within 0.3 ps at twice the cost.
+
+## The phase-domain divider ran 2.3 ppm fast
+
+The first phase-domain model wrote 2π as 6.2832, so at fixed ctrl its fb period was 7.99998 ns and the phase walked 2 ps a microsecond. It now uses ngspice's `pi`.
+
+## fb edges from a function of time had no breakpoints
+
+A behavioural fb edge gives ngspice no breakpoint, so with 200 ps steps single cycles read the delay 4 ps off. A marker source now places breakpoints 80 ps either side of each expected fb edge, which cuts the error to about 1 ps. Where the reference and fb edges coincide, single edges still come up to 9 ps late, so the spur bench judges lock on the mean drift and gives single cycles a loose bound.
+
+## The fallback loop took 2.7 µs to reach its offset
+
+Started on an fb edge, the fallback loop needed 2.7 µs to settle at the first pump's 193 ps offset. The spur bench now starts at the delay of zero net pump charge found by short open-loop runs, with a third run at the first estimate because two runs extrapolated badly when the balance lay outside their bracket.
+
+## The agreement runs are not in lock at the step
+
+The agreement benches start the whole transistor loop on an fb edge with ctrl preset from fixed-ctrl oscillator copies. In the loop the oscillator runs 0.4 to 1.2% below those copies at the same mean ctrl, because ctrl carries 44 mV at twice the tank frequency and the swing takes about 200 ns to settle from power-up. At the 1 ns step, near 200 ns, the loop is still 0.6 to 0.9% off in frequency and 1.4 ns off in phase, so most of the response is frequency acquisition, and the model and the transistors differ by 16 to 71% of the step. In adaptive mode the pump's push current also falls far short for about 250 ns after power-up and while V_B rises, most likely because the replica amplifier slews the push gate's 2 pF slowly. Neither is fixed yet.
+
+## The detector started with DN set
+
+Under `uic` the detector starts with DN asserted, which pulls ctrl down until the first reference edge. The agreement bench presets the detector's set nodes high so that it starts reset.
