@@ -1,6 +1,6 @@
 # Kentri
 
-Kentri is a spread-spectrum LC clock generator IP in IHP SG13G2 (1.2 V, −40 to 125 °C) for the transmit side of 7 Gb/s serial lanes. A type-II charge-pump PLL multiplies a 125 MHz reference by 28 to give a 3.5 GHz half-rate clock, and a second-order MASH on a 12-to-16 divider lowers the ratio along a 31.25 kHz triangle for a 0.5% down-spread. Its technique is an adaptive bandwidth controller: while the detector sees a large phase error, a Δθ pulse charges C_BW and raises the pump bias V_B, so the pump current and the bandwidth rise and half of the filter resistor is shorted to move the zero with them. Once the error is small, V_B falls back through R_BW to a floor. A register bit (fallback) pins V_B at that floor.
+Kentri is a spread-spectrum LC clock generator IP in IHP SG13G2 (1.2 V, −40 to 125 °C) for the transmit side of 7 Gb/s serial lanes. A type-II charge-pump PLL multiplies a 125 MHz reference by 28 to give a 3.5 GHz half-rate clock, and a second-order MASH on a 12-to-16 divider lowers the ratio along a 31.25 kHz triangle for a 0.5% down-spread. Its technique is an adaptive bandwidth controller: while the detector sees a large phase error, a Δθ pulse charges C_BW and raises the pump bias V_B, so the pump current and the bandwidth rise and 4.4 kΩ of the 8 kΩ filter resistor is shorted to move the zero with them. Once the error is small, V_B falls back through R_BW to a floor. A register bit (fallback) pins V_B at that floor.
 
 ```
  refclk ──► pfd ──up/dn──► charge_pump ──► loop_filter ──ctrl──► vco ──► output_buffer ──► ckout_p/n
@@ -15,28 +15,81 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-All figures below are from the schematic: transistor netlists with the kit's junction estimates and estimated wire loads, and no layout. The `lock` figures come from the lock bench run of the CI check on a clean clone (`.ci/run`, 2026-12-20, commit 4500bd6, whose circuits and benches the submitted commit keeps unchanged); the other benches' figures come from the same run. Rows of the specification that have no figure yet are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure is from the CI check on a clean clone (`.ci/run`, 2026-12-21, commit cd7fa7f) unless the text names another run. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 1.09 ppm | typical | `lock` |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 0.28 ps | typical | `lock` |
-| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` |
-| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.260 GHz (worst, fast) | all three | `vco` |
-| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.767 GHz (worst, slow) | all three | `vco` |
-| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 243% (worst, slow) | all three | `vco` |
-| `kvco_bound`, largest Kvco | at most 800 MHz/V | 683 MHz/V (worst, fast) | all three | `vco` |
-| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 396 mV (worst, fast) | all three | `vco` |
-| `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 41 a corner | all three | `divider` |
-| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 39.2 MHz (worst, slow) | all three | `drift` |
+| Row | Limit | Worst figure | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 6.04 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 1.47 ps | typical | `lock` | schematic |
+| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
+| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.264 GHz | fast | `vco` | schematic |
+| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.776 GHz | slow | `vco` | schematic |
+| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 245.6% | slow | `vco` | schematic |
+| `kvco_bound`, largest DC or fast-step Kvco | at most 800 MHz/V | 668.3 MHz/V | fast | `vco` | schematic |
+| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 396.3 mV | fast | `vco` | schematic |
+| `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 40 to 42 a corner | all three | `divider` | schematic |
+| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 43.2 MHz | slow | `drift` | schematic |
+| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.9 dBc (ten samples a corner, −80.9 to −84.9) | slow | `pfdcp` | schematic with mismatch |
+| `phase_margin_fallback` | at least 45° | 46.0° | fast | `model` | model |
+| `phase_margin_adaptive` | at least 45° | 47.6° | fast | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.546 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.771 MHz | slow | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.848 µs | fast | `model` | model |
+| `relock_fallback` | at most 8 µs | 3.856 µs | fast | `model` | model |
+| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4918 to 0.4919% | all three | `model` | model |
+| `spread_depth_fallback` | 0.45 to 0.55% | 0.4970 to 0.4986% | all three | `model` | model |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 40.1% (missed; 16.5% at slow, 28.1% at fast) | typical | `agreement_fallback` | model against schematic |
+| `agreement_adaptive` | at most 20% | 70.7% (missed; 41.6% at typical, 67.7% at fast) | slow | `agreement_adaptive` | model against schematic |
 
-The lock run simulated 275 transistors of the IP for 2.2 µs of loop time in 48 minutes of one core (47.5 as printed), including its preset and start-up runs, with V_B at 0.33 V and wide still asserted at the end. The plots were made from bench runs by `scripts/plots.py`: `doc/lock_typical.png` from a run of the lock bench at typical (bring-up harness, ctrl preset given directly, the same circuit and start) and `doc/tuning_typical.png` from the vco bench at typical in the CI run.
+In lock at typical the loop settles with fb 9.2 ps ahead of the reference, with V_B at 0.364 V and `wide` still asserted at 1.5 µs (lock bench, same run, 294 transistors, 72.5 CPU-minutes). ctrl moves 41 mV peak-to-peak within a reference cycle. The agreement runs' waveforms show about 44 mV on ctrl at twice the tank frequency, which the varactors put there, while the pump disturbs ctrl by at most 2.2 mV in its block bench. The spur bench has no tank, so it does not see that ripple. V_B falls back through R_BW with a time constant of about 2.9 µs, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 
-![Lock transient at typical](doc/lock_typical.png)
+The two agreement rows are missed on their first attempt. The transistor loop is still acquiring when the 1 ns step comes, because its ctrl preset from fixed-ctrl oscillator copies leaves it 0.4 to 1.2% slow. Its oscillator gain near the lock point also reads about 1.5 times the model's four-point curve, and in adaptive mode the pump's push current lags V_B for about 250 ns after power-up and while V_B rises. `signoff/pending` gives the figures.
 
-![VCO tuning at typical](doc/tuning_typical.png)
+### Charge pump
 
-Random jitter, phase noise, spur, power and the loop's phase margin and relock times have no figures yet. Random jitter and phase noise will be estimates from `.noise` and the oscillator's impulse sensitivity function, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. The block bench (`benches/blocks/charge_pump.sp`, run through signoff at the three corners on commit d362660, schematic, no mismatch) finds the static offset as the reference-to-fb skew of zero net charge with ctrl held at 0.30, 0.57 and 0.84 V. The floor device was widened by 10% after that run (commit 4b3f84f), and the model bench of the CI run reads 27.4, 26.5 and 28.4 µA at the floor and 141, 132 and 152 µA at the clamp at typical, slow and fast.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| Static offset, worst over ctrl (ps) | 11.4 | 15.9 | 17.0 |
+| UP/DN mismatch, worst of floor and clamp (%) | 1.31 | 1.99 | 2.09 |
+| UP − DN width in lock (ps) | 11.8 | 20.5 | 18.8 |
+| ctrl disturbance a cycle (mV peak-to-peak) | 1.24 | 2.23 | 1.49 |
+| Floor and clamp current at ctrl = 0.57 V (µA) | 25 and 136 | 24 and 128 | 27 and 150 |
+
+With mismatch the offset grows. In the `pfdcp` samples of the CI run fb settles 6 to 29 ps early at typical, 24 to 52 ps early at slow and from 12 ps early to 5 ps late at fast, with ctrl ripple of 0.56 to 0.80 mV peak-to-peak and the spur at −80.9 to −84.9 dBc. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+
+### Oscillator stress
+
+The `vco` bench prints the largest drain-source and gate-source voltage of the cross-coupled pair over every code and ctrl level (same CI run). The kit's rating for its thin-oxide devices is a gate-source voltage of 1.65 V at 125 °C, and drain breakdown from 2.0 V.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| Pair drain-source and gate-source maximum (V) | 1.24 | 1.19 | 1.27 |
+| Tank peak (V) | 1.76 | 1.65 | 1.85 |
+| VCO power (mW) | 3.51 | 3.11 | 3.82 |
+
+The tank is current-limited, not voltage-limited. A tail cut from 3 to 2.4 mA lowered the swing by a fifth and raised the DC Kvco past its 800 MHz/V bound at fast (809 MHz/V, code 0), so the tail stays at 3 mA.
+
+### CI time
+
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit cd7fa7f, whose circuits and benches the submitted commit keeps) took about 98 minutes of wall time. Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, because signoff started it after the short benches, and it then ran alone for its last 40 minutes.
+
+| Bench | Runs | Core-minutes | Each run |
+|---|---|---|---|
+| `lock` | 1 | 72.5 | 72.5 |
+| `agreement_adaptive` | 3 | 52.4 | 15.0 to 19.1 |
+| `agreement_fallback` | 3 | 47.7 | 14.9 to 17.1 |
+| `pfdcp` | 30 | 48.7 | 1.3 to 2.0 |
+| `model` | 3 | 31.3 | 10.3 to 10.7 |
+| `vco` | 3 | 30.3 | 9.2 to 10.7 |
+| `divider` | 3 | 29.2 | 9.5 to 10.1 |
+| `drift` | 3 | 12.4 | 3.9 to 4.3 |
+| fault `swapped_swallow_bits` (divider) | 3 | 18.7 and one run without a figure | |
+| fault `filter_capacitor_slip` (model, typical) | 1 | 12.9 | 12.9 |
+| Sum | | 356 | |
+
+That is about 116 core-minutes over the 240 that CI is held to, so CI would not finish within its 120 minutes on a 2-core machine. The agreement runs (100 core-minutes for two rows that are still missed) and the lock run, which costs about 45 CPU-minutes a simulated microsecond with the steered pump against 22 with the first one, are the places to cut. This is listed as `ci_cpu_budget` in `signoff/pending`.
 
 ## Using it
 
@@ -44,7 +97,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It takes about 48 minutes of one core. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 72.5 minutes of one core in the CI run. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
@@ -53,12 +106,17 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code, ctrl over 0.30 to 0.84 V | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
-| `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked | `divider_counts` |
+| `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code held at five ctrl levels from 0.30 to 0.84 V from time zero, one 30 mV step a level for the fast gain, the divide-by-2 checked behind every code | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
+| `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked | `divider_counts` |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco`, with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
-| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 2.2 µs with trap and 50 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 50 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by short open-loop runs, 64 reference cycles, ten mismatch samples a corner. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur` |
+| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, one ctrl step for the fast gain, the pump currents over V_B, the controller's charge current, clamp, `wide` levels and R_BW·C_BW, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows |
+| `agreement_fallback`, `agreement_adaptive` (`benches/model.py --agreement`, `benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop started on an fb edge, a 1 ns reference phase step at about 200 ns, run to 0.5 µs at 30 steps a cycle, compared cycle by cycle with the model started from the state measured just before the step (`kentri/compare.py`) | `agreement_fallback`, `agreement_adaptive` |
 
-The lock bench starts the loop from zero state with the supply up, since the whole loop's operating point does not converge reliably. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`, which has its own tests in `tests/`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`; `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced, which is how the loop was brought up.
+The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B, Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the centre code and its two neighbours). Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
+
+The lock bench starts the loop from zero state with the supply up, since the whole loop's operating point does not converge reliably. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. Every bench that holds the divide-by-2 starts its master latch from an `.ic`. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`, and `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced.
 
 ## Layout of the repository
 
@@ -66,12 +124,21 @@ The lock bench starts the loop from zero state with the supply up, since the who
 |---|---|
 | `circuits/` | One analog block a file, and the top level `kentri_core.sp` |
 | `rtl/` | The MASH (`mash2.sv`) |
+| `model/` | The sampled loop model and its linearised loop |
 | `benches/` | Sign-off benches, co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
-| `kentri/` | Measurement code shared by the benches |
+| `kentri/` | Measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | Unit tests, the MASH testbench, planted faults (`faults/`) |
 | `doc/` | The design review table and the notes on design failures |
 
 ## Planted faults and documents
 
-Two deliberate test bugs are planted by signoff in copies of the project: `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`, and `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Three deliberate test bugs are planted by signoff in copies of the project. `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench (a run of the patched copy at typical read 0.647 MHz against 0.6 MHz). `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+
+## Where the plan changed
+
+- The oscillator's fast gain is lower than its DC gain, not higher (0.75 to 0.80 of it in the model bench), because a ctrl step first couples into the varactors' AC-coupled bias node. The `kvco_bound` row is therefore set by the DC slope.
+- The pump floor is about 27 µA and the clamp 5 times the floor. The margin rows are taken over the codes the bank search can choose, because the flat bottoms of codes 6 and 7 (155 to 190 MHz/V) are never used at the corners where they are flattest.
+- The filter's 8 kΩ is split 3.58 and 4.42 kΩ, and the larger part is shorted while `wide` is asserted, so the wide zero is about 10% faster than with half shorted. That brings the adaptive relock at slow from 2.01 to 1.82 µs in the model.
+- The VCO tail stays at 3 mA, because the tank is current-limited.
+- The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop and holds lock from about 1.2 µs.
