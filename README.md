@@ -73,7 +73,7 @@ The tank is current-limited, not voltage-limited. A tail cut from 3 to 2.4 mA lo
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit cd7fa7f, whose circuits and benches the submitted commit keeps) took about 98 minutes of wall time. Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, because signoff started it after the short benches, and it then ran alone for its last 40 minutes.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit cd7fa7f, whose circuits and benches the submitted commit keeps) took about 100 minutes of wall time. Its `signoff run` ended SIGNOFF FAIL for one item only: the pending list still held a row for the stretch jitter row, which gates nothing and so needs no row. That row is removed in the submitted commit, and every other failed item of the run is on the pending list (faults 3 of 3 caught). Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, because signoff started it after the short benches, and it then ran alone for its last 40 minutes.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, com
 | `vco` | 3 | 30.3 | 9.2 to 10.7 |
 | `divider` | 3 | 29.2 | 9.5 to 10.1 |
 | `drift` | 3 | 12.4 | 3.9 to 4.3 |
-| fault `swapped_swallow_bits` (divider) | 3 | 18.7 and one run without a figure | |
+| fault `swapped_swallow_bits` (divider) | 3 | 18.7 (two runs printed a figure) | |
 | fault `filter_capacitor_slip` (model, typical) | 1 | 12.9 | 12.9 |
 | Sum | | 356 | |
 
