@@ -398,7 +398,7 @@ def detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw):
             rows.append((k, widths[0] - widths[1], after - before, (before + after) / 2))
     rows = np.asarray(rows)
 
-    # The lead-0 copy's V_B step is the kick of the switches alone, without Δθ. A lead inside the
+    # The copy with fb aligned to the reference's V_B step is the kick of the switches alone, without Δθ. A lead inside the
     # blanking would read as no charge, so every other lead must charge clearly.
     kick = rows[rows[:, 0] == 0, 2].mean()
     charging = rows[rows[:, 0] > 0]
@@ -411,7 +411,7 @@ def detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw):
 
 def detector(vectors, vdd, charge_vb, charge_current, c_bw):
     """Reset overlap and blanking for the model."""
-    # At the slow corner the steps grow faster with the lead than the DC current says, so the two
+    # At the slow corner the steps grow faster with the reference lead than the DC current says, so the two
     # leads disagree. The mean is kept, and the bench prints the spread.
     overlaps, estimates = detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw)
     blank, reset = float(np.mean(estimates)), float(np.mean(overlaps))

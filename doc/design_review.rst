@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work began, and a 
    * - R5
      - serious
      - A 2 µs lock run reads 22 to 28 ppm, and a run long enough passes the default 30-minute bench limit.
-     - The lock bench runs 2.2 µs in adaptive mode, presets ctrl from its own open-loop oscillator run, starts from power-up, has ``minutes = 60``, and prints its device count and CPU time.
+     - The lock bench runs 1.5 µs in adaptive mode (2.2 µs on the first pump), presets ctrl from its own open-loop oscillator run, starts from power-up, has ``minutes = 100``, and prints its device count and CPU time.
      - ``signoff sim signoff/kentri.toml lock --corner typical`` (built; figures in the README).
    * - R6
      - serious
