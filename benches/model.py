@@ -398,7 +398,7 @@ def detector_estimates(vectors, vdd, charge_vb, charge_current, c_bw):
             rows.append((k, widths[0] - widths[1], after - before, (before + after) / 2))
     rows = np.asarray(rows)
 
-    # The copy with fb aligned to the reference's V_B step is the kick of the switches alone, without Δθ. A lead inside the
+    # With fb aligned, the copy's V_B step is the kick of the switches alone, without Δθ. A lead inside the
     # blanking would read as no charge, so every other lead must charge clearly.
     kick = rows[rows[:, 0] == 0, 2].mean()
     charging = rows[rows[:, 0] > 0]
