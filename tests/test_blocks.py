@@ -203,7 +203,7 @@ def test_filter_elements_refuse_swapped_frequencies():
 
 
 def test_filter_elements_from_a_simulator_log():
-    text = (CASES / "model_filter.log").read_text()
+    text = (CASES / "model_filter_output.txt").read_text()
     names = [f"{part}_{mode}_{label}" for part in ("re", "im") for mode in ("narrow", "wide") for label in ("high", "low")]
     values = read_figures(text, names)
     narrow = filter_elements(complex(values["re_narrow_high"], values["im_narrow_high"]),
