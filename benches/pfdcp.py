@@ -30,31 +30,39 @@ KVCO_DC = 430e6
 KVCO_FAST = 330e6
 TAU = 16e-9
 
-# closed loop, judged over its last CYCLES cycles
+# closed loop, judged over its last CYCLES cycles after SETTLE cycles
 FIRST_EDGE = 2e-9
-STOP = FIRST_EDGE + 64 * PERIOD + PERIOD / 2
+SETTLE = 8
+STOP = FIRST_EDGE + (SETTLE + CYCLES) * PERIOD + PERIOD / 2
 
 # Lock at the end: the mean delay of the last 16 cycles may differ from that of the 16 before by
 # DRIFT_LIMIT. The loop starts within a few ps of its offset and settles towards it at 0.5 MHz, so a
-# locked loop still moves 1 to 2 ps in that time, and the spur does not depend on it. No delay may
+# locked loop still moves 1 to 2 ps in that time, and the spur does not depend on it. With 8 cycles
+# before the judged ones instead of 32, the spur of every sample of the earlier three-corner run
+# moved by less than 0.5 dB and the drift stayed below 3.3 ps. No delay may
 # lie further than WANDER_LIMIT from another. Single fb edges come up to 9 ps late where the
 # reference and fb edges lie within about 40 ps, while the edges on either side stay put. That is
 # the time grid and not the loop, so the bound on single cycles is loose.
 DRIFT_LIMIT = 5e-12
 WANDER_LIMIT = 20e-12
 
-# open-loop runs that find the fb delay of zero net pump charge, read after the first few cycles
-BALANCE_LAGS = (-100e-12, 0.0)
-BALANCE_CYCLES = 12
-BALANCE_SKIP = 4
+# Open-loop run that finds the fb delay of zero net pump charge, read after its first cycle. Over
+# ten samples a corner its delays covered +80 to -78 ps at slow and +29 to -130 ps at fast, which
+# spans every balance seen so far (-52 to +5 ps).
+BALANCE_LAG = 25e-12
+BALANCE_SWEEP = 24e-12
+BALANCE_CYCLES = 9
+BALANCE_SKIP = 1
 # capacitance on ctrl (C2, varactors and wires, 5.2 pF) over C1 (90 pF)
 SHARE = 5.2 / 90
 
-# Steps of up to 250 ps between edges cost nothing in accuracy, but the default chgtol of 10 fC
-# moved the pump's net charge by about 0.4 fC a cycle and the static offset by 20 ps. With 1 fC
-# the offset agrees within 0.3 ps with 20 ps steps and reltol 1e-4.
-MAX_STEP = 250e-12
-OPTIONS = "chgtol=1e-15"
+# The default chgtol of 10 fC moved the pump's net charge by about 0.4 fC a cycle and the static
+# offset by 20 ps. With 1 fC the offset agrees within 0.3 ps with 20 ps steps and reltol 1e-4.
+# Steps of up to 1 ns between edges instead of 250 ps moved the spur of a fast sample by 0.01 dB,
+# and trtol=10 halves the rejected steps and moved it by 0.1 dB more. Together they read the spur
+# 0.3 to 1.0 dB higher at slow, where the pump pulses are widest.
+MAX_STEP = 1e-9
+OPTIONS = "chgtol=1e-15 trtol=10"
 
 
 class BenchError(RuntimeError):
@@ -80,11 +88,15 @@ def filter_nodes():
     return sorted(nodes)
 
 
-def deck(settings, gain, lag, stop):
-    """The bench deck. gain scales the oscillator's tuning (0 holds fb at 125 MHz), lag delays fb.
+def deck(settings, gain, lag, stop, sweep=0.0):
+    """The bench deck. gain scales the oscillator's tuning (0 holds fb at 125 MHz), lag delays fb,
+    and sweep moves every later fb edge that much earlier than the one before.
 
     Every deck has the same instances in the same order, so a seed draws the same mismatch in each.
     """
+    speedup = 1 + sweep / PERIOD
+    fb_period = PERIOD / speedup
+    fb_start = (FIRST_EDGE + lag) / speedup
     vdd = float(settings["vdd"])
     lines = ["* pfdcp bench, reference spur in lock with fallback asserted",
              f".include {settings['header']}",
@@ -110,9 +122,9 @@ def deck(settings, gain, lag, stop):
         "xfilter ctrl wide vdd 0 loop_filter",
         # The oscillator's edges are functions of time with no breakpoints of their own. This source
         # places breakpoints 80 ps either side of each, so a long step cannot land across one.
-        f"vmark mark 0 pulse(0 1 {FIRST_EDGE + lag - 80e-12:.6e} 160p 160p {PERIOD / 2 - 160e-12:.6e} {PERIOD:.6e})",
+        f"vmark mark 0 pulse(0 1 {fb_start - 80e-12:.6e} 160p 160p {fb_period / 2 - 160e-12:.6e} {fb_period:.6e})",
         "rmark mark 0 1k",
-        f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF:g} vcenter={VCENTER} "
+        f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF * speedup:.12g} vcenter={VCENTER} "
         f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge=50p",
 
         # mirror inputs of the oscillator, divider and buffer that the bias block feeds
@@ -162,53 +174,49 @@ def run_ngspice(text, folder, name):
 
 
 def balance(settings, folder, vdd):
-    """The fb lag at which the pump's net charge in a cycle is zero, from two open-loop runs.
+    """The fb lag at which the pump's net charge in a cycle is zero, from one open-loop run.
 
-    The oscillator's gain is set to zero, so fb runs at exactly 125 MHz a fixed time after the
-    reference, and the slope of the filter's charge (C1's voltage plus SHARE times ctrl) gives the
-    net current. C1's voltage alone would carry the redistribution from C2 through R, which lasts
-    about 34 ns. The net charge grows with the delay as the UP pulse does, so two delays give the
-    balance. Starting the loop there saves the microseconds that the fallback loop needs to walk
-    from zero to its static offset.
+    The oscillator's gain is set to zero and its frequency raised a little, so each fb edge comes
+    BALANCE_SWEEP earlier against the reference than the one before. The filter's charge (C1's
+    voltage plus SHARE times ctrl) is read a quarter period before each reference edge, where the
+    pump is idle, and its step over a cycle is the net charge of that cycle's pulses. C1's voltage
+    alone would carry the redistribution from C2 through R, which lasts about 34 ns. The balance
+    lies between the two cycles where the step changes sign. Starting the loop there saves the
+    microseconds that the fallback loop needs to walk from zero to its static offset.
     """
     stop = FIRST_EDGE + BALANCE_CYCLES * PERIOD + PERIOD / 2
-    points = []
+    vectors = run_ngspice(deck(settings, 0.0, BALANCE_LAG, stop, BALANCE_SWEEP), folder, "balance")
+    time = vectors["time"]
+    ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)
+    fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+    if len(ref_edges) < BALANCE_CYCLES + 1 or len(fb_edges) < BALANCE_CYCLES:
+        raise BenchError(f"the open-loop run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
+    ref_edges = ref_edges[BALANCE_SKIP:BALANCE_CYCLES + 1]
+    delays = measure._nearest(fb_edges, ref_edges) - ref_edges
+    # the lag that a deck at exactly 125 MHz would need for each of these fb edges
+    nominal = FIRST_EDGE + PERIOD * np.arange(BALANCE_SKIP, BALANCE_CYCLES + 1)
+    lags = (nominal + BALANCE_LAG) / (1 + BALANCE_SWEEP / PERIOD) - nominal
+    quiet = ref_edges - PERIOD / 4
+    charge = np.interp(quiet, time, vectors["v(xfilter.top)"]) + SHARE * np.interp(quiet, time, vectors["v(ctrl)"])
+    steps = np.diff(charge)
+    delays, lags = delays[:-1], lags[:-1]
+    print(f"balance_delay_first_ps = {delays[0] * 1e12:.3f}")
+    print(f"balance_delay_last_ps = {delays[-1] * 1e12:.3f}")
 
-    def charge_slope(lag):
-        index = len(points)
-        vectors = run_ngspice(deck(settings, 0.0, lag, stop), folder, f"balance{index}")
-        time = vectors["time"]
-        ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)[BALANCE_SKIP:]
-        fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
-        if len(ref_edges) < BALANCE_CYCLES - BALANCE_SKIP or len(fb_edges) < BALANCE_CYCLES - BALANCE_SKIP:
-            raise BenchError(f"the open-loop run {index} gave too few edges")
-        delay = float(np.mean(measure._nearest(fb_edges, ref_edges) - ref_edges))
-        start, end = ref_edges[0], ref_edges[-1]
-        grid = np.linspace(start, end, 4000)
-        charge = np.interp(grid, time, vectors["v(xfilter.top)"]) + SHARE * np.interp(grid, time, vectors["v(ctrl)"])
-        slope = np.polyfit(grid - start, charge, 1)[0]
-        points.append((lag, delay, slope))
-        print(f"balance_delay{index}_ps = {delay * 1e12:.3f}")
-        print(f"balance_slope{index}_mv_per_us = {slope * 1e-3:.4f}")
-
-    def crossing(first, second):
-        (lag0, delay0, slope0), (lag1, delay1, slope1) = first, second
-        if not (slope1 - slope0) * (delay1 - delay0) > 0:
-            raise BenchError("the pump's net charge does not rise with the fb delay")
-        target = delay0 - slope0 * (delay1 - delay0) / (slope1 - slope0)
-        if abs(target) > PERIOD / 4:
-            raise BenchError(f"the pump balances only at {target * 1e12:.0f} ps of delay")
-        return lag0 + target - delay0, target
-
-    # The charge is not quite linear in the delay, so a third run at the first estimate is paired
-    # with whichever of the first two lies on the other side of the balance.
-    for lag in BALANCE_LAGS:
-        charge_slope(lag)
-    charge_slope(crossing(*points)[0])
-    third = points[2]
-    opposite = [point for point in points[:2] if point[2] * third[2] < 0]
-    partner = min(opposite or points[:2], key=lambda point: abs(point[1] - third[1]))
-    return crossing(partner, third)
+    # the net charge grows with the delay as the UP pulse does
+    if not np.all(np.diff(delays) < 0):
+        raise BenchError("the fb delay does not fall from cycle to cycle in the open-loop run")
+    changes = np.flatnonzero((steps[:-1] > 0) & (steps[1:] <= 0))
+    if changes.size != 1 or steps[0] <= 0 or steps[-1] >= 0:
+        raise BenchError(f"the pump's net charge does not cross zero once between {delays[0] * 1e12:.0f} "
+                         f"and {delays[-1] * 1e12:.0f} ps of delay")
+    index = changes[0]
+    share = steps[index] / (steps[index] - steps[index + 1])
+    target = delays[index] + share * (delays[index + 1] - delays[index])
+    lag = lags[index] + share * (lags[index + 1] - lags[index])
+    if abs(target) > PERIOD / 4:
+        raise BenchError(f"the pump balances only at {target * 1e12:.0f} ps of delay")
+    return lag, target
 
 
 def pulse_widths(time, signal, level, start, end):
