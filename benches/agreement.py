@@ -85,6 +85,8 @@ def bias_point(settings, folder):
     bias = blocks.read_figures(text, ["ivco", "idiv", "ibuf", "vmid", "vfloor"])
     if not all(bias[name] > 1e-6 for name in ("ivco", "idiv", "ibuf")):
         raise BenchError(f"the bias block gives too little current: {bias}")
+    levels = blocks.read_figures(text, [f"node{number}" for number in range(len(bench.BIAS_NODES))])
+    bias["nodes"] = {name: levels[f"node{number}"] for number, name in enumerate(bench.BIAS_NODES)}
     return bias
 
 
@@ -160,7 +162,7 @@ def reference_source(edges):
     return "vref ref_source 0 pwl(" + " ".join(f"{moment:.6e} {level}" for moment, level in points) + ")"
 
 
-def loop_deck(settings, code, ctrl, floor, mode, edges, stop, title):
+def loop_deck(settings, code, ctrl, bias, mode, edges, stop, title):
     """The whole loop from power-up with ctrl preset; with no edges the reference stays low."""
     vdd = float(settings["vdd"])
     lines = [f"* agreement bench, {title}", f".include {settings['header']}", f".include {settings['netlist']}",
@@ -180,9 +182,12 @@ def loop_deck(settings, code, ctrl, floor, mode, edges, stop, title):
     lines += [reference_source(edges) if edges else "vref ref_source 0 0"]
 
     # The tank and the divider latch start unbalanced, because the simulator has no noise. V_B and the
-    # floor start at the floor, because in fallback only the floor follower's load pulls C_BW down.
+    # floor start at the floor, because in fallback only the floor follower's load pulls C_BW down. The
+    # bias block starts at its operating point, since its own start-up takes about 200 ns.
     preset = " ".join(f"v({node})={ctrl:.6f}" for node in lock.filter_nodes())
-    preset += " " + " ".join(f"v({node})={floor:.5f}" for node in FLOOR_NODES)
+    preset += " " + " ".join(f"v({node})={bias['vfloor']:.5f}" for node in FLOOR_NODES)
+    preset += " " + " ".join(f"v(xcore.{node})={level:.5f}" for node, level in bias["nodes"].items()
+                             if node != "vfloor")
     latch = f"v(xcore.xhalf.mp)={vdd:.4f} v(xcore.xhalf.mn)={vdd - LATCH_SPLIT:.4f}"
     # the detector starts reset, or DN would pull ctrl down from power-up to the first reference edge
     detector = f"v(xcore.xpfd.yup)={vdd:.4f} v(xcore.xpfd.ydn)={vdd:.4f}"
@@ -201,11 +206,11 @@ def loop_deck(settings, code, ctrl, floor, mode, edges, stop, title):
     return "\n".join(lines) + "\n"
 
 
-def first_feedback(settings, folder, code, ctrl, floor, mode):
+def first_feedback(settings, folder, code, ctrl, bias, mode):
     """The first fb edge after FIRST_FB, with the reference held low. The oscillator starts near 50 ns
     at the slow corner, so a longer run follows when a run shows no edge."""
     for stop in START_STOPS:
-        vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, floor, mode, [], stop, "start-up"),
+        vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, bias, mode, [], stop, "start-up"),
                                        folder, "start")
         edges = measure.crossings(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2)
         edges = edges[edges > FIRST_FB]
@@ -264,9 +269,9 @@ def run(mode, settings):
     params.to_json(folder / "parameters.json")
     blocks_cpu = children_cpu()
 
-    first = first_feedback(settings, folder, code, ctrl, bias["vfloor"], mode) + START_OFFSET
+    first = first_feedback(settings, folder, code, ctrl, bias, mode) + START_OFFSET
     edges = reference_edges(first)
-    vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, bias["vfloor"], mode, edges, STOP, f"{mode} mode"),
+    vectors, _ = bench.run_ngspice(loop_deck(settings, code, ctrl, bias, mode, edges, STOP, f"{mode} mode"),
                                    folder, "loop")
     ref_edges, errors = compare.run_errors(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vdd / 2,
                                            PERIOD, len(edges), STOP, start=edges[0] - PERIOD / 2)

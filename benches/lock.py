@@ -19,10 +19,11 @@ from kentri import measure, netlist, raw  # noqa: E402
 F_REF = 125e6
 RATIO = 28
 F_TARGET = RATIO * F_REF
-STEP = 1 / (F_TARGET * 50)
-# On the steered pump the loop holds within 20 ppm by 1.2 us (16 ppm and 4 ps over the 32 cycles
-# before 1.2 us in a longer run at typical), and the whole loop costs 40 to 45 CPU-minutes a
-# microsecond on a loaded machine, so the run stops at 1.5 us.
+# 30 steps a cycle, as in the agreement runs, where it moved the compared figure by under a point
+# against 50 and cut the CPU by two fifths.
+STEP = 1 / (F_TARGET * 30)
+# In a 1.5 us run at 50 steps a cycle on the steered pump the loop read 37, 16 and 6 ppm over the
+# 32 cycles before 1.0, 1.2 and 1.5 us, so the run stops at 1.5 us.
 STOP = 1.5e-6
 # power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 30 ns
 PRESET_STOP = 120e-9

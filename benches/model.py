@@ -22,7 +22,8 @@ F_REF = 125e6
 RATIO = 28.0
 WINDOW = (0.30, 0.84)
 CODES = range(8)
-STEP = 1 / (RATIO * F_REF * 50)
+# 30 steps a cycle, as in the loop runs; trap's frequency error is then 0.37% and falls out of the gains
+STEP = 1 / (RATIO * F_REF * 30)
 PARALLEL = 1
 
 # Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
@@ -31,6 +32,9 @@ TUNE_LEVELS = (0.30, 0.48, 0.66, 0.84)
 TUNE_SETTLE = 60e-9
 TUNE_READ = 30e-9
 TUNE_DRIFT = 2e-4
+# ctrl's feed in the oscillator copies, and how far ctrl may sit from its source in the read window
+FEED_OHMS = 100
+FEED_ERROR = 2e-3
 
 # ctrl step for the fast gain, on code 3 at the window centre
 STEP_CODE = 3
@@ -85,6 +89,15 @@ def head(settings, title):
             "vhi hi_set 0 {vdd}", "rhi hi_set hi 1k", "rlo lo 0 1k"]
 
 
+# The bias block's start-up overshoots the tail current by half for about 150 ns, so the loop runs
+# start it from these nodes' operating point (name in the loop: node in the bias deck).
+BIAS_NODES = {
+    "xbias.pgate": "xbias.pgate", "xbias.gate2": "xbias.gate2", "xbias.src2": "xbias.src2",
+    "xbias.kick": "xbias.kick", "xbias.fdrain": "xbias.fdrain", "vmid": "vmid", "vfloor": "vfloor",
+    "ibias_vco": "ivco_in", "ibias_div": "idiv_in", "ibias_buf": "ibuf_in", "ibias_pump": "ipump_in",
+}
+
+
 def bias_deck(settings):
     """Bias block into its receiving blocks, at its operating point."""
     lines = head(settings, "bias operating point")
@@ -111,6 +124,10 @@ def bias_deck(settings):
         'echo "ibuf = $&ibuf"',
         'echo "vmid = $&vmid"',
         'echo "vfloor = $&vfloor"',
+    ]
+    for number, node in enumerate(BIAS_NODES.values()):
+        lines += [f"let node{number} = v({node})", f'echo "node{number} = $&node{number}"']
+    lines += [
         ".endc",
         ".end",
     ]
@@ -118,9 +135,13 @@ def bias_deck(settings):
 
 
 def oscillator(index, code, ctrl_source, bias, vdd):
-    """One oscillator copy loaded as in the loop, and its .ic terms."""
+    """One oscillator copy loaded as in the loop, and its .ic terms. ctrl_source drives node ctrl_setK."""
     k = index
-    lines = [ctrl_source]
+    # The varactors push about 40 mV of 2f0 ripple onto ctrl through the filter's C2, which lowers the
+    # frequency by about 30 MHz and steepens the curve by about a third near lock. ctrl therefore sees C2
+    # as in the loop, fed through 100 ohm so that its level settles within a nanosecond.
+    lines = [ctrl_source, f"rfeed{k} ctrl_set{k} ctrl{k} {FEED_OHMS:g}",
+             f"xhold{k} ctrl{k} 0 cap_cmim w=54.8u l=54.8u", f"xwire_ctrl{k} ctrl{k} 0 cparasitic c=15f"]
     for bit in range(3):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
@@ -147,19 +168,19 @@ def tuning_deck(settings, bias, copies, title):
     vdd = float(settings["vdd"])
     lines, ic = head(settings, title), []
     for index, code, ctrl in copies:
-        body, terms = oscillator(index, code, f"vctrl{index} ctrl{index} 0 {ctrl:.4f}", bias, vdd)
+        body, terms = oscillator(index, code, f"vctrl{index} ctrl_set{index} 0 {ctrl:.4f}", bias, vdd)
         lines += body
         ic += terms
     stop = TUNE_SETTLE + TUNE_READ
     lines += [".ic " + " ".join(ic),
-              ".save " + " ".join(f"v(tankp{k}) v(tankn{k}) v(halfp{k}) v(halfn{k})" for k, _, _ in copies),
+              ".save " + " ".join(f"v(tankp{k}) v(tankn{k}) v(halfp{k}) v(halfn{k}) v(ctrl{k})" for k, _, _ in copies),
               f".tran {STEP:.5g} {stop:.5g} 0 {STEP:.5g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def step_deck(settings, bias):
     vdd = float(settings["vdd"])
-    source = (f"vctrl0 ctrl0 0 pwl(0 {STEP_FROM:.4f} {STEP_AT:.5g} {STEP_FROM:.4f} "
+    source = (f"vctrl0 ctrl_set0 0 pwl(0 {STEP_FROM:.4f} {STEP_AT:.5g} {STEP_FROM:.4f} "
               f"{STEP_AT + 50e-12:.5g} {STEP_FROM + STEP_SIZE:.4f})")
     body, ic = oscillator(0, STEP_CODE, source, bias, vdd)
     lines = head(settings, "ctrl step") + body
@@ -279,6 +300,10 @@ def tuning_curves(vectors_list, copies):
             if abs(2 * half / frequency - 1) > 1e-3:
                 raise BenchError(f"code {code} at {ctrl:.2f} V: the divide-by-2 gives {half / 1e9:.4f} GHz "
                                  f"from {frequency / 1e9:.4f} GHz")
+            inside = (time >= TUNE_SETTLE) & (time <= stop)
+            level = float(np.trapezoid(vectors[f"v(ctrl{index})"][inside], time[inside]) / np.ptp(time[inside]))
+            if abs(level - ctrl) > FEED_ERROR:
+                raise BenchError(f"code {code}: ctrl sits at {level:.4f} V against its {ctrl:.2f} V source")
             curves[code]["ctrl"].append(ctrl)
             curves[code]["frequency"].append(frequency)
     for code, curve in curves.items():
