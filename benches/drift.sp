@@ -110,7 +110,7 @@ XCDN3 divn3 vss cparasitic c=10f
 .ic v(xdiv0.mp)={vdd} v(xdiv0.mn)={vdd - 0.6} v(xdiv1.mp)={vdd} v(xdiv1.mn)={vdd - 0.6}
 .ic v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd - 0.6} v(xdiv3.mp)={vdd} v(xdiv3.mn)={vdd - 0.6}
 
-.option method=trap
+.option method=trap trtol=50
 
 .control
 set num_threads=1
@@ -118,12 +118,15 @@ set num_threads=1
 * Every run holds ctrl fixed from time zero. After a ctrl step the varactor
 * bias network takes well over 25 ns to settle, so stepping ctrl inside one
 * run reads the frequency tens of MHz off. From a fixed level the frequency
-* is within about 1 MHz of its final value by 47 ns, where the eight periods
+* is within about 1 MHz of its final value by 40 ns, where the eight periods
 * are timed.
 
 * Trap with a fixed step h reads an LC oscillator's frequency low by the factor
-* atan(pi f h)/(pi f h), 0.1% at 3.5 GHz and 5 ps, so every frequency is read back through tan.
-let time_step = 5e-12
+* atan(pi f h)/(pi f h), 0.4% at 3.5 GHz and 10 ps, so every frequency is read back
+* through tan, which agrees with a 5 ps run within 0.8 MHz at 27 C. The raised trtol
+* keeps the step fixed, because with the default trap shortens about 5% of the steps
+* near vmid and the correction then reads up to 1.7 MHz high.
+let time_step = 10e-12
 
 * run state, kept in the constants plot
 let target = 3.49125
@@ -157,12 +160,12 @@ foreach temp_c -40 125
     * reset puts back the deck's own temperature
     reset
     option temp=$temp_c
-    tran 5p 50n 0 5p
+    tran 10p 43.3n 0 10p
 
     foreach slot 0 1 2 3
       let tank = v(tankp$slot) - v(tankn$slot)
       let period = -1
-      meas tran period trig tank val=0 rise=1 td=46.8n targ tank val=0 rise=9 td=46.8n
+      meas tran period trig tank val=0 rise=1 td=39.8n targ tank val=0 rise=9 td=39.8n
       if period <= 0
         echo "drift bench: no oscillation in a search run at $temp_c C, no figures printed"
         quit 1
@@ -237,12 +240,12 @@ let stage = 0
 foreach temp_c -40 125
   reset
   option temp=$temp_c
-  tran 5p 50n 0 5p
+  tran 10p 43.3n 0 10p
 
   foreach slot 0 1 2 3
     let tank = v(tankp$slot) - v(tankn$slot)
     let period = -1
-    meas tran period trig tank val=0 rise=1 td=46.8n targ tank val=0 rise=9 td=46.8n
+    meas tran period trig tank val=0 rise=1 td=39.8n targ tank val=0 rise=9 td=39.8n
     if period <= 0
       echo "drift bench: no oscillation in an edge run at $temp_c C, no figures printed"
       quit 1

@@ -14,7 +14,7 @@ Vss vss 0 0
 
 * ctrl is held from time zero, so that the varactor bias settles, then steps once
 * by 30 mV for the fast gain
-Vctrl ctrl_src 0 pwl(0 {ctrl_level} 43n {ctrl_level} 43.1n {ctrl_level + ctrl_step})
+Vctrl ctrl_src 0 pwl(0 {ctrl_level} 28n {ctrl_level} 28.1n {ctrl_level + ctrl_step})
 
 * code 0
 Rctrl0 ctrl_src ctrl0 200
@@ -224,15 +224,17 @@ XCDN7 divn7 vss cparasitic c=10f
 .save v(tankp6) v(tankn6) v(xvco6.tail) v(divp6) v(divn6) i(vsupply6)
 .save v(tankp7) v(tankn7) v(xvco7.tail) v(divp7) v(divn7) i(vsupply7)
 
-.option method=trap
+.option method=trap trtol=50
 
 .control
 set num_threads=1
 
 * Trap with a fixed step h reads an LC oscillator's frequency low by the factor
-* atan(pi f h)/(pi f h), 0.1% at 3.5 GHz and 5 ps. Every frequency is read back
-* through tan, which agrees with a 2.5 ps run within 0.2 MHz.
-let time_step = 5e-12
+* atan(pi f h)/(pi f h), 0.4% at 3.5 GHz and 10 ps, so every frequency is read back
+* through tan, which agrees with a 5 ps run within 0.8 MHz. The raised trtol keeps the
+* step fixed. With the default, trap shortens about 5% of the steps at mid-window, the
+* correction then reads up to 1.7 MHz high and the fast gain scatters by 150 MHz/V.
+let time_step = 10e-12
 
 * run state, kept in the constants plot
 let levels = 0.30 + 0.135*vector(5)
@@ -242,10 +244,12 @@ let stress = 0*vector(4)
 let swing = 0*vector(2)
 
 * One run a ctrl level, the eight codes side by side. The DC frequency is timed over
-* the eight periods before 43 ns, when it is within about 1 MHz of its final value at
-* mid-window (0.2 MHz at the window's ends). The fast one is timed over four periods
-* from 44.3 ns, after ctrl and its 200 ohm feed have settled. The varactor bias starts
-* to relax through its 3 kohm at the step, so this reading holds part of that.
+* the eight periods before 28 ns. At mid-window it still reads up to 2 MHz above its
+* value at 40 ns (0.5 MHz at the window's ends), and the error is nearly the same at
+* neighbouring levels, so the DC gain moves by about 1%. The fast one is timed over
+* four periods from 29.3 ns, after ctrl and its 200 ohm feed have settled. The varactor
+* bias starts to relax through its 3 kohm at the step, so this reading holds part of
+* that, and the start-up drift still left lowers it by about 3%.
 let level = 0
 while level < 5
   let ctrl = levels[level]
@@ -256,7 +260,7 @@ while level < 5
   alterparam ctrl_level = $&ctrl
   alterparam ctrl_step = $&ctrl_delta
   reset
-  tran 5p 46.1n 0 5p
+  tran 10p 31.1n 0 10p
   let vsupply = v(vdd)[0]
 
   foreach code 0 1 2 3 4 5 6 7
@@ -266,10 +270,10 @@ while level < 5
     let period_fast = -1
     let period_half = -1
     let supply = -1
-    meas tran period trig tank val=0 rise=1 td=39.8n targ tank val=0 rise=9 td=39.8n
-    meas tran period_fast trig tank val=0 rise=1 td=44.3n targ tank val=0 rise=5 td=44.3n
-    meas tran period_half trig half val=0 rise=1 td=39.8n targ half val=0 rise=4 td=39.8n
-    meas tran supply avg i(vsupply$code) from=40n to=43n
+    meas tran period trig tank val=0 rise=1 td=24.8n targ tank val=0 rise=9 td=24.8n
+    meas tran period_fast trig tank val=0 rise=1 td=29.3n targ tank val=0 rise=5 td=29.3n
+    meas tran period_half trig half val=0 rise=1 td=24.8n targ half val=0 rise=4 td=24.8n
+    meas tran supply avg i(vsupply$code) from=25n to=28n
     if period <= 0 | period_fast <= 0 | period_half <= 0 | supply <= 0
       echo "vco bench: no oscillation or no divided clock at code $code, ctrl $&ctrl V, no figures printed"
       quit 1
@@ -303,8 +307,8 @@ while level < 5
   if level > 3
     let swing_p = -1
     let swing_n = -1
-    meas tran swing_p pp v(ckp0) from=40n to=43n
-    meas tran swing_n pp v(ckn0) from=40n to=43n
+    meas tran swing_p pp v(ckp0) from=25n to=28n
+    meas tran swing_n pp v(ckn0) from=25n to=28n
     if swing_p <= 0 | swing_n <= 0
       echo "vco bench: no buffer swing at code 0, no figures printed"
       quit 1
