@@ -13,9 +13,16 @@ Kentri VCO temperature hold: bank code chosen at one end of the range, tuned at 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* Each slot's ctrl sees a copy of the loop filter's C2 (cap_cmim 54.8u, about 4.5 pF)
+* and a wire, fed through 100 ohm. In the loop C2 is the only low impedance on ctrl at
+* RF, and the varactors push about 40 mV of 2f0 ripple onto it, which moves the frequency
+* by tens of MHz.
+
 * slot 0
 Vctrl0 ctrl0_src 0 {ctrl_level0}
-Rctrl0 ctrl0_src ctrl0 200
+Rfeed0 ctrl0_src ctrl0 100
+XHOLD0 ctrl0 vss cap_cmim w=54.8u l=54.8u
+XWC0 ctrl0 vss cparasitic c=15f
 Vbank0_0 bank0_0_src 0 {vdd*(bank_code0 - 2*floor(bank_code0/2))}
 Rbank0_0 bank0_0_src bank0_0 1k
 Vbank0_1 bank0_1_src 0 {vdd*(floor(bank_code0/2) - 2*floor(bank_code0/4))}
@@ -38,7 +45,9 @@ XCDN0 divn0 vss cparasitic c=10f
 
 * slot 1
 Vctrl1 ctrl1_src 0 {ctrl_level1}
-Rctrl1 ctrl1_src ctrl1 200
+Rfeed1 ctrl1_src ctrl1 100
+XHOLD1 ctrl1 vss cap_cmim w=54.8u l=54.8u
+XWC1 ctrl1 vss cparasitic c=15f
 Vbank1_0 bank1_0_src 0 {vdd*(bank_code1 - 2*floor(bank_code1/2))}
 Rbank1_0 bank1_0_src bank1_0 1k
 Vbank1_1 bank1_1_src 0 {vdd*(floor(bank_code1/2) - 2*floor(bank_code1/4))}
@@ -60,7 +69,9 @@ XCDN1 divn1 vss cparasitic c=10f
 
 * slot 2
 Vctrl2 ctrl2_src 0 {ctrl_level2}
-Rctrl2 ctrl2_src ctrl2 200
+Rfeed2 ctrl2_src ctrl2 100
+XHOLD2 ctrl2 vss cap_cmim w=54.8u l=54.8u
+XWC2 ctrl2 vss cparasitic c=15f
 Vbank2_0 bank2_0_src 0 {vdd*(bank_code2 - 2*floor(bank_code2/2))}
 Rbank2_0 bank2_0_src bank2_0 1k
 Vbank2_1 bank2_1_src 0 {vdd*(floor(bank_code2/2) - 2*floor(bank_code2/4))}
@@ -82,7 +93,9 @@ XCDN2 divn2 vss cparasitic c=10f
 
 * slot 3
 Vctrl3 ctrl3_src 0 {ctrl_level3}
-Rctrl3 ctrl3_src ctrl3 200
+Rfeed3 ctrl3_src ctrl3 100
+XHOLD3 ctrl3 vss cap_cmim w=54.8u l=54.8u
+XWC3 ctrl3 vss cparasitic c=15f
 Vbank3_0 bank3_0_src 0 {vdd*(bank_code3 - 2*floor(bank_code3/2))}
 Rbank3_0 bank3_0_src bank3_0 1k
 Vbank3_1 bank3_1_src 0 {vdd*(floor(bank_code3/2) - 2*floor(bank_code3/4))}
@@ -134,6 +147,7 @@ let f_mid = 0*vector(16) - 1
 let f_edge = vector(8)
 let chosen = vector(2)
 let stage = 0
+let feed_worst = 0
 
 * Bank search at vmid, four codes a run. The hot window reaches two codes
 * below the cold choice because the tank slows as it warms.
@@ -170,6 +184,22 @@ foreach temp_c -40 125
         echo "drift bench: no oscillation in a search run at $temp_c C, no figures printed"
         quit 1
       end
+
+      * ctrl against its source over the read window
+      let read_start = -1
+      let feed = -1
+      let source = -1
+      meas tran read_start when tank=0 rise=1 td=39.8n
+      let read_stop = read_start + period
+      meas tran feed avg v(ctrl$slot) from=$&read_start to=$&read_stop
+      meas tran source avg v(ctrl{$slot}_src) from=$&read_start to=$&read_stop
+      let feed_error = 1000*(feed - source)
+      if read_start <= 0 | feed <= 0 | abs(feed_error) > 2
+        echo "drift bench: ctrl sits $&feed_error mV from its source in slot $slot at $temp_c C, no figures printed"
+        quit 1
+      end
+      let feed_worst = max(feed_worst, abs(feed_error))
+
       let f_read = 8/period
       let f_mid[8*stage + first + $slot] = tan(pi*f_read*time_step)/(pi*time_step)/1e9
     end
@@ -250,6 +280,22 @@ foreach temp_c -40 125
       echo "drift bench: no oscillation in an edge run at $temp_c C, no figures printed"
       quit 1
     end
+
+    * ctrl against its source over the read window
+    let read_start = -1
+    let feed = -1
+    let source = -1
+    meas tran read_start when tank=0 rise=1 td=39.8n
+    let read_stop = read_start + period
+    meas tran feed avg v(ctrl$slot) from=$&read_start to=$&read_stop
+    meas tran source avg v(ctrl{$slot}_src) from=$&read_start to=$&read_stop
+    let feed_error = 1000*(feed - source)
+    if read_start <= 0 | feed <= 0 | abs(feed_error) > 2
+      echo "drift bench: ctrl sits $&feed_error mV from its source in slot $slot at $temp_c C, no figures printed"
+      quit 1
+    end
+    let feed_worst = max(feed_worst, abs(feed_error))
+
     let f_read = 8/period
     let f_edge[4*stage + $slot] = tan(pi*f_read*time_step)/(pi*time_step)/1e9
   end
@@ -282,6 +328,7 @@ echo "f_high_cold_ghz = $&f_high_cold_ghz"
 echo "f_low_hot_ghz = $&f_low_hot_ghz"
 echo "f_high_hot_ghz = $&f_high_hot_ghz"
 echo "margin_mhz = $&margin_mhz"
+echo "ctrl_feed_error_mv = $&feed_worst"
 
 * CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
 * figure in a vector. The line has no %, *, square brackets, braces or >, which ngspice

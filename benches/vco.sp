@@ -13,11 +13,16 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * ctrl is held from time zero, so that the varactor bias settles, then steps once
-* by 30 mV for the fast gain
+* by 30 mV for the fast gain. Every copy's ctrl sees a copy of the loop filter's C2
+* (cap_cmim 54.8u, about 4.5 pF) and a wire, fed through 100 ohm (0.45 ns). In the loop
+* C2 is the only low impedance on ctrl at RF, and the varactors push about 40 mV of
+* 2f0 ripple onto it, which moves the frequency by tens of MHz and changes the slope.
 Vctrl ctrl_src 0 pwl(0 {ctrl_level} 28n {ctrl_level} 28.1n {ctrl_level + ctrl_step})
 
 * code 0
-Rctrl0 ctrl_src ctrl0 200
+Rfeed0 ctrl_src ctrl0 100
+XHOLD0 ctrl0 vss cap_cmim w=54.8u l=54.8u
+XWC0 ctrl0 vss cparasitic c=15f
 Vbank0_0 bank0_0_src 0 0
 Rbank0_0 bank0_0_src bank0_0 1k
 Vbank0_1 bank0_1_src 0 0
@@ -40,7 +45,9 @@ XCDP0 divp0 vss cparasitic c=10f
 XCDN0 divn0 vss cparasitic c=10f
 
 * code 1
-Rctrl1 ctrl_src ctrl1 200
+Rfeed1 ctrl_src ctrl1 100
+XHOLD1 ctrl1 vss cap_cmim w=54.8u l=54.8u
+XWC1 ctrl1 vss cparasitic c=15f
 Vbank1_0 bank1_0_src 0 {vdd}
 Rbank1_0 bank1_0_src bank1_0 1k
 Vbank1_1 bank1_1_src 0 0
@@ -62,7 +69,9 @@ XCDP1 divp1 vss cparasitic c=10f
 XCDN1 divn1 vss cparasitic c=10f
 
 * code 2
-Rctrl2 ctrl_src ctrl2 200
+Rfeed2 ctrl_src ctrl2 100
+XHOLD2 ctrl2 vss cap_cmim w=54.8u l=54.8u
+XWC2 ctrl2 vss cparasitic c=15f
 Vbank2_0 bank2_0_src 0 0
 Rbank2_0 bank2_0_src bank2_0 1k
 Vbank2_1 bank2_1_src 0 {vdd}
@@ -84,7 +93,9 @@ XCDP2 divp2 vss cparasitic c=10f
 XCDN2 divn2 vss cparasitic c=10f
 
 * code 3
-Rctrl3 ctrl_src ctrl3 200
+Rfeed3 ctrl_src ctrl3 100
+XHOLD3 ctrl3 vss cap_cmim w=54.8u l=54.8u
+XWC3 ctrl3 vss cparasitic c=15f
 Vbank3_0 bank3_0_src 0 {vdd}
 Rbank3_0 bank3_0_src bank3_0 1k
 Vbank3_1 bank3_1_src 0 {vdd}
@@ -106,7 +117,9 @@ XCDP3 divp3 vss cparasitic c=10f
 XCDN3 divn3 vss cparasitic c=10f
 
 * code 4
-Rctrl4 ctrl_src ctrl4 200
+Rfeed4 ctrl_src ctrl4 100
+XHOLD4 ctrl4 vss cap_cmim w=54.8u l=54.8u
+XWC4 ctrl4 vss cparasitic c=15f
 Vbank4_0 bank4_0_src 0 0
 Rbank4_0 bank4_0_src bank4_0 1k
 Vbank4_1 bank4_1_src 0 0
@@ -128,7 +141,9 @@ XCDP4 divp4 vss cparasitic c=10f
 XCDN4 divn4 vss cparasitic c=10f
 
 * code 5
-Rctrl5 ctrl_src ctrl5 200
+Rfeed5 ctrl_src ctrl5 100
+XHOLD5 ctrl5 vss cap_cmim w=54.8u l=54.8u
+XWC5 ctrl5 vss cparasitic c=15f
 Vbank5_0 bank5_0_src 0 {vdd}
 Rbank5_0 bank5_0_src bank5_0 1k
 Vbank5_1 bank5_1_src 0 0
@@ -150,7 +165,9 @@ XCDP5 divp5 vss cparasitic c=10f
 XCDN5 divn5 vss cparasitic c=10f
 
 * code 6
-Rctrl6 ctrl_src ctrl6 200
+Rfeed6 ctrl_src ctrl6 100
+XHOLD6 ctrl6 vss cap_cmim w=54.8u l=54.8u
+XWC6 ctrl6 vss cparasitic c=15f
 Vbank6_0 bank6_0_src 0 0
 Rbank6_0 bank6_0_src bank6_0 1k
 Vbank6_1 bank6_1_src 0 {vdd}
@@ -172,7 +189,9 @@ XCDP6 divp6 vss cparasitic c=10f
 XCDN6 divn6 vss cparasitic c=10f
 
 * code 7
-Rctrl7 ctrl_src ctrl7 200
+Rfeed7 ctrl_src ctrl7 100
+XHOLD7 ctrl7 vss cap_cmim w=54.8u l=54.8u
+XWC7 ctrl7 vss cparasitic c=15f
 Vbank7_0 bank7_0_src 0 {vdd}
 Rbank7_0 bank7_0_src bank7_0 1k
 Vbank7_1 bank7_1_src 0 {vdd}
@@ -214,15 +233,15 @@ XCDN7 divn7 vss cparasitic c=10f
 .ic v(xdiv6.mp)={vdd} v(xdiv6.mn)={vdd - 0.6}
 .ic v(xdiv7.mp)={vdd} v(xdiv7.mn)={vdd - 0.6}
 
-.save v(vdd) v(ckp0) v(ckn0)
-.save v(tankp0) v(tankn0) v(xvco0.tail) v(divp0) v(divn0) i(vsupply0)
-.save v(tankp1) v(tankn1) v(xvco1.tail) v(divp1) v(divn1) i(vsupply1)
-.save v(tankp2) v(tankn2) v(xvco2.tail) v(divp2) v(divn2) i(vsupply2)
-.save v(tankp3) v(tankn3) v(xvco3.tail) v(divp3) v(divn3) i(vsupply3)
-.save v(tankp4) v(tankn4) v(xvco4.tail) v(divp4) v(divn4) i(vsupply4)
-.save v(tankp5) v(tankn5) v(xvco5.tail) v(divp5) v(divn5) i(vsupply5)
-.save v(tankp6) v(tankn6) v(xvco6.tail) v(divp6) v(divn6) i(vsupply6)
-.save v(tankp7) v(tankn7) v(xvco7.tail) v(divp7) v(divn7) i(vsupply7)
+.save v(vdd) v(ckp0) v(ckn0) v(ctrl_src)
+.save v(tankp0) v(tankn0) v(xvco0.tail) v(divp0) v(divn0) i(vsupply0) v(ctrl0)
+.save v(tankp1) v(tankn1) v(xvco1.tail) v(divp1) v(divn1) i(vsupply1) v(ctrl1)
+.save v(tankp2) v(tankn2) v(xvco2.tail) v(divp2) v(divn2) i(vsupply2) v(ctrl2)
+.save v(tankp3) v(tankn3) v(xvco3.tail) v(divp3) v(divn3) i(vsupply3) v(ctrl3)
+.save v(tankp4) v(tankn4) v(xvco4.tail) v(divp4) v(divn4) i(vsupply4) v(ctrl4)
+.save v(tankp5) v(tankn5) v(xvco5.tail) v(divp5) v(divn5) i(vsupply5) v(ctrl5)
+.save v(tankp6) v(tankn6) v(xvco6.tail) v(divp6) v(divn6) i(vsupply6) v(ctrl6)
+.save v(tankp7) v(tankn7) v(xvco7.tail) v(divp7) v(divn7) i(vsupply7) v(ctrl7)
 
 .option method=trap trtol=50
 
@@ -242,14 +261,16 @@ let f_dc = vector(40)
 let kvco_fast = vector(40)
 let stress = 0*vector(4)
 let swing = 0*vector(2)
+let feed_worst = 0
 
 * One run a ctrl level, the eight codes side by side. The DC frequency is timed over
 * the eight periods before 28 ns. At mid-window it still reads up to 2 MHz above its
 * value at 40 ns (0.5 MHz at the window's ends), and the error is nearly the same at
 * neighbouring levels, so the DC gain moves by about 1%. The fast one is timed over
-* four periods from 29.3 ns, after ctrl and its 200 ohm feed have settled. The varactor
-* bias starts to relax through its 3 kohm at the step, so this reading holds part of
-* that, and the start-up drift still left lowers it by about 3%.
+* four periods from 29.3 ns. ctrl then still sits up to 1.4 mV short of its 30 mV
+* step behind the feed, so this reading is up to 5% low. The varactor bias starts to
+* relax through its 3 kohm at the step, so the reading also holds part of that, and
+* the start-up drift still left lowers it by about 3%.
 let level = 0
 while level < 5
   let ctrl = levels[level]
@@ -278,6 +299,33 @@ while level < 5
       echo "vco bench: no oscillation or no divided clock at code $code, ctrl $&ctrl V, no figures printed"
       quit 1
     end
+
+    * ctrl against its source over both read windows
+    let dc_start = -1
+    let fast_start = -1
+    meas tran dc_start when tank=0 rise=1 td=24.8n
+    meas tran fast_start when tank=0 rise=1 td=29.3n
+    let dc_stop = dc_start + period
+    let fast_stop = fast_start + period_fast
+    let feed_dc = -1
+    let feed_fast = -1
+    let source_dc = -1
+    let source_fast = -1
+    meas tran feed_dc avg v(ctrl$code) from=$&dc_start to=$&dc_stop
+    meas tran source_dc avg v(ctrl_src) from=$&dc_start to=$&dc_stop
+    meas tran feed_fast avg v(ctrl$code) from=$&fast_start to=$&fast_stop
+    meas tran source_fast avg v(ctrl_src) from=$&fast_start to=$&fast_stop
+    let feed_error_dc = 1000*(feed_dc - source_dc)
+    let feed_error_fast = 1000*(feed_fast - source_fast)
+    if dc_start <= 0 | fast_start <= 0 | feed_dc <= 0 | feed_fast <= 0
+      echo "vco bench: ctrl not read at code $code, ctrl $&ctrl V, no figures printed"
+      quit 1
+    end
+    if abs(feed_error_dc) > 2 | abs(feed_error_fast) > 2
+      echo "vco bench: ctrl sits $&feed_error_dc mV and $&feed_error_fast mV from its source at code $code, ctrl $&ctrl V, no figures printed"
+      quit 1
+    end
+    let feed_worst = max(feed_worst, max(abs(feed_error_dc), abs(feed_error_fast)))
     let f_settled = 8/period
     let f_settled = tan(pi*f_settled*time_step)/(pi*time_step)/1e9
     let f_stepped = 4/period_fast
@@ -386,6 +434,7 @@ echo "pair_vds_margin_v = $&pair_vds_margin_v"
 echo "pair_vgs_margin_v = $&pair_vgs_margin_v"
 echo "tank_peak_v = $&tank_peak_v"
 echo "vco_power_mw = $&vco_power_mw"
+echo "ctrl_feed_error_mv = $&feed_worst"
 
 * CPU of this ngspice process, read from /proc by a child, since ngspice keeps no CPU
 * figure in a vector. The line has no %, *, square brackets, braces or >, which ngspice
