@@ -129,6 +129,7 @@ def model_parameters(settings, folder, bias, code, curve, ctrl):
         "sweep": bench.sweep_deck(settings, bias),
         "filter": bench.filter_deck(settings, bias),
         "pfd": bench.pfd_deck(settings),
+        "push": bench.push_deck(settings, bias),
     }
     results = {name: bench.run_ngspice(deck, folder, name) for name, deck in decks.items()}
 
@@ -142,7 +143,8 @@ def model_parameters(settings, folder, bias, code, curve, ctrl):
     detected = bench.detector(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"], control["c_bw"])
 
     values = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=float(RATIO), tuning={code: curve},
-                  fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW), r_bw=r_bw)
+                  fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW), r_bw=r_bw,
+                  push_tau=bench.push_lag(results["push"][0]))
     values.update({key: control[key] for key in ("vb_floor", "vb_clamp", "wide_on", "wide_off", "c_bw")})
     values.update({key: swept[key] for key in ("pump_vb", "pump_up", "pump_dn", "charge_vb", "charge_current")})
     values.update(filtered)
@@ -235,9 +237,23 @@ def mean_between(time, signal, moment, window=STATE_WINDOW):
     return float(np.trapezoid(signal[inside], time[inside]) / np.ptp(time[inside]))
 
 
-def starting_state(vectors, ref_edges, errors, vdd, code):
+def lagged(time, signal, tau, moment):
+    """The signal through a first-order lag of time constant tau, read at the moment."""
+    inside = time <= moment
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"too few points before {moment:.4g} s")
+    if tau <= 0:
+        return float(np.interp(moment, time, signal))
+    level = float(signal[0])
+    for step, value in zip(np.diff(time[inside]), signal[inside][1:]):
+        level += (value - level) * (1 - math.exp(-step / tau))
+    return level
+
+
+def starting_state(vectors, ref_edges, errors, vdd, code, push_tau):
     """The loop's state at the middle of the reference period before the step, and its phase and
-    frequency error, as the model takes them."""
+    frequency error, as the model takes them. The V_B that the push side has reached is estimated by
+    passing the run's V_B through the push lag that the pump's block run gives."""
     time = vectors["time"]
     moment = ref_edges[STEP_EDGE] - PHASE_STEP - PERIOD / 2
     fb_edges = ref_edges + errors
@@ -247,6 +263,7 @@ def starting_state(vectors, ref_edges, errors, vdd, code):
         "ctrl": mean_between(time, vectors["v(xcore.ctrl)"], moment),
         "c1": mean_between(time, vectors["v(xcore.xfilter.top)"], moment),
         "vb": mean_between(time, vectors["v(xcore.vb)"], moment),
+        "push_vb": lagged(time, vectors["v(xcore.vb)"], push_tau, moment),
         "wide": blocks.value_at(time, vectors["v(xcore.wide)"], moment) > vdd / 2,
         # fb edge STEP_EDGE comes before the moved reference edge, so the step has not reached it
         "phase_error": float(errors[STEP_EDGE] + PHASE_STEP),
@@ -275,7 +292,7 @@ def run(mode, settings):
                                    folder, "loop")
     ref_edges, errors = compare.run_errors(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vdd / 2,
                                            PERIOD, len(edges), STOP, start=edges[0] - PERIOD / 2)
-    state = starting_state(vectors, ref_edges, errors, vdd, code)
+    state = starting_state(vectors, ref_edges, errors, vdd, code, params.push_tau)
     transistor = errors[STEP_EDGE:]
     model = phase_step_response(params, mode, state, PHASE_STEP, transistor.size)
     figures = compare.difference(transistor, model, PHASE_STEP)
@@ -284,8 +301,9 @@ def run(mode, settings):
                         time=vectors["time"][::10], ctrl=vectors["v(xcore.ctrl)"][::10],
                         vb=vectors["v(xcore.vb)"][::10], wide=vectors["v(xcore.wide)"][::10],
                         vsp=vectors["v(xcore.xvco.vsp)"][::10])
-    for name in ("ctrl", "c1", "vb"):
+    for name in ("ctrl", "c1", "vb", "push_vb"):
         print(f"start_{name}_v = {state[name]:.5f}")
+    print(f"push_tau_ns = {params.push_tau * 1e9:.2f}")
     print(f"start_phase_error_ps = {state['phase_error'] * 1e12:.3f}")
     print(f"start_frequency_error_ppm = {state['frequency_error'] * 1e6:.2f}")
     print(f"worst_cycle = {figures['worst_cycle']}")

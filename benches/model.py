@@ -51,6 +51,11 @@ HOLD_STOP = HOLD_START + HOLD_PULSES / F_REF
 CONTROL_STOP = 1.2e-6
 RAMP = (50e-9, 350e-9, 400e-9, 700e-9)
 
+# push lag: V_B stepped up by PUSH_STEP in 10 ns at PUSH_AT with UP held on, read until PUSH_STOP
+PUSH_AT = 50e-9
+PUSH_STEP = 0.13
+PUSH_STOP = 450e-9
+
 # detector: fb lags ref by these amounts, reference edges every 8 ns from 1 ns
 LEADS = (0.0, 600e-12, 1000e-12)
 PFD_CYCLES = 3
@@ -211,6 +216,49 @@ def control_deck(settings, bias):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def push_deck(settings, bias):
+    """A pump with UP on into a held out, V_B stepped from the floor towards the clamp."""
+    floor = bias["vfloor"]
+    lines = head(settings, "push current after a V_B step")
+    lines += [
+        "xbias_push hi ivco_push idiv_push ibuf_push ipump_push vmid_push vfloor_push vdd 0 bias",
+        "xpump_push hi lo lo hi vb_push ipump_push lo vmid_push out_push vdd 0 charge_pump",
+        "vsense_push out_push out_held 0",
+        f"vout_push out_held 0 {bias['vmid']:.5f}",
+        f"vvb_push vb_push 0 pwl(0 {floor:.4f} {PUSH_AT:.5g} {floor:.4f} {PUSH_AT + 10e-9:.5g} {floor + PUSH_STEP:.4f})",
+        ".save i(vsense_push)",
+        f".tran 0.1n {PUSH_STOP:.5g} 0 0.5n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def push_lag(vectors):
+    """Time constant of the push current after the V_B step, from the middle of the ramp to 63% of the change."""
+    time, current = vectors["time"], vectors["i(vsense_push)"]
+    before = current[(time > PUSH_AT - 10e-9) & (time < PUSH_AT)]
+    after = current[time > PUSH_STOP - 50e-9]
+    if before.size < 5 or after.size < 5:
+        raise BenchError("the push run is too short to read")
+    start, final = float(np.mean(before)), float(np.mean(after))
+    if not final > 2 * start > 0:
+        raise BenchError(f"the push current goes from {start * 1e6:.1f} to {final * 1e6:.1f} uA after the V_B step")
+    if np.ptp(current[time > PUSH_STOP - 50e-9]) > 0.05 * (final - start):
+        raise BenchError("the push current has not settled at the end of its run")
+    level = start + (1 - np.exp(-1)) * (final - start)
+    late = time > PUSH_AT
+    crossing = measure_crossing(time[late], current[late], level)
+    return crossing - (PUSH_AT + 5e-9)
+
+
+def measure_crossing(time, signal, level):
+    above = np.nonzero(signal >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise BenchError("the push current never reaches 63% of its step")
+    k = above[0]
+    return float(time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1]))
 
 
 def sweep_deck(settings, bias):
@@ -464,6 +512,7 @@ def measure(settings, folder):
         "sweep": sweep_deck(settings, bias),
         "filter": filter_deck(settings, bias),
         "pfd": pfd_deck(settings),
+        "push": push_deck(settings, bias),
     })
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         jobs = {name: pool.submit(run_ngspice, deck, folder, name) for name, deck in decks.items()}
@@ -491,7 +540,8 @@ def measure(settings, folder):
     parameters = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=RATIO,
                       tuning={code: {"ctrl": [float(v) for v in curve["ctrl"]],
                                      "frequency": [float(f) for f in curve["frequency"]]} for code, curve in curves.items()},
-                      fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW))
+                      fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW),
+                      push_tau=push_lag(results["push"][0]))
     parameters.update({key: control[key] for key in ("vb_floor", "vb_clamp", "wide_on", "wide_off", "c_bw")})
     parameters.update({key: value for key, value in swept.items()})
     parameters.update(filtered)
@@ -532,6 +582,7 @@ def report(parameters, extra):
         "reset_delay_ps": parameters["reset_delay"] * 1e12,
         "blanking_ps": parameters["blanking"] * 1e12,
         "blanking_spread_ps": extra["blanking_spread"] * 1e12,
+        "push_tau_ns": parameters["push_tau"] * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -44,6 +44,7 @@ class Loop:
         self.ctrl = ctrl
         self.varactor = ctrl
         self.vb = params.vb_floor if vb is None or fallback else vb
+        self.push_vb = self.vb
         self.wide = self.vb >= params.wide_on
 
         # detector
@@ -164,7 +165,7 @@ class Loop:
         p = self.params
         current = 0.0
         if self.up:
-            current += float(np.interp(self.vb, p.pump_vb, p.pump_up))
+            current += float(np.interp(self.push_vb, p.pump_vb, p.pump_up))
         if self.dn:
             current -= float(np.interp(self.vb, p.pump_vb, p.pump_dn))
         return current
@@ -214,6 +215,10 @@ class Loop:
                 self.vb += charge / p.c_bw
             self.vb = p.vb_floor + (self.vb - p.vb_floor) * math.exp(-duration / (p.r_bw * p.c_bw))
             self.vb = min(self.vb, p.vb_clamp)
+        if p.push_tau > 0:
+            self.push_vb = self.vb + (self.push_vb - self.vb) * math.exp(-duration / p.push_tau)
+        else:
+            self.push_vb = self.vb
         if self.vb >= p.wide_on:
             self.wide = True
         elif self.vb <= p.wide_off:
@@ -287,15 +292,17 @@ class Loop:
 
     def state(self):
         return {"ctrl": self.ctrl, "c1": self.c1, "varactor": self.varactor, "vb": self.vb, "wide": self.wide,
-                "phase_error": self.phase_error, "code": self.code}
+                "push_vb": self.push_vb, "phase_error": self.phase_error, "code": self.code}
 
     def set_state(self, **values):
         """Set any of the keys that state() returns. A phase error read from state() is that of the step
         just run, while one set here is that of the step to come, and is placed after the voltages."""
-        for name in ("code", "ctrl", "c1", "varactor", "vb", "wide"):
+        for name in ("code", "ctrl", "c1", "varactor", "vb", "wide", "push_vb"):
             if name in values:
                 setattr(self, name, values[name])
         if "vb" in values and "wide" not in values:
             self.wide = self.vb >= self.params.wide_on
+        if "vb" in values and "push_vb" not in values:
+            self.push_vb = self.vb
         if "phase_error" in values:
             self.set_phase_error(values["phase_error"])

@@ -45,6 +45,9 @@ class LoopParameters:
 
     window: list = dataclasses.field(default_factory=lambda: [0.30, 0.84])
 
+    # the push current follows V_B through the replica amplifier with this time constant
+    push_tau: float = 0.0
+
     def __post_init__(self):
         self.tuning = {
             int(code): {"ctrl": [float(v) for v in curve["ctrl"]], "frequency": [float(f) for f in curve["frequency"]]}

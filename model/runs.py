@@ -86,7 +86,8 @@ def phase_step_response(params, mode, state, step_s, cycles):
     edges move `step_s` later, with the first cycle after the step first.
 
     `state` gives the measured start: `ctrl` (V), and optionally `code` (the centre code by default),
-    `vb` (V, the floor by default), `c1` and `varactor` (V, ctrl by default), `wide`, `phase_error`
+    `vb` (V, the floor by default), `push_vb` (V, the V_B that the push side has reached, vb by default),
+    `c1` and `varactor` (V, ctrl by default), `wide`, `phase_error`
     (s, before the step, 0 by default) and `frequency_error` (the output frequency over 28 times the
     reference, minus 1, as measured over the first cycles; 0 by default). The frequency error is held by
     an offset on the tuning curve, so that the model starts with the same error at the same ctrl.
@@ -95,6 +96,7 @@ def phase_step_response(params, mode, state, step_s, cycles):
     loop = Loop(params, code, fallback=(mode == "fallback"), ctrl=state["ctrl"], vb=state.get("vb"))
     loop.c1 = state.get("c1", loop.ctrl)
     loop.varactor = state.get("varactor", loop.ctrl)
+    loop.push_vb = state.get("push_vb", loop.vb)
     if "wide" in state:
         loop.wide = bool(state["wide"])
     wanted = (1 + state.get("frequency_error", 0.0)) * params.ratio * params.f_ref

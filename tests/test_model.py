@@ -296,3 +296,29 @@ def test_a_loop_restarts_from_another_loop_state(nominal):
         restarted.append(second.phase_error)
     assert restarted[0] == pytest.approx(following[0], abs=1e-15)
     assert np.max(np.abs(np.array(restarted) - following)) < 0.1e-12
+
+
+def test_the_push_current_follows_vb_through_its_lag(nominal):
+    # R_BW made huge, so that V_B holds while the push side catches up
+    lagging = nominal.replace(push_tau=40e-9, r_bw=1e15)
+    loop = Loop(lagging, 3, ctrl=0.57, vb=lagging.vb_floor)
+    loop.vb = lagging.vb_clamp
+    loop.up = True
+    floor_up = float(np.interp(lagging.vb_floor, lagging.pump_vb, lagging.pump_up))
+    clamp_up = float(np.interp(lagging.vb_clamp, lagging.pump_vb, lagging.pump_up))
+    assert loop._pump_current() == pytest.approx(floor_up)
+
+    # one 8 ns cycle moves the push side by 1 - exp(-8/40) of the way
+    loop._controller(8e-9)
+    reached = (loop.push_vb - lagging.vb_floor) / (loop.vb - lagging.vb_floor)
+    assert reached == pytest.approx(1 - math.exp(-0.2), rel=1e-6)
+    for _ in range(40):
+        loop._controller(8e-9)
+    assert loop._pump_current() == pytest.approx(float(np.interp(loop.vb, lagging.pump_vb, lagging.pump_up)), rel=1e-3)
+    assert floor_up < loop._pump_current() <= clamp_up
+
+    # with no lag the push side follows at once
+    instant = Loop(nominal, 3, ctrl=0.57, vb=nominal.vb_floor)
+    instant.vb = nominal.vb_clamp
+    instant._controller(8e-9)
+    assert instant.push_vb == instant.vb
