@@ -110,8 +110,8 @@ The plan was reviewed against the specification before design work began, and a 
    * - L7
      - serious
      - The ``vco`` bench read the fast part of the tuning, and the pump floor was set for the wrong Kvco.
-     - Fixed-ctrl DC tuning and a small step for the fast gain, in both the ``vco`` and the ``model`` benches. The floor current is set from the DC gain.
-     - ``bandwidth_fallback`` at typical, and the ``vco`` bench's ``kvco_dc_max_mhz_v`` and ``kvco_fast_max_mhz_v``.
+     - Fixed-ctrl DC tuning and a small step for the fast gain, in both the ``vco`` and the ``model`` benches. The floor current is set from the DC gain. Every oscillator copy feeds ctrl through a copy of C2, as the loop loads it.
+     - ``bandwidth_fallback`` at typical, and the ``vco`` bench's ``kvco_dc_max_mhz_v`` and ``kvco_fast_max_mhz_v``. With ctrl fed through C2, ``kvco_bound`` at fast and ``bandwidth_fallback`` are missed and stand in ``signoff/pending``.
    * - P1
      - serious
      - Spread set in adaptive mode keeps V_B at the clamp, and clearing it leaves V_B pinned.
@@ -126,7 +126,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built). ``inlock`` is not built yet.
+     - Agreement benches (built): ``agreement_fallback`` is met at three corners, ``agreement_adaptive`` is missed and pending. ``inlock`` is not built yet.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.

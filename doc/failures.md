@@ -164,8 +164,32 @@ Started on an fb edge, the fallback loop needed 2.7 µs to settle at the first p
 
 ## The agreement runs are not in lock at the step
 
-The agreement benches start the whole transistor loop on an fb edge with ctrl preset from fixed-ctrl oscillator copies. In the loop the oscillator runs 0.4 to 1.2% below those copies at the same mean ctrl, because ctrl carries 44 mV at twice the tank frequency and the swing takes about 200 ns to settle from power-up. At the 1 ns step, near 200 ns, the loop is still 0.6 to 0.9% off in frequency and 1.4 ns off in phase, so most of the response is frequency acquisition, and the model and the transistors differ by 16 to 71% of the step. In adaptive mode the pump's push current also falls far short for about 250 ns after power-up and while V_B rises, most likely because the replica amplifier slews the push gate's 2 pF slowly. Neither is fixed yet.
+The agreement benches start the whole transistor loop on an fb edge with ctrl preset from fixed-ctrl oscillator copies. In the loop the oscillator runs 0.4 to 1.2% below those copies at the same mean ctrl, because ctrl carries 44 mV at twice the tank frequency and the swing takes about 200 ns to settle from power-up. At the 1 ns step, near 200 ns, the loop is still 0.6 to 0.9% off in frequency and 1.4 ns off in phase, so most of the response is frequency acquisition, and the model and the transistors differ by 16 to 71% of the step. In adaptive mode the pump's push current also falls far short for about 250 ns after power-up and while V_B rises, most likely because the replica amplifier slews the push gate's 2 pF slowly.
+
+The second attempt took the two causes that the open-loop runs below found. The model's oscillator copies now see the filter's C2 on ctrl, and the loop runs start the bias block at its operating point. At typical the fallback run then agreed within 6.3% of the step (from 40.1%), and the adaptive run within 29.6% (from 41.6%). In the adaptive run the loop was still 0.48% slow at the step, and the transistor loop pulled it in more slowly than the model, so the phase error grew to 518 ps against the model's 225 ps. V_B had risen from the floor to the clamp in the 80 ns before the step, so the push current's lag behind V_B was the first suspect.
+
+The third attempt gave the model that lag, 61 to 63 ns from a pump block run with V_B stepped at each corner, and started the model's push side from the run's V_B passed through the same lag. The adaptive runs then agreed within 28.8, 25.2 and 24.9% at typical, slow and fast, against 29.6, 30.0 and 25.0% without it, so the lag is not the main cause. In all three the transistor loop pulls the frequency error left at the step (0.3 to 0.5%) in more slowly than the model, with V_B above the clamp comparator's DC cut-off (0.437 V against 0.402 V at typical). The row stays open with its best figure, 24.9% at fast. The lag itself slows the model's adaptive relock at slow from 1.79 to 2.84 µs, past its 2 µs row.
 
 ## The detector started with DN set
 
 Under `uic` the detector starts with DN asserted, which pulls ctrl down until the first reference edge. The agreement bench presets the detector's set nodes high so that it starts reset.
+
+## The oscillator's tuning depends on ctrl's impedance at twice the tank frequency
+
+The model's tuning curves came from oscillator copies with ctrl held by an ideal source, and in the agreement runs the loop settled 36 mV above the ctrl that those curves gave for 3.5 GHz. The two varactors push their second-harmonic current into ctrl, and in the loop only the filter's C2 (4.5 pF, about 5 Ω at 7 GHz) takes it, so ctrl carries 40 mV peak-to-peak at 2f0. Open-loop copies of the oscillator with the whole divider chain, run for 400 ns with ctrl fed through the filter's resistance and C2, ran 37 MHz below the ideal-source copies at 0.62 V and 27 MHz below at 0.68 V on code 3 at typical, so the slope near lock rose from 460 to about 625 MHz/V. On code 0 at fast, between 0.57 and 0.705 V, the offset was 20 MHz and the slope did not change (757 against 759 MHz/V). A larger local bypass behind 80 Ω (10 and 20 pF) was tried in the same copies. It did not settle within 400 ns, because the varactors' rectified charge then drains through the filter resistance into a larger capacitance, and the ripple fell by less than the capacitance rose, so the circuit is unchanged. Every oscillator copy in the `model`, `vco` and `drift` benches now feeds ctrl through 100 Ω into a copy of C2 with 15 fF of wire, so that it sees what the loop sees, and each bench fails when ctrl's mean in a read window lies more than 2 mV from its source. With the curves measured that way, the model reads a fallback margin of 39.5° and an adaptive margin of 41.2° at fast, where the bottom of the window flattens to 153 MHz/V, and a fallback bandwidth of 0.623 MHz at typical, where the lock point steepens. The `vco` bench reads 819 MHz/V at fast on code 0 between 0.705 and 0.84 V, over the 800 MHz/V bound (a 45 ns run read 829 MHz/V there at 40 ns, so it is not a settling error). The same bench with ctrl held by an ideal source had read 672 MHz/V. A filter-only resize in the model (C1 1.0 to 1.6 times, R 0.85 to 1.0 times, R_wide 0.9 to 1.1 times) met both margins and the bandwidth only with C1 1.6 times larger, which put the adaptive relock at 2.3 to 2.6 µs at slow and fast, so the fix needs a flatter varactor curve or more adaptive current. These rows are listed in `signoff/pending`.
+
+## The bias block overshoots at power-up
+
+From power-up the bias block's mirror gate takes about 150 ns to settle, and until then the oscillator's tail current runs up to half again its final value. In an open-loop copy at typical the differential swing was 2.4 V peak-to-peak at 40 ns against 1.34 V settled, and the frequency started 17 MHz low and rose until about 200 ns. A copy with ideal bias currents settled within 40 ns. The agreement runs therefore start the bias block from its own operating point (a bias-only `.op` at the corner). The overshoot itself is not fixed yet. It stresses the cross-coupled pair beyond the settled figures that the `vco` bench prints, for about 100 ns at each power-up, and it is listed in `signoff/pending`.
+
+## A faster replica amplifier rang
+
+With the pump's UP held on and V_B stepped from the floor to the clamp in 10 ns, the push current took about 90 ns to reach the clamp current at typical, because the replica amplifier's 3.3 µA tail slews the push gate's 2 pF. A 10 µA tail reached it in about 40 ns but then swung between 125 and 156 µA for over 300 ns, so the amplifier needs its compensation reworked before its tail can rise. The circuit is unchanged.
+
+## The spur bench started away from its balance
+
+The spur bench started the closed loop at the target delay using the delay-to-lag offset of one open-loop run. That offset varies by several picoseconds with the time grid (62, 58 and 54 ps at three lags in one typical sample), so a sample could begin 7 ps from its balance and need tens of cycles to settle. The balance is now found in one open-loop run whose fb edges sweep through it, with the lag interpolated together with the delay, and the loop starts within about 2 ps of its final offset.
+
+## A coarser step scattered the vco bench's fast gain
+
+With a 10 ps step and trap's default trtol, trap shortened about 5% of the steps near mid-window. The tan correction, which assumes a fixed step, then read up to 1.7 MHz high, and the four-period fast gain scattered by up to 150 MHz/V (632 MHz/V at code 1, 0.705 V, against 479 at 5 ps). The `vco` and `drift` decks now set `trtol=50`, which keeps the step fixed, and agree with a 5 ps run within 0.8 MHz.
