@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. They come from `signoff sim` runs of each bench at its corners on a machine loaded with other runs: the `vco` and `drift` benches at commit abcaf71, `divider` at c4bf3f0, `pfdcp` at 25da75e, `lock` and `agreement_fallback` at 4118539, and `model` and `agreement_adaptive` at 36ed3e4, which added the push lag to the model. The CI check on a clean clone then ran every bench again (see CI time below). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure is from the CI check on a clean clone (`.ci/run`, 2026-12-21, commit 60ff569), which ran every bench at its corners, unless the text names another run. The same figures came from `signoff sim` runs of each bench during the work, except where noted. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -38,12 +38,12 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `relock_fallback` | at most 8 µs | 3.98 µs | fast | `model` | model |
 | `spread_depth_adaptive` | 0.45 to 0.55% | 0.4920 to 0.4922% | all three | `model` | model |
 | `spread_depth_fallback` | 0.45 to 0.55% | 0.4955 to 0.4994% | all three | `model` | model |
-| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 11.2% (6.3% typical, 7.9% slow) | fast | `agreement_fallback` | model against schematic |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 10.8% (6.5% typical, 7.9% slow) | fast | `agreement_fallback` | model against schematic |
 | `agreement_adaptive` | at most 20% | 24.9% best after three attempts (missed; 28.8% typical, 25.2% slow) | fast | `agreement_adaptive` | model against schematic |
 
 Five rows that the previous release met are now missed, and they stand in `signoff/pending`. Nothing in the circuits changed. The benches changed how they load ctrl. In the loop the two varactors push their second-harmonic current into ctrl, where only the filter's C2 takes it, so ctrl carries about 40 mV at 7 GHz. That ripple lowers the frequency by 20 to 37 MHz at a given mean ctrl and steepens the tuning near lock. The oscillator copies of the `vco`, `drift` and `model` benches used to hold ctrl with an ideal source and missed this. They now feed ctrl through 100 Ω into a copy of C2, and the loop settles where their curves say it will (the agreement runs in fallback now agree within 6 to 11%, from 16 to 40%). With those curves the window's bottom flattens at fast, which costs phase margin, the lock point steepens at typical, which raises the fallback bandwidth, and code 0 at fast tunes at 819 MHz/V near the top of the window. The model also carries the push current's 62 ns lag behind V_B, which slows the adaptive relock at slow past 2 µs. A filter-only resize in the model does not recover all of these (`doc/failures.md`), so the varactor curve or the adaptive current has to change.
 
-In lock at typical the loop settles with fb 8.6 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench, same run, 294 transistors, 60.7 CPU-minutes on a loaded machine). ctrl moves 41 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple above, while the pump disturbs ctrl by at most 2.2 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.9 µs, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
+In lock at typical the loop settles with fb 8.6 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench, same run, 294 transistors, 73.7 CPU-minutes). ctrl moves 41 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple above, while the pump disturbs ctrl by at most 2.2 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.9 µs, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 
 `agreement_adaptive` is missed after three attempts, recorded in `doc/failures.md`. In adaptive mode the transistor loop pulls in the frequency error left at the step more slowly than the model, while V_B sits above the clamp comparator's DC cut-off.
 
@@ -63,37 +63,37 @@ With mismatch the offset grows. In the `pfdcp` samples (commit 25da75e, ten a co
 
 ### Oscillator stress
 
-The `vco` bench prints the largest drain-source and gate-source voltage of the cross-coupled pair over every code and ctrl level (CI run of cd7fa7f; the runs of c4bf3f0 read within 0.5 mV). The kit's rating for its thin-oxide devices is a gate-source voltage of 1.65 V at 125 °C, and drain breakdown from 2.0 V.
+The `vco` bench prints the largest drain-source and gate-source voltage of the cross-coupled pair over every code and ctrl level (CI run of 60ff569, with ctrl fed through C2). The kit's rating for its thin-oxide devices is a gate-source voltage of 1.65 V at 125 °C, and drain breakdown from 2.0 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Pair drain-source and gate-source maximum (V) | 1.24 | 1.19 | 1.27 |
-| Tank peak (V) | 1.76 | 1.65 | 1.85 |
-| VCO power (mW) | 3.51 | 3.11 | 3.82 |
+| Pair drain-source and gate-source maximum (V) | 1.17 | 1.12 | 1.24 |
+| Tank peak (V) | 1.72 | 1.63 | 1.80 |
+| VCO power (mW) | 3.53 | 3.14 | 3.89 |
 
 These are settled figures. From power-up the bias block's mirror gate takes about 150 ns to settle, and meanwhile the tail current runs up to half again its final value. An open-loop copy at typical swung 2.4 V peak-to-peak differentially at 40 ns against 1.34 V settled, so the pair sees more than the table for about 100 ns at each power-up. This is listed in `signoff/pending`.
 
-The tank is current-limited, not voltage-limited. A tail cut from 3 to 2.4 mA lowered the swing by a fifth and raised the DC Kvco past its 800 MHz/V bound at fast (809 MHz/V, code 0), so the tail stays at 3 mA.
+The tank is current-limited, not voltage-limited. A tail cut from 3 to 2.4 mA, tried while the `vco` bench still held ctrl with an ideal source, lowered the swing by a fifth and raised the DC Kvco past its 800 MHz/V bound at fast (809 MHz/V, code 0), so the tail stays at 3 mA.
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit cd7fa7f, whose circuits and benches the submitted commit keeps) took about 100 minutes of wall time. Its `signoff run` ended SIGNOFF FAIL for one item only: the pending list still held a row for the stretch jitter row, which gates nothing and so needs no row. That row is removed in the submitted commit, and every other failed item of the run is on the pending list (faults 3 of 3 caught). Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, because signoff started it after the short benches, and it then ran alone for its last 40 minutes.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit 60ff569) took 94 minutes of wall time and 319 minutes of CPU. Its `signoff run` ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, and the fault reruns follow it.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `lock` | 1 | 72.5 | 72.5 |
-| `agreement_adaptive` | 3 | 52.4 | 15.0 to 19.1 |
-| `agreement_fallback` | 3 | 47.7 | 14.9 to 17.1 |
-| `pfdcp` | 30 | 48.7 | 1.3 to 2.0 |
-| `model` | 3 | 31.3 | 10.3 to 10.7 |
-| `vco` | 3 | 30.3 | 9.2 to 10.7 |
-| `divider` | 3 | 29.2 | 9.5 to 10.1 |
-| `drift` | 3 | 12.4 | 3.9 to 4.3 |
-| fault `swapped_swallow_bits` (divider) | 3 | 18.7 (two runs printed a figure) | |
-| fault `filter_capacitor_slip` (model, typical) | 1 | 12.9 | 12.9 |
-| Sum | | 356 | |
+| `lock` | 1 | 73.7 | 73.7 |
+| `agreement_fallback` | 3 | 62.4 | 19.4 to 22.5 |
+| `agreement_adaptive` | 3 | 60.9 | 19.3 to 21.6 |
+| `model` | 3 | 29.8 | 9.5 to 10.4 |
+| `pfdcp` | 30 | 19.7 | 0.52 to 0.87 |
+| `divider` | 3 | 15.4 | 4.3 to 6.8 |
+| `vco` | 3 | 11.8 | 3.7 to 4.2 |
+| `drift` | 3 | 8.5 | 2.4 to 3.4 |
+| fault `swapped_swallow_bits` (divider) | 3 | 12.7 | 4.0 to 4.5 |
+| fault `filter_capacitor_slip` (model) | 3 | 23.4 | 7.3 to 8.1 |
+| Sum | | 318 | |
 
-That is about 116 core-minutes over the 240 that CI is held to, so CI would not finish within its 120 minutes on a 2-core machine. The agreement runs (100 core-minutes for two rows that are still missed) and the lock run, which costs about 45 CPU-minutes a simulated microsecond with the steered pump against 22 with the first one, are the places to cut. This is listed as `ci_cpu_budget` in `signoff/pending`.
+That is 78 core-minutes over the 240 that CI is held to, against 116 over in the previous CI run (356). The `vco`, `divider` and `drift` benches went from 72 to 36 core-minutes and `pfdcp` from 48.7 to 19.7. The capacitor fault now reruns its row at three corners, so it costs 23.4 against 12.9. The lock run took 73.7 CPU-minutes at 30 steps a cycle, against 72.5 at 50 steps in the previous CI run, so the coarser step saved nothing there. The agreement runs read 15 to 17 CPU-minutes each on a lightly loaded machine and 19 to 23 here, where they started with the other benches on every core. They are now the largest share, and this is listed as `ci_cpu_budget` in `signoff/pending`.
 
 ## Using it
 
@@ -101,7 +101,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 60.7 minutes of one core in a run on a loaded machine (commit 4118539). |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 73.7 minutes of one core in the CI run. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
