@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure is from the CI check on a clean clone (`.ci/run`, 2026-12-21, commit 60ff569), which ran every bench at its corners, unless the text names another run. The same figures came from `signoff sim` runs of each bench during the work, except where noted. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure is from the CI check on a clean clone (`.ci/run`, 2026-12-21, commit 60ff569), which ran every bench at its corners, unless the text names another run. The `signoff sim` runs made during the work gave the same figures, except `agreement_fallback`, which read 6.3% at typical and 11.2% at fast there, before the model carried the push lag. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ In lock at typical the loop settles with fb 8.6 ps ahead of the reference, with 
 
 ### Charge pump
 
-The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. The block bench (`benches/blocks/charge_pump.sp`, run through signoff at the three corners on commit d362660, schematic, no mismatch) finds the static offset as the reference-to-fb skew of zero net charge with ctrl held at 0.30, 0.57 and 0.84 V. The floor device was widened by 10% after that run (commit 4b3f84f), and the model bench (commit 36ed3e4) reads 27.4, 26.5 and 28.4 µA at the floor and 141, 132 and 152 µA at the clamp at typical, slow and fast. After a 130 mV step of V_B with UP held on, the push current reaches 63% of its change in 62, 63 and 60 ns, because the replica amplifier's 3.3 µA tail slews the push gate's 2 pF. A 10 µA tail was tried in a block run and rang for over 300 ns, so the amplifier's compensation needs rework before the tail can rise.
+The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. The block bench (`benches/blocks/charge_pump.sp`, run through signoff at the three corners on commit d362660, schematic, no mismatch) finds the static offset as the reference-to-fb skew of zero net charge with ctrl held at 0.30, 0.57 and 0.84 V. The floor device was widened by 10% after that run (commit 4b3f84f), and the model bench of the CI run reads 27.4, 26.5 and 28.4 µA at the floor and 141, 132 and 152 µA at the clamp at typical, slow and fast. After a 130 mV step of V_B with UP held on, the push current reaches 63% of its change in 62, 63 and 60 ns, because the replica amplifier's 3.3 µA tail slews the push gate's 2 pF. A 10 µA tail was tried in a hand-run block deck at typical and rang for over 300 ns, so the amplifier's compensation needs rework before the tail can rise.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
