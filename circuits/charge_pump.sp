@@ -50,15 +50,23 @@ XPRS rsp vss rep vdd sg13_lv_pmos w=2u l=0.13u ; one third of the push switch, o
 XPRV rsp pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; one third of the push device
 
 * replica amplifier, sets pgate so that push equals pull at the present out
-* Low-threshold NMOS pair in weak inversion, so the input range reaches down to 0.3 V.
+* Low-threshold NMOS pair near weak inversion, so the input range reaches down to 0.3 V.
 XNAD ibias ibias vss vss sg13_lv_nmos w=3u l=2u ng=3 ; mirror of the 10 uA reference
-XNAT tail ibias vss vss sg13_lv_nmos w=1u l=2u ; 3.3 uA tail
-XNA1 amir rep tail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
-XNA2 pgate out tail vss sg13_lv_nmos w=10u l=1u ng=2 ; wide pair, weak inversion
-XPA1 amir amir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
-XPA2 pgate amir vdd vdd sg13_lv_pmos w=2u l=1u ; mirror load
+XNAT tail ibias vss vss sg13_lv_nmos w=16u l=2u ng=16 ; 50 uA tail, moves pgate 0.12 V in about 6 ns
+XNA1 amir rep tail vss sg13_lv_nmos w=20u l=1u ng=4 ; wide pair, moderate inversion at 25 uA
+XNA2 pgate out tail vss sg13_lv_nmos w=20u l=1u ng=4 ; wide pair, moderate inversion at 25 uA
+XPA1 amir amir vdd vdd sg13_lv_pmos w=12u l=0.5u ; mirror load, short to keep its pole above the crossover
+XPA2 pgate amir vdd vdd sg13_lv_pmos w=12u l=0.5u ; mirror load
 * pgate is decoupled to vdd to hold it still against the push source's drain swing
-XCPG pgate vdd cap_cmim w=36.5u l=36.5u ; 2 pF against kick
+XCPG pgate vdd cap_cmim w=36.5u l=36.5u ; 2 pF against kick, the loop's dominant pole
+
+* replica loop compensation
+* On its own, rep integrates the push-pull difference on about 20 fF, so the loop through pgate and rep
+* has two integrators and rings. A series R-C makes rep resistive above about 3.4 MHz, so the loop
+* crosses over at 6 to 90 MHz with one pole. The capacitor returns to out, not a supply, so that out's
+* own motion draws no current through the replica.
+XRR rep repz vss rppd w=1u l=15u ; 3.9 kOhm, sets the crossover
+XCR out repz cap_cmim w=90u l=90u ; 12 pF, zero well below the crossover
 
 * dump follower, holds dump at out
 * Its sink is a vb device, so its standing current follows the pump current.
@@ -86,4 +94,6 @@ XCW6 dnoff vss cparasitic c=3f
 XCW7 dump vss cparasitic c=10f
 XCW8 sp vss cparasitic c=5f
 XCW9 sn vss cparasitic c=5f
+XCW10 rep vss cparasitic c=5f
+XCW11 repz vss cparasitic c=150f ; bottom plate of XCR
 .ends charge_pump
