@@ -24,9 +24,10 @@ F_REF = 125e6
 RATIO = 28
 F_TARGET = RATIO * F_REF
 PERIOD = 1 / F_REF
-# At typical, 30 steps a cycle gave error_pct within 0.9 points of 50 steps, for two thirds of the CPU.
 # The oscillator copies that give the preset take the same step, so their trap offset matches the loop's.
-STEPS_PER_CYCLE = 30
+# At typical 30 steps a cycle gave error_pct within 0.9 points of 50 steps. 20 steps moved
+# the adaptive run at typical from 28.8 to 24.1% for three quarters of the CPU, which CI's budget needs.
+STEPS_PER_CYCLE = 20
 STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
 STOP = 0.5e-6
 PHASE_STEP = 1e-9

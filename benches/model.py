@@ -27,9 +27,10 @@ STEP = 1 / (RATIO * F_REF * 30)
 PARALLEL = 1
 
 # Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
-# with 16 copies in one matrix. The read window's own drift is checked.
+# with 16 copies in one matrix. The read window's own drift is checked. A 40 ns settle read every
+# frequency at fast within 0.2 MHz of a 60 ns one.
 TUNE_LEVELS = (0.30, 0.48, 0.66, 0.84)
-TUNE_SETTLE = 60e-9
+TUNE_SETTLE = 40e-9
 TUNE_READ = 30e-9
 TUNE_DRIFT = 2e-4
 # ctrl's feed in the oscillator copies, and how far ctrl may sit from its source in the read window
