@@ -65,8 +65,9 @@ XCPG pgate vdd cap_cmim w=36.5u l=36.5u ; 2 pF against kick, the loop's dominant
 * has two integrators and rings. A series R-C makes rep resistive above about 3.4 MHz, so the loop
 * crosses over at 6 to 90 MHz with one pole. The capacitor returns to out, not a supply, so that out's
 * own motion draws no current through the replica.
-XRR rep repz vss rppd w=1u l=15u ; 3.9 kOhm, sets the crossover
-XCR out repz cap_cmim w=90u l=90u ; 12 pF, zero well below the crossover
+* The resistor sits on the out side, so that repz has a DC path to a held node at the operating point.
+XCR rep repz cap_cmim w=90u l=90u ; 12 pF, zero well below the crossover
+XRR repz out vss rppd w=1u l=15u ; 3.9 kOhm, sets the crossover
 
 * dump follower, holds dump at out
 * Its sink is a vb device, so its standing current follows the pump current.
