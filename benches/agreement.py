@@ -202,7 +202,7 @@ def loop_deck(settings, code, ctrl, bias, mode, edges, stop, title):
         "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
         f".ic {preset} {latch} {detector} v(xcore.tankp)={KICK} v(xcore.tankn)=0",
         ".save v(refclk) v(fb) v(xcore.ctrl) v(xcore.xfilter.top) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)"
-        " v(xcore.xvco.vsp) v(xcore.xvco.vbv)",
+        " v(xcore.xvco.vsp0) v(xcore.xvco.vbv0)",
         f".tran {STEP:.5g} {stop:.5g} 0 {STEP:.5g} uic",
         ".end",
     ]
@@ -301,7 +301,7 @@ def run(mode, settings):
     np.savez_compressed(folder / "agreement.npz", transistor=transistor, model=model, ref_edges=ref_edges,
                         time=vectors["time"][::10], ctrl=vectors["v(xcore.ctrl)"][::10],
                         vb=vectors["v(xcore.vb)"][::10], wide=vectors["v(xcore.wide)"][::10],
-                        vsp=vectors["v(xcore.xvco.vsp)"][::10])
+                        vsp=vectors["v(xcore.xvco.vsp0)"][::10])
     for name in ("ctrl", "c1", "vb", "push_vb"):
         print(f"start_{name}_v = {state[name]:.5f}")
     print(f"push_tau_ns = {params.push_tau * 1e9:.2f}")
