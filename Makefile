@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# Four runs at a time. With eight, the agreement runs took 19 to 23 CPU-minutes each against 15 to 17
+# on a lightly loaded machine, and the lock run sets the wall time either way.
+SIGNOFF_CORES ?= 4
 CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
@@ -45,7 +48,7 @@ $(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
 signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 clean:

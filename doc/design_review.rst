@@ -111,7 +111,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The ``vco`` bench read the fast part of the tuning, and the pump floor was set for the wrong Kvco.
      - Fixed-ctrl DC tuning and a small step for the fast gain, in both the ``vco`` and the ``model`` benches. The floor current is set from the DC gain. Every oscillator copy feeds ctrl through a copy of C2, as the loop loads it.
-     - ``bandwidth_fallback`` at typical, and the ``vco`` bench's ``kvco_dc_max_mhz_v`` and ``kvco_fast_max_mhz_v``. With ctrl fed through C2, ``kvco_bound`` at fast and ``bandwidth_fallback`` are missed and stand in ``signoff/pending``.
+     - ``bandwidth_fallback`` at typical, and the ``vco`` bench's ``kvco_dc_max_mhz_v`` and ``kvco_fast_max_mhz_v``. With ctrl fed through C2 both were missed until the varactor was split into four sections on staggered bias taps (``doc/failures.md``). Both are met in the ``signoff sim`` runs of commit 6fcbb02 and later.
    * - P1
      - serious
      - Spread set in adaptive mode keeps V_B at the clamp, and clearing it leaves V_B pinned.
@@ -136,12 +136,12 @@ The plan was reviewed against the specification before design work began, and a 
      - minor
      - With V_B decaying, the adaptive relock comes close to 2 µs.
      - The relock rows come from the stepped model with V_B's decay.
-     - ``relock_adaptive`` at the slow corner.
+     - ``relock_adaptive`` at the slow corner. The model also carries the push current's lag behind V_B, which the pump's replica amplifier now holds to 6 to 13 ns (``model`` bench's push run).
    * - P6
      - serious
      - A model with one Kvco a code at vmid misses the flat ends of the curves, where the fallback margin is least.
      - The model takes each code's whole DC curve, and the margin rows are the worst over the window of the codes the bank search can leave the loop on (the centre code and its neighbours).
-     - ``phase_margin_fallback`` at three corners, and ``tests/test_model.py`` (a flattened segment of a searched code lowers the margin, one of another code does not).
+     - ``phase_margin_fallback`` at three corners, and ``tests/test_model.py`` (a flattened segment of a searched code lowers the margin, one of another code does not). The split varactor keeps the searched codes' slopes within 293 to 514 MHz/V over the corners (``vco`` bench).
    * - P7
      - minor
      - Separate integer and fraction writes pass through a wrong ratio and lose lock.

@@ -15,65 +15,65 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure is from the CI check on a clean clone (`.ci/run`, 2026-12-21, commit 60ff569), which ran every bench at its corners, unless the text names another run. The `signoff sim` runs made during the work gave the same figures, except `agreement_fallback`, which read 6.3% at typical and 11.2% at fast there, before the model carried the push lag. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. They come from `signoff sim` runs of each bench at its corners on the circuits of commit 5cadcd2 (the split varactor and the faster replica amplifier), except `divider_counts`, whose circuits did not change and whose figure is from the CI check of commit 60ff569. The CI check on a clean clone of this release is in the CI time section below. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 6.54 ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 1.65 ps | typical | `lock` | schematic |
-| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
-| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.267 GHz | fast | `vco` | schematic |
-| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.759 GHz | slow | `vco` | schematic |
-| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 196.5% | slow | `vco` | schematic |
-| `kvco_bound`, largest DC or fast-step Kvco | at most 800 MHz/V | 819.0 MHz/V (missed; 713.8 typical, 593.9 slow) | fast | `vco` | schematic |
-| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 384.6 mV | fast | `vco` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | LOCK_PPM ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | LOCK_HOLD ps | typical | `lock` | schematic |
+| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | LOCK_START ps | typical | `lock` | schematic |
+| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
+| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
+| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 179.1% | slow | `vco` | schematic |
+| `kvco_bound`, largest DC or fast-step Kvco | at most 800 MHz/V | 624.9 MHz/V (581.7 typical, 513.7 slow) | fast | `vco` | schematic |
+| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 386.5 mV | fast | `vco` | schematic |
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 40 to 42 a corner | all three | `divider` | schematic |
-| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 35.4 MHz | typical | `drift` | schematic |
-| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.4 dBc (ten samples a corner, −80.4 to −84.8) | slow | `pfdcp` | schematic with mismatch |
-| `phase_margin_fallback` | at least 45° | 39.5° (missed; 51.7° typical, 59.2° slow) | fast | `model` | model |
-| `phase_margin_adaptive` | at least 45° | 41.2° (missed; 53.4° typical, 60.3° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.623 MHz (missed) | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.859 MHz | fast | `model` | model |
-| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 2.84 µs (missed; 1.34 typical, 1.94 fast) | slow | `model` | model |
-| `relock_fallback` | at most 8 µs | 3.98 µs | fast | `model` | model |
-| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4920 to 0.4922% | all three | `model` | model |
-| `spread_depth_fallback` | 0.45 to 0.55% | 0.4955 to 0.4994% | all three | `model` | model |
-| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 10.8% (6.5% typical, 7.9% slow) | fast | `agreement_fallback` | model against schematic |
-| `agreement_adaptive` | at most 20% | 24.9% best after three attempts (missed; 28.8% typical, 25.2% slow) | fast | `agreement_adaptive` | model against schematic |
+| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
+| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.9 dBc (ten samples a corner, −80.9 to −85.2 dBc) | slow | `pfdcp` | schematic with mismatch |
+| `phase_margin_fallback` | at least 45° | 54.7° (59.3° typical, 61.3° slow) | fast | `model` | model |
+| `phase_margin_adaptive` | at least 45° | 56.0° (60.3° typical, 62.1° slow) | fast | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.570 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.581 MHz | slow | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.736 µs (1.240 typical, 1.688 fast) | slow | `model` | model |
+| `relock_fallback` | at most 8 µs | 3.568 µs | fast | `model` | model |
+| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4918 to 0.4919% | all three | `model` | model |
+| `spread_depth_fallback` | 0.45 to 0.55% | 0.4967 to 0.4973% | all three | `model` | model |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 8.7% (6.2% slow, 2.5% fast) | typical | `agreement_fallback` | model against schematic |
+| `agreement_adaptive` | at most 20% | 17.8% (14.1% slow, 11.2% fast) | typical | `agreement_adaptive` | model against schematic |
 
-Five rows that the previous release met are now missed, and they stand in `signoff/pending`. Nothing in the circuits changed. The benches changed how they load ctrl. In the loop the two varactors push their second-harmonic current into ctrl, where only the filter's C2 takes it, so ctrl carries about 40 mV at 7 GHz. That ripple lowers the frequency by 20 to 37 MHz at a given mean ctrl and steepens the tuning near lock. The oscillator copies of the `vco`, `drift` and `model` benches used to hold ctrl with an ideal source and missed this. They now feed ctrl through 100 Ω into a copy of C2, and the loop settles where their curves say it will (the agreement runs in fallback now agree within 6 to 11%, from 16 to 40%). With those curves the window's bottom flattens at fast, which costs phase margin, the lock point steepens at typical, which raises the fallback bandwidth, and code 0 at fast tunes at 819 MHz/V near the top of the window. The model also carries the push current's 62 ns lag behind V_B, which slows the adaptive relock at slow past 2 µs. A filter-only resize in the model does not recover all of these (`doc/failures.md`), so the varactor curve or the adaptive current has to change.
+Two circuit changes brought back the five rows that the last release missed once its benches fed ctrl as the loop does, and with them `agreement_adaptive`. The varactor is now four sections a side whose wells sit on staggered taps of one divider (0.96, 0.80, 0.64 and 0.48 vdd), so their C-V steps fall at different ctrl and the sum tunes evenly. The codes that the bank search can leave the loop on now tune at 376 to 483 MHz/V at typical, 293 to 514 at slow and 371 to 493 at fast (`vco` bench), against 153 to 664 at fast before. The pump's replica amplifier now runs a 50 µA tail with a series R-C from its replica node to out, so the push current follows V_B within 6 to 13 ns instead of about 62 (`model` bench's push run). `doc/failures.md` has the attempts on the way to both.
 
-In lock at typical the loop settles with fb 8.6 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench, same run, 294 transistors, 73.7 CPU-minutes). ctrl moves 41 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple above, while the pump disturbs ctrl by at most 2.2 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.9 µs, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
-
-`agreement_adaptive` is missed after three attempts, recorded in `doc/failures.md`. In adaptive mode the transistor loop pulls in the frequency error left at the step more slowly than the model, while V_B sits above the clamp comparator's DC cut-off.
+In lock at typical the loop settles with fb LOCK_OFFSET ps ahead of the reference, with V_B at LOCK_VB V and `wide` LOCK_WIDE at 1.5 µs (lock bench, LOCK_DEVICES transistors, LOCK_CPU CPU-minutes). ctrl moves LOCK_RIPPLE mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 
 ### Charge pump
 
-The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. The block bench (`benches/blocks/charge_pump.sp`, run through signoff at the three corners on commit d362660, schematic, no mismatch) finds the static offset as the reference-to-fb skew of zero net charge with ctrl held at 0.30, 0.57 and 0.84 V. The floor device was widened by 10% after that run (commit 4b3f84f), and the model bench of the CI run reads 27.4, 26.5 and 28.4 µA at the floor and 141, 132 and 152 µA at the clamp at typical, slow and fast. After a 130 mV step of V_B with UP held on, the push current reaches 63% of its change in 62, 63 and 60 ns, because the replica amplifier's 3.3 µA tail slews the push gate's 2 pF. A 10 µA tail was tried in a hand-run block deck at typical and rang for over 300 ns, so the amplifier's compensation needs rework before the tail can rise.
+The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. A replica branch and amplifier set the push source's gate so that push equals pull at the present ctrl. The amplifier's replica node integrates the push-pull difference on a few tens of femtofarads, so it carries a series R-C (12 pF and 3.9 kΩ) to out, which leaves one integrator in the loop. With that and a 50 µA tail the push current follows a 130 mV step of V_B with a lag of 8.2, 12.7 and 6.1 ns and an overshoot of 9.3, 8.5 and 12.5% at typical, slow and fast (hand-run step decks, out at vmid). At out = 0.30 V the overshoot is 20 to 22%.
+
+The block bench (`benches/blocks/charge_pump.sp`, `signoff sim` at the three corners on commit 5cadcd2, schematic, no mismatch) finds the static offset as the reference-to-fb skew of zero net charge with ctrl held at 0.30, 0.57 and 0.84 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Static offset, worst over ctrl (ps) | 11.4 | 15.9 | 17.0 |
-| UP/DN mismatch, worst of floor and clamp (%) | 1.31 | 1.99 | 2.09 |
-| UP − DN width in lock (ps) | 11.8 | 20.5 | 18.8 |
-| ctrl disturbance a cycle (mV peak-to-peak) | 1.24 | 2.23 | 1.49 |
-| Floor and clamp current at ctrl = 0.57 V (µA) | 25 and 136 | 24 and 128 | 27 and 150 |
+| Static offset, worst over ctrl (ps) | 13.5 | 14.6 | 14.3 |
+| UP/DN mismatch, worst of floor and clamp (%) | 0.79 | 1.71 | 0.94 |
+| ctrl disturbance a cycle (mV peak-to-peak) | 2.55 | 2.36 | 2.94 |
+| Floor and clamp current at ctrl = 0.57 V (µA) | 27 and 147 | 26 and 138 | 29 and 162 |
+| Push lag after a V_B step, `model` bench (ns) | 8.2 | 12.7 | 6.1 |
 
-With mismatch the offset grows. In the `pfdcp` samples (commit 25da75e, ten a corner) fb settles 8 to 29 ps early at typical, 26 to 51 ps early at slow and from 15 ps early to 4 ps late at fast, with ctrl ripple of 0.6 to 0.8 mV peak-to-peak and the spur at −80.4 to −84.8 dBc. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+With mismatch the offset grows. In the `pfdcp` samples (ten a corner, same commit) fb settles 13 to 31 ps early at typical, 27 to 52 ps early at slow and from 17 ps early to 1 ps late at fast, and the spur reads −80.9 to −85.2 dBc. At slow the delay wanders by up to 12.8 ps within a sample and ctrl's ripple reaches 1.4 mV, against 4.3 ps and 0.8 mV with the slower amplifier. The cause is not found yet, and it is listed in `signoff/pending`. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
 
 ### Oscillator stress
 
-The `vco` bench prints the largest drain-source and gate-source voltage of the cross-coupled pair over every code and ctrl level (CI run of 60ff569, with ctrl fed through C2). The kit's rating for its thin-oxide devices is a gate-source voltage of 1.65 V at 125 °C, and drain breakdown from 2.0 V.
+The `vco` bench prints the largest drain-source and gate-source voltage of the cross-coupled pair over every code and ctrl level (`signoff sim` on commit 6fcbb02, with ctrl fed through C2). The kit's rating for its thin-oxide devices is a gate-source voltage of 1.65 V at 125 °C, and drain breakdown from 2.0 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Pair drain-source and gate-source maximum (V) | 1.17 | 1.12 | 1.24 |
-| Tank peak (V) | 1.72 | 1.63 | 1.80 |
-| VCO power (mW) | 3.53 | 3.14 | 3.89 |
+| Pair drain-source and gate-source maximum (V) | 1.13 | 1.13 | 1.19 |
+| Tank peak (V) | 1.70 | 1.61 | 1.78 |
+| VCO power with the varactor bias divider (mW) | 3.75 | 3.28 | 4.12 |
 
-These are settled figures. From power-up the bias block's mirror gate takes about 150 ns to settle, and meanwhile the tail current runs up to half again its final value. An open-loop copy at typical swung 2.4 V peak-to-peak differentially at 40 ns against 1.34 V settled, so the pair sees more than the table for about 100 ns at each power-up. This is listed in `signoff/pending`.
+These are settled figures. From power-up the bias block's mirror gate takes about 150 ns to settle, and meanwhile the tail current runs up to half again its final value. An open-loop copy at typical on the single varactor swung 2.4 V peak-to-peak differentially at 40 ns against 1.34 V settled, so the pair sees more than the table for about 100 ns at each power-up. This is listed in `signoff/pending`.
 
-The tank is current-limited, not voltage-limited. A tail cut from 3 to 2.4 mA, tried while the `vco` bench still held ctrl with an ideal source, lowered the swing by a fifth and raised the DC Kvco past its 800 MHz/V bound at fast (809 MHz/V, code 0), so the tail stays at 3 mA.
+The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The varactor bias divider draws about 0.2 mW, four times its earlier current, because its taps take the varactors' rectified current at start-up.
 
 ### CI time
 
@@ -115,8 +115,8 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
 | `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 30 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 | `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur` |
-| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels with ctrl fed through C2 as in `vco`, one ctrl step for the fast gain, the pump currents over V_B and the push current's lag after a V_B step, the controller's charge current, clamp, `wide` levels and R_BW·C_BW, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows |
-| `agreement_fallback`, `agreement_adaptive` (`benches/model.py --agreement`, `benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop, with the bias block at its operating point, started on an fb edge, a 1 ns reference phase step at about 200 ns, run to 0.5 µs at 30 steps a cycle, compared cycle by cycle with the model started from the state measured just before the step (`kentri/compare.py`) | `agreement_fallback`, `agreement_adaptive` |
+| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels with ctrl fed through C2 as in `vco`, read after 40 ns, one ctrl step for the fast gain, the pump currents over V_B and the push current's lag after a V_B step, the controller's charge current, clamp, `wide` levels and R_BW·C_BW, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows |
+| `agreement_fallback`, `agreement_adaptive` (`benches/model.py --agreement`, `benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop, with the bias block at its operating point, started on an fb edge, a 1 ns reference phase step at about 200 ns, run to 0.5 µs at 20 steps a cycle, compared cycle by cycle with the model started from the state measured just before the step (`kentri/compare.py`) | `agreement_fallback`, `agreement_adaptive` |
 
 The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the centre code and its two neighbours). Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
 
@@ -137,7 +137,7 @@ The lock bench starts the loop from zero state with the supply up, since the who
 
 ## Planted faults and documents
 
-Three deliberate test bugs are planted by signoff in copies of the project. `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_adaptive` in the model bench (a `signoff sim` run of a patched copy of commit 4118539 at fast read 2.093 MHz against 2 MHz, with both margins near 21°). It was aimed at `bandwidth_fallback` until that row was missed without it. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Three deliberate test bugs are planted by signoff in copies of the project. `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (a `signoff sim` run of a patched copy of commit a29d7ca at typical read 0.669 MHz against 0.6 MHz, with the fallback margin at 36.3°). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
 
 ## Where the plan changed
 
@@ -146,6 +146,7 @@ Three deliberate test bugs are planted by signoff in copies of the project. `tes
 - The filter's 8 kΩ is split 3.58 and 4.42 kΩ, and the larger part is shorted while `wide` is asserted, so the wide zero is about 10% faster than with half shorted. That brings the adaptive relock at slow from 2.01 to 1.82 µs in the model.
 - The VCO tail stays at 3 mA, because the tank is current-limited.
 - The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop and holds lock from about 1.2 µs. It now takes 30 steps a cycle, as the agreement runs do.
-- Every oscillator copy in the benches feeds ctrl through C2, because the varactors put about 40 mV of 2f0 ripple on ctrl in the loop, which moves the tuning by 20 to 37 MHz and steepens it near lock. With those curves `kvco_bound` (fast), both margins (fast), `bandwidth_fallback` (typical) and, with the push lag, `relock_adaptive` (slow) are missed, and they stand in `signoff/pending`. The varactor curve or the adaptive current has to change, which the next release takes up.
-- The model carries the push current's lag behind V_B (about 62 ns at every corner, from a block run), because the pump's replica amplifier slews the push gate slowly.
+- Every oscillator copy in the benches feeds ctrl through C2, because the varactors put about 40 mV of 2f0 ripple on ctrl in the loop, which moves the tuning by 20 to 37 MHz and steepens it near lock. With those curves one varactor pair tuned too unevenly over the window (153 to 664 MHz/V at fast), so the varactor is now split into four sections on staggered bias taps.
+- The model carries the push current's lag behind V_B, measured by a block run at the corner. The replica amplifier's first 3.3 µA tail let it lag by about 62 ns, which pushed the adaptive relock at slow past 2 µs, so the amplifier now runs 50 µA with a series R-C at its replica node and the lag is 6 to 13 ns.
+- CI runs four benches at a time (`SIGNOFF_CORES` in the Makefile), the agreement runs take 20 steps a cycle and the model bench's tuning copies settle for 40 ns, to bring CI toward its 240 core-minutes.
 - The agreement runs start the bias block at its operating point, because its own start-up takes about 200 ns and moves the oscillator while it settles.

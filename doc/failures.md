@@ -168,7 +168,7 @@ The agreement benches start the whole transistor loop on an fb edge with ctrl pr
 
 The second attempt took the two causes that the open-loop runs below found. The model's oscillator copies now see the filter's C2 on ctrl, and the loop runs start the bias block at its operating point. At typical the fallback run then agreed within 6.3% of the step (from 40.1%), and the adaptive run within 29.6% (from 41.6%). In the adaptive run the loop was still 0.48% slow at the step, and the transistor loop pulled it in more slowly than the model, so the phase error grew to 518 ps against the model's 225 ps. V_B had risen from the floor to the clamp in the 80 ns before the step, so the push current's lag behind V_B was the first suspect.
 
-The third attempt gave the model that lag, 61 to 63 ns from a pump block run with V_B stepped at each corner, and started the model's push side from the run's V_B passed through the same lag. The adaptive runs then agreed within 28.8, 25.2 and 24.9% at typical, slow and fast, against 29.6, 30.0 and 25.0% without it, so the lag is not the main cause. In all three the transistor loop pulls the frequency error left at the step (0.3 to 0.5%) in more slowly than the model, with V_B above the clamp comparator's DC cut-off (0.437 V against 0.402 V at typical). The row stays open with its best figure, 24.9% at fast. The lag itself slows the model's adaptive relock at slow from 1.79 to 2.84 µs, past its 2 µs row. On the same parameters a lag of 30 ns gives 1.84 µs and one of 40 ns gives 2.82 µs, so the replica amplifier has to settle the push current within about 30 ns.
+The third attempt gave the model that lag, 61 to 63 ns from a pump block run with V_B stepped at each corner, and started the model's push side from the run's V_B passed through the same lag. The adaptive runs then agreed within 28.8, 25.2 and 24.9% at typical, slow and fast, against 29.6, 30.0 and 25.0% without it, so the lag is not the main cause. In all three the transistor loop pulls the frequency error left at the step (0.3 to 0.5%) in more slowly than the model, with V_B above the clamp comparator's DC cut-off (0.437 V against 0.402 V at typical). The row stays open with its best figure, 24.9% at fast. The lag itself slows the model's adaptive relock at slow from 1.79 to 2.84 µs, past its 2 µs row. On the same parameters a lag of 30 ns gives 1.84 µs and one of 40 ns gives 2.82 µs, so the replica amplifier has to settle the push current within about 30 ns. The amplifier now does (below).
 
 ## The detector started with DN set
 
@@ -176,15 +176,43 @@ Under `uic` the detector starts with DN asserted, which pulls ctrl down until th
 
 ## The oscillator's tuning depends on ctrl's impedance at twice the tank frequency
 
-The model's tuning curves came from oscillator copies with ctrl held by an ideal source, and in the agreement runs the loop settled 36 mV above the ctrl that those curves gave for 3.5 GHz. The two varactors push their second-harmonic current into ctrl, and in the loop only the filter's C2 (4.5 pF, about 5 Ω at 7 GHz) takes it, so ctrl carries 40 mV peak-to-peak at 2f0. Open-loop copies of the oscillator with the whole divider chain, run for 400 ns with ctrl fed through the filter's resistance and C2, ran 37 MHz below the ideal-source copies at 0.62 V and 27 MHz below at 0.68 V on code 3 at typical, so the slope near lock rose from 460 to about 625 MHz/V. On code 0 at fast, between 0.57 and 0.705 V, the offset was 20 MHz and the slope did not change (757 against 759 MHz/V). A larger local bypass behind 80 Ω (10 and 20 pF) was tried in the same copies. It did not settle within 400 ns, because the varactors' rectified charge then drains through the filter resistance into a larger capacitance, and the ripple fell by less than the capacitance rose, so the circuit is unchanged. Every oscillator copy in the `model`, `vco` and `drift` benches now feeds ctrl through 100 Ω into a copy of C2 with 15 fF of wire, so that it sees what the loop sees, and each bench fails when ctrl's mean in a read window lies more than 2 mV from its source. With the curves measured that way, the model reads a fallback margin of 39.5° and an adaptive margin of 41.2° at fast, where the bottom of the window flattens to 153 MHz/V, and a fallback bandwidth of 0.623 MHz at typical, where the lock point steepens. The `vco` bench reads 819 MHz/V at fast on code 0 between 0.705 and 0.84 V, over the 800 MHz/V bound (a 45 ns run read 829 MHz/V there at 40 ns, so it is not a settling error). The same bench with ctrl held by an ideal source had read 672 MHz/V. A filter-only resize in the model (C1 1.0 to 1.6 times, R 0.85 to 1.0 times, R_wide 0.9 to 1.1 times) met both margins and the bandwidth only with C1 1.6 times larger, which put the adaptive relock at 2.3 to 2.6 µs at slow and fast, so the fix needs a flatter varactor curve or more adaptive current. These rows are listed in `signoff/pending`.
+The model's tuning curves came from oscillator copies with ctrl held by an ideal source, and in the agreement runs the loop settled 36 mV above the ctrl that those curves gave for 3.5 GHz. The two varactors push their second-harmonic current into ctrl, and in the loop only the filter's C2 (4.5 pF, about 5 Ω at 7 GHz) takes it, so ctrl carries 40 mV peak-to-peak at 2f0. Open-loop copies of the oscillator with the whole divider chain, run for 400 ns with ctrl fed through the filter's resistance and C2, ran 37 MHz below the ideal-source copies at 0.62 V and 27 MHz below at 0.68 V on code 3 at typical, so the slope near lock rose from 460 to about 625 MHz/V. On code 0 at fast, between 0.57 and 0.705 V, the offset was 20 MHz and the slope did not change (757 against 759 MHz/V). A larger local bypass behind 80 Ω (10 and 20 pF) was tried in the same copies. It did not settle within 400 ns, because the varactors' rectified charge then drains through the filter resistance into a larger capacitance, and the ripple fell by less than the capacitance rose, so the circuit is unchanged. Every oscillator copy in the `model`, `vco` and `drift` benches now feeds ctrl through 100 Ω into a copy of C2 with 15 fF of wire, so that it sees what the loop sees, and each bench fails when ctrl's mean in a read window lies more than 2 mV from its source. With the curves measured that way, the model reads a fallback margin of 39.5° and an adaptive margin of 41.2° at fast, where the bottom of the window flattens to 153 MHz/V, and a fallback bandwidth of 0.623 MHz at typical, where the lock point steepens. The `vco` bench reads 819 MHz/V at fast on code 0 between 0.705 and 0.84 V, over the 800 MHz/V bound (a 45 ns run read 829 MHz/V there at 40 ns, so it is not a settling error). The same bench with ctrl held by an ideal source had read 672 MHz/V. A filter-only resize in the model (C1 1.0 to 1.6 times, R 0.85 to 1.0 times, R_wide 0.9 to 1.1 times) met both margins and the bandwidth only with C1 1.6 times larger, which put the adaptive relock at 2.3 to 2.6 µs at slow and fast, so the fix needed a flatter varactor curve, which the split varactor below gives.
 
 ## The bias block overshoots at power-up
 
 From power-up the bias block's mirror gate takes about 150 ns to settle, and until then the oscillator's tail current runs up to half again its final value. In an open-loop copy at typical the differential swing was 2.4 V peak-to-peak at 40 ns against 1.34 V settled, and the frequency started 17 MHz low and rose until about 200 ns. A copy with ideal bias currents settled within 40 ns. The agreement runs therefore start the bias block from its own operating point (a bias-only `.op` at the corner). The overshoot itself is not fixed yet. It stresses the cross-coupled pair beyond the settled figures that the `vco` bench prints, for about 100 ns at each power-up, and it is listed in `signoff/pending`.
 
-## A faster replica amplifier rang
+## The push current lagged V_B
 
-With the pump's UP held on and V_B stepped from the floor to the clamp in 10 ns, the push current took about 90 ns to reach the clamp current at typical, because the replica amplifier's 3.3 µA tail slews the push gate's 2 pF. A 10 µA tail reached it in about 40 ns but then swung between 125 and 156 µA for over 300 ns, so the amplifier needs its compensation reworked before its tail can rise. The circuit is unchanged.
+With the pump's UP held on and V_B stepped 130 mV up from its floor in 10 ns, the push current reached 63% of its change only after 62, 63 and 60 ns at typical, slow and fast (model bench's push run), because the replica amplifier's 3.3 µA tail slewed the push gate's 2 pF. A 10 µA tail reached the clamp current in about 40 ns but then swung between 125 and 156 µA for over 300 ns. The loop through pgate and the replica's middle node `rep` holds two integrators, because `rep` integrates the push-pull difference on about 20 fF, and a hand-run AC deck at typical gave 5 to 55° of margin. These were tried before the fix, each in hand-run step and AC decks:
+
+- A resistor in series with the pgate capacitor (2 to 10 kΩ, 10 or 20 µA tail) gave 4 to 16 ns of lag, but 5 and 10 kΩ oscillated at the clamp and 1 to 2 kΩ overshot by 11 to 22%. The replica's gain changes about threefold from floor to clamp, so no single zero fits both ends.
+- With a 20 µA tail the 2u/1u mirror loads could not carry 10 µA each at out = 0.84 V, and the loop lost its gain there. They are now 12u/0.5u.
+- An 8 kΩ and 8 pF network from `rep` to ground met the lag, but the block bench's 270 mV step of out charged it through the replica, and the UP floor current read 34.9 µA against 27.3 µA DN.
+- A network with 8 pF overshot by 10 to 14% and one with 16 pF left a 2.9% UP/DN difference at slow 140 ns after the out step.
+
+The fix is a series R-C from `rep` to `out` (12 pF and 3.9 kΩ) with a 50 µA tail and a wider pair and loads. Hand-run AC decks gave 69 to 80° of margin over floor, clamp, the window and the corners with the resistor on the `rep` side. That order stopped the model bench's bias operating point on a singular matrix at `repz` at fast, so the resistor now sits on the `out` side, where `repz` has a DC path to a held node. The capacitor's 150 fF bottom plate then reaches `rep` above the zero and adds a pole near 270 MHz. In hand-run step decks with out at vmid, the push current now follows a V_B step with a lag of 8.2, 12.7 and 6.1 ns and an overshoot of 9.3, 8.5 and 12.5% at typical, slow and fast, against 6.5 to 7.8% with the other order. At out = 0.30 V the overshoot is 20 to 22%, because the amplifier's tail node sits near 70 mV there. In the `pfdcp` runs at slow the delay now wanders by up to 12.8 ps within a sample (14.3 ps with the first order of the network), against 4.3 ps before, and ctrl's ripple reaches 1.4 mV against 0.8 mV. At fast it wanders by at most 1.6 ps. The cause is not found yet, and a slow mode of the replica loop (the R-C's 47 ns) is the first suspect.
+
+## The varactor's single C-V step left the window uneven
+
+One PMOS varactor pair, its well biased at 0.82 vdd, has one C-V step, and at fast that step sat near the top of the window. The `vco` bench slope of code 5 ran from 153 to 647 MHz/V at fast, and code 0 reached 819 MHz/V, over the 800 MHz/V bound. The model's fallback margin at fast (39.5°) came from the flat bottom and the fallback bandwidth at typical (0.623 MHz) from the steep lock point. A filter-only resize in the model had not recovered them (above). Splitting the varactor into sections on staggered bias taps was tried in hand-run `vco` decks at fast first (code 5's slopes in MHz/V):
+
+| Taps (share of vdd) | Code 5 at fast | Note |
+|---|---|---|
+| 0.92, 0.82, 0.72 | 184 to 561 | |
+| 0.90, 0.74 | 180 to 569 | |
+| 0.88, 0.78, 0.68 | 218 to 546 | |
+| 0.82, 0.66, 0.50 | 357 to 484 | slow fell to 185 to 222 at the top of the window |
+| 0.84, 0.70, 0.56 | 321 to 509 | |
+| 0.84, 0.70, 0.56 with XCF 16.9u | 298 to 514 | slow codes 0 to 2 at 279 to 454 |
+
+The steps move by about 0.1 V between slow and fast, so they must be spread wider than the window. The varactor is now four sections a side on taps at 0.96, 0.80, 0.64 and 0.48 vdd, with a larger top section. The codes near 3.5 GHz then tune at 371 to 493 MHz/V at fast, 376 to 483 at typical and 293 to 514 at slow, and the largest slope over every code is 625 MHz/V at fast (`vco` bench, schematic).
+
+The first four-section version drifted 0.73 MHz between the two halves of the model bench's tuning read at slow (code 0, 0.30 V), over its 0.70 MHz check, because the taps carry the varactors' rectified current at start-up. Section resistors 1.5 times longer gave 0.85 MHz and half as long 0.61 MHz. A divider four times stiffer (about 228 µA, 0.2 mW more) with section resistors of 15 and 20 kΩ gives 0.48 MHz. The varactor bias pole is then 8.2, 10.3 and 8.5 ns at typical, slow and fast against 10.4, 11.5 and 11.3 ns before.
+
+## A coarser step for the CPU budget
+
+The agreement runs are the largest share of CI's CPU. At 20 steps a cycle instead of 30 the adaptive run at typical took 14.4 CPU-minutes on a quiet machine and read 24.1% against 28.8% (loaded CI run at 30 steps), so its whole-loop part cost about three quarters as much, and the agreement benches now use 20 steps. The lock bench at 20 steps took 68.3 CPU-minutes against 73.7 at 30 (same circuits, lock rows met at 9.5 ppm and 2.8 ps), because trap's error control and not the step limit sets most of its steps there, so it stays at 30. The model bench's tuning copies now settle for 40 ns instead of 60, which moved every frequency at fast by less than 0.2 MHz and no model figure by more than 0.02°.
 
 ## The spur bench started away from its balance
 
