@@ -15,13 +15,13 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. They come from `signoff sim` runs of each bench at its corners on the circuits of commit 5cadcd2 (the split varactor and the faster replica amplifier), except `divider_counts`, whose circuits did not change and whose figure is from the CI check of commit 60ff569. The CI check on a clean clone of this release is in the CI time section below. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. They come from `signoff sim` runs of each bench at its corners on the circuits of commit 5cadcd2 (the split varactor and the faster replica amplifier), except the lock rows, which come from the CI check on a clean clone of d9811d4, and `divider_counts`, whose circuits did not change and whose figure is from the CI check of commit 60ff569. That CI check gave the same figures for every bench it shares with the `signoff sim` runs. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | LOCK_PPM ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | LOCK_HOLD ps | typical | `lock` | schematic |
-| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | LOCK_START ps | typical | `lock` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 7.66 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 1.96 ps | typical | `lock` | schematic |
+| `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
 | `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
 | `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
 | `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 179.1% | slow | `vco` | schematic |
@@ -43,7 +43,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 Two circuit changes brought back the five rows that the last release missed once its benches fed ctrl as the loop does, and with them `agreement_adaptive`. The varactor is now four sections a side whose wells sit on staggered taps of one divider (0.96, 0.80, 0.64 and 0.48 vdd), so their C-V steps fall at different ctrl and the sum tunes evenly. The codes that the bank search can leave the loop on now tune at 376 to 483 MHz/V at typical, 293 to 514 at slow and 371 to 493 at fast (`vco` bench), against 153 to 664 at fast before. The pump's replica amplifier now runs a 50 µA tail with a series R-C from its replica node to out, so the push current follows V_B within 6 to 13 ns instead of about 62 (`model` bench's push run). `doc/failures.md` has the attempts on the way to both.
 
-In lock at typical the loop settles with fb LOCK_OFFSET ps ahead of the reference, with V_B at LOCK_VB V and `wide` LOCK_WIDE at 1.5 µs (lock bench, LOCK_DEVICES transistors, LOCK_CPU CPU-minutes). ctrl moves LOCK_RIPPLE mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
+In lock at typical the loop settles with fb 15.7 ps ahead of the reference, with V_B at 0.372 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of d9811d4, 300 transistors, 98.5 CPU-minutes against 73.7 on the single varactor and the slower amplifier, so its limit is now 150 minutes). A lock run of the same circuits outside CI, started under the earlier 100-minute limit, stopped at it at 1.45 µs. ctrl moves 31.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 
 ### Charge pump
 
@@ -77,23 +77,23 @@ The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit 60ff569) took 94 minutes of wall time and 319 minutes of CPU. Its `signoff run` ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums. The lock bench sets the wall time, and the fault reruns follow it.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit d9811d4) ran `signoff run` four jobs at a time. Its spec check ended OPEN with every failed row on the pending list, and it was still in its fault reruns when this section was written, so its wall time and verdict are not given here. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `lock` | 1 | 73.7 | 73.7 |
-| `agreement_fallback` | 3 | 62.4 | 19.4 to 22.5 |
-| `agreement_adaptive` | 3 | 60.9 | 19.3 to 21.6 |
-| `model` | 3 | 29.8 | 9.5 to 10.4 |
-| `pfdcp` | 30 | 19.7 | 0.52 to 0.87 |
-| `divider` | 3 | 15.4 | 4.3 to 6.8 |
-| `vco` | 3 | 11.8 | 3.7 to 4.2 |
-| `drift` | 3 | 8.5 | 2.4 to 3.4 |
-| fault `swapped_swallow_bits` (divider) | 3 | 12.7 | 4.0 to 4.5 |
-| fault `filter_capacitor_slip` (model) | 3 | 23.4 | 7.3 to 8.1 |
-| Sum | | 318 | |
+| `agreement_adaptive` | 3 | 54.0 | 16.6 to 20.1 |
+| `agreement_fallback` | 3 | 52.2 | 16.4 to 18.8 |
+| `divider` | 3 | 16.4 | 4.7 to 6.8 |
+| `drift` | 3 | 10.9 | 3.3 to 4.1 |
+| `lock` | 1 | 98.5 | 98.5 to 98.5 |
+| `model` | 3 | 30.6 | 9.9 to 10.5 |
+| `pfdcp` | 30 | 24.9 | 0.7 to 0.9 |
+| `vco` | 3 | 18.5 | 6.0 to 6.3 |
+| fault `filter_capacitor_slip` (model) | 1 | 10.6 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 9.2 | |
+| Sum | | 326 | |
 
-That is 78 core-minutes over the 240 that CI is held to, against 116 over in the previous CI run (356). The `vco`, `divider` and `drift` benches went from 72 to 36 core-minutes and `pfdcp` from 48.7 to 19.7. The capacitor fault now reruns its row at three corners, so it costs 23.4 against 12.9. The lock run took 73.7 CPU-minutes at 30 steps a cycle, against 72.5 at 50 steps in the previous CI run, so the coarser step saved nothing there. The agreement runs read 15 to 17 CPU-minutes each on a lightly loaded machine and 19 to 23 here, where they started with the other benches on every core. They are now the largest share, and this is listed as `ci_cpu_budget` in `signoff/pending`.
+That is 86 core-minutes over the 240 that CI is held to, against 78 over in the CI run of 60ff569 (318). The six agreement runs at 20 steps a cycle took 106.2 core-minutes against 123.3, the model bench with its shorter tuning settle 30.6 against 29.8 (the split varactor makes each oscillator copy dearer), and the capacitor fault now reruns one corner instead of three. The lock run rose from 73.7 to 98.5 CPU-minutes with the split varactor and the faster replica amplifier, which took back most of the saving. This is listed as `ci_cpu_budget` in `signoff/pending`.
 
 ## Using it
 
@@ -101,7 +101,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 73.7 minutes of one core in the CI run. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 98.5 minutes of one core in the CI check of d9811d4. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
