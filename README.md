@@ -77,7 +77,7 @@ The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit d9811d4) ran `signoff run` four jobs at a time. Its spec check ended OPEN with every failed row on the pending list, and it was still in its fault reruns when this section was written, so its wall time and verdict are not given here. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit d9811d4) took 129 minutes of wall time and 333 minutes of CPU, with `signoff run` four jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
