@@ -168,7 +168,7 @@ The agreement benches start the whole transistor loop on an fb edge with ctrl pr
 
 The second attempt took the two causes that the open-loop runs below found. The model's oscillator copies now see the filter's C2 on ctrl, and the loop runs start the bias block at its operating point. At typical the fallback run then agreed within 6.3% of the step (from 40.1%), and the adaptive run within 29.6% (from 41.6%). In the adaptive run the loop was still 0.48% slow at the step, and the transistor loop pulled it in more slowly than the model, so the phase error grew to 518 ps against the model's 225 ps. V_B had risen from the floor to the clamp in the 80 ns before the step, so the push current's lag behind V_B was the first suspect.
 
-The third attempt gave the model that lag, 61 to 63 ns from a pump block run with V_B stepped at each corner, and started the model's push side from the run's V_B passed through the same lag. The adaptive runs then agreed within 28.8, 25.2 and 24.9% at typical, slow and fast, against 29.6, 30.0 and 25.0% without it, so the lag is not the main cause. In all three the transistor loop pulls the frequency error left at the step (0.3 to 0.5%) in more slowly than the model, with V_B above the clamp comparator's DC cut-off (0.437 V against 0.402 V at typical). The row stays open with its best figure, 24.9% at fast. The lag itself slows the model's adaptive relock at slow from 1.79 to 2.84 µs, past its 2 µs row. On the same parameters a lag of 30 ns gives 1.84 µs and one of 40 ns gives 2.82 µs, so the replica amplifier has to settle the push current within about 30 ns. The amplifier now does (below).
+The third attempt gave the model that lag, 61 to 63 ns from a pump block run with V_B stepped at each corner, and started the model's push side from the run's V_B passed through the same lag. The adaptive runs then agreed within 28.8, 25.2 and 24.9% at typical, slow and fast, against 29.6, 30.0 and 25.0% without it, so the lag is not the main cause. In all three the transistor loop pulls the frequency error left at the step (0.3 to 0.5%) in more slowly than the model, with V_B above the clamp comparator's DC cut-off (0.437 V against 0.402 V at typical). The row stays open with its best figure, 24.9% at fast. With the split varactor and the faster replica amplifier the adaptive runs later agreed within 17.8, 14.1 and 11.2% (CI check of d9811d4), so the row is now met. The lag itself slows the model's adaptive relock at slow from 1.79 to 2.84 µs, past its 2 µs row. On the same parameters a lag of 30 ns gives 1.84 µs and one of 40 ns gives 2.82 µs, so the replica amplifier has to settle the push current within about 30 ns. The amplifier now does (below).
 
 ## The detector started with DN set
 
