@@ -90,10 +90,10 @@ The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, com
 | `pfdcp` | 30 | 24.9 | 0.7 to 0.9 |
 | `vco` | 3 | 18.5 | 6.0 to 6.3 |
 | fault `filter_capacitor_slip` (model) | 1 | 10.6 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 9.2 | |
-| Sum | | 326 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 15.5 | |
+| Sum | | 332 | |
 
-That is 86 core-minutes over the 240 that CI is held to, against 78 over in the CI run of 60ff569 (318). The six agreement runs at 20 steps a cycle took 106.2 core-minutes against 123.3, the model bench with its shorter tuning settle 30.6 against 29.8 (the split varactor makes each oscillator copy dearer), and the capacitor fault now reruns one corner instead of three. The lock run rose from 73.7 to 98.5 CPU-minutes with the split varactor and the faster replica amplifier, which took back most of the saving. This is listed as `ci_cpu_budget` in `signoff/pending`.
+That is 92 core-minutes over the 240 that CI is held to, against 78 over in the CI run of 60ff569 (318). The six agreement runs at 20 steps a cycle took 106.2 core-minutes against 123.3, the model bench with its shorter tuning settle 30.6 against 29.8 (the split varactor makes each oscillator copy dearer), and the capacitor fault now reruns one corner instead of three. The lock run rose from 73.7 to 98.5 CPU-minutes with the split varactor and the faster replica amplifier, which took back most of the saving. This is listed as `ci_cpu_budget` in `signoff/pending`.
 
 ## Using it
 
