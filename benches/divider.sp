@@ -93,11 +93,16 @@ Xselbuf2_b sel2_b sel2_in_b vdd vss sg13g2_buf_1
 .control
 set num_threads=1
 
+* The sel registers are XSPICE 'A' devices, and with any of them ngspice cuts the
+* truncation-error tolerance trtol from its default of 7 to 1 for the whole circuit.
+* They only move on fb edges, so the run keeps the default.
+set xtrtol=7
+
 * The chain has no operating point at slow and -40 C, so it starts from zero state
-* with the supply already up. The 15.6 ps step is 17 a cycle at 3.8 GHz, and at
-* typical it moves the fb edges by at most 3.5 ps against a 5.2 ps run, far inside
-* the half tank cycle that a period is allowed.
-tran 15.6p 185n 0 15.6p uic
+* with the supply already up. The 20 ps step is 13 a cycle at 3.8 GHz. A 15.6 ps
+* step moved the fb edges by at most 3.5 ps against a 5.2 ps run at typical, far
+* inside the half tank cycle that a period is allowed.
+tran 20p 185n 0 20p uic
 
 * Every rising edge of fb after 20 ns starts a period whose N is the sel seen at that edge.
 * A period is wrong when its length is more than half a tank cycle from 2N cycles, and a

@@ -19,9 +19,14 @@ from kentri import measure, netlist, raw  # noqa: E402
 F_REF = 125e6
 RATIO = 28
 F_TARGET = RATIO * F_REF
-# 30 steps a cycle, as in the agreement runs, where it moved the compared figure by under a point
-# against 50 and cut the CPU by two fifths.
-STEP = 1 / (F_TARGET * 30)
+# 20 steps a cycle, as in the agreement runs. The preset copies take the same step, so the trap
+# integrator's frequency offset (about 0.8% low at this step) is in the preset and the loop absorbs it.
+STEP = 1 / (F_TARGET * 20)
+# The MASH's d_cosim and bridges are XSPICE 'A' devices, and with any of them ngspice cuts the
+# truncation-error tolerance trtol from its default of 7 to 1 for the whole circuit. The MASH only
+# moves sel on fb edges, so the runs keep the default. A 200 ns piece of the lock deck at 30 steps
+# a cycle took 733 s of CPU at trtol 1 and 418 s at 7, and at 20 steps 319 s.
+CONTROL = [".control", "set xtrtol=7", ".endc"]
 # In a 1.5 us run at 50 steps a cycle on the steered pump the loop read 37, 16 and 6 ppm over the
 # 32 cycles before 1.0, 1.2 and 1.5 us, so the run stops at 1.5 us.
 STOP = 1.5e-6
@@ -150,6 +155,7 @@ def preset(settings, includes, folder):
         ".ic " + " ".join(kicks),
         ".save " + " ".join(f"v(ckout_p{copy}) v(ckout_n{copy})" for copy in range(2)),
         f".tran {STEP:.4g} {PRESET_STOP:.4g} 0 {STEP:.4g} uic",
+        *CONTROL,
         ".end",
     ]
     vectors = run_ngspice("\n".join(lines) + "\n", folder, "preset")
@@ -194,6 +200,7 @@ def closed_run(settings, includes, folder, ctrl, nodes, name, stop, ref_delay=No
         + latch_start("xcore.xhalf", settings),
         ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
         f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
+        *CONTROL,
         ".end",
     ]
     return run_ngspice("\n".join(lines) + "\n", folder, name)

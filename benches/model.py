@@ -22,7 +22,9 @@ F_REF = 125e6
 RATIO = 28.0
 WINDOW = (0.30, 0.84)
 CODES = range(8)
-# 30 steps a cycle, as in the loop runs; trap's frequency error is then 0.37% and falls out of the gains
+# 30 steps a cycle; trap's frequency error is then 0.37% and falls out of the gains. At 20 steps the
+# copies at fast still drifted by up to 0.98 MHz across the read window (code 0 at 0.48 V), over the
+# drift check, and the DC gain of code 3 at typical read 427 against 412 MHz/V.
 STEP = 1 / (RATIO * F_REF * 30)
 PARALLEL = 1
 

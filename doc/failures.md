@@ -221,3 +221,15 @@ The spur bench started the closed loop at the target delay using the delay-to-la
 ## A coarser step scattered the vco bench's fast gain
 
 With a 10 ps step and trap's default trtol, trap shortened about 5% of the steps near mid-window. The tan correction, which assumes a fixed step, then read up to 1.7 MHz high, and the four-period fast gain scattered by up to 150 MHz/V (632 MHz/V at code 1, 0.705 V, against 479 at 5 ps). The `vco` and `drift` decks now set `trtol=50`, which keeps the step fixed, and agree with a 5 ps run within 0.8 MHz.
+
+## CI ran past its two hours
+
+The CI check of d9811d4 on a clean clone took 129 minutes, so CI, which stops at 120, did not finish. The lock bench alone took 98.5 CPU-minutes and started 27 minutes in, after the `vco`, `pfdcp` and `model` runs that come before it in the specification's order. The lock decks are the only loop runs with XSPICE devices (the MASH's `d_cosim` and its bridges), and with any of them ngspice cuts the truncation-error tolerance `trtol` from 7 to 1 for the whole circuit. The lock run therefore took about twice the steps of an agreement run per microsecond, and 20 steps a cycle instead of 30 saved only 7%, because error control and not the step limit set most steps. The lock and divider decks now set `xtrtol=7`, which keeps the default. On a 200 ns piece of the lock deck the CPU fell from 733 s to 418 s at 30 steps a cycle, and to 319 s at 20. The lock bench now takes 20 steps a cycle, and the divider bench a 20 ps step.
+
+## Static pins from DC sources changed the agreement runs' start
+
+To save the 32 transistors of the kit buffers that hold bank, sel, en, cal and fallback at fixed levels, the loop benches were tried with DC sources on those pins. The lock run still met its rows (3.65 ppm, 0.99 ps, 42.7 CPU-minutes), but the agreement runs at typical started the step 232 ps and 2000 ppm from lock instead of 40 ps and 1600 ppm, and the compared difference rose from 17.8 to 32.1% (adaptive) and from 8.7 to 13.8% (fallback). The start-up transient, not the pins' levels, sets the state at the step, so the benches keep the kit buffers.
+
+## The tuning copies at 20 steps a cycle
+
+The model bench's oscillator copies were tried at 20 steps a cycle instead of 30. At fast the copy of code 0 at 0.48 V still drifted by 0.98 MHz between the two halves of its read window, over the 0.70 MHz check, and at typical the DC gain of code 3 read 427 against 412 MHz/V, which moved the fallback bandwidth from 0.570 to 0.588 MHz against its 0.6 MHz limit. The copies stay at 30 steps a cycle.
