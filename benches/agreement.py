@@ -94,10 +94,11 @@ def bias_point(settings, folder):
 def tuning_curve(settings, bias, folder, code):
     # one copy a deck, because ngspice slows down a copy with many copies in one matrix
     groups = [[(0, code, ctrl)] for ctrl in bench.TUNE_LEVELS]
-    results = [bench.run_ngspice(bench.tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V"),
+    results = [bench.run_ngspice(bench.tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V",
+                                                   fitted=False),
                                  folder, f"tune_{code}_{round(group[0][2] * 100):02d}")[0] for group in groups]
     bench.CODES = (code,)
-    return bench.tuning_curves(results, groups)[code]
+    return bench.tuning_curves(results, groups, fitted=False)[code]
 
 
 def choose_code(settings, bias, folder):

@@ -29,12 +29,22 @@ STEP = 1 / (RATIO * F_REF * 30)
 PARALLEL = 1
 
 # Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
-# with 16 copies in one matrix. The read window's own drift is checked. A 40 ns settle read every
-# frequency at fast within 0.2 MHz of a 60 ns one.
+# with 16 copies in one matrix. After start-up the varactor bias relaxes with a time constant of 9 to
+# 18 ns, so the frequency it settles to is fitted over the cycles from 8 to 36 ns. On the 152 copies
+# of the model and agreement runs in the CI check of d9811d4, which ran to 70 ns, that fit read -0.19
+# to +0.69 MHz from the mean of their last 10 ns. The change still left at 36 ns may be at most
+# TUNE_LEFT of the frequency.
 TUNE_LEVELS = (0.30, 0.48, 0.66, 0.84)
-TUNE_SETTLE = 40e-9
-TUNE_READ = 30e-9
-TUNE_DRIFT = 2e-4
+TUNE_FIT_FROM = 8e-9
+TUNE_STOP = 36e-9
+TUNE_LEFT = 1e-3
+TUNE_CHECK = 12e-9
+# The agreement runs keep the earlier read, the mean over 40 to 70 ns with its drift checked between
+# halves. Their adaptive start is so sensitive to the preset that the fitted read, 0.1 to 0.7 MHz away,
+# moved the typical figure from 17.8 to 21.1%.
+MEAN_SETTLE = 40e-9
+MEAN_READ = 30e-9
+MEAN_DRIFT = 2e-4
 # ctrl's feed in the oscillator copies, and how far ctrl may sit from its source in the read window
 FEED_OHMS = 100
 FEED_ERROR = 2e-3
@@ -172,14 +182,14 @@ def oscillator(index, code, ctrl_source, bias, vdd):
     return lines, ic
 
 
-def tuning_deck(settings, bias, copies, title):
+def tuning_deck(settings, bias, copies, title, fitted=True):
     vdd = float(settings["vdd"])
     lines, ic = head(settings, title), []
     for index, code, ctrl in copies:
         body, terms = oscillator(index, code, f"vctrl{index} ctrl_set{index} 0 {ctrl:.4f}", bias, vdd)
         lines += body
         ic += terms
-    stop = TUNE_SETTLE + TUNE_READ
+    stop = TUNE_STOP if fitted else MEAN_SETTLE + MEAN_READ
     lines += [".ic " + " ".join(ic),
               ".save " + " ".join(f"v(tankp{k}) v(tankn{k}) v(halfp{k}) v(halfn{k}) v(ctrl{k})" for k, _, _ in copies),
               f".tran {STEP:.5g} {stop:.5g} 0 {STEP:.5g}", ".end"]
@@ -332,26 +342,40 @@ def pfd_deck(settings):
 
 # measurements
 
-def tuning_curves(vectors_list, copies):
+def read_frequency(time, signal, code, ctrl, fitted):
+    """The copy's settled frequency, and the window in which its divider and ctrl are checked."""
+    if fitted:
+        frequency, _, left = blocks.settled_frequency(time, signal, TUNE_FIT_FROM, TUNE_STOP)
+        if abs(left) > TUNE_LEFT * frequency:
+            raise BenchError(f"code {code} at {ctrl:.2f} V is still {left / 1e6:.2f} MHz from its settled "
+                             "frequency at the end of the run")
+        return frequency, TUNE_STOP - TUNE_CHECK, TUNE_STOP
+    stop = MEAN_SETTLE + MEAN_READ
+    frequency = blocks.mean_frequency(time, signal, MEAN_SETTLE, stop)
+    first = blocks.mean_frequency(time, signal, MEAN_SETTLE, MEAN_SETTLE + MEAN_READ / 2)
+    second = blocks.mean_frequency(time, signal, MEAN_SETTLE + MEAN_READ / 2, stop)
+    if abs(second / first - 1) > MEAN_DRIFT:
+        raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(second - first) / 1e6:.2f} MHz "
+                         "in the read window")
+    return frequency, MEAN_SETTLE, stop
+
+
+def tuning_curves(vectors_list, copies, fitted=True):
     curves = {code: {"ctrl": [], "frequency": []} for code in CODES}
     for vectors, group in zip(vectors_list, copies):
         for index, code, ctrl in group:
             time = vectors["time"]
             signal = vectors[f"v(tankp{index})"] - vectors[f"v(tankn{index})"]
-            stop = TUNE_SETTLE + TUNE_READ
-            frequency = blocks.mean_frequency(time, signal, TUNE_SETTLE, stop)
-            first = blocks.mean_frequency(time, signal, TUNE_SETTLE, TUNE_SETTLE + TUNE_READ / 2)
-            second = blocks.mean_frequency(time, signal, TUNE_SETTLE + TUNE_READ / 2, stop)
-            if abs(second / first - 1) > TUNE_DRIFT:
-                raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(second - first) / 1e6:.2f} MHz "
-                                 "in the read window")
+            frequency, start, stop = read_frequency(time, signal, code, ctrl, fitted)
+
             # a divider that does not divide loads the tank otherwise, so its output is checked
+            tank = blocks.mean_frequency(time, signal, start, stop)
             half = blocks.mean_frequency(time, vectors[f"v(halfp{index})"] - vectors[f"v(halfn{index})"],
-                                         TUNE_SETTLE, stop, least=5)
-            if abs(2 * half / frequency - 1) > 1e-3:
+                                         start, stop, least=5)
+            if abs(2 * half / tank - 1) > 1e-3:
                 raise BenchError(f"code {code} at {ctrl:.2f} V: the divide-by-2 gives {half / 1e9:.4f} GHz "
-                                 f"from {frequency / 1e9:.4f} GHz")
-            inside = (time >= TUNE_SETTLE) & (time <= stop)
+                                 f"from {tank / 1e9:.4f} GHz")
+            inside = (time >= start) & (time <= stop)
             level = float(np.trapezoid(vectors[f"v(ctrl{index})"][inside], time[inside]) / np.ptp(time[inside]))
             if abs(level - ctrl) > FEED_ERROR:
                 raise BenchError(f"code {code}: ctrl sits at {level:.4f} V against its {ctrl:.2f} V source")

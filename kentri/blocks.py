@@ -36,6 +36,41 @@ def cycle_frequencies(time, signal):
     return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
 
 
+def settled_frequency(time, signal, start, stop):
+    """Frequency that an oscillator settles to, from its cycles between start and stop.
+
+    After start-up the varactor bias relaxes, so the cycle frequencies are fitted as
+    final + change * exp(-(t - start) / tau). Returns final, tau and the part of the change still
+    left at stop, which the caller bounds.
+    """
+    _window(time, start, stop)
+    middle, values = cycle_frequencies(time, signal)
+    inside = (middle >= start) & (middle <= stop)
+    if np.count_nonzero(inside) < 30:
+        raise MeasureError(f"only {np.count_nonzero(inside)} cycles between {start:.4g} and {stop:.4g} s")
+
+    # fitted in ns and in units of the frequency change, so the three parameters are of order one
+    elapsed = (middle[inside] - start) * 1e9
+    level = values[inside][-5:].mean()
+    scale = max(float(np.ptp(values[inside])), 1e-6 * level)
+    shifted = (values[inside] - level) / scale
+
+    def shape(t, final, change, tau):
+        return final + change * np.exp(-t / tau)
+
+    guess = (0.0, shifted[0], elapsed[-1] / 3)
+    try:
+        (final, change, tau), _ = curve_fit(shape, elapsed, shifted, p0=guess, maxfev=5000)
+    except RuntimeError as error:
+        raise MeasureError(f"the settling did not fit: {error}") from None
+    residual = np.sqrt(np.mean((shape(elapsed, final, change, tau) - shifted) ** 2)) * scale
+    final = level + final * scale
+    if not (0 < tau < elapsed[-1]) or residual > 5e-4 * final:
+        raise MeasureError(f"the settling fits poorly (tau {tau:.3g} ns, residual {residual / 1e6:.3g} MHz)")
+    left = change * scale * np.exp(-elapsed[-1] / tau)
+    return final, tau * 1e-9, left
+
+
 def step_fit(time, frequency, step_time, before, after):
     """Fit of a frequency step that jumps and then relaxes exponentially.
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kentri.blocks import (blanking, crossing, cutoff, cycle_frequencies, decay_fit, filter_elements,
-                           mean_frequency, overlap, pulse_width, read_figures, step_fit, value_at)
+                           mean_frequency, overlap, pulse_width, read_figures, settled_frequency, step_fit,
+                           value_at)
 from kentri.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -55,6 +56,48 @@ def test_cycle_frequencies_follow_a_frequency_step():
     middle, values = cycle_frequencies(time, signal)
     assert values[middle < 19e-9] == pytest.approx(3.4e9, rel=1e-3)
     assert values[middle > 21e-9] == pytest.approx(3.5e9, rel=1e-3)
+
+
+def relaxing(final=3.5e9, change=-8e6, tau=13e-9, stop=36e-9, step=9.524e-12):
+    """A tank whose frequency relaxes exponentially towards final after start-up."""
+    time = np.arange(0, stop + step / 2, step)
+    frequency = final + change * np.exp(-time / tau)
+    return time, 0.4 * np.sin(2 * np.pi * np.cumsum(frequency) * step)
+
+
+def test_settled_frequency_reads_the_final_frequency_and_tau():
+    final, tau, left = settled_frequency(*relaxing(), 8e-9, 35e-9)
+    assert final == pytest.approx(3.5e9, abs=0.1e6)
+    assert tau == pytest.approx(13e-9, rel=0.05)
+    assert left == pytest.approx(-8e6 * np.exp(-35 / 13), rel=0.1)
+
+
+def test_settled_frequency_keeps_the_sign_of_an_upward_settling():
+    final, _, left = settled_frequency(*relaxing(final=3.3e9, change=6e6, tau=9e-9), 8e-9, 35e-9)
+    assert final == pytest.approx(3.3e9, abs=0.1e6)
+    assert left > 0
+
+
+def test_settled_frequency_tells_apart_a_tone_at_half_the_rate():
+    final, _, _ = settled_frequency(*relaxing(final=1.75e9, change=-4e6), 8e-9, 35e-9)
+    assert final == pytest.approx(1.75e9, abs=0.1e6)
+
+
+def test_settled_frequency_refuses_a_truncated_run():
+    with pytest.raises(MeasureError):
+        settled_frequency(*relaxing(stop=30e-9), 8e-9, 35e-9)
+
+
+def test_settled_frequency_refuses_a_dead_oscillator():
+    time, signal = relaxing()
+    signal[time > 20e-9] = 0.0
+    with pytest.raises(MeasureError):
+        settled_frequency(time, signal, 8e-9, 35e-9)
+
+
+def test_settled_frequency_refuses_a_drift_that_does_not_settle():
+    with pytest.raises(MeasureError):
+        settled_frequency(*relaxing(change=-40e6, tau=400e-9), 8e-9, 35e-9)
 
 
 # ctrl step

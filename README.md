@@ -111,12 +111,12 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | Bench | What it runs | Rows |
 |---|---|---|
 | `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code held at five ctrl levels from 0.30 to 0.84 V from time zero, one 30 mV step a level for the fast gain, the divide-by-2 checked behind every code. ctrl is fed through 100 Ω into a copy of the filter's C2, as the loop loads it, and the bench fails when ctrl's mean strays 2 mV from its source | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
-| `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked | `divider_counts` |
+| `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
-| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 30 steps a 3.5 GHz cycle | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, power-up from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 | `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur` |
-| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels with ctrl fed through C2 as in `vco`, read after 40 ns, one ctrl step for the fast gain, the pump currents over V_B and the push current's lag after a V_B step, the controller's charge current, clamp, `wide` levels and R_BW·C_BW, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows |
-| `agreement_fallback`, `agreement_adaptive` (`benches/model.py --agreement`, `benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop, with the bias block at its operating point, started on an fb edge, a 1 ns reference phase step at about 200 ns, run to 0.5 µs at 20 steps a cycle, compared cycle by cycle with the model started from the state measured just before the step (`kentri/compare.py`) | `agreement_fallback`, `agreement_adaptive` |
+| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and the push current's lag after a V_B step, the controller's charge current, clamp, `wide` levels and R_BW·C_BW, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows |
+| `agreement_fallback`, `agreement_adaptive` (`benches/model.py --agreement`, `benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop (its oscillator copies read over 40 to 70 ns), with the bias block at its operating point, started on an fb edge, a 1 ns reference phase step at about 200 ns, run to 0.5 µs at 20 steps a cycle, compared cycle by cycle with the model started from the state measured just before the step (`kentri/compare.py`) | `agreement_fallback`, `agreement_adaptive` |
 
 The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the centre code and its two neighbours). Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
 
@@ -145,8 +145,8 @@ Three deliberate test bugs are planted by signoff in copies of the project. `tes
 - The pump floor is about 27 µA and the clamp 5 times the floor. The margin rows are taken over the codes the bank search can choose, because the flat bottoms of codes 6 and 7 (155 to 190 MHz/V) are never used at the corners where they are flattest.
 - The filter's 8 kΩ is split 3.58 and 4.42 kΩ, and the larger part is shorted while `wide` is asserted, so the wide zero is about 10% faster than with half shorted. That brings the adaptive relock at slow from 2.01 to 1.82 µs in the model.
 - The VCO tail stays at 3 mA, because the tank is current-limited.
-- The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop and holds lock from about 1.2 µs. It now takes 30 steps a cycle, as the agreement runs do.
+- The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop. It reaches 13.6 ppm over the 32 cycles before 1.35 µs and 40 ppm before 1.3 µs, so it cannot stop earlier. It takes 20 steps a cycle, as the agreement runs do, and keeps ngspice's default `trtol` despite the MASH's XSPICE devices.
 - Every oscillator copy in the benches feeds ctrl through C2, because the varactors put about 40 mV of 2f0 ripple on ctrl in the loop, which moves the tuning by 20 to 37 MHz and steepens it near lock. With those curves one varactor pair tuned too unevenly over the window (153 to 664 MHz/V at fast), so the varactor is now split into four sections on staggered bias taps.
 - The model carries the push current's lag behind V_B, measured by a block run at the corner. The replica amplifier's first 3.3 µA tail let it lag by about 62 ns, which pushed the adaptive relock at slow past 2 µs, so the amplifier now runs 50 µA with a series R-C at its replica node and the lag is 6 to 13 ns.
-- CI runs four benches at a time (`SIGNOFF_CORES` in the Makefile), the agreement runs take 20 steps a cycle and the model bench's tuning copies settle for 40 ns, to bring CI toward its 240 core-minutes.
+- CI runs four benches at a time (`SIGNOFF_CORES` in the Makefile), the agreement runs take 20 steps a cycle, the lock and divider decks keep `trtol` at 7 under their XSPICE devices and the model bench's tuning copies run for 36 ns with a fitted read, to bring CI toward its 240 core-minutes.
 - The agreement runs start the bias block at its operating point, because its own start-up takes about 200 ns and moves the oscillator while it settles.
