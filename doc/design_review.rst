@@ -131,7 +131,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The first plan's benches need about 490 core-minutes of CI.
      - CI is held to 240 core-minutes, and every bench prints its CPU minutes.
-     - One timed CI run with the table of core-minutes by bench in the README. The CI check of d9811d4 summed to about 332 core-minutes by the benches' own figures (318 for 60ff569, 356 before), so ``ci_cpu_budget`` stays in ``signoff/pending``.
+     - One timed CI run with the table of core-minutes by bench in the README. The CI check of 3b80025 summed to 221.6 core-minutes by the benches' own figures (332 for d9811d4, 318 for 60ff569), in 63 minutes of wall time. The next release's settle, inlock, power, logic and flow benches must fit in the 18 core-minutes left, or the present benches must get cheaper.
    * - P5
      - minor
      - With V_B decaying, the adaptive relock comes close to 2 µs.

@@ -15,12 +15,12 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. They come from `signoff sim` runs of each bench at its corners on the circuits of commit 5cadcd2 (the split varactor and the faster replica amplifier), except the lock rows, which come from the CI check on a clean clone of d9811d4, and `divider_counts`, whose circuits did not change and whose figure is from the CI check of commit 60ff569. That CI check gave the same figures for every bench it shares with the `signoff sim` runs. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. All of them come from the CI check on a clean clone of commit 3b80025 (2026-12-21). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 7.66 ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 1.96 ps | typical | `lock` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 4.31 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 1.27 ps | typical | `lock` | schematic |
 | `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
 | `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
 | `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
@@ -30,12 +30,12 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 of 40 to 42 a corner | all three | `divider` | schematic |
 | `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
 | `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.9 dBc (ten samples a corner, −80.9 to −85.2 dBc) | slow | `pfdcp` | schematic with mismatch |
-| `phase_margin_fallback` | at least 45° | 54.7° (59.3° typical, 61.3° slow) | fast | `model` | model |
+| `phase_margin_fallback` | at least 45° | 54.6° (59.3° typical, 61.3° slow) | fast | `model` | model |
 | `phase_margin_adaptive` | at least 45° | 56.0° (60.3° typical, 62.1° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.570 MHz | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.581 MHz | slow | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.569 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.578 MHz (1.501 typical, 1.390 fast) | slow | `model` | model |
 | `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.736 µs (1.240 typical, 1.688 fast) | slow | `model` | model |
-| `relock_fallback` | at most 8 µs | 3.568 µs | fast | `model` | model |
+| `relock_fallback` | at most 8 µs | 3.576 µs (2.528 typical, 3.160 slow) | fast | `model` | model |
 | `spread_depth_adaptive` | 0.45 to 0.55% | 0.4918 to 0.4919% | all three | `model` | model |
 | `spread_depth_fallback` | 0.45 to 0.55% | 0.4967 to 0.4973% | all three | `model` | model |
 | `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 8.7% (6.2% slow, 2.5% fast) | typical | `agreement_fallback` | model against schematic |
@@ -43,7 +43,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 Two circuit changes brought back the five rows that the last release missed once its benches fed ctrl as the loop does, and with them `agreement_adaptive`. The varactor is now four sections a side whose wells sit on staggered taps of one divider (0.96, 0.80, 0.64 and 0.48 vdd), so their C-V steps fall at different ctrl and the sum tunes evenly. The codes that the bank search can leave the loop on now tune at 376 to 483 MHz/V at typical, 293 to 514 at slow and 371 to 493 at fast (`vco` bench), against 153 to 664 at fast before. The pump's replica amplifier now runs a 50 µA tail with a series R-C from its replica node to out, so the push current follows V_B within 6 to 13 ns instead of about 62 (`model` bench's push run). `doc/failures.md` has the attempts on the way to both.
 
-In lock at typical the loop settles with fb 15.7 ps ahead of the reference, with V_B at 0.372 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of d9811d4, 300 transistors, 98.5 CPU-minutes against 73.7 on the single varactor and the slower amplifier, so its limit is now 150 minutes). A lock run of the same circuits outside CI, started under the earlier 100-minute limit, stopped at it at 1.45 µs. ctrl moves 31.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
+In lock at typical the loop settles with fb 18.6 ps ahead of the reference, with V_B at 0.369 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 3b80025, 300 transistors, 39.0 CPU-minutes). ctrl moves 29.8 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 
 ### Charge pump
 
@@ -77,23 +77,23 @@ The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit d9811d4) took 129 minutes of wall time and 333 minutes of CPU, with `signoff run` four jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-21, commit 3b80025) took 63 minutes of wall time and 225 minutes of CPU in all, with `signoff run` four jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `agreement_adaptive` | 3 | 54.0 | 16.6 to 20.1 |
-| `agreement_fallback` | 3 | 52.2 | 16.4 to 18.8 |
-| `divider` | 3 | 16.4 | 4.7 to 6.8 |
-| `drift` | 3 | 10.9 | 3.3 to 4.1 |
-| `lock` | 1 | 98.5 | 98.5 to 98.5 |
-| `model` | 3 | 30.6 | 9.9 to 10.5 |
-| `pfdcp` | 30 | 24.9 | 0.7 to 0.9 |
-| `vco` | 3 | 18.5 | 6.0 to 6.3 |
-| fault `filter_capacitor_slip` (model) | 1 | 10.6 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 15.5 | |
-| Sum | | 332 | |
+| `agreement_adaptive` | 3 | 47.1 | 14.7 to 17.1 |
+| `agreement_fallback` | 3 | 44.2 | 13.7 to 15.8 |
+| `divider` | 3 | 9.9 | 3.0 to 3.8 |
+| `drift` | 3 | 9.5 | 2.8 to 3.7 |
+| `lock` | 1 | 39.0 | 39.0 to 39.0 |
+| `model` | 3 | 17.3 | 5.4 to 6.0 |
+| `pfdcp` | 30 | 22.2 | 0.6 to 0.9 |
+| `vco` | 3 | 18.2 | 6.0 to 6.1 |
+| fault `filter_capacitor_slip` (model) | 1 | 5.4 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 8.7 | |
+| Sum | | 221.6 | |
 
-That is 92 core-minutes over the 240 that CI is held to, against 78 over in the CI run of 60ff569 (318). The six agreement runs at 20 steps a cycle took 106.2 core-minutes against 123.3, the model bench with its shorter tuning settle 30.6 against 29.8 (the split varactor makes each oscillator copy dearer), and the capacitor fault now reruns one corner instead of three. The lock run rose from 73.7 to 98.5 CPU-minutes with the split varactor and the faster replica amplifier, which took back most of the saving. This is listed as `ci_cpu_budget` in `signoff/pending`.
+That is within the 240 core-minutes that CI is held to, against 332 in the CI check of d9811d4, whose run of 129 minutes ran past CI's two hours. The lock run fell from 98.5 to 39.0 CPU-minutes once its decks kept ngspice's default `trtol` under the MASH's XSPICE devices and took 20 steps a cycle, the model bench from 30.6 to 17.3 with its fitted tuning read, and the divider bench from 16.4 to 9.9. The agreement runs are unchanged and gave the same figures, so their lower CPU (91.3 against 106.2) is the lighter load. The lock run started 11 minutes after CI did, behind the `vco`, `pfdcp` and `model` runs that come before it in the specification's order, and ended 40 minutes later.
 
 ## Using it
 
@@ -101,7 +101,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 98.5 minutes of one core in the CI check of d9811d4. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 39.0 minutes of one core in the CI check of 3b80025. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
@@ -137,7 +137,7 @@ The lock bench starts the loop from zero state with the supply up, since the who
 
 ## Planted faults and documents
 
-Three deliberate test bugs are planted by signoff in copies of the project. `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (a `signoff sim` run of a patched copy of commit a29d7ca at typical read 0.669 MHz against 0.6 MHz, with the fallback margin at 36.3°). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Three deliberate test bugs are planted by signoff in copies of the project. `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 3b80025 read 0.668 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
 
 ## Where the plan changed
 
@@ -145,7 +145,7 @@ Three deliberate test bugs are planted by signoff in copies of the project. `tes
 - The pump floor is about 27 µA and the clamp 5 times the floor. The margin rows are taken over the codes the bank search can choose, because the flat bottoms of codes 6 and 7 (155 to 190 MHz/V) are never used at the corners where they are flattest.
 - The filter's 8 kΩ is split 3.58 and 4.42 kΩ, and the larger part is shorted while `wide` is asserted, so the wide zero is about 10% faster than with half shorted. That brings the adaptive relock at slow from 2.01 to 1.82 µs in the model.
 - The VCO tail stays at 3 mA, because the tank is current-limited.
-- The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop. It reaches 13.6 ppm over the 32 cycles before 1.35 µs and 40 ppm before 1.3 µs, so it cannot stop earlier. It takes 20 steps a cycle, as the agreement runs do, and keeps ngspice's default `trtol` despite the MASH's XSPICE devices.
+- The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop. In the CI check of 3b80025 it read 33 ppm over the 32 cycles before 1.35 µs and 84 ppm before 1.3 µs, so it cannot stop earlier. It takes 20 steps a cycle, as the agreement runs do, and keeps ngspice's default `trtol` despite the MASH's XSPICE devices.
 - Every oscillator copy in the benches feeds ctrl through C2, because the varactors put about 40 mV of 2f0 ripple on ctrl in the loop, which moves the tuning by 20 to 37 MHz and steepens it near lock. With those curves one varactor pair tuned too unevenly over the window (153 to 664 MHz/V at fast), so the varactor is now split into four sections on staggered bias taps.
 - The model carries the push current's lag behind V_B, measured by a block run at the corner. The replica amplifier's first 3.3 µA tail let it lag by about 62 ns, which pushed the adaptive relock at slow past 2 µs, so the amplifier now runs 50 µA with a series R-C at its replica node and the lag is 6 to 13 ns.
 - CI runs four benches at a time (`SIGNOFF_CORES` in the Makefile), the agreement runs take 20 steps a cycle, the lock and divider decks keep `trtol` at 7 under their XSPICE devices and the model bench's tuning copies run for 36 ns with a fitted read, to bring CI toward its 240 core-minutes.
