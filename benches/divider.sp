@@ -99,9 +99,10 @@ set num_threads=1
 set xtrtol=7
 
 * The chain has no operating point at slow and -40 C, so it starts from zero state
-* with the supply already up. The 20 ps step is 13 a cycle at 3.8 GHz. A 15.6 ps
-* step moved the fb edges by at most 3.5 ps against a 5.2 ps run at typical, far
-* inside the half tank cycle that a period is allowed.
+* with the supply already up. The 20 ps step is 13 a cycle at 3.8 GHz. It was not
+* compared with a finer step. Every corner counts the same 40 to 42 periods with
+* none wrong as with 15.6 ps, which moved the fb edges by at most 3.5 ps against a
+* 5.2 ps run at typical, far inside the half tank cycle that a period is allowed.
 tran 20p 185n 0 20p uic
 
 * Every rising edge of fb after 20 ns starts a period whose N is the sel seen at that edge.

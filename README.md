@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. All of them come from the CI check on a clean clone of commit 3b80025 (2026-12-21). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure in the table comes from the CI check on a clean clone of commit 3b80025 (2026-12-21). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `agreement_fallback`, largest model-to-transistor difference after a 1 ns step | at most 20% | 8.7% (6.2% slow, 2.5% fast) | typical | `agreement_fallback` | model against schematic |
 | `agreement_adaptive` | at most 20% | 17.8% (14.1% slow, 11.2% fast) | typical | `agreement_adaptive` | model against schematic |
 
-Two circuit changes brought back the five rows that the last release missed once its benches fed ctrl as the loop does, and with them `agreement_adaptive`. The varactor is now four sections a side whose wells sit on staggered taps of one divider (0.96, 0.80, 0.64 and 0.48 vdd), so their C-V steps fall at different ctrl and the sum tunes evenly. The codes that the bank search can leave the loop on now tune at 376 to 483 MHz/V at typical, 293 to 514 at slow and 371 to 493 at fast (`vco` bench), against 153 to 664 at fast before. The pump's replica amplifier now runs a 50 µA tail with a series R-C from its replica node to out, so the push current follows V_B within 6 to 13 ns instead of about 62 (`model` bench's push run). `doc/failures.md` has the attempts on the way to both.
+Two circuit changes brought back the five rows that the last release missed once its benches fed ctrl as the loop does, and with them `agreement_adaptive`. The varactor is now four sections a side whose wells sit on staggered taps of one divider (0.96, 0.80, 0.64 and 0.48 vdd), so their C-V steps fall at different ctrl and the sum tunes evenly. The codes that the bank search can leave the loop on now tune at 376 to 483 MHz/V at typical, 293 to 514 at slow and 371 to 493 at fast (`vco` bench on commit 6fcbb02, whose circuits are those of 3b80025, schematic), against 153 to 664 at fast before. The pump's replica amplifier now runs a 50 µA tail with a series R-C from its replica node to out, so the push current follows V_B within 6.1 to 12.7 ns instead of about 62 (`model` bench's push run in the CI check of 3b80025, schematic). `doc/failures.md` has the attempts on the way to both.
 
 In lock at typical the loop settles with fb 18.6 ps ahead of the reference, with V_B at 0.369 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 3b80025, 300 transistors, 39.0 CPU-minutes). ctrl moves 29.8 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors, while the pump disturbs ctrl by at most 2.9 mV in its block bench. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
 

@@ -224,7 +224,7 @@ With a 10 ps step and trap's default trtol, trap shortened about 5% of the steps
 
 ## CI ran past its two hours
 
-The CI check of d9811d4 on a clean clone took 129 minutes, so CI, which stops at 120, did not finish. The lock bench alone took 98.5 CPU-minutes and started 27 minutes in, after the `vco`, `pfdcp` and `model` runs that come before it in the specification's order. The lock decks are the only loop runs with XSPICE devices (the MASH's `d_cosim` and its bridges), and with any of them ngspice cuts the truncation-error tolerance `trtol` from 7 to 1 for the whole circuit. The lock run therefore took about twice the steps of an agreement run per microsecond, and 20 steps a cycle instead of 30 saved only 7%, because error control and not the step limit set most steps. The lock and divider decks now set `xtrtol=7`, which keeps the default. On a 200 ns piece of the lock deck the CPU fell from 733 s to 418 s at 30 steps a cycle, and to 319 s at 20. The lock bench now takes 20 steps a cycle, and the divider bench a 20 ps step. In the CI check of 3b80025 the lock run took 39.0 CPU-minutes and read 4.31 ppm, 1.27 ps and 1354 ps, and CI took 63 minutes and 221.6 core-minutes.
+The CI check of d9811d4 on a clean clone took 129 minutes, so CI, which stops at 120, did not finish. The lock bench alone took 98.5 CPU-minutes and started 27 minutes in, after the `vco`, `pfdcp` and `model` runs that come before it in the specification's order. The lock decks are the only loop runs with XSPICE devices (the MASH's `d_cosim` and its bridges), and with any of them ngspice cuts the truncation-error tolerance `trtol` from 7 to 1 for the whole circuit. The lock run therefore cost 3470 s of CPU per simulated microsecond against 1490 s for an agreement run (at 30 against 20 steps a cycle), and 20 steps a cycle instead of 30 had saved only 7%, because error control and not the step limit set most steps. The lock and divider decks now set `xtrtol=7`, which keeps the default. On a 200 ns piece of the lock deck the CPU fell from 733 s to 418 s at 30 steps a cycle, and to 319 s at 20. The lock bench now takes 20 steps a cycle, and the divider bench a 20 ps step, which was checked by its counts at three corners and not against a finer step. In the CI check of 3b80025 the lock run took 39.0 CPU-minutes and read 4.31 ppm, 1.27 ps and 1354 ps, and CI took 63 minutes and 221.6 core-minutes.
 
 ## Static pins from DC sources changed the agreement runs' start
 
