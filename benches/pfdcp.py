@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import phasedomain  # noqa: E402
 from kentri import measure, raw, spice, spur  # noqa: E402
 
 F_REF = 125e6
@@ -37,10 +38,9 @@ STOP = FIRST_EDGE + (SETTLE + CYCLES) * PERIOD + PERIOD / 2
 # DRIFT_LIMIT. The loop starts within a few ps of its offset and settles towards it at 0.5 MHz, so a
 # locked loop still moves 1 to 2 ps in that time, and the spur does not depend on it. With 8 cycles
 # before the judged ones instead of 32, the spur of every sample of the earlier three-corner run
-# moved by less than 0.5 dB and the drift stayed below 3.3 ps. No delay may
-# lie further than WANDER_LIMIT from another. Single fb edges come up to 9 ps late where the
-# reference and fb edges lie within about 40 ps, while the edges on either side stay put. That is
-# the time grid and not the loop, so the bound on single cycles is loose.
+# moved by less than 0.5 dB and the drift stayed below 3.3 ps. No delay may lie further than
+# WANDER_LIMIT from another. The delays are read from the oscillator's phase node against the ideal
+# reference edges, so they carry no time-grid error.
 DRIFT_LIMIT = 5e-12
 WANDER_LIMIT = 20e-12
 
@@ -93,8 +93,6 @@ def deck(settings, gain, lag, stop, sweep=0.0):
     Every deck has the same instances in the same order, so a seed draws the same mismatch in each.
     """
     speedup = 1 + sweep / PERIOD
-    fb_period = PERIOD / speedup
-    fb_start = (FIRST_EDGE + lag) / speedup
     vdd = float(settings["vdd"])
     lines = ["* pfdcp bench, reference spur in lock with fallback asserted",
              f".include {settings['header']}",
@@ -118,10 +116,6 @@ def deck(settings, gain, lag, stop, sweep=0.0):
         "xpump up upb dn dnb vb ibias_pump cal vmid ctrl vdd 0 charge_pump",
         "xcontrol up dn fallback vfloor vb wide vdd 0 bandwidth_control",
         "xfilter ctrl wide vdd 0 loop_filter",
-        # The oscillator's edges are functions of time with no breakpoints of their own. This source
-        # places breakpoints 80 ps either side of each, so a long step cannot land across one.
-        f"vmark mark 0 pulse(0 1 {fb_start - 80e-12:.6e} 160p 160p {fb_period / 2 - 160e-12:.6e} {fb_period:.6e})",
-        "rmark mark 0 1k",
         f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF * speedup:.12g} vcenter={VCENTER} "
         f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge=50p",
 
@@ -142,6 +136,7 @@ def deck(settings, gain, lag, stop, sweep=0.0):
         "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
         "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
     ]
+    lines += phasedomain.edge_guard(oscillator_edges(lag, stop, sweep), PERIOD / (1 + sweep / PERIOD))
 
     # The operating point is solved with ctrl and the filter held at the level that gives 3.5 GHz and
     # the detector idle, so the run starts in lock with every other node at its own DC level.
@@ -149,10 +144,26 @@ def deck(settings, gain, lag, stop, sweep=0.0):
     preset += [f"v(xpfd.yup)={vdd}", f"v(xpfd.ydn)={vdd}"]
     lines += [".ic " + " ".join(preset),
               f".options {OPTIONS}",
-              ".save v(refclk) v(fb) v(ctrl) v(xfilter.top) v(up) v(dn) v(vb) v(wide)",
+              f".save v(refclk) v(fb) v(ctrl) v(xfilter.top) v(up) v(dn) v(vb) v(wide) v({phasedomain.lead_node('xosc')})",
               f".tran 10p {stop:.6e} 0 {MAX_STEP:.4g}",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def reference_edges(stop):
+    """Mid-swing times of the reference source's rising edges up to stop."""
+    return FIRST_EDGE + PERIOD * np.arange(int((stop - FIRST_EDGE) / PERIOD) + 1)
+
+
+def oscillator_edges(lag, stop, sweep=0.0):
+    """The oscillator's own rising edges as started, where its step guard goes.
+
+    In lock the divided edges lie near these, and not at the reference source's edges, because fb's
+    buffer is slower than the reference's by about 60 ps. With the gain at zero they are exact.
+    """
+    speedup = 1 + sweep / PERIOD
+    start = (FIRST_EDGE + lag) / speedup
+    return start + PERIOD / speedup * np.arange(int((stop - start) * F_REF * speedup) + 1)
 
 
 def run_ngspice(deck, folder, name):
@@ -173,12 +184,8 @@ def balance(settings, folder, vdd):
     stop = FIRST_EDGE + BALANCE_CYCLES * PERIOD + PERIOD / 2
     vectors = run_ngspice(deck(settings, 0.0, BALANCE_LAG, stop, BALANCE_SWEEP), folder, "balance")
     time = vectors["time"]
-    ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)
-    fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
-    if len(ref_edges) < BALANCE_CYCLES + 1 or len(fb_edges) < BALANCE_CYCLES:
-        raise BenchError(f"the open-loop run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
-    ref_edges = ref_edges[BALANCE_SKIP:BALANCE_CYCLES + 1]
-    delays = measure._nearest(fb_edges, ref_edges) - ref_edges
+    ref_edges = reference_edges(stop)[BALANCE_SKIP:BALANCE_CYCLES + 1]
+    delays = detector_delays(vectors, vdd, BALANCE_LAG, ref_edges, oscillator_edges(BALANCE_LAG, stop, BALANCE_SWEEP))
     # the lag that a deck at exactly 125 MHz would need for each of these fb edges
     nominal = FIRST_EDGE + PERIOD * np.arange(BALANCE_SKIP, BALANCE_CYCLES + 1)
     lags = (nominal + BALANCE_LAG) / (1 + BALANCE_SWEEP / PERIOD) - nominal
@@ -205,6 +212,34 @@ def balance(settings, folder, vdd):
     return lag, target
 
 
+def detector_delays(vectors, vdd, lag, edges, guards):
+    """Delay from each ideal reference edge to the nearest fb edge, as the detector sees them.
+
+    The fb edges come from the oscillator's phase node. The two kit buffers differ by a few ps, which
+    is read on the waveforms in the cycles where fb lies inside the step guard, and added.
+    """
+    time = vectors["time"]
+    fb_edges = phasedomain.fb_edges(vectors, "xosc", FIRST_EDGE + lag, F_REF)
+    if len(fb_edges) < 2:
+        raise BenchError(f"the run gave {len(fb_edges)} fb edges")
+    phase = measure._nearest(fb_edges, edges)
+    delays = phase - edges
+    if np.max(np.abs(delays)) > PERIOD / 4:
+        raise BenchError(f"a reference edge has no fb edge within a quarter period (largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
+    guarded = np.abs(measure._nearest(guards, phase) - phase) < phasedomain.GUARD_WINDOW / 2
+    if not np.any(guarded):
+        raise BenchError("no fb edge lies inside the step guard, so the buffers' difference cannot be read")
+    ref_waves = measure.crossings(time, vectors["v(refclk)"], vdd / 2)
+    fb_waves = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+    if len(ref_waves) < 2 or len(fb_waves) < 2:
+        raise BenchError("the reference or fb waveform does not switch")
+    buffers = (np.mean(measure._nearest(fb_waves, phase[guarded]) - phase[guarded])
+               - np.mean(measure._nearest(ref_waves, edges[guarded]) - edges[guarded]))
+    if abs(buffers) > PERIOD / 4:
+        raise BenchError(f"the fb and reference waveforms lie {buffers * 1e12:.0f} ps apart from their edges")
+    return delays + buffers
+
+
 def pulse_widths(time, signal, level, start, end):
     """Mean length of the high pulses that begin in [start, end)."""
     rises = measure.crossings(time, signal, level)
@@ -220,20 +255,17 @@ def pulse_widths(time, signal, level, start, end):
     return float(np.mean(widths)), len(widths)
 
 
-def figures(vectors, vdd):
+def figures(vectors, vdd, lag):
     time = vectors["time"]
     if time[-1] < STOP * (1 - 1e-6):
         raise BenchError(f"the run ends at {time[-1]:.4g} s, short of {STOP:.4g} s")
     end = time[-1]
     start = end - CYCLES * PERIOD
-    ref_edges = measure.crossings(time, vectors["v(refclk)"], vdd / 2)
-    fb_edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
-    judged = ref_edges[(ref_edges >= start) & (ref_edges < end - PERIOD / 4)]
-    if len(judged) < CYCLES - 1 or len(fb_edges) < CYCLES:
-        raise BenchError(f"{len(judged)} reference and {len(fb_edges)} fb edges in the judged cycles")
-    delays = measure._nearest(fb_edges, judged) - judged
-    if np.max(np.abs(delays)) > PERIOD / 4:
-        raise BenchError(f"a reference edge has no fb edge within a quarter period (largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
+    ideal = reference_edges(end)
+    judged = ideal[(ideal >= start) & (ideal < end - PERIOD / 4)]
+    if len(judged) < CYCLES - 1:
+        raise BenchError(f"{len(judged)} reference edges in the judged cycles")
+    delays = detector_delays(vectors, vdd, lag, judged, oscillator_edges(lag, end))
 
     inside = (time >= start) & (time <= end)
     ctrl = vectors["v(ctrl)"]
@@ -271,7 +303,7 @@ def main():
     lag, target = balance(settings, folder, vdd)
     print(f"start_delay_ps = {target * 1e12:.3f}")
     vectors = run_ngspice(deck(settings, 1.0, lag, STOP), folder, "pfdcp")
-    result = figures(vectors, vdd)
+    result = figures(vectors, vdd, lag)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     np.savez_compressed(folder / "pfdcp_summary.npz", **{key.replace("(", "_").replace(")", ""): value
                                                           for key, value in vectors.items()})

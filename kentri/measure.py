@@ -120,3 +120,25 @@ def hold_figures(time, ref, fb, ctrl, vdd, cycles=32):
     if np.max(np.abs(delays)) > period / 2:
         raise MeasureError("a reference edge in the window has no feedback edge within half a period")
     return {"ctrl_ripple_mv": ripple * 1e3, "static_offset_ps": float(np.mean(delays)) * 1e12}
+
+
+def phase_edges(time, lead, start, reference):
+    """Rising fb edges of a phase-domain oscillator, read from its phase node.
+
+    The divided output rises where reference * (time - start + lead) is a whole number, with lead in
+    seconds. lead is an integral and smooth, so interpolating the cycle count between samples is exact
+    to far below a picosecond, where the fb waveform carries the time grid's error.
+    """
+    time = np.asarray(time, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    if time.shape != lead.shape or time.size < 2:
+        raise MeasureError("time and lead must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(lead))):
+        raise MeasureError("the phase node holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    count = reference * (time - start + lead)
+    if np.any(np.diff(count) <= 0):
+        raise MeasureError("the oscillator's phase does not advance at every step")
+    whole = np.arange(np.ceil(count[0]), np.floor(count[-1]) + 1)
+    return np.interp(whole, count, time)

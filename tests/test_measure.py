@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kentri.measure import MeasureError, crossings, hold_figures, lock_figures
+from kentri.measure import MeasureError, crossings, hold_figures, lock_figures, phase_edges
 
 VDD = 1.2
 F_REF = 125e6
@@ -152,3 +152,38 @@ def test_hold_figures_refuse_feedback_that_stops():
     fb = np.where(time > 400e-9, 0.0, fb)
     with pytest.raises(MeasureError):
         hold_figures(time, ref, fb, ctrl, vdd=VDD)
+
+
+# fb edges from the phase node
+
+def test_phase_edges_of_a_steady_oscillator():
+    time = np.linspace(0, 100e-9, 1001)
+    edges = phase_edges(time, np.zeros_like(time), 2e-9, 125e6)
+    assert edges == pytest.approx(2e-9 + 8e-9 * np.arange(0, 13), abs=1e-16)
+
+
+def test_phase_edges_follow_a_frequency_offset():
+    time = np.linspace(0, 100e-9, 777)
+    lead = 1e-3 * time
+    edges = phase_edges(time, lead, 2e-9, 125e6)
+    assert np.diff(edges) == pytest.approx(8e-9 / 1.001, rel=1e-9)
+
+
+def test_phase_edges_keep_the_sign_of_the_lead():
+    time = np.linspace(0, 40e-9, 401)
+    early = phase_edges(time, np.full_like(time, 20e-12), 2e-9, 125e6)
+    late = phase_edges(time, np.full_like(time, -20e-12), 2e-9, 125e6)
+    assert early[1] == pytest.approx(10e-9 - 20e-12, abs=1e-16)
+    assert late[1] == pytest.approx(10e-9 + 20e-12, abs=1e-16)
+
+
+def test_phase_edges_refuse_a_garbled_node():
+    time = np.linspace(0, 40e-9, 401)
+    lead = np.zeros_like(time)
+    lead[200] = np.nan
+    with pytest.raises(MeasureError):
+        phase_edges(time, lead, 2e-9, 125e6)
+    with pytest.raises(MeasureError):
+        phase_edges(time, -2 * time, 2e-9, 125e6)
+    with pytest.raises(MeasureError):
+        phase_edges(time[:10], lead, 2e-9, 125e6)

@@ -1,6 +1,8 @@
 * Phase-domain oscillator and feedback divider for loop benches
 * The oscillator is held as its excess phase, so the time step follows the detector's edges and
 * not a 3.5 GHz waveform. ctrl sees the varactors as one cap_cmim, fb leaves through a kit buffer.
+* The edge has no breakpoints of its own, so a bench puts a step guard where fb's divided edges lie in
+* lock and reads fb's edges from lead (benches/phasedomain.py).
 
 * Core: slow is ctrl relaxed through the varactors' bias network, shift the frequency that the tuning
 * curve gives at slow, in MHz above ratio times fref. The output frequency adds kfast times
