@@ -136,7 +136,14 @@ def deck(settings, gain, lag, stop, sweep=0.0):
         "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
         "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
     ]
-    lines += phasedomain.edge_guard(oscillator_edges(lag, stop, sweep), PERIOD / (1 + sweep / PERIOD))
+    # The reference's edges get the step guard too. In lock its buffer switches about 140 ps after the
+    # divided edge, past the end of that edge's guard, and in the open-loop run fb sweeps away from it.
+    # Unguarded, refclk's edges came up to 1.6 ps off, which moved the balance and the locked offset by
+    # a few ps and left some samples walking 4 ps within the judged cycles.
+    rising = oscillator_edges(lag, stop, sweep)
+    fb_period = PERIOD / (1 + sweep / PERIOD)
+    references = reference_edges(stop)
+    lines += phasedomain.guard_source(np.concatenate([rising, rising + fb_period / 2, references, references + PERIOD / 2]))
 
     # The operating point is solved with ctrl and the filter held at the level that gives 3.5 GHz and
     # the detector idle, so the run starts in lock with every other node at its own DC level.
