@@ -12,369 +12,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blockruns as runs  # noqa: E402
-from benches import lock  # noqa: E402
-from kentri import blocks, compare, measure, raw, spice  # noqa: E402
+from benches import loopstart as loop  # noqa: E402
+from kentri import blocks, compare  # noqa: E402
 from model.parameters import LoopParameters  # noqa: E402
 from model.runs import phase_step_response  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
-F_REF = 125e6
-RATIO = 28
-F_TARGET = RATIO * F_REF
-PERIOD = 1 / F_REF
-# The oscillator copies that give the preset take the same step, so their trap offset matches the loop's.
-# At typical 30 steps a cycle gave error_pct within 0.9 points of 50 steps. 20 steps moved
-# the adaptive run at typical from 28.8 to 24.1% for three quarters of the CPU, which CI's budget needs.
-STEPS_PER_CYCLE = 20
-STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
 PHASE_STEP = 1e-9
-WINDOW = (0.30, 0.84)
-
-# start from the operating point
-FIRST_FB = 16e-9
-# later start runs stop this long after the previous try's first fb edge
-FIRST_AFTER = 1e-9
-# a try pauses this long before the moved reference edge to judge its frequency
-PAUSE_LEAD = 0.1e-9
-KICK = 0.1
-LATCH_SPLIT = 0.6
-# The varactors' charge moves onto ctrl in the first nanoseconds of swing, about 6 mV at typical,
-# and the loop would take hundreds of ns to work off the phase it costs. ctrl is read over the last
-# DUMP_READ before the first fb edge, and C2 starts that far below C1 when it is more than DUMP_LIMIT.
-DUMP_READ = 2e-9
-DUMP_LIMIT = 0.3e-3
-
-# The step moves reference edge STEP_EDGE and every later one, once the fb frequency over the
-# FREQUENCY_CYCLES cycles before it is within START_LIMIT. At most START_TRIES runs find the preset.
-STEP_EDGE = 12
 AFTER_STEP = 38
-FREQUENCY_CYCLES = 8
-START_TRIES = 6
-START_LIMIT = 20e-6
-# ngspice's meas read one try 0.5 ppm inside the limit that the bench's own crossings put outside it,
-# and a run that goes on wrongly costs a whole full run, so the pause judges this much tighter
-JUDGE_MARGIN = 1e-6
-# adaptive mode: fallback falls this long before the first reference edge
-RELEASE = 0.5e-9
-
-# bank code search starts here and walks while a neighbour may hold 3.5 GHz nearer the window centre
-FIRST_CODE = 3
-# smallest bank step, as a share of the frequency, for that test
-BANK_STEP = 0.016
-
-FLOOR_NODES = ("xcore.vb", "xcore.xcontrol.xcbw.1", "xcore.vfloor", "xcore.xbias.xcfl.1")
-# nodes that settle over tens of nanoseconds, carried from one start run to the next
-WELLS = tuple(f"xcore.xvco.{side}{section}" for section in range(4) for side in ("vsp", "vsn", "vbv"))
-SLOW_NODES = ("xcore.xfilter.top", "xcore.vb") + WELLS
-SAVED = " ".join(f"v({node})" for node in ("refclk", "fb", "xcore.ctrl", "xcore.wide", "xcore.up", "xcore.dn",
-                                             "xcore.tankp", "xcore.tankn") + SLOW_NODES)
 # ctrl carries ripple at twice the oscillator frequency, so the state is a mean over this window
 STATE_WINDOW = 1e-9
 
-# N = 14 on the select pins, as the MASH gives with spread off
-SELECT = (0, 1, 0)
-
-
-BenchError = runs.BenchError
+BenchError = loop.BenchError
 
 
 # block runs for the model
 
-def tuning_curve(settings, bias, folder, code):
-    # one copy a deck, because ngspice slows down a copy with many copies in one matrix
-    groups = [[(0, code, ctrl)] for ctrl in runs.TUNE_LEVELS]
-    results = [runs.run_ngspice(runs.tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V",
-                                                 fitted=False, step=STEP),
-                                folder, f"tune_{code}_{round(group[0][2] * 100):02d}")[0] for group in groups]
-    return runs.tuning_curves(results, groups, fitted=False)[code]
-
-
-def choose_code(settings, bias, folder):
-    """The code whose ctrl for 3.5 GHz lies nearest the window centre, and the curves measured to find it."""
-    centre = float(np.mean(WINDOW))
-    curves, code = {}, FIRST_CODE
-    while True:
-        curves[code] = tuning_curve(settings, bias, folder, code)
-        distance = {}
-        for known, curve in curves.items():
-            distance[known] = abs(Tuning(curve["ctrl"], curve["frequency"]).ctrl_estimate(F_TARGET) - centre)
-        best = min(distance, key=distance.get)
-        tuning = Tuning(curves[best]["ctrl"], curves[best]["frequency"])
-        ctrl = tuning.ctrl_estimate(F_TARGET)
-        # a higher code tunes lower, so a code that needs less ctrl than the centre gives way upwards
-        neighbour = best + 1 if ctrl < centre else best - 1
-        reach = BANK_STEP * F_TARGET / float(tuning.slope(ctrl)) / 2
-        if best != code or neighbour in curves or not 0 <= neighbour <= 7 or abs(ctrl - centre) <= reach:
-            return best, ctrl, curves
-        code = neighbour
-
-
 def model_parameters(settings, folder, bias, code, curve, ctrl):
-    start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
-    decks = runs.loop_decks(settings, bias, code, start, STEP)
+    start = round(min(max(ctrl - runs.STEP_SIZE / 2, loop.WINDOW[0]), loop.WINDOW[1] - runs.STEP_SIZE), 3)
+    decks = runs.loop_decks(settings, bias, code, start, loop.STEP)
     results = {name: runs.run_ngspice(deck, folder, name) for name, deck in decks.items()}
     values, _ = runs.loop_values(settings, bias, results, {code: curve})
     return LoopParameters(**values)
-
-
-# whole transistor loop
-
-def reference_source(edges):
-    """A CMOS clock with 50 ps edges rising at the given times; low before the first and after the last."""
-    points = [(0.0, "0")]
-    for edge in edges:
-        for moment, level in ((edge - 25e-12, "0"), (edge + 25e-12, "{vdd}"),
-                              (edge + PERIOD / 2 - 25e-12, "{vdd}"), (edge + PERIOD / 2 + 25e-12, "0")):
-            points.append((moment, level))
-    return "vref ref_source 0 pwl(" + " ".join(f"{moment:.6e} {level}" for moment, level in points) + ")"
-
-
-def block_point_deck(settings, code, ctrl):
-    """Oscillator, buffer, divide-by-2, pump, controller, filter and bias at ctrl, named as in the loop."""
-    vdd = float(settings["vdd"])
-    lines = [f"* agreement bench, block operating point at ctrl {ctrl:.4f} V", f".include {settings['header']}",
-             f".include {settings['netlist']}", "vdd vdd 0 {vdd}",
-             "vhi hi_set 0 {vdd}", "rhi hi_set hi 1k", "rlo lo 0 1k", f"vctrl ctrl 0 {ctrl:.6f}"]
-    banks = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(3))
-    lines += [
-        "xbias hi ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
-        f"xvco ctrl {banks} ibias_vco tankp tankn vdd 0 vco",
-        "xbuffer tankp tankn ibias_buf ckout_p ckout_n vdd 0 output_buffer",
-        "xhalf tankp tankn ibias_div halfp halfn vdd 0 divide_by_2",
-        "xpump lo hi lo hi vb ibias_pump lo vmid ctrl vdd 0 charge_pump",
-        "xcontrol lo lo hi vfloor vb wide vdd 0 bandwidth_control",
-        "xfilter ctrl wide vdd 0 loop_filter",
-        f".ic v(tankp)={vdd - KICK:.4f} v(xhalf.mp)={vdd:.4f} v(xhalf.mn)={vdd - LATCH_SPLIT:.4f}",
-        ".op",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def block_point(settings, folder, code, ctrl):
-    """Every node voltage of the block operating point, as loop node names."""
-    vectors, _ = runs.run_ngspice(block_point_deck(settings, code, ctrl), folder, "point")
-    point = {}
-    for name, value in vectors.items():
-        if not (name.startswith("v(") and name.endswith(")")):
-            continue
-        node = name[2:-1]
-        if "#" in node or node.endswith(".dt") or node in ("vdd", "hi_set", "hi", "lo", "ckout_p", "ckout_n"):
-            continue
-        point[f"xcore.{node}"] = float(np.ravel(value)[0])
-    if not point:
-        raise BenchError("the block operating point gave no node voltages")
-    return point
-
-
-def buffer_delay(settings, folder):
-    """Delay of the reference's kit buffer into the detector, from one edge with fb held low."""
-    lines = ["* agreement bench, reference buffer delay", f".include {settings['header']}",
-             f".include {settings['netlist']}", f".include {lock.STDCELLS}", "vdd vdd 0 {vdd}",
-             reference_source([1e-9]), "vfb fb 0 0",
-             "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
-             "xpfd refclk fb up upb dn dnb vdd 0 pfd",
-             ".save v(refclk)", f".tran {STEP:.5g} 3e-9 0 {STEP:.5g}", ".end"]
-    vectors, _ = runs.run_ngspice("\n".join(lines) + "\n", folder, "buffer")
-    edges = measure.crossings(vectors["time"], vectors["v(refclk)"], float(settings["vdd"]) / 2)
-    if edges.size != 1:
-        raise BenchError(f"the reference buffer gave {edges.size} rising edges for one")
-    return float(edges[0]) - 1e-9
-
-
-def start_terms(settings, start, bias):
-    """.ic terms that hold the loop at its operating point in lock while ngspice solves it."""
-    vdd = float(settings["vdd"])
-    ctrl = start["ctrl"]
-    terms = dict(start["point"])
-    terms.update({node: ctrl for node in lock.filter_nodes()})
-    terms.update({node: bias["vfloor"] for node in FLOOR_NODES})
-    terms.update({f"xcore.{node}": level for node, level in bias["nodes"].items() if node != "vfloor"})
-    terms.update(start.get("slow", {}))
-
-    # The varactors dump charge onto ctrl while the swing builds, so C2 starts below C1 by that much.
-    for node in ("xcore.ctrl", "xcore.xfilter.xc2.1"):
-        terms[node] = ctrl - start.get("dump", 0.0)
-
-    # ngspice has no noise, so the tank and the divider latch start unbalanced, and the detector reset
-    terms["xcore.tankp"] = start["point"]["xcore.tankp"] - KICK
-    terms["xcore.xhalf.mp"] = vdd
-    terms["xcore.xhalf.mn"] = vdd - LATCH_SPLIT
-    terms["xcore.xpfd.yup"] = vdd
-    terms["xcore.xpfd.ydn"] = vdd
-    return " ".join(f"v({node})={level:.6f}" for node, level in terms.items())
-
-
-def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None):
-    """The whole loop from its operating point in lock; with no edges the reference stays low."""
-    lines = [f"* agreement bench, {title}", f".include {settings['header']}", f".include {settings['netlist']}",
-             f".include {ROOT / 'circuits/kentri_core.sp'}", f".include {lock.STDCELLS}", "vdd vdd 0 {vdd}"]
-    for bit in range(3):
-        lines += lock.logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if (code >> bit) & 1 else 0)
-    for bit, value in enumerate(SELECT):
-        lines += lock.logic_driver(f"sel{bit}", f"sel{bit}", "vdd" if value else 0)
-    lines += lock.logic_driver("en", "en", "vdd")
-    lines += lock.logic_driver("cal", "cal", 0)
-    if edges and mode == "adaptive":
-        release = edges[0] - RELEASE
-        lines += [f"vfallback_set fallback_set 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
-                  "xfallback_drive fallback fallback_set vdd 0 sg13g2_buf_1"]
-    else:
-        lines += lock.logic_driver("fallback", "fallback", "vdd")
-    lines += [reference_source(edges) if edges else "vref ref_source 0 0"]
-    lines += [
-        "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
-        "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
-        # serializer clock load, 80 fF of cap_cmim a side
-        "xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u",
-        "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
-        f".ic {start_terms(settings, start, bias)}",
-        f".save {SAVED}",
-    ]
-    if judge:
-        lines += judge_control(settings, edges, title)
-    lines += [f".tran {STEP:.5g} {stop:.9e} 0 {STEP:.5g}", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def judge_control(settings, edges, name):
-    """A control block that pauses the run once fb edge STEP_EDGE has passed and goes on to the end
-    only if fb's frequency over the FREQUENCY_CYCLES cycles before it is within START_LIMIT."""
-    level = float(settings["vdd"]) / 2
-    pause = edges[STEP_EDGE] - PAUSE_LEAD
-    early = edges[STEP_EDGE - FREQUENCY_CYCLES] - PERIOD / 2
-    late = edges[STEP_EDGE - 1] + PERIOD / 2
-    return [
-        ".control",
-        f"stop when time > {pause:.9e}",
-        "run",
-        f"meas tran early when v(fb)={level:.4f} rise=1 td={early:.9e}",
-        f"meas tran late when v(fb)={level:.4f} rise=1 td={late:.9e}",
-        f"let error = {FREQUENCY_CYCLES * PERIOD:.9e} / (late - early) - 1",
-        f"if abs(error) le {START_LIMIT - JUDGE_MARGIN:.3e}",
-        "  delete all",
-        "  resume",
-        "end",
-        f"write {name}.raw {SAVED}",
-        "quit",
-        ".endc",
-    ]
-
-
-def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, name="start"):
-    """The first fb edge from the start with the reference held low, and how far ctrl then stands above
-    C1 before it. The DN that the edge sets moves ctrl only after it."""
-    vectors, _ = runs.run_ngspice(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge"),
-                                   folder, name)
-    time = vectors["time"]
-    edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
-    if not edges.size or edges[0] < DUMP_READ:
-        raise BenchError(f"the divider gave no fb edge between {DUMP_READ * 1e9:.0f} and {stop * 1e9:.1f} ns")
-    first = float(edges[0])
-    inside = (time >= first - DUMP_READ) & (time <= first)
-    ctrl = float(np.trapezoid(vectors["v(xcore.ctrl)"][inside], time[inside]) / np.ptp(time[inside]))
-    return first, ctrl - float(np.interp(first, time, vectors["v(xcore.xfilter.top)"]))
-
-
-def reference_edges(first, count):
-    """count reference edge times from the first, later by the phase step from STEP_EDGE on."""
-    return [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(count)]
-
-
-def loop_run(settings, folder, code, start, bias, mode, name):
-    """One full run from the start, its first reference edge on the start run's first fb edge. The run
-    pauses after fb edge STEP_EDGE and ends there unless the frequency before the step is within
-    START_LIMIT. Returns the vectors, the fb edges, and the reference edges and phase errors of a run
-    that went on to the end (None for one that stopped)."""
-    first = start["first"] - start["buffer"]
-    edges = reference_edges(first, STEP_EDGE + AFTER_STEP)
-    stop = edges[-1] + PERIOD / 2 + PHASE_STEP
-    vectors, text = spice.run(loop_deck(settings, code, start, bias, mode, edges, stop, name, judge=True),
-                              folder, name)
-    # a failed operating point falls back on a transient ramp, which drops every .ic
-    if "transient op" in text.lower():
-        raise BenchError(f"the loop's operating point did not converge in {name}")
-
-    time = vectors["time"]
-    level = float(settings["vdd"]) / 2
-    fb_edges = measure.crossings(time, vectors["v(fb)"], level)
-    fb_edges = fb_edges[fb_edges >= first - PERIOD / 2]
-    ref_edges = measure.crossings(time, vectors["v(refclk)"], level)
-    ref_edges = ref_edges[ref_edges >= first - PERIOD / 2]
-    if fb_edges.size <= STEP_EDGE or not ref_edges.size:
-        raise BenchError(f"{name} stopped at {time[-1] * 1e9:.1f} ns with {fb_edges.size} fb edges, before "
-                         f"fb edge {STEP_EDGE}")
-    start["buffer"] = float(ref_edges[0]) - first
-    if time[-1] < stop * (1 - 1e-6):
-        return vectors, fb_edges, None, None
-    ref_edges, errors = compare.run_errors(time, vectors["v(refclk)"], vectors["v(fb)"], level, PERIOD, len(edges),
-                                           stop, start=first - PERIOD / 2)
-    return vectors, fb_edges, ref_edges, errors
-
-
-def frequency_error(fb_edges):
-    """fb's frequency error over the FREQUENCY_CYCLES fb cycles before fb edge STEP_EDGE."""
-    span = fb_edges[STEP_EDGE] - fb_edges[STEP_EDGE - FREQUENCY_CYCLES]
-    return float(FREQUENCY_CYCLES * PERIOD / span - 1)
-
-
-def read_window(vectors, fb_edges):
-    """Mean of every slow node over the fb cycles that judge the start."""
-    time = vectors["time"]
-    begin, end = fb_edges[STEP_EDGE - FREQUENCY_CYCLES], fb_edges[STEP_EDGE]
-    inside = (time >= begin) & (time <= end)
-    span = time[inside][-1] - time[inside][0]
-    return {node: float(np.trapezoid(vectors[f"v({node})"][inside], time[inside]) / span)
-            for node in ("xcore.ctrl",) + SLOW_NODES}
-
-
-def settle(settings, folder, code, ctrl, tuning, bias, mode):
-    """The full run from a preset that puts the loop within START_LIMIT of its frequency before the step.
-
-    The open-loop copies miss the loop's own tuning by a few hundred ppm. A try that misses reads the
-    loop's frequency against its mean ctrl and moves the preset by the copies' slope, and later tries
-    move it along the secant of the tries' frequency errors. The slow nodes start at their means in the
-    previous try, and the first reference edge falls on that try's first fb edge.
-    """
-    start = {"ctrl": ctrl, "point": block_point(settings, folder, code, ctrl), "buffer": buffer_delay(settings, folder)}
-    tries = []
-    for attempt in range(1, START_TRIES + 1):
-        # The wells carried from a try change the varactors' dump, so every try finds its own start. C2's
-        # move then shifts the first fb edge by a few ps, which the loop takes up long before the window.
-        if attempt == 1:
-            start["first"], excess = first_feedback(settings, folder, code, start, bias, mode)
-        else:
-            start["first"], excess = first_feedback(settings, folder, code, start, bias, mode,
-                                                    start["first"] + FIRST_AFTER, f"start{attempt}")
-        if abs(excess) > DUMP_LIMIT:
-            start["dump"] = start.get("dump", 0.0) + excess
-        planned = start["first"]
-        vectors, fb_edges, ref_edges, errors = loop_run(settings, folder, code, start, bias, mode, f"try{attempt}")
-        error = frequency_error(fb_edges)
-        print(f"start try {attempt}: ctrl {start['ctrl']:.6f} V, C2 {start.get('dump', 0.0) * 1e3:.2f} mV below, "
-              f"first fb edge {(fb_edges[0] - planned) * 1e12:.2f} ps from the reference, "
-              f"{error * 1e6:.2f} ppm and {(fb_edges[STEP_EDGE] - fb_edges[0] - STEP_EDGE * PERIOD) * 1e12:.2f} ps "
-              f"before the step{'' if errors is None else ', run to the end'}")
-        if errors is not None and abs(error) <= START_LIMIT:
-            return vectors, ref_edges, errors
-        if attempt == START_TRIES:
-            break
-
-        means = read_window(vectors, fb_edges)
-        slope = float(tuning.slope(means["xcore.ctrl"]))
-        wanted = means["xcore.ctrl"] - error * F_TARGET / slope
-        tries.append((start["ctrl"], error * F_TARGET))
-        if len(tries) > 1:
-            (c0, f0), (c1, f1) = tries[-2:]
-            secant = (f1 - f0) / (c1 - c0) if c1 != c0 else 0.0
-            if 0.2 * slope < secant < 3 * slope:
-                wanted = c1 - f1 / secant
-        slow = {node: level for node, level in means.items() if node in WELLS}
-        start = {"ctrl": wanted, "point": block_point(settings, folder, code, wanted), "slow": slow,
-                 "dump": start.get("dump", 0.0), "buffer": start["buffer"], "first": float(fb_edges[0])}
-    print(f"start_frequency_error_ppm = {error * 1e6:.2f}")
-    raise BenchError(f"the loop is still {error * 1e6:.1f} ppm off its frequency before the step after "
-                     f"{START_TRIES} tries")
 
 
 def mean_between(time, signal, moment, window=STATE_WINDOW):
@@ -402,7 +61,7 @@ def starting_state(vectors, ref_edges, errors, vdd, code, push_tau):
     frequency error, as the model takes them. The V_B that the push side has reached is estimated by
     passing the run's V_B through the push lag that the pump's block run gives."""
     time = vectors["time"]
-    moment = ref_edges[STEP_EDGE] - PHASE_STEP - PERIOD / 2
+    moment = ref_edges[loop.STEP_EDGE] - PHASE_STEP - loop.PERIOD / 2
     return {
         "code": code,
         "ctrl": mean_between(time, vectors["v(xcore.ctrl)"], moment),
@@ -411,31 +70,27 @@ def starting_state(vectors, ref_edges, errors, vdd, code, push_tau):
         "push_vb": lagged(time, vectors["v(xcore.vb)"], push_tau, moment),
         "wide": blocks.value_at(time, vectors["v(xcore.wide)"], moment) > vdd / 2,
         # fb edge STEP_EDGE comes before the moved reference edge, so the step has not reached it
-        "phase_error": float(errors[STEP_EDGE] + PHASE_STEP),
-        "frequency_error": frequency_error(ref_edges + errors),
+        "phase_error": float(errors[loop.STEP_EDGE] + PHASE_STEP),
+        "frequency_error": loop.frequency_error(ref_edges + errors),
     }
 
 
 def run(mode, settings):
     folder = Path(settings["dir"])
     vdd = float(settings["vdd"])
-    bias = runs.bias_point(settings, folder)
-    code, ctrl, curves = choose_code(settings, bias, folder)
-    if not WINDOW[0] <= ctrl <= WINDOW[1]:
-        raise BenchError(f"code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
-    print(f"code = {code}")
-    print(f"ctrl_preset_v = {ctrl:.5f}")
+    bias, code, ctrl, curves = loop.preset(settings, folder)
     params = model_parameters(settings, folder, bias, code, curves[code], ctrl)
     params.to_json(folder / "parameters.json")
     blocks_cpu = runs.children_cpu()
 
     tuning = Tuning(curves[code]["ctrl"], curves[code]["frequency"])
-    vectors, ref_edges, errors = settle(settings, folder, code, ctrl, tuning, bias, mode)
+    vectors, ref_edges, errors, _ = loop.settle(settings, folder, code, ctrl, tuning, bias, mode, PHASE_STEP,
+                                                AFTER_STEP)
     state = starting_state(vectors, ref_edges, errors, vdd, code, params.push_tau)
-    if abs(state["frequency_error"]) > START_LIMIT:
+    if abs(state["frequency_error"]) > loop.START_LIMIT:
         print(f"start_frequency_error_ppm = {state['frequency_error'] * 1e6:.2f}")
         raise BenchError(f"the full run is {state['frequency_error'] * 1e6:.1f} ppm off its frequency before the step")
-    transistor = errors[STEP_EDGE:]
+    transistor = errors[loop.STEP_EDGE:]
     model = phase_step_response(params, mode, state, PHASE_STEP, transistor.size)
     figures = compare.difference(transistor, model, PHASE_STEP)
 
@@ -462,12 +117,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("fallback", "adaptive"))
     mode = parser.parse_args().mode
-    try:
-        run(mode, runs.environment())
-    except (BenchError, spice.SpiceError, measure.MeasureError, raw.RawError, ValueError, RuntimeError) as error:
-        print(f"Error: {error}")
-        return 1
-    return 0
+    return loop.guarded(lambda: run(mode, runs.environment()))
 
 
 if __name__ == "__main__":
