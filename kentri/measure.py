@@ -120,3 +120,28 @@ def hold_figures(time, ref, fb, ctrl, vdd, cycles=32):
     if np.max(np.abs(delays)) > period / 2:
         raise MeasureError("a reference edge in the window has no feedback edge within half a period")
     return {"ctrl_ripple_mv": ripple * 1e3, "static_offset_ps": float(np.mean(delays)) * 1e12}
+
+
+def cycle_counts(out_edges, marks):
+    """Output cycles between each pair of consecutive marks (fb edges, say), as a divider counts them.
+
+    The count runs between points half an output cycle away from the output edges, placed by the
+    circular mean of each mark's lag behind the output edge before it. A mark that falls close to an
+    output edge therefore cannot shift a count by one.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if out_edges.size < 2 or marks.size < 2:
+        raise MeasureError("two output edges and two marks at least are needed")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(marks) <= 0):
+        raise MeasureError("the edges do not increase")
+    period = float(np.median(np.diff(out_edges)))
+    place = np.searchsorted(out_edges, marks) - 1
+    if place[0] < 0 or marks[-1] > out_edges[-1]:
+        raise MeasureError("the output edges do not cover the marks")
+    angle = 2 * np.pi * (marks - out_edges[place]) / period
+    lag = float(np.angle(np.mean(np.exp(1j * angle)))) / (2 * np.pi) * period
+    bounds = marks - lag - period / 2
+    if bounds[0] < out_edges[0]:
+        raise MeasureError("the first mark has no output cycle before it")
+    return np.diff(np.searchsorted(out_edges, bounds))

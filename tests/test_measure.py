@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kentri.measure import MeasureError, crossings, hold_figures, lock_figures
+from kentri.measure import MeasureError, crossings, cycle_counts, hold_figures, lock_figures
 
 VDD = 1.2
 F_REF = 125e6
@@ -152,3 +152,28 @@ def test_hold_figures_refuse_feedback_that_stops():
     fb = np.where(time > 400e-9, 0.0, fb)
     with pytest.raises(MeasureError):
         hold_figures(time, ref, fb, ctrl, vdd=VDD)
+
+
+def divided(counts, lag, jitter=0.0, period=1.0):
+    """Output edges every period, and marks `lag` after every edge that ends a count."""
+    out = np.arange(sum(counts) + 60) * period
+    ends = 30 + np.concatenate([[0], np.cumsum(counts)])
+    wobble = jitter * np.where(np.arange(ends.size) % 2, 1.0, -1.0)
+    return out, out[ends] + lag + wobble
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.3, 0.999, -0.001])
+def test_counts_hold_where_the_marks_sit_on_the_output_edges(lag):
+    out, marks = divided([28] * 10, lag, jitter=0.002)
+    assert list(cycle_counts(out, marks)) == [28] * 10
+
+
+def test_a_miscounted_cycle_is_found():
+    out, marks = divided([28, 28, 29, 27, 28], 0.4)
+    assert list(cycle_counts(out, marks)) == [28, 28, 29, 27, 28]
+
+
+def test_counts_refuse_marks_outside_the_output():
+    out, marks = divided([28] * 3, 0.4)
+    with pytest.raises(MeasureError):
+        cycle_counts(out[40:], marks)
