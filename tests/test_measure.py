@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 
-
 from kentri.measure import MeasureError, crossings, cycle_counts, hold_figures, lock_figures, phase_edges
 
 VDD = 1.2
