@@ -9,7 +9,7 @@ CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
 
-.PHONY: all setup lock test unit rtl-test synth-check cosim signoff clean
+.PHONY: all setup lock test unit rtl-test synth-check cosim signoff crossing clean
 
 all: test
 
@@ -50,6 +50,27 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
+
+# Block benches at the crossings of the specification's ranges, outside CI. The passive
+# crossings are corners of their own in signoff/crossing/kentri.toml.
+CROSSING_CONFIG := signoff/crossing/kentri.toml
+CROSSING_BENCHES := vco drift divider startup pfdcp model
+CROSSING_CORES ?= 2
+
+crossing: setup
+	@mkdir -p build/crossing
+	@status=0; \
+	for crossing in "slow_cold --corner slow --at temp=-40" \
+	                "fast_hot_low --corner fast --at temp=125 --at vdd=1.14" \
+	                "slow_bcs --corner slow_bcs" \
+	                "fast_wcs --corner fast_wcs"; do \
+	  set -- $$crossing; name=$$1; shift; \
+	  echo "== $$name: $$*"; \
+	  $(SIGNOFF) sim -j $(CROSSING_CORES) --out build/crossing/$$name "$$@" \
+	    $(CROSSING_CONFIG) $(CROSSING_BENCHES) > build/crossing/$$name.log 2>&1 || status=1; \
+	  cat build/crossing/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
