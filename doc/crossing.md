@@ -1,0 +1,78 @@
+# Crossing runs
+
+The locked corners tie each transistor corner to one temperature, one supply and one passive corner. The specification's ranges also allow the crossings between them, so each block's shortest bench was run once at four of them, outside CI.
+
+| Crossing | Transistors | Supply | Temperature | rppd, cap_cmim, HBT | How it is set |
+|---|---|---|---|---|---|
+| `slow_cold` | ss | 1.14 V | −40 °C | wcs | `--corner slow --at temp=-40` |
+| `fast_hot_low` | ff | 1.14 V | 125 °C | bcs | `--corner fast --at temp=125 --at vdd=1.14` |
+| `slow_bcs` | ss | 1.14 V | 125 °C | bcs | corner `slow_bcs` in `signoff/crossing/kentri.toml` |
+| `fast_wcs` | ff | 1.26 V | −40 °C | wcs | corner `fast_wcs` in `signoff/crossing/kentri.toml` |
+
+`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at all four with `signoff sim`, two runs at a time (`CROSSING_CORES`), and writes each crossing's runs to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. The whole-loop benches are not run here. A crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
+
+signoff takes extra corners from a configuration that includes the project's own, so `signoff/crossing/kentri.toml` holds only the two passive-crossed corners, each a locked corner with its resistor, capacitor and HBT corners swapped. It lives in a folder of its own because `make test` runs every `signoff/*.toml`.
+
+## Results
+
+The figures come from the schematic (transistor netlists with estimated wire loads, no layout), with the circuits of commit f8aae84 as they stand at commit e165bd1. Each row is judged by its locked or project limit. `drift` sets −40 °C and 125 °C itself, so at `slow_cold` it repeats the slow corner's figure and at `fast_hot_low` it differs from the fast corner only in the supply. `bandwidth_fallback` is a typical-only row, and its figures are shown for reference.
+
+| Row | Bench | Limit | `slow_cold` | `fast_hot_low` | `slow_bcs` | `fast_wcs` |
+|---|---|---|---|---|---|---|
+| `range_low` | `vco` | at most 3.4125 GHz | 3.066 | 3.243 | 3.296 | 2.998 |
+| `range_high` | `vco` | at least 3.5875 GHz | 3.751 | 3.927 | 3.989 | 3.661 |
+| `bank_overlap` | `vco` | at least 25% | 169.4 | 236.9 | 219.6 | 189.2 |
+| `kvco_bound` | `vco` | at most 800 MHz/V | 577.3 | 595.4 | 607.5 | 539.0 |
+| `buffer_swing` | `vco` | at least 300 mV | 433.0 | 358.8 | 343.9 | 449.7 |
+| `temperature_hold` | `drift` | at least 0 MHz | 52.6 | 56.4 | 53.1 | 37.6 |
+| `divider_counts` | `divider` | 0 | 0 of 40 | 0 of 42 | **19**, all in the 3.8 GHz chain | 0 of 42 |
+| `startup_stress` | `startup` | at most 1.65 V | 1.236 | 1.295 | 1.383 | 1.134 |
+| `reference_spur`, worst of ten | `pfdcp` | at most −40 dBc | −79.8 | −82.9 | −77.1 | −85.1 |
+| `phase_margin_fallback` | `model` | at least 45° | 58.9 | no figure | 55.4 | no figure |
+| `phase_margin_adaptive` | `model` | at least 45° | 63.6 | no figure | 57.7 | no figure |
+| `bandwidth_fallback` | `model` | 0.4 to 0.6 MHz | 0.482 | no figure | 0.547 | no figure |
+| `bandwidth_adaptive` | `model` | at most 2 MHz | 1.579 | no figure | 1.423 | no figure |
+| `relock_adaptive` | `model` | at most 2 µs | **2.008** | no figure | 1.736 | no figure |
+| `relock_fallback` | `model` | at most 8 µs | 3.048 | no figure | 3.520 | no figure |
+| `spread_depth_adaptive` | `model` | 0.45 to 0.55% | 0.4990 | no figure | 0.4972 | no figure |
+| `spread_depth_fallback` | `model` | 0.45 to 0.55% | 0.4987 | no figure | 0.4970 | no figure |
+| `clamp_overshoot` | `model` | at most 10 mV | −8.5 | no figure | −2.5 | no figure |
+| `pin_settle` | `model` | at most 100 ns | 71.5 | no figure | 48.4 | no figure |
+| `floor_hold` | `model` | at most 10 mV | 0.7 | no figure | 4.6 | no figure |
+
+Figures in bold miss their row. Every other figure meets it. The random jitter rows have no estimate yet at any corner.
+
+## Misses
+
+### Adaptive relock at slow and cold
+
+At `slow_cold` the model relocks in 2.008 µs against 2 µs (1.736 µs at the slow corner). The filter's wide resistance reads 5.01 kΩ there against 4.32 kΩ at the slow corner, while its narrow resistance barely moves (8.73 against 8.98 kΩ). The series part left in wide mode is about 3.9 kΩ at both, so the switch that shorts XR2 has risen from about 0.3 kΩ to 1.1 kΩ. It is a complementary pair whose source sits at ctrl, so at 1.14 V each device has only about 0.5 V of gate drive in mid-window, which ss at −40 °C leaves close to threshold. An operating-point run of the pair alone gives the resistance over ctrl.
+
+| ctrl (V) | 0.30 | 0.45 | 0.57 | 0.63 | 0.70 | 0.84 |
+|---|---|---|---|---|---|---|
+| Switch at `slow_cold` (Ω) | 86 | 261 | 1452 | 959 | 364 | 133 |
+| Switch at the slow corner (Ω) | 88 | 179 | 317 | 309 | 233 | 129 |
+
+The loop sits at 0.63 V on code 2 there. The slower wide zero leaves a tail after the overshoot (−1290 ppm at 0.4 µs, still −20 ppm at 2.0 µs). With the slow corner's filter values and every other parameter from `slow_cold`, the model relocks in 1.648 µs, and with the wide resistance alone set to 4.4 kΩ in 1.688 µs.
+
+### Divider chain with ss transistors and bcs passives
+
+At `slow_bcs` the chain at 3.8 GHz miscounts 19 periods and the chain at 3.5 GHz counts every period. The bench feeds the divide-by-2 from an ideal 100 µA, so the MCML swing falls with rppd (234 Ω/sq at bcs against 286 at wcs). A run of the chain at fixed N = 12 over the tank frequency, at the same corner, shows where it breaks.
+
+| Corner | Divide-by-2 bias | MCML swing at 3.5 GHz | Preamp high phase at 3.5 GHz | Highest input that divides |
+|---|---|---|---|---|
+| slow (wcs) | ideal, 100 µA | 502 mV | 233 ps | above 4.2 GHz |
+| `slow_bcs` | ideal, 100 µA | 325 mV | 164 ps | 3.5 GHz (fails at 3.7) |
+| `slow_bcs` | bias block, 113.8 µA | 361 mV | 194 ps | 3.90 GHz (fails at 3.93) |
+
+The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs_preamp's output rise slows as the swing falls, so its high phase narrows (116 ps at 3.8 GHz with the ideal source) and stops short of the rail, and the prescaler drops clocks. The bias block's current rises with the low rppd and recovers part of the swing, but the chain still fails from 3.93 GHz up, while the oscillator reaches 3.989 GHz at the top of the window and 3.966 GHz with code 0 and ctrl at the supply at this crossing. The chain must keep dividing above the oscillator's highest frequency, so this is a miss of the block and not only of the bench.
+
+### Model bench at fast, hot and low supply
+
+At `fast_hot_low` the `model` bench stops in its detector read ("blanking −21 ps, reset overlap 152 ps") and prints no loop figure. The cause is the bench's C_BW, not the detector. With Δθ off the controller's leakage at ff and 125 °C pushes 57.5 nA into V_B at vfloor (0.181 V), which holds V_B 10.7 mV above vfloor when it rests, and R_BW's DC sweep crosses zero at 0.192 V. The bench fits V_B's decay to vfloor, so it reads τ as 2.66 µs and C_BW as 14.2 pF, while an AC run at V_B gives 12.7 to 13.3 pF between 0.19 and 0.34 V. Each Δθ pulse then seems to charge about 9% more than the DC current can, and the blanking comes out negative. Fitted to its own rest level of 0.192 V, the same decay gives τ = 2.48 µs and C_BW = 13.2 pF, and the blanking reads 37 ps (30 to 42 ps over the leads, 45 ps at the fast corner).
+
+The same block runs, read with that fit, give phase margins of 56.4° (fallback) and 58.1° (adaptive), bandwidths of 0.580 and 1.552 MHz, relock in 1.464 and 3.336 µs, spread depths of 0.4966 and 0.4965%, `clamp_overshoot` 5.2 mV, `pin_settle` 30.6 ns and `floor_hold` 9.3 mV. These come from a changed read and are not bench results. They show that the loop rows hold at this crossing and that `floor_hold` is within 0.7 mV of its limit there.
+
+### Model bench with ff transistors and wcs passives
+
+At `fast_wcs` the `model` bench stops in its tuning read ("the settling fits poorly (tau 29.8 ns, residual 0.122 MHz)"). Three of the 36 tuning runs fail the fit, all at a rail: code 0 at 0 V and at 1.26 V and code 7 at 0 V. There the varactors are at the end of their range, so the frequency moves by only 0.9 to 2.2 MHz over the fitted 28 ns, and the fitted τ (29.8, 35.1 and 30.9 ns) comes out longer than the window, which the fit refuses. The residuals (0.09 to 0.16 MHz) are far inside the fit's bound. Every run inside the window fits, with τ of 14 to 22 ns. This is a limit of the bench's read and not of the oscillator. Read with the mean over each refused run's last 12 ns instead, the same runs give phase margins of 61.3° and 62.7°, bandwidths of 0.590 and 1.631 MHz, relock in 1.480 and 3.064 µs, spread depths of 0.4970 and 0.4968%, `clamp_overshoot` 7.4 mV, `pin_settle` 30.6 ns and `floor_hold` 3.2 mV. As at `fast_hot_low`, these are not bench results.
