@@ -65,7 +65,7 @@ At `slow_bcs` the chain at 3.8 GHz miscounts 19 periods and the chain at 3.5 GHz
 | `slow_bcs` | ideal, 100 µA | 325 mV | 164 ps | 3.5 GHz (fails at 3.7) |
 | `slow_bcs` | bias block, 113.8 µA | 361 mV | 194 ps | 3.90 GHz (fails at 3.93) |
 
-The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs_preamp's output rise slows as the swing falls, so its high phase narrows (116 ps at 3.8 GHz with the ideal source) and stops short of the rail, and the prescaler drops clocks. The bias block's current rises with the low rppd and recovers part of the swing, but the chain still fails from 3.93 GHz up, while the oscillator reaches 3.989 GHz at the top of the window and 3.966 GHz with code 0 and ctrl at the supply at this crossing. The chain must keep dividing above the oscillator's highest frequency, so this is a miss of the block and not only of the bench.
+The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs_preamp's output rise slows as the swing falls, so its high phase narrows (116 ps at 3.8 GHz with the ideal source) and stops short of the rail, and the prescaler drops clocks. The bias block's current rises with the low rppd and recovers part of the swing, but the chain still fails from 3.93 GHz up, while the oscillator reaches 3.989 GHz at the top of the window and 3.966 GHz with code 0 and ctrl at the supply at this crossing. The chain must keep dividing above the oscillator's highest frequency, so this is a miss of the block and not only of the bench. At `fast_hot_low`, with the same bcs resistors, the chain divides to 4.2 GHz from either source (468 mV of swing, 100.5 µA from the bias block), so the miss needs ss transistors and bcs resistors together.
 
 ### Model bench at fast, hot and low supply
 
