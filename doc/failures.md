@@ -156,7 +156,9 @@ The first phase-domain model wrote 2π as 6.2832, so at fixed ctrl its fb period
 
 ## fb edges from a function of time had no breakpoints
 
-A behavioural fb edge gives ngspice no breakpoint, so with 200 ps steps single cycles read the delay 4 ps off. A marker source now places breakpoints 80 ps either side of each expected fb edge, which cuts the error to about 1 ps. Where the reference and fb edges coincide, single edges still come up to 9 ps late, so the spur bench judges lock on the mean drift and gives single cycles a loose bound.
+A behavioural fb edge gives ngspice no breakpoint, so with 200 ps steps single cycles read the delay 4 ps off. A marker source placed breakpoints 80 ps either side of each expected fb edge, which cut the error to about 1 ps. Where the reference and fb edges coincided, single edges still came up to 9 ps late, and at fixed ctrl the delay read 0.3 to 5.3 ps off depending on where fb lay against the reference.
+
+The marker's breakpoints lay only at the two ends of its window, so the step inside it still grew to tens of ps. A step guard now puts breakpoints every 10 ps within 100 ps of each place where fb's divided edge lies in lock, and the loop figures are read from the oscillator's phase node. At fixed ctrl with fb at 0, ±20 and ±40 ps from the reference, the fb waveform then stays within 0.5 ps of one offset over 200 cycles (`tests/test_phase_domain.py`). The `pfdcp` samples at slow that wandered by up to 12.8 ps within their 32 judged cycles wander by 0.44 to 3.89 ps on the same circuits (commit 4326cea, ten samples a corner), and by 0.19 to 1.13 ps at fast, so most of that wander was the bench's. One slow sample then stopped with a time step too small, where a 1 ns step crossed fb's unguarded falling edge, so the falling edges are guarded as well. The guard costs the `pfdcp` bench about half as much CPU again.
 
 ## The fallback loop took 2.7 µs to reach its offset
 
