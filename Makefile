@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# Five runs at a time on eight cores. With eight, the agreement runs took 19 to 23 CPU-minutes each
-# against 15 to 17 on a lightly loaded machine.
-SIGNOFF_CORES ?= 5
+# Seven runs at a time on eight cores, since the settle and inlock benches came in. With eight, the
+# agreement runs took 19 to 23 CPU-minutes each against 15 to 17 on a lightly loaded machine.
+SIGNOFF_CORES ?= 7
 CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
