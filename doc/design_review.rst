@@ -76,12 +76,12 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
      - The settling run must continue until ``wide`` has fallen and V_B is at its floor, judge the last 32 cycles after that, and fail if either never happens.
-     - ``settle`` bench at every corner. Not built yet (the rule is written into the pending item ``settle_return_to_floor``). The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
+     - ``settle`` bench at every corner (built): it runs until ``wide`` has fallen and V_B is within 10 mV of its floor, judges the 32 cycles after that, and fails if either never happens. ``wide`` fell at 1.58 and 1.98 µs and V_B reached its floor at 7.6 and 10.4 µs at typical and slow in its first runs. The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
    * - L1
      - serious
      - The source-switched pump shares charge with ctrl at every edge. In lock fb lags 210 ps, UP outlasts DN by 254 ps (more than the Δθ blanking), ctrl carries a 46 mV spike, and V_B never returns to its floor.
      - Always-on sources steered between ctrl and a dump node held at ctrl by a follower, with interlocked switch drives (``circuits/charge_pump.sp``).
-     - Pump block bench at three corners (static offset 11, 16 and 17 ps), ``pfdcp`` rows with ten samples a corner, and the ``lock`` bench's printed offset, ripple, V_B and ``wide``. ``settle`` is not built yet.
+     - Pump block bench at three corners (static offset 11, 16 and 17 ps), ``pfdcp`` rows with ten samples a corner, the ``lock`` bench's printed offset, ripple, V_B and ``wide``, and ``settle`` returning to the floor at three corners.
    * - L2
      - serious
      - A model with V_B fixed at the clamp and no varactor bias pole differs from the transistor loop by about 40% of a phase step.
@@ -126,7 +126,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 263b311 (at most 5.99% in fallback and 10.42% in adaptive mode). ``inlock`` is not built yet.
+     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 263b311 (at most 5.99% in fallback and 10.42% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. That drift is 1.7 to 4.6 ps over the ten cycles in the bench's first runs, above the 2 ps of this test, and stands in ``signoff/pending`` as ``inlock_zero_drift``.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.
@@ -171,7 +171,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The phase-domain oscillator's fb edges come up to 9 ps late near a reference edge, and the ``pfdcp`` samples at slow wander by up to 12.8 ps, so ``settle`` would pass or fail for reasons of the bench.
      - Breakpoints on the reference edges with a short step inside them, figures read from the phase node, and the replica loop's slow mode traced and fixed.
-     - Not built yet (the next part of the release). The wander stands in ``signoff/pending`` as ``pump_replica_wander``.
+     - ``tests/test_phase_domain.py`` runs the oscillator alone at fixed ctrl with fb at 0, ±20 and ±40 ps from the reference for 200 cycles, and requires the fb waveform within 1 ps of one offset, the phase node within 1 ps of the lag and the frequency within 1 ppm (built). The project row ``pump_wander`` holds every ``pfdcp`` sample to 5 ps at three corners (built). The wander was the bench's time grid and not the replica loop, whose margin is 64 to 80° (``doc/failures.md``).
    * - V4
      - serious
      - The model extended every tuning curve a volt past the window and let ctrl integrate without bound, so a reference beyond the top code locked in the model.

@@ -63,7 +63,7 @@ The block bench (`benches/blocks/charge_pump.sp`, `signoff sim` at the three cor
 | Floor and clamp current at ctrl = 0.57 V (µA) | 27 and 147 | 26 and 138 | 29 and 162 |
 | Push lag after a V_B step, `model` bench (ns) | 8.2 | 12.7 | 6.1 |
 
-With mismatch the offset grows. In the `pfdcp` samples (ten a corner, same commit) fb settles 13 to 31 ps early at typical, 27 to 52 ps early at slow and from 17 ps early to 1 ps late at fast, and the spur reads −80.9 to −85.2 dBc. At slow the delay wanders by up to 12.8 ps within a sample and ctrl's ripple reaches 1.4 mV, against 4.3 ps and 0.8 mV with the slower amplifier. The cause is not found yet, and it is listed in `signoff/pending`. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 9 to 32 ps early at typical, 21 to 50 ps at slow and 1 to 19 ps at fast, with the spur at −80.0 to −84.8 dBc (runs of the `pfdcp` bench on the circuits of commit f8aae84 with the step guard of this release). Without mismatch that bench already reads fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. With a stronger driver the slow samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
 
 ### Bandwidth controller and floor
 
@@ -97,6 +97,37 @@ The `vco` bench prints the largest drain-source and gate-source voltage of the c
 These are settled figures. The `startup` bench powers the bias block and three oscillator copies up together (supply ramped in 20 ns, code 0 with ctrl at 0.84 V and at the supply, code 7 at 0.84 V) and prints the pair's largest voltage over 450 ns, judged by the project row `startup_stress` against the 1.65 V rating. The bias block used to pull its mirror gate down at start-up faster than its core could follow, so the tail current ran to twice its settled value and the pair saw 2.19 V at fast and 1.82 V at typical. Its start-up device now lifts the core's gate as a follower, the mirrors rise without overshoot in 140 to 230 ns, and the pair's largest voltage over a power-up is its settled value, at most 1.321 V at typical and 1.408 V at fast with ctrl at the supply (`startup` bench in the CI check of 263b311, schematic), and 1.215 V at slow.
 
 The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The varactor bias divider draws about 0.2 mW, four times its earlier current, because its taps take the varactors' rectified current at start-up.
+
+### Crossing runs
+
+Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges (`make crossing`, `signoff sim` on each, schematic): ss at −40 °C (`slow_cold`), ff at 125 °C and 1.14 V (`fast_hot_low`), and the slow and fast corners with their passives swapped (`slow_bcs`, `fast_wcs`, corners of `signoff/crossing/kentri.toml`). `doc/crossing.md` says how each crossing is set, and traces every miss.
+
+The figures come from the schematic (transistor netlists with estimated wire loads, no layout), with the circuits of commit f8aae84 as they stand at commit e165bd1. Each row is judged by its locked or project limit. `drift` sets −40 °C and 125 °C itself, so at `slow_cold` it repeats the slow corner's figure and at `fast_hot_low` it differs from the fast corner only in the supply. `bandwidth_fallback` is a typical-only row, and its figures are shown for reference.
+
+| Row | Bench | Limit | `slow_cold` | `fast_hot_low` | `slow_bcs` | `fast_wcs` |
+|---|---|---|---|---|---|---|
+| `range_low` | `vco` | at most 3.4125 GHz | 3.066 | 3.243 | 3.296 | 2.998 |
+| `range_high` | `vco` | at least 3.5875 GHz | 3.751 | 3.927 | 3.989 | 3.661 |
+| `bank_overlap` | `vco` | at least 25% | 169.4 | 236.9 | 219.6 | 189.2 |
+| `kvco_bound` | `vco` | at most 800 MHz/V | 577.3 | 595.4 | 607.5 | 539.0 |
+| `buffer_swing` | `vco` | at least 300 mV | 433.0 | 358.8 | 343.9 | 449.7 |
+| `temperature_hold` | `drift` | at least 0 MHz | 52.6 | 56.4 | 53.1 | 37.6 |
+| `divider_counts` | `divider` | 0 | 0 of 40 | 0 of 42 | **19**, all in the 3.8 GHz chain | 0 of 42 |
+| `startup_stress` | `startup` | at most 1.65 V | 1.236 | 1.295 | 1.383 | 1.134 |
+| `reference_spur`, worst of ten | `pfdcp` | at most −40 dBc | −79.8 | −82.9 | −77.1 | −85.1 |
+| `phase_margin_fallback` | `model` | at least 45° | 58.9 | no figure | 55.4 | no figure |
+| `phase_margin_adaptive` | `model` | at least 45° | 63.6 | no figure | 57.7 | no figure |
+| `bandwidth_fallback` | `model` | 0.4 to 0.6 MHz | 0.482 | no figure | 0.547 | no figure |
+| `bandwidth_adaptive` | `model` | at most 2 MHz | 1.579 | no figure | 1.423 | no figure |
+| `relock_adaptive` | `model` | at most 2 µs | **2.008** | no figure | 1.736 | no figure |
+| `relock_fallback` | `model` | at most 8 µs | 3.048 | no figure | 3.520 | no figure |
+| `spread_depth_adaptive` | `model` | 0.45 to 0.55% | 0.4990 | no figure | 0.4972 | no figure |
+| `spread_depth_fallback` | `model` | 0.45 to 0.55% | 0.4987 | no figure | 0.4970 | no figure |
+| `clamp_overshoot` | `model` | at most 10 mV | −8.5 | no figure | −2.5 | no figure |
+| `pin_settle` | `model` | at most 100 ns | 71.5 | no figure | 48.4 | no figure |
+| `floor_hold` | `model` | at most 10 mV | 0.7 | no figure | 4.6 | no figure |
+
+Figures in bold miss their row, and every other figure meets it. The `model` bench stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads, so it gave no loop figure there. These four cases stand in `signoff/pending`.
 
 ### CI time
 

@@ -15,32 +15,7 @@ signoff takes extra corners from a configuration that includes the project's own
 
 ## Results
 
-The figures come from the schematic (transistor netlists with estimated wire loads, no layout), with the circuits of commit f8aae84 as they stand at commit e165bd1. Each row is judged by its locked or project limit. `drift` sets −40 °C and 125 °C itself, so at `slow_cold` it repeats the slow corner's figure and at `fast_hot_low` it differs from the fast corner only in the supply. `bandwidth_fallback` is a typical-only row, and its figures are shown for reference.
-
-| Row | Bench | Limit | `slow_cold` | `fast_hot_low` | `slow_bcs` | `fast_wcs` |
-|---|---|---|---|---|---|---|
-| `range_low` | `vco` | at most 3.4125 GHz | 3.066 | 3.243 | 3.296 | 2.998 |
-| `range_high` | `vco` | at least 3.5875 GHz | 3.751 | 3.927 | 3.989 | 3.661 |
-| `bank_overlap` | `vco` | at least 25% | 169.4 | 236.9 | 219.6 | 189.2 |
-| `kvco_bound` | `vco` | at most 800 MHz/V | 577.3 | 595.4 | 607.5 | 539.0 |
-| `buffer_swing` | `vco` | at least 300 mV | 433.0 | 358.8 | 343.9 | 449.7 |
-| `temperature_hold` | `drift` | at least 0 MHz | 52.6 | 56.4 | 53.1 | 37.6 |
-| `divider_counts` | `divider` | 0 | 0 of 40 | 0 of 42 | **19**, all in the 3.8 GHz chain | 0 of 42 |
-| `startup_stress` | `startup` | at most 1.65 V | 1.236 | 1.295 | 1.383 | 1.134 |
-| `reference_spur`, worst of ten | `pfdcp` | at most −40 dBc | −79.8 | −82.9 | −77.1 | −85.1 |
-| `phase_margin_fallback` | `model` | at least 45° | 58.9 | no figure | 55.4 | no figure |
-| `phase_margin_adaptive` | `model` | at least 45° | 63.6 | no figure | 57.7 | no figure |
-| `bandwidth_fallback` | `model` | 0.4 to 0.6 MHz | 0.482 | no figure | 0.547 | no figure |
-| `bandwidth_adaptive` | `model` | at most 2 MHz | 1.579 | no figure | 1.423 | no figure |
-| `relock_adaptive` | `model` | at most 2 µs | **2.008** | no figure | 1.736 | no figure |
-| `relock_fallback` | `model` | at most 8 µs | 3.048 | no figure | 3.520 | no figure |
-| `spread_depth_adaptive` | `model` | 0.45 to 0.55% | 0.4990 | no figure | 0.4972 | no figure |
-| `spread_depth_fallback` | `model` | 0.45 to 0.55% | 0.4987 | no figure | 0.4970 | no figure |
-| `clamp_overshoot` | `model` | at most 10 mV | −8.5 | no figure | −2.5 | no figure |
-| `pin_settle` | `model` | at most 100 ns | 71.5 | no figure | 48.4 | no figure |
-| `floor_hold` | `model` | at most 10 mV | 0.7 | no figure | 4.6 | no figure |
-
-Figures in bold miss their row. Every other figure meets it. The random jitter rows have no estimate yet at any corner.
+The figures of every row at the four crossings are tabled in the README's section on crossing runs. Four cases miss or stop, and their causes follow.
 
 ## Misses
 

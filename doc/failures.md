@@ -195,7 +195,11 @@ With the pump's UP held on and V_B stepped 130 mV up from its floor in 10 ns, th
 - An 8 kΩ and 8 pF network from `rep` to ground met the lag, but the block bench's 270 mV step of out charged it through the replica, and the UP floor current read 34.9 µA against 27.3 µA DN.
 - A network with 8 pF overshot by 10 to 14% and one with 16 pF left a 2.9% UP/DN difference at slow 140 ns after the out step.
 
-The fix is a series R-C from `rep` to `out` (12 pF and 3.9 kΩ) with a 50 µA tail and a wider pair and loads. Hand-run AC decks gave 69 to 80° of margin over floor, clamp, the window and the corners with the resistor on the `rep` side. That order stopped the model bench's bias operating point on a singular matrix at `repz` at fast, so the resistor now sits on the `out` side, where `repz` has a DC path to a held node. The capacitor's 150 fF bottom plate then reaches `rep` above the zero and adds a pole near 270 MHz. In hand-run step decks with out at vmid, the push current now follows a V_B step with a lag of 8.2, 12.7 and 6.1 ns and an overshoot of 9.3, 8.5 and 12.5% at typical, slow and fast, against 6.5 to 7.8% with the other order. At out = 0.30 V the overshoot is 20 to 22%, because the amplifier's tail node sits near 70 mV there. In the `pfdcp` runs at slow the delay now wanders by up to 12.8 ps within a sample (14.3 ps with the first order of the network), against 4.3 ps before, and ctrl's ripple reaches 1.4 mV against 0.8 mV. At fast it wanders by at most 1.6 ps. The cause is not found yet, and a slow mode of the replica loop (the R-C's 47 ns) is the first suspect.
+The fix is a series R-C from `rep` to `out` (12 pF and 3.9 kΩ) with a 50 µA tail and a wider pair and loads. Hand-run AC decks gave 69 to 80° of margin over floor, clamp, the window and the corners with the resistor on the `rep` side. That order stopped the model bench's bias operating point on a singular matrix at `repz` at fast, so the resistor now sits on the `out` side, where `repz` has a DC path to a held node. The capacitor's 150 fF bottom plate then reaches `rep` above the zero and adds a pole near 270 MHz. In hand-run step decks with out at vmid, the push current now follows a V_B step with a lag of 8.2, 12.7 and 6.1 ns and an overshoot of 9.3, 8.5 and 12.5% at typical, slow and fast, against 6.5 to 7.8% with the other order. At out = 0.30 V the overshoot is 20 to 22%, because the amplifier's tail node sits near 70 mV there. In the `pfdcp` runs at slow the delay now wanders by up to 12.8 ps within a sample (14.3 ps with the first order of the network), against 4.3 ps before, and ctrl's ripple reaches 1.4 mV against 0.8 mV. At fast it wanders by at most 1.6 ps. That wander turned out to be the bench's, not the replica loop's (below).
+
+## The pfdcp wander was the bench's time grid
+
+The `pfdcp` samples at slow wandered by up to 12.8 ps within their 32 judged cycles. In the worst sample the open-loop balance run read fb 9 ps late at its zero crossing, so the loop started about 14 ps from its equilibrium and walked 7.0 ps in the judged cycles, and single fb edges read up to 4.8 ps off on top of that. The same sample with a 5 ps step everywhere wandered 2.0 ps with 0.66 mV of ctrl ripple, against 1.4 mV. The replica loop has 64 to 80° of phase margin over out and V_B at the three corners (AC runs with the loop broken at its input pair), and dump, rep and pgate are back within 6 ns of every pulse, so the pump is unchanged. The step guard (above) now covers the reference's edges as well as fb's, and every sample wanders at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`.
 
 ## The varactor's single C-V step left the window uneven
 
