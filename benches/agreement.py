@@ -80,21 +80,21 @@ BenchError = runs.BenchError
 
 # block runs for the model
 
-def tuning_curve(settings, bias, folder, code):
+def tuning_curve(settings, bias, folder, code, fitted=False, step=STEP):
     # one copy a deck, because ngspice slows down a copy with many copies in one matrix
     groups = [[(0, code, ctrl)] for ctrl in runs.TUNE_LEVELS]
     results = [runs.run_ngspice(runs.tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V",
-                                                 fitted=False, step=STEP),
+                                                 fitted=fitted, step=step),
                                 folder, f"tune_{code}_{round(group[0][2] * 100):02d}")[0] for group in groups]
-    return runs.tuning_curves(results, groups, fitted=False)[code]
+    return runs.tuning_curves(results, groups, fitted=fitted)[code]
 
 
-def choose_code(settings, bias, folder):
+def choose_code(settings, bias, folder, fitted=False, step=STEP):
     """The code whose ctrl for 3.5 GHz lies nearest the window centre, and the curves measured to find it."""
     centre = float(np.mean(WINDOW))
     curves, code = {}, FIRST_CODE
     while True:
-        curves[code] = tuning_curve(settings, bias, folder, code)
+        curves[code] = tuning_curve(settings, bias, folder, code, fitted, step)
         distance = {}
         for known, curve in curves.items():
             distance[known] = abs(Tuning(curve["ctrl"], curve["frequency"]).ctrl_estimate(F_TARGET) - centre)

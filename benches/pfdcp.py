@@ -63,6 +63,34 @@ MAX_STEP = 1e-9
 OPTIONS = "chgtol=1e-15 trtol=10"
 
 
+# the transistor blocks around the oscillator, shared with the settle bench
+LOOP_BLOCKS = [
+    "xbias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
+    "xpfd refclk fb up upb dn dnb vdd 0 pfd",
+    "xpump up upb dn dnb vb ibias_pump cal vmid ctrl vdd 0 charge_pump",
+    "xcontrol up dn fallback vfloor vb wide vdd 0 bandwidth_control",
+    "xfilter ctrl wide vdd 0 loop_filter",
+]
+TOP_LOADS = [
+    # mirror inputs of the oscillator, divider and buffer that the bias block feeds
+    "xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+    "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=3u l=0.13u",
+    "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
+
+    # wire loads of the top level
+    "xwire_fb fb 0 cparasitic c=20f",
+    "xwire_ctrl ctrl 0 cparasitic c=15f",
+    "xwire_up up 0 cparasitic c=5f",
+    "xwire_dn dn 0 cparasitic c=5f",
+    "xwire_upb upb 0 cparasitic c=5f",
+    "xwire_dnb dnb 0 cparasitic c=5f",
+    "xwire_ibias_vco ibias_vco 0 cparasitic c=30f",
+    "xwire_ibias_div ibias_div 0 cparasitic c=30f",
+    "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
+    "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
+]
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -113,34 +141,14 @@ def deck(settings, gain, lag, stop, sweep=0.0):
               "xref_drive refclk ref_source vdd 0 sg13g2_buf_1"]
 
     lines += [
-        "xbias en ibias_vco ibias_div ibias_buf ibias_pump vmid vfloor vdd 0 bias",
-        "xpfd refclk fb up upb dn dnb vdd 0 pfd",
-        "xpump up upb dn dnb vb ibias_pump cal vmid ctrl vdd 0 charge_pump",
-        "xcontrol up dn fallback vfloor vb wide vdd 0 bandwidth_control",
-        "xfilter ctrl wide vdd 0 loop_filter",
+        *LOOP_BLOCKS,
         # The oscillator's edges are functions of time with no breakpoints of their own. This source
         # places breakpoints 80 ps either side of each, so a long step cannot land across one.
         f"vmark mark 0 pulse(0 1 {fb_start - 80e-12:.6e} 160p 160p {fb_period / 2 - 160e-12:.6e} {fb_period:.6e})",
         "rmark mark 0 1k",
         f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF * speedup:.12g} vcenter={VCENTER} "
         f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge=50p",
-
-        # mirror inputs of the oscillator, divider and buffer that the bias block feeds
-        "xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
-        "xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=3u l=0.13u",
-        "xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u",
-
-        # wire loads of the top level
-        "xwire_fb fb 0 cparasitic c=20f",
-        "xwire_ctrl ctrl 0 cparasitic c=15f",
-        "xwire_up up 0 cparasitic c=5f",
-        "xwire_dn dn 0 cparasitic c=5f",
-        "xwire_upb upb 0 cparasitic c=5f",
-        "xwire_dnb dnb 0 cparasitic c=5f",
-        "xwire_ibias_vco ibias_vco 0 cparasitic c=30f",
-        "xwire_ibias_div ibias_div 0 cparasitic c=30f",
-        "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
-        "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
+        *TOP_LOADS,
     ]
 
     # The operating point is solved with ctrl and the filter held at the level that gives 3.5 GHz and

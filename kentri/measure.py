@@ -27,6 +27,31 @@ def crossings(time, signal, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def phase_edges(time, phase, moments):
+    """Times at which a phase, counted in cycles, passes the whole number nearest its value at each moment.
+
+    A phase-domain oscillator holds its divided phase on a smooth node, so its edges are read from that
+    node by interpolation and not from a waveform whose edges fall on the simulator's time grid.
+    """
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    moments = np.atleast_1d(np.asarray(moments, dtype=float))
+    if time.shape != phase.shape or time.size < 2:
+        raise MeasureError("time and phase must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase)) and np.all(np.isfinite(moments))):
+        raise MeasureError("the phase, its time or a moment is not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(phase) <= 0):
+        raise MeasureError("time and phase must both increase")
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise MeasureError("a moment lies outside the waveform")
+    targets = np.round(np.interp(moments, time, phase))
+    index = np.searchsorted(phase, targets)
+    if np.any(index == 0) or np.any(index >= phase.size):
+        raise MeasureError("the phase does not pass a whole cycle near every moment")
+    share = (targets - phase[index - 1]) / (phase[index] - phase[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
 def _nearest(edges, moments):
     """For each moment, the edge nearest to it."""
     place = np.clip(np.searchsorted(edges, moments), 1, len(edges) - 1)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kentri.measure import MeasureError, crossings, hold_figures, lock_figures
+from kentri.measure import MeasureError, crossings, hold_figures, lock_figures, phase_edges
 
 VDD = 1.2
 F_REF = 125e6
@@ -152,3 +152,35 @@ def test_hold_figures_refuse_feedback_that_stops():
     fb = np.where(time > 400e-9, 0.0, fb)
     with pytest.raises(MeasureError):
         hold_figures(time, ref, fb, ctrl, vdd=VDD)
+
+
+def test_phase_edges_read_a_known_lag_between_coarse_samples():
+    time = np.arange(0, 200e-9, 1e-9)
+    lag = 37e-12
+    phase = (time - lag) * F_REF * (1 + 10e-6)
+    moments = np.array([8e-9, 16e-9, 80e-9])
+    edges = phase_edges(time, phase, moments)
+    expected = np.array([1, 2, 10]) / (F_REF * (1 + 10e-6)) + lag
+    assert edges == pytest.approx(expected, abs=1e-15)
+
+
+def test_phase_edges_keep_the_sign_of_a_lead():
+    time = np.arange(0, 100e-9, 0.7e-9)
+    early = phase_edges(time, (time + 120e-12) * F_REF, [40e-9])[0] - 40e-9
+    late = phase_edges(time, (time - 120e-12) * F_REF, [40e-9])[0] - 40e-9
+    assert early == pytest.approx(-120e-12, abs=1e-15)
+    assert late == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_phase_edges_refuse_a_phase_that_runs_back():
+    time = np.arange(0, 50e-9, 1e-9)
+    phase = time * F_REF
+    phase[20] = phase[18]
+    with pytest.raises(MeasureError):
+        phase_edges(time, phase, [24e-9])
+
+
+def test_phase_edges_refuse_a_moment_outside_the_run():
+    time = np.arange(0, 50e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        phase_edges(time, time * F_REF, [60e-9])

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Settling bench: detector, pump, controller, filter and bias around a phase-domain oscillator and divider
+fitted at the corner, from a preset code in adaptive mode until V_B is back on its floor."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import agreement  # noqa: E402
+from benches import blockruns as runs  # noqa: E402
+from benches import pfdcp  # noqa: E402
+from kentri import blocks, measure, raw, spice  # noqa: E402
+from model.tuning import Tuning  # noqa: E402
+
+F_REF = 125e6
+PERIOD = 1 / F_REF
+RATIO = 28
+F_TARGET = RATIO * F_REF
+WINDOW = (0.30, 0.84)
+
+# As in the lock bench, the detector starts with fb about 1.3 ns early and fallback holds V_B at its
+# floor until RELEASE before the first reference edge. START_OFFSET is taken from the oscillator's
+# phase edge, which leads fb's pin by the kit buffer's delay (about 0.1 ns).
+FIRST_EDGE = 3e-9
+START_OFFSET = 1.45e-9
+RELEASE = 1e-9
+
+# The run stops once wide has fallen and V_B has come within FLOOR_BAND of vfloor, and CYCLES
+# reference cycles later. It fails if wide is still asserted WIDE_CYCLES after the first reference
+# edge, or V_B is still off its floor after FLOOR_CYCLES.
+CYCLES = 32
+FLOOR_BAND = 10e-3
+WIDE_CYCLES = 1500
+FLOOR_CYCLES = 2500
+# the run ends this long after the last judged reference edge, so its fb edge is in
+TAIL = PERIOD / 4
+
+# The divider chain's delay is left out. It is a constant lag of a few hundred ps inside a loop of
+# 1.5 MHz at most, which costs well under a degree of phase, and every figure here is a difference of
+# edge times or is set by where the first reference edge is placed.
+
+# In lock the oscillator's phase edge comes 90 to 170 ps ahead of the reference edge and fb's pin
+# about 110 ps after it, the kit buffer's delay. The span of dense breakpoints covers the phase edge,
+# and the judged figures are refused if any judged fb edge fell in a step longer than EDGE_STEP.
+MARK_SPAN = 300e-12
+MARK_SPACING = 50e-12
+EDGE_STEP = 25e-12
+EDGE_RISE = 50e-12
+
+SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", "xosc.lead", "slow")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# oscillator fit
+
+def fit(settings, bias, folder):
+    """The code in use and the preset ctrl for 3.5 GHz, its DC curve, and the varactor network's fast
+    gain and pole from a ctrl step at that ctrl."""
+    code, ctrl, curves = agreement.choose_code(settings, bias, folder, fitted=True, step=runs.STEP)
+    if not WINDOW[0] <= ctrl <= WINDOW[1]:
+        raise BenchError(f"code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
+    start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
+    vectors, _ = runs.run_ngspice(runs.step_deck(settings, bias, code, start, runs.STEP), folder, "step")
+    ratio, tau, kvco_step = runs.fast_gain(vectors)
+    tuning = Tuning(curves[code]["ctrl"], curves[code]["frequency"])
+    return {"code": code, "ctrl": tuning.ctrl_for(F_TARGET), "tuning": tuning, "ratio": ratio, "tau": tau,
+            "kvco_step": kvco_step}
+
+
+def curve_source(fitted, vdd):
+    """The fitted DC curve as a B source of the frequency shift in MHz, driven as the model drives it.
+
+    The curve is read at ratio times ctrl less (ratio - 1) times the varactors' relaxed bias, so a ctrl
+    step moves the frequency by the fast gain at once and by the DC gain after the pole. Beyond its end
+    points it is flat, as in the model.
+    """
+    ctrl, frequency = fitted["tuning"].ctrl, fitted["tuning"].frequency
+    shift = (frequency - F_TARGET) / 1e6
+    points = [(min(0.0, ctrl[0] - 1.0), shift[0])] + list(zip(ctrl, shift)) + [(max(vdd, ctrl[-1] + 1.0), shift[-1])]
+    table = ", ".join(f"{x:.5f}, {y:.5f}" for x, y in points)
+    ratio = fitted["ratio"]
+    return f"bcurve shift 0 v=pwl({ratio:.6f}*v(ctrl) + {1 - ratio:.6f}*v(slow), {table})"
+
+
+# closed loop
+
+def control_block(vdd, name):
+    """Run until wide has risen and fallen, then until V_B is within FLOOR_BAND of vfloor, then CYCLES
+    more reference cycles. A stage that hits its limit writes what it has and ends the run."""
+    half = vdd / 2
+    wide_limit = FIRST_EDGE + WIDE_CYCLES * PERIOD
+    floor_limit = FIRST_EDGE + FLOOR_CYCLES * PERIOD
+    give_up = [f"  write {name}.raw", "  quit", "end"]
+    lines = [".control",
+             f"stop when v(wide) > {half:.4f}",
+             f"stop when time > {wide_limit:.9e}",
+             "run",
+             "let now = time[length(time) - 1]",
+             f"if now ge {wide_limit:.9e}", *give_up,
+             "delete all",
+             f"stop when v(wide) < {half:.4f}",
+             f"stop when time > {wide_limit:.9e}",
+             "resume",
+             "let now = time[length(time) - 1]",
+             f"if now ge {wide_limit:.9e}", *give_up,
+             "delete all",
+             f"let level = v(vfloor)[length(time) - 1] + {FLOOR_BAND:.4f}",
+             "stop when v(vb) < $&level",
+             f"stop when time > {floor_limit:.9e}",
+             "resume",
+             "let now = time[length(time) - 1]",
+             f"if now ge {floor_limit:.9e}", *give_up,
+             "delete all",
+             # the first judged reference edge is the first after the floor is reached
+             f"let first = {FIRST_EDGE:.9e} + ceil((now - {FIRST_EDGE:.9e}) / {PERIOD:.9e}) * {PERIOD:.9e}",
+             f"let finish = first + {CYCLES * PERIOD + TAIL:.9e}",
+             "stop when time > $&finish",
+             "resume",
+             f"write {name}.raw",
+             "quit",
+             ".endc"]
+    return lines
+
+
+def marks():
+    """Breakpoints every MARK_SPACING over the MARK_SPAN before each reference edge, from pulse sources.
+
+    The oscillator's edge is a function of time with no breakpoint of its own, so a step of up to 1 ns
+    could land across it and hand the detector an fb edge hundreds of ps early. After a breakpoint
+    ngspice starts again at a tenth of the gap to the next one, so no step inside the span is longer
+    than about MARK_SPACING / 2. A repeated PWL would be simpler, but ngspice skipped some of its
+    breakpoints after the first period.
+    """
+    lines = []
+    for index, start in enumerate(np.arange(-MARK_SPAN, 0, 3 * MARK_SPACING)):
+        delay = FIRST_EDGE - EDGE_RISE / 2 + start
+        lines += [f"vmark{index} mark{index} 0 pulse(0 1 {delay:.6e} {MARK_SPACING:.4g} {MARK_SPACING:.4g} "
+                  f"{MARK_SPACING:.4g} {PERIOD:.6e})",
+                  f"rmark{index} mark{index} 0 1k"]
+    return lines
+
+
+def deck(settings, fitted, name):
+    vdd = float(settings["vdd"])
+    stop = FIRST_EDGE + (FLOOR_CYCLES + CYCLES + 1) * PERIOD
+    fb_first = FIRST_EDGE - START_OFFSET
+    release = FIRST_EDGE - RELEASE
+    lines = ["* settle bench, adaptive settling from a preset code",
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {pfdcp.STDCELLS}",
+             f".include {ROOT / 'benches/models/phase_domain.sp'}",
+             "vdd vdd 0 {vdd}"]
+
+    # controls, fallback released just before the first reference edge
+    lines += pfdcp.logic_driver("en", "en", "vdd")
+    lines += pfdcp.logic_driver("cal", "cal", 0)
+    lines += [f"vfallback_set fallback_set 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
+              "xfallback_drive fallback fallback_set vdd 0 sg13g2_buf_1"]
+
+    # a CMOS reference with 50 ps edges, through a kit buffer
+    lines += [f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE_RISE / 2:.6e} {EDGE_RISE:.4g} {EDGE_RISE:.4g} "
+              f"{PERIOD / 2 - EDGE_RISE:.6e} {PERIOD:.6e})",
+              "xref_drive refclk ref_source vdd 0 sg13g2_buf_1"]
+
+    lines += [
+        *pfdcp.LOOP_BLOCKS,
+        *marks(),
+        curve_source(fitted, vdd),
+        f"xosc ctrl shift slow fb vdd 0 phase_core fref={F_REF:g} ratio={RATIO} kfast=0 tau={fitted['tau']:.6e} "
+        f"start={fb_first:.6e} edge=50p",
+
+        *pfdcp.TOP_LOADS,
+    ]
+
+    # the filter starts at the preset, the detector idle
+    preset = [f"v({node})={fitted['ctrl']:.6f}" for node in pfdcp.filter_nodes()]
+    preset += [f"v(xpfd.yup)={vdd}", f"v(xpfd.ydn)={vdd}"]
+    lines += [".ic " + " ".join(preset),
+              f".options {pfdcp.OPTIONS}",
+              ".save " + " ".join(f"v({node})" for node in SAVED),
+              f".tran 10p {stop:.6e} 0 {pfdcp.MAX_STEP:.4g}"]
+    lines += control_block(vdd, name)
+    lines += [".end"]
+    return "\n".join(lines) + "\n"
+
+
+# figures
+
+def events(time, wide, gap, vdd, first_edge):
+    """When wide first falls after it has risen, and when V_B then first comes within FLOOR_BAND of vfloor."""
+    try:
+        rise = blocks.crossing(time, wide, vdd / 2, True, 0.0)
+    except measure.MeasureError:
+        raise BenchError("wide never rises, so the controller never widened the loop") from None
+    try:
+        fall = blocks.crossing(time, wide, vdd / 2, False, rise)
+    except measure.MeasureError:
+        raise BenchError(f"wide is still asserted {(time[-1] - first_edge) * 1e6:.2f} us after the first "
+                         f"reference edge (limit {WIDE_CYCLES} cycles)") from None
+    try:
+        floor = blocks.crossing(time, gap, FLOOR_BAND, False, fall)
+    except measure.MeasureError:
+        raise BenchError(f"V_B is still {gap[-1] * 1e3:.1f} mV above its floor {(time[-1] - first_edge) * 1e6:.2f} us "
+                         f"after the first reference edge (limit {FLOOR_CYCLES} cycles)") from None
+    return fall, floor
+
+
+def figures(vectors, vdd):
+    time = vectors["time"]
+    level = vdd / 2
+    ref_edges = measure.crossings(time, vectors["v(refclk)"], level)
+    if ref_edges.size < 2:
+        raise BenchError(f"only {ref_edges.size} reference edges")
+    first_edge = ref_edges[0]
+    gap = vectors["v(vb)"] - vectors["v(vfloor)"]
+    wide_fall, floor_time = events(time, vectors["v(wide)"], gap, vdd, first_edge)
+
+    # the run stops CYCLES after the first reference source edge past the floor, which can lie a buffer
+    # delay ahead of refclk's own edge, so the judged edges are the last of the run
+    judged = ref_edges[ref_edges > floor_time][-(CYCLES + 1):]
+    if judged.size < CYCLES + 1:
+        raise BenchError(f"the run ends {judged.size - 1} reference cycles after V_B reached its floor, "
+                         f"short of {CYCLES}")
+    if time[-1] > judged[-1] + TAIL + PERIOD / 2:
+        raise BenchError(f"the run goes on {(time[-1] - judged[-1]) * 1e9:.1f} ns past the last judged edge")
+
+    # fb edges from the oscillator's phase node, whose divided phase is whole at each rising edge
+    phase = (time - (FIRST_EDGE - START_OFFSET) + vectors["v(xosc.lead)"] * 1e-9) / PERIOD
+    fb_edges = measure.phase_edges(time, phase, judged)
+    delays = fb_edges - judged
+    if np.max(np.abs(delays)) > PERIOD / 4:
+        raise BenchError(f"a judged reference edge has no fb edge within a quarter period "
+                         f"(largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
+    error = (judged[-1] - judged[0]) / (fb_edges[-1] - fb_edges[0]) - 1
+    place = np.searchsorted(time, fb_edges)
+    steps = time[place] - time[place - 1]
+    if np.max(steps) > EDGE_STEP:
+        worst = int(np.argmax(steps))
+        raise BenchError(f"the fb edge {delays[worst] * 1e12:.0f} ps from the reference edge at "
+                         f"{judged[worst] * 1e6:.4f} us fell in a {steps[worst] * 1e12:.0f} ps step")
+
+    # the first detector cycle, as the detector sees it
+    fb_pins = measure.crossings(time, vectors["v(fb)"], level)
+    start_error = measure._nearest(fb_pins, ref_edges[:1])[0] - first_edge
+    pin_delays = measure._nearest(fb_pins, judged) - judged
+
+    inside = (time >= judged[0]) & (time <= judged[-1])
+    if np.max(vectors["v(wide)"][inside]) > level:
+        raise BenchError("wide rises again in the judged cycles")
+    return {
+        "error_ppm": abs(error) * 1e6,
+        "wander_ps": float(np.ptp(delays[1:])) * 1e12,
+        "start_error_ps": abs(start_error) * 1e12,
+        "wide_fall_us": (wide_fall - first_edge) * 1e6,
+        "floor_us": (floor_time - first_edge) * 1e6,
+        "phase_offset_ps": float(np.mean(delays)) * 1e12,
+        "static_offset_ps": float(np.mean(pin_delays)) * 1e12,
+        "wander_fb_pin_ps": float(np.ptp(pin_delays[1:])) * 1e12,
+        "ctrl_final_v": float(np.mean(vectors["v(ctrl)"][inside])),
+        "vb_final_v": float(np.mean(vectors["v(vb)"][inside])),
+        "vfloor_v": float(np.mean(vectors["v(vfloor)"][inside])),
+        "vb_peak_v": float(np.max(vectors["v(vb)"])),
+        "cycles": int(round((judged[-1] - first_edge) / PERIOD)),
+    }
+
+
+def main():
+    settings = runs.environment()
+    folder = Path(settings["dir"])
+    vdd = float(settings["vdd"])
+
+    bias = runs.bias_point(settings, folder)
+    fitted = fit(settings, bias, folder)
+    print(f"code = {fitted['code']}")
+    print(f"ctrl_preset_v = {fitted['ctrl']:.5f}")
+    print(f"kvco_dc_mhz_v = {float(fitted['tuning'].slope(fitted['ctrl'])) / 1e6:.2f}")
+    print(f"fast_gain_ratio = {fitted['ratio']:.4f}")
+    print(f"varactor_tau_ns = {fitted['tau'] * 1e9:.3f}")
+    fit_cpu = runs.children_cpu()
+
+    name = "settle"
+    vectors, _ = spice.run(deck(settings, fitted, name), folder, name)
+    result = figures(vectors, vdd)
+    np.savez_compressed(folder / "settle_summary.npz", **{key.replace("(", "_").replace(")", "").replace(".", "_"): value
+                                                           for key, value in vectors.items()})
+    for key in ("phase_offset_ps", "static_offset_ps", "wander_fb_pin_ps", "ctrl_final_v", "vb_final_v", "vfloor_v", "vb_peak_v"):
+        print(f"{key} = {result[key]:.4f}")
+    print(f"cycles = {result['cycles']}")
+    print(f"cpu_minutes_fit = {fit_cpu:.2f}")
+    print(f"cpu_minutes = {runs.children_cpu():.2f}")
+    for key in ("wide_fall_us", "floor_us", "start_error_ps", "wander_ps", "error_ppm"):
+        print(f"{key} = {result[key]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, runs.BenchError, spice.SpiceError, measure.MeasureError, raw.RawError, ValueError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
