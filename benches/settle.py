@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from benches import agreement  # noqa: E402
 from benches import blockruns as runs  # noqa: E402
 from benches import pfdcp  # noqa: E402
+from benches import phasedomain  # noqa: E402
 from kentri import blocks, measure, raw, spice  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
@@ -43,15 +44,19 @@ TAIL = PERIOD / 4
 # 1.5 MHz at most, which costs well under a degree of phase, and every figure here is a difference of
 # edge times or is set by where the first reference edge is placed.
 
-# In lock the oscillator's phase edge comes 90 to 170 ps ahead of the reference edge and fb's pin
-# about 110 ps after it, the kit buffer's delay. The span of dense breakpoints covers the phase edge,
-# and the judged figures are refused if any judged fb edge fell in a step longer than EDGE_STEP.
-MARK_SPAN = 300e-12
-MARK_SPACING = 50e-12
-EDGE_STEP = 25e-12
+# Step guard. In lock the oscillator's own edges lie near the reference source's edges less about
+# 60 ps, because fb's buffer is slower than the reference's. Breakpoints every GUARD_SPACING from
+# GUARD_EARLY before each reference source edge to GUARD_LATE after it keep the longest step there near
+# GUARD_SPACING / 2.5, and a sparser set guards fb's falling edge half a period later. The judged
+# figures are refused if any judged fb edge fell in a step longer than EDGE_STEP.
+GUARD_EARLY = 175e-12
+GUARD_LATE = 100e-12
+GUARD_SPACING = 25e-12
+FALL_SPACING = 50e-12
+EDGE_STEP = 12.5e-12
 EDGE_RISE = 50e-12
 
-SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", "xosc.lead", "slow")
+SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
 
 
 class BenchError(RuntimeError):
@@ -86,7 +91,7 @@ def curve_source(fitted, vdd):
     points = [(min(0.0, ctrl[0] - 1.0), shift[0])] + list(zip(ctrl, shift)) + [(max(vdd, ctrl[-1] + 1.0), shift[-1])]
     table = ", ".join(f"{x:.5f}, {y:.5f}" for x, y in points)
     ratio = fitted["ratio"]
-    return f"bcurve shift 0 v=pwl({ratio:.6f}*v(ctrl) + {1 - ratio:.6f}*v(slow), {table})"
+    return f"bcurve shift vss v=pwl({ratio:.6f}*v(ctrl) + {1 - ratio:.6f}*v(slow), {table})"
 
 
 # closed loop
@@ -129,28 +134,35 @@ def control_block(vdd, name):
     return lines
 
 
-def marks():
-    """Breakpoints every MARK_SPACING over the MARK_SPAN before each reference edge, from pulse sources.
+def guard():
+    """The step guard as pulse sources, four breakpoints a source and period.
 
-    The oscillator's edge is a function of time with no breakpoint of its own, so a step of up to 1 ns
-    could land across it and hand the detector an fb edge hundreds of ps early. After a breakpoint
-    ngspice starts again at a tenth of the gap to the next one, so no step inside the span is longer
-    than about MARK_SPACING / 2. A repeated PWL would be simpler, but ngspice skipped some of its
-    breakpoints after the first period.
+    phasedomain.guard_source would need a PWL of about 50,000 points for a run of 2500 cycles, so the
+    same breakpoints are made by periodic sources instead.
     """
+    starts = [(-GUARD_EARLY + k * 4 * GUARD_SPACING, GUARD_SPACING)
+              for k in range(int(np.ceil((GUARD_EARLY + GUARD_LATE) / (4 * GUARD_SPACING))))]
+    starts.append((PERIOD / 2 - 1.5 * FALL_SPACING, FALL_SPACING))
     lines = []
-    for index, start in enumerate(np.arange(-MARK_SPAN, 0, 3 * MARK_SPACING)):
-        delay = FIRST_EDGE - EDGE_RISE / 2 + start
-        lines += [f"vmark{index} mark{index} 0 pulse(0 1 {delay:.6e} {MARK_SPACING:.4g} {MARK_SPACING:.4g} "
-                  f"{MARK_SPACING:.4g} {PERIOD:.6e})",
-                  f"rmark{index} mark{index} 0 1k"]
+    for index, (start, spacing) in enumerate(starts):
+        lines += [f"vguard{index} guard{index} 0 pulse(0 1 {FIRST_EDGE + start:.6e} {spacing:.4g} {spacing:.4g} "
+                  f"{spacing:.4g} {PERIOD:.6e})",
+                  f"rguard{index} guard{index} 0 1k"]
     return lines
+
+
+def oscillator(fitted, vdd):
+    """The oscillator on the fitted curve, wrapped so that its phase node sits where phasedomain reads it."""
+    return [".subckt settle_oscillator ctrl fb vdd vss",
+            curve_source(fitted, vdd),
+            f"xcore ctrl shift slow fb vdd vss phase_core fref={F_REF:g} ratio={RATIO} kfast=0 "
+            f"tau={fitted['tau']:.6e} start={FIRST_EDGE - START_OFFSET:.6e} edge={EDGE_RISE:.4g}",
+            ".ends settle_oscillator"]
 
 
 def deck(settings, fitted, name):
     vdd = float(settings["vdd"])
     stop = FIRST_EDGE + (FLOOR_CYCLES + CYCLES + 1) * PERIOD
-    fb_first = FIRST_EDGE - START_OFFSET
     release = FIRST_EDGE - RELEASE
     lines = ["* settle bench, adaptive settling from a preset code",
              f".include {settings['header']}",
@@ -172,10 +184,8 @@ def deck(settings, fitted, name):
 
     lines += [
         *pfdcp.LOOP_BLOCKS,
-        *marks(),
-        curve_source(fitted, vdd),
-        f"xosc ctrl shift slow fb vdd 0 phase_core fref={F_REF:g} ratio={RATIO} kfast=0 tau={fitted['tau']:.6e} "
-        f"start={fb_first:.6e} edge=50p",
+        *oscillator(fitted, vdd),
+        "xosc ctrl fb vdd 0 settle_oscillator",
 
         *pfdcp.TOP_LOADS,
     ]
@@ -183,6 +193,7 @@ def deck(settings, fitted, name):
     # the filter starts at the preset, the detector idle
     preset = [f"v({node})={fitted['ctrl']:.6f}" for node in pfdcp.filter_nodes()]
     preset += [f"v(xpfd.yup)={vdd}", f"v(xpfd.ydn)={vdd}"]
+    lines += guard()
     lines += [".ic " + " ".join(preset),
               f".options {pfdcp.OPTIONS}",
               ".save " + " ".join(f"v({node})" for node in SAVED),
@@ -216,41 +227,48 @@ def events(time, wide, gap, vdd, first_edge):
 def figures(vectors, vdd):
     time = vectors["time"]
     level = vdd / 2
-    ref_edges = measure.crossings(time, vectors["v(refclk)"], level)
-    if ref_edges.size < 2:
-        raise BenchError(f"only {ref_edges.size} reference edges")
-    first_edge = ref_edges[0]
+    ideal = FIRST_EDGE + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD) + 1)
     gap = vectors["v(vb)"] - vectors["v(vfloor)"]
-    wide_fall, floor_time = events(time, vectors["v(wide)"], gap, vdd, first_edge)
+    wide_fall, floor_time = events(time, vectors["v(wide)"], gap, vdd, FIRST_EDGE)
 
-    # the run stops CYCLES after the first reference source edge past the floor, which can lie a buffer
-    # delay ahead of refclk's own edge, so the judged edges are the last of the run
-    judged = ref_edges[ref_edges > floor_time][-(CYCLES + 1):]
+    # The run stops CYCLES after the first reference source edge at or past the step where V_B came
+    # within the band, which can be one edge after the interpolated crossing, so the judged edges are
+    # the last of the run.
+    judged = ideal[ideal > floor_time][-(CYCLES + 1):]
     if judged.size < CYCLES + 1:
         raise BenchError(f"the run ends {judged.size - 1} reference cycles after V_B reached its floor, "
                          f"short of {CYCLES}")
     if time[-1] > judged[-1] + TAIL + PERIOD / 2:
         raise BenchError(f"the run goes on {(time[-1] - judged[-1]) * 1e9:.1f} ns past the last judged edge")
 
-    # fb edges from the oscillator's phase node, whose divided phase is whole at each rising edge
-    phase = (time - (FIRST_EDGE - START_OFFSET) + vectors["v(xosc.lead)"] * 1e-9) / PERIOD
-    fb_edges = measure.phase_edges(time, phase, judged)
-    delays = fb_edges - judged
+    # fb edges from the oscillator's phase node, against the reference source's edges
+    fb_edges = phasedomain.fb_edges(vectors, "xosc", FIRST_EDGE - START_OFFSET, F_REF)
+    if fb_edges.size < 2:
+        raise BenchError(f"the run gave {fb_edges.size} fb edges")
+    phase = measure._nearest(fb_edges, judged)
+    delays = phase - judged
     if np.max(np.abs(delays)) > PERIOD / 4:
         raise BenchError(f"a judged reference edge has no fb edge within a quarter period "
                          f"(largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
-    error = (judged[-1] - judged[0]) / (fb_edges[-1] - fb_edges[0]) - 1
-    place = np.searchsorted(time, fb_edges)
+    place = np.searchsorted(time, phase)
     steps = time[place] - time[place - 1]
     if np.max(steps) > EDGE_STEP:
         worst = int(np.argmax(steps))
         raise BenchError(f"the fb edge {delays[worst] * 1e12:.0f} ps from the reference edge at "
-                         f"{judged[worst] * 1e6:.4f} us fell in a {steps[worst] * 1e12:.0f} ps step")
+                         f"{judged[worst] * 1e6:.4f} us fell in a {steps[worst] * 1e12:.1f} ps step, outside the guard")
+    error = (judged[-1] - judged[0]) / (phase[-1] - phase[0]) - 1
 
-    # the first detector cycle, as the detector sees it
-    fb_pins = measure.crossings(time, vectors["v(fb)"], level)
-    start_error = measure._nearest(fb_pins, ref_edges[:1])[0] - first_edge
-    pin_delays = measure._nearest(fb_pins, judged) - judged
+    # The detector sees both edges through kit buffers, whose difference is read on the waveforms in the
+    # judged cycles, where the guard holds the step short, and added to the first cycle's delay.
+    fb_waves = measure.crossings(time, vectors["v(fb)"], level)
+    ref_waves = measure.crossings(time, vectors["v(refclk)"], level)
+    if fb_waves.size < 2 or ref_waves.size < 2:
+        raise BenchError("the reference or fb waveform does not switch")
+    buffers = (np.mean(measure._nearest(fb_waves, phase) - phase)
+               - np.mean(measure._nearest(ref_waves, judged) - judged))
+    if abs(buffers) > PERIOD / 4:
+        raise BenchError(f"the fb and reference waveforms lie {buffers * 1e12:.0f} ps apart from their edges")
+    start_error = measure._nearest(fb_edges, ideal[:1])[0] - ideal[0] + buffers
 
     inside = (time >= judged[0]) & (time <= judged[-1])
     if np.max(vectors["v(wide)"][inside]) > level:
@@ -259,16 +277,15 @@ def figures(vectors, vdd):
         "error_ppm": abs(error) * 1e6,
         "wander_ps": float(np.ptp(delays[1:])) * 1e12,
         "start_error_ps": abs(start_error) * 1e12,
-        "wide_fall_us": (wide_fall - first_edge) * 1e6,
-        "floor_us": (floor_time - first_edge) * 1e6,
-        "phase_offset_ps": float(np.mean(delays)) * 1e12,
-        "static_offset_ps": float(np.mean(pin_delays)) * 1e12,
-        "wander_fb_pin_ps": float(np.ptp(pin_delays[1:])) * 1e12,
+        "wide_fall_us": (wide_fall - FIRST_EDGE) * 1e6,
+        "floor_us": (floor_time - FIRST_EDGE) * 1e6,
+        "static_offset_ps": float(np.mean(delays + buffers)) * 1e12,
+        "buffer_difference_ps": buffers * 1e12,
         "ctrl_final_v": float(np.mean(vectors["v(ctrl)"][inside])),
         "vb_final_v": float(np.mean(vectors["v(vb)"][inside])),
         "vfloor_v": float(np.mean(vectors["v(vfloor)"][inside])),
         "vb_peak_v": float(np.max(vectors["v(vb)"])),
-        "cycles": int(round((judged[-1] - first_edge) / PERIOD)),
+        "cycles": int(round((judged[-1] - FIRST_EDGE) / PERIOD)),
     }
 
 
@@ -288,10 +305,11 @@ def main():
 
     name = "settle"
     vectors, _ = spice.run(deck(settings, fitted, name), folder, name)
+    # a failed operating point falls back on a transient ramp, which drops every .ic
     result = figures(vectors, vdd)
     np.savez_compressed(folder / "settle_summary.npz", **{key.replace("(", "_").replace(")", "").replace(".", "_"): value
                                                            for key, value in vectors.items()})
-    for key in ("phase_offset_ps", "static_offset_ps", "wander_fb_pin_ps", "ctrl_final_v", "vb_final_v", "vfloor_v", "vb_peak_v"):
+    for key in ("static_offset_ps", "buffer_difference_ps", "ctrl_final_v", "vb_final_v", "vfloor_v", "vb_peak_v"):
         print(f"{key} = {result[key]:.4f}")
     print(f"cycles = {result['cycles']}")
     print(f"cpu_minutes_fit = {fit_cpu:.2f}")

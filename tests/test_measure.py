@@ -154,33 +154,36 @@ def test_hold_figures_refuse_feedback_that_stops():
         hold_figures(time, ref, fb, ctrl, vdd=VDD)
 
 
-def test_phase_edges_read_a_known_lag_between_coarse_samples():
-    time = np.arange(0, 200e-9, 1e-9)
-    lag = 37e-12
-    phase = (time - lag) * F_REF * (1 + 10e-6)
-    moments = np.array([8e-9, 16e-9, 80e-9])
-    edges = phase_edges(time, phase, moments)
-    expected = np.array([1, 2, 10]) / (F_REF * (1 + 10e-6)) + lag
-    assert edges == pytest.approx(expected, abs=1e-15)
+# fb edges from the phase node
+
+def test_phase_edges_of_a_steady_oscillator():
+    time = np.linspace(0, 100e-9, 1001)
+    edges = phase_edges(time, np.zeros_like(time), 2e-9, 125e6)
+    assert edges == pytest.approx(2e-9 + 8e-9 * np.arange(0, 13), abs=1e-16)
 
 
-def test_phase_edges_keep_the_sign_of_a_lead():
-    time = np.arange(0, 100e-9, 0.7e-9)
-    early = phase_edges(time, (time + 120e-12) * F_REF, [40e-9])[0] - 40e-9
-    late = phase_edges(time, (time - 120e-12) * F_REF, [40e-9])[0] - 40e-9
-    assert early == pytest.approx(-120e-12, abs=1e-15)
-    assert late == pytest.approx(120e-12, abs=1e-15)
+def test_phase_edges_follow_a_frequency_offset():
+    time = np.linspace(0, 100e-9, 777)
+    lead = 1e-3 * time
+    edges = phase_edges(time, lead, 2e-9, 125e6)
+    assert np.diff(edges) == pytest.approx(8e-9 / 1.001, rel=1e-9)
 
 
-def test_phase_edges_refuse_a_phase_that_runs_back():
-    time = np.arange(0, 50e-9, 1e-9)
-    phase = time * F_REF
-    phase[20] = phase[18]
+def test_phase_edges_keep_the_sign_of_the_lead():
+    time = np.linspace(0, 40e-9, 401)
+    early = phase_edges(time, np.full_like(time, 20e-12), 2e-9, 125e6)
+    late = phase_edges(time, np.full_like(time, -20e-12), 2e-9, 125e6)
+    assert early[1] == pytest.approx(10e-9 - 20e-12, abs=1e-16)
+    assert late[1] == pytest.approx(10e-9 + 20e-12, abs=1e-16)
+
+
+def test_phase_edges_refuse_a_garbled_node():
+    time = np.linspace(0, 40e-9, 401)
+    lead = np.zeros_like(time)
+    lead[200] = np.nan
     with pytest.raises(MeasureError):
-        phase_edges(time, phase, [24e-9])
-
-
-def test_phase_edges_refuse_a_moment_outside_the_run():
-    time = np.arange(0, 50e-9, 1e-9)
+        phase_edges(time, lead, 2e-9, 125e6)
     with pytest.raises(MeasureError):
-        phase_edges(time, time * F_REF, [60e-9])
+        phase_edges(time, -2 * time, 2e-9, 125e6)
+    with pytest.raises(MeasureError):
+        phase_edges(time[:10], lead, 2e-9, 125e6)
