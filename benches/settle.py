@@ -47,8 +47,11 @@ TAIL = PERIOD / 4
 # Step guard. In lock the oscillator's own edges lie near the reference source's edges less about
 # 60 ps, because fb's buffer is slower than the reference's. Breakpoints every GUARD_SPACING from
 # GUARD_EARLY before each reference source edge to GUARD_LATE after it keep the longest step there near
-# GUARD_SPACING / 2.5, and a sparser set guards fb's falling edge half a period later. The judged
-# figures are refused if any judged fb edge fell in a step longer than EDGE_STEP.
+# GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to GUARD_EARLY after the middle of the
+# period guard fb's falling edge. Without that guard an 0.8 ns step across fb's falling edge set DN in
+# the detector's flip-flop once in about 100 cycles at typical, and the 4.8 ns DN pulses held the
+# loop in a limit cycle with wide asserted. The judged figures are refused if any judged fb edge,
+# rising or falling, fell in a step longer than EDGE_STEP.
 GUARD_EARLY = 175e-12
 GUARD_LATE = 100e-12
 GUARD_SPACING = 25e-12
@@ -73,10 +76,9 @@ def fit(settings, bias, folder):
         raise BenchError(f"code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
     start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
     vectors, _ = runs.run_ngspice(runs.step_deck(settings, bias, code, start, runs.STEP), folder, "step")
-    ratio, tau, kvco_step = runs.fast_gain(vectors)
+    ratio, tau, _ = runs.fast_gain(vectors)
     tuning = Tuning(curves[code]["ctrl"], curves[code]["frequency"])
-    return {"code": code, "ctrl": tuning.ctrl_for(F_TARGET), "tuning": tuning, "ratio": ratio, "tau": tau,
-            "kvco_step": kvco_step}
+    return {"code": code, "ctrl": tuning.ctrl_for(F_TARGET), "tuning": tuning, "ratio": ratio, "tau": tau}
 
 
 def curve_source(fitted, vdd):
@@ -142,7 +144,7 @@ def guard():
     """
     starts = [(-GUARD_EARLY + k * 4 * GUARD_SPACING, GUARD_SPACING)
               for k in range(int(np.ceil((GUARD_EARLY + GUARD_LATE) / (4 * GUARD_SPACING))))]
-    starts.append((PERIOD / 2 - 1.5 * FALL_SPACING, FALL_SPACING))
+    starts += [(PERIOD / 2 - GUARD_EARLY + k * 4 * FALL_SPACING, FALL_SPACING) for k in range(2)]
     lines = []
     for index, (start, spacing) in enumerate(starts):
         lines += [f"vguard{index} guard{index} 0 pulse(0 1 {FIRST_EDGE + start:.6e} {spacing:.4g} {spacing:.4g} "
@@ -186,7 +188,6 @@ def deck(settings, fitted, name):
         *pfdcp.LOOP_BLOCKS,
         *oscillator(fitted, vdd),
         "xosc ctrl fb vdd 0 settle_oscillator",
-
         *pfdcp.TOP_LOADS,
     ]
 
@@ -250,12 +251,14 @@ def figures(vectors, vdd):
     if np.max(np.abs(delays)) > PERIOD / 4:
         raise BenchError(f"a judged reference edge has no fb edge within a quarter period "
                          f"(largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
-    place = np.searchsorted(time, phase)
-    steps = time[place] - time[place - 1]
-    if np.max(steps) > EDGE_STEP:
-        worst = int(np.argmax(steps))
-        raise BenchError(f"the fb edge {delays[worst] * 1e12:.0f} ps from the reference edge at "
-                         f"{judged[worst] * 1e6:.4f} us fell in a {steps[worst] * 1e12:.1f} ps step, outside the guard")
+    falling = phase + PERIOD / 2
+    for edges, kind in ((phase, "rising"), (falling[falling < time[-1]], "falling")):
+        place = np.searchsorted(time, edges)
+        steps = time[place] - time[place - 1]
+        if np.max(steps) > EDGE_STEP:
+            worst = int(np.argmax(steps))
+            raise BenchError(f"a {kind} fb edge near the reference edge at {judged[worst] * 1e6:.4f} us fell in a "
+                             f"{steps[worst] * 1e12:.1f} ps step, outside the guard")
     error = (judged[-1] - judged[0]) / (phase[-1] - phase[0]) - 1
 
     # The detector sees both edges through kit buffers, whose difference is read on the waveforms in the
@@ -304,8 +307,10 @@ def main():
     fit_cpu = runs.children_cpu()
 
     name = "settle"
-    vectors, _ = spice.run(deck(settings, fitted, name), folder, name)
+    vectors, text = spice.run(deck(settings, fitted, name), folder, name)
     # a failed operating point falls back on a transient ramp, which drops every .ic
+    if "transient op" in text.lower():
+        raise BenchError("the loop's operating point did not converge, so the preset was lost")
     result = figures(vectors, vdd)
     np.savez_compressed(folder / "settle_summary.npz", **{key.replace("(", "_").replace(")", "").replace(".", "_"): value
                                                            for key, value in vectors.items()})
