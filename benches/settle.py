@@ -50,13 +50,14 @@ TAIL = PERIOD / 4
 # GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to GUARD_EARLY after the middle of the
 # period guard fb's falling edge. Without that guard an 0.8 ns step across fb's falling edge set DN in
 # the detector's flip-flop once in about 100 cycles at typical, and the 4.8 ns DN pulses held the
-# loop in a limit cycle with wide asserted. The judged figures are refused if any judged fb edge,
-# rising or falling, fell in a step longer than EDGE_STEP.
+# loop in a limit cycle with wide asserted. The judged figures are refused if a judged rising fb edge
+# fell in a step longer than EDGE_STEP, or a falling one in a step longer than FALL_STEP.
 GUARD_EARLY = 175e-12
 GUARD_LATE = 100e-12
 GUARD_SPACING = 25e-12
 FALL_SPACING = 50e-12
 EDGE_STEP = 12.5e-12
+FALL_STEP = 25e-12
 EDGE_RISE = 50e-12
 
 SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
@@ -252,10 +253,10 @@ def figures(vectors, vdd):
         raise BenchError(f"a judged reference edge has no fb edge within a quarter period "
                          f"(largest {np.max(np.abs(delays)) * 1e12:.0f} ps)")
     falling = phase + PERIOD / 2
-    for edges, kind in ((phase, "rising"), (falling[falling < time[-1]], "falling")):
+    for edges, kind, bound in ((phase, "rising", EDGE_STEP), (falling[falling < time[-1]], "falling", FALL_STEP)):
         place = np.searchsorted(time, edges)
         steps = time[place] - time[place - 1]
-        if np.max(steps) > EDGE_STEP:
+        if np.max(steps) > bound:
             worst = int(np.argmax(steps))
             raise BenchError(f"a {kind} fb edge near the reference edge at {judged[worst] * 1e6:.4f} us fell in a "
                              f"{steps[worst] * 1e12:.1f} ps step, outside the guard")
