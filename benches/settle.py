@@ -23,9 +23,9 @@ RATIO = 28
 F_TARGET = RATIO * F_REF
 WINDOW = (0.30, 0.84)
 
-# As in the lock bench, the detector starts with fb about 1.3 ns early and fallback holds V_B at its
-# floor until RELEASE before the first reference edge. START_OFFSET is taken from the oscillator's
-# phase edge, which leads fb's pin by the kit buffer's delay (about 0.1 ns).
+# As in the lock bench, the detector starts with fb well over 1 ns early (1.39 to 1.41 ns in the runs)
+# and fallback holds V_B at its floor until RELEASE before the first reference edge. START_OFFSET is
+# taken from the oscillator's own edge, which leads fb's pin by the kit buffer's delay.
 FIRST_EDGE = 3e-9
 START_OFFSET = 1.45e-9
 RELEASE = 1e-9
