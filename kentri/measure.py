@@ -7,16 +7,22 @@ class MeasureError(ValueError):
     pass
 
 
-def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses the level, found by linear interpolation between samples."""
+def _waveform(time, signal, name):
+    """time and signal as float arrays, refused unless equal, finite and in increasing time."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal must be equal arrays of two points or more")
+        raise MeasureError(f"time and {name} must be equal arrays of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the waveform holds a value that is not finite")
+        raise MeasureError(f"{name} holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
+    return time, signal
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, found by linear interpolation between samples."""
+    time, signal = _waveform(time, signal, "the waveform")
     above = signal >= level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -129,14 +135,7 @@ def phase_edges(time, lead, start, reference):
     seconds. lead is an integral and smooth, so interpolating the cycle count between samples is exact
     to far below a picosecond, where the fb waveform carries the time grid's error.
     """
-    time = np.asarray(time, dtype=float)
-    lead = np.asarray(lead, dtype=float)
-    if time.shape != lead.shape or time.size < 2:
-        raise MeasureError("time and lead must be equal arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(lead))):
-        raise MeasureError("the phase node holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, lead = _waveform(time, lead, "the phase node")
     count = reference * (time - start + lead)
     if np.any(np.diff(count) <= 0):
         raise MeasureError("the oscillator's phase does not advance at every step")

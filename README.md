@@ -22,6 +22,12 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 12.65 ppm | typical | `lock` | schematic |
 | `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 3.34 ps | typical | `lock` | schematic |
 | `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
+| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.093 ppm (0.001 typical, 0.050 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle_hold` | at most 10 ps | 0.070 ps (0.052 slow, 0.018 fast) | typical | `settle` | schematic blocks around a fitted model |
+| `lock_settle_start` | at least 1000 ps | 1357 ps (1390 typical, 1412 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_count`, reference cycles of ten whose output count is not 28, both runs of the pair | 0 | 0 | all three | `inlock` | schematic |
+| `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 16.95% (20.66 typical, 20.58 slow) | fast | `inlock` | schematic |
+| `lock_correction_start`, starting offset of the pair | at least 50 ps | 199.8 ps | typical | `inlock` | schematic |
 | `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
 | `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
 | `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 179.1% | slow | `vco` | schematic |
@@ -31,6 +37,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
 | `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.215 slow) | fast | `startup` | schematic |
 | `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −79.9 dBc (ten samples a corner, −79.9 to −84.7 dBc) | slow | `pfdcp` | schematic with mismatch |
+| `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.40 ps (2.04 typical, 1.61 fast) | slow | `pfdcp` | schematic with mismatch |
 | `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 3.5 mV (3.2 typical, −2.4 slow) | fast | `model` | schematic |
 | `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 57.0 ns (36.9 typical, 24.5 fast) | slow | `model` | schematic |
 | `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 4.4 mV (3.4 typical, 3.3 fast) | slow | `model` | schematic |
@@ -47,7 +54,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −18.4, 0.6 and −9.1 ppm (fallback) and 12.5, 6.5 and −12.9 ppm (adaptive) at typical, slow and fast. In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic will, so both spread rows are read with V_B at its floor. The fallback bandwidth at typical moved from 0.569 to 0.527 MHz against the previous release when the model began to rank codes by the measured vmid and to scale the pump currents by their measured shares over ctrl.
 
-In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 263b311, 304 transistors, 32.7 CPU-minutes). ctrl moves 30.2 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor, and the settling bench of the next release must run until it does.
+In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 263b311, 304 transistors, 32.7 CPU-minutes). ctrl moves 30.2 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner.
 
 ### Charge pump
 
@@ -169,7 +176,9 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
 | `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
-| `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur` |
+| `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
+| `settle` (`benches/settle.py`) | The same transistor blocks around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank rule picks, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
+| `inlock` (`benches/inlock.py`) | The whole transistor loop in adaptive mode, started in lock from its operating point as the agreement runs are (`benches/loopstart.py`). From one start, two runs move the reference by +200 and −200 ps from edge 12 on and run ten cycles more, and a third runs with no offset. The figures are read on half the pair's difference, which drops the drift they share. Each run counts the oscillator's cycles in every fb period | `lock_count`, `lock_correction`, `lock_correction_start` |
 | `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle` and `floor_hold` |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses just before the step and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
@@ -185,7 +194,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `circuits/` | One analog block a file, and the top level `kentri_core.sp` |
 | `rtl/` | The MASH (`mash2.sv`) |
 | `model/` | The sampled loop model and its linearised loop |
-| `benches/` | Sign-off benches, the block runs that the model and agreement benches share (`blockruns.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
+| `benches/` | Sign-off benches, the block runs that the model and agreement benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
 | `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | Unit tests, the MASH testbench, planted faults (`faults/`) |
@@ -204,10 +213,12 @@ Three deliberate test bugs are planted by signoff in copies of the project. `tes
 - The lock run stops at 1.5 µs instead of 2.2 µs, because the steered pump's loop costs about twice the CPU of the first loop. In the CI check of 3b80025 it read 33 ppm over the 32 cycles before 1.35 µs and 84 ppm before 1.3 µs, so it cannot stop earlier. It takes 20 steps a cycle, as the agreement runs do, and keeps ngspice's default `trtol` despite the MASH's XSPICE devices.
 - Every oscillator copy in the benches feeds ctrl through C2, because the varactors put about 40 mV of 2f0 ripple on ctrl in the loop, which moves the tuning by 20 to 37 MHz and steepens it near lock. With those curves one varactor pair tuned too unevenly over the window (153 to 664 MHz/V at fast), so the varactor is now split into four sections on staggered bias taps.
 - The model carries the push current's lag behind V_B, measured by a block run at the corner. The replica amplifier's first 3.3 µA tail let it lag by about 62 ns, which pushed the adaptive relock at slow past 2 µs, so the amplifier now runs 50 µA with a series R-C at its replica node and the lag is 6 to 13 ns.
-- CI runs five benches at a time (`SIGNOFF_CORES` in the Makefile), the agreement runs take 20 steps a cycle, the lock and divider decks keep `trtol` at 7 under their XSPICE devices and the model bench's tuning copies run for 36 ns with a fitted read, to bring CI toward its 240 core-minutes.
+- CI runs seven benches at a time (`SIGNOFF_CORES` in the Makefile, five before the settle and inlock benches came in), the agreement runs take 20 steps a cycle, the lock and divider decks keep `trtol` at 7 under their XSPICE devices and the model bench's tuning copies run for 36 ns with a fitted read, to bring CI toward its 240 core-minutes.
 - The clamp comparator is four pump fingers read by self-biased gain stages and cuts Δθ within a pulse, because one finger at a few µA acted cycles late and let V_B run 24 to 39 mV past the clamp. The charge resistor is 2.9 kΩ instead of 2.1 kΩ, so the step past the clamp at fast stays small. `doc/failures.md` lists the attempts on the way.
 - vfloor is held by a flipped voltage follower that sinks, and the pin switch turns on through 6 ns of RC, because the plain follower let a pin from the clamp lift vfloor by 107 to 157 mV.
 - The bias block's start-up device is a follower into the core's gate instead of a pull-down on the mirror gate, because the pull-down overshot the tail current to twice its value and the pair's voltage past the kit's rating at power-up.
 - The loop benches start the bias block at its operating point, because its mirrors now take 140 to 230 ns to rise.
 - The agreement runs start in lock from the loop's operating point and correct ctrl from the loop's own frequency before the step. The open-loop copies miss the in-loop tuning by 600 to 1100 ppm from that start.
 - The model keeps to the chip's limits: tuning curves end at their measured points, the pump's current falls away towards the rails, cal charges ctrl through its measured network, and the fallback pin settles through its measured time constant.
+- The phase-domain oscillator's step guard sits where fb's divided edge lies in lock and around the reference's buffered edges, not only on the reference source's edges, because fb's kit buffer is 60 to 140 ps slower than the reference's, so in lock the divided edge lies that far ahead of the reference source. The falling edges are guarded too, because a 1 ns step across one stopped a run or set the detector's DN for a whole cycle.
+- The `settle` bench makes its guard from periodic pulse sources instead of one PWL, because a run of up to 2500 cycles would need a PWL of about 50,000 points.

@@ -279,3 +279,11 @@ The circuit kept is the plain one. The PMOS switch from vdd and a rppd (now 2.9 
 The model bench reads the DC level on a 1 mV sweep instead of 5 mV, because interpolating a sharp cut-off inside a 5 mV step read it up to 3 mV low. Its pin run took the exact maximum of V_B as the time of the peak, which on a clamp that holds V_B flat can fall anywhere on the plateau, after the pin. V_B now counts as at its peak from the first time it comes within 0.5 mV of it.
 
 A try that passed used to be run a second time as the full run, which cost about 22 CPU-minutes a run at typical. Every try is now a full-length deck whose `.control` block pauses just before the moved reference edge, measures the fb edges, and goes on only within 19 ppm, because ngspice's `meas` and the bench's own crossings differ by up to 0.5 ppm and a try that goes on wrongly costs a whole run. The bench's own 20 ppm check on the full run still decides. The first reference edge must sit on the fb edge to a fraction of a picosecond, because each picosecond there moves the error over the eight judged cycles by about 5 ppm. Two other ways were tried and dropped. Keeping the first try's varactor wells for every later try made the error jump with ctrl (+6.5 ppm for +0.21 mV, then −221 ppm for −2.2 mV), and an extra oscillator copy at the curve's estimate left the second try further off. From the six runs at commit 263b311 the preset needs two tries at fast and three at typical and slow, and a run cost 15.7 to 17.3 CPU-minutes with seven runs on the machine at once.
+
+## The settling run stayed wide for reasons of the bench
+
+The first `settle` runs never let `wide` fall within 12 µs. At slow the oscillator's divided edge lay 90 to 165 ps ahead of the reference source's edge, outside the ±80 ps of breakpoints then placed around the reference, so it fell inside steps of about 0.9 ns. The detector saw DN pulses of about 1 ns, Δθ fired beyond its blanking, and the clamp held V_B at 0.42 V. At typical, with the rising edge guarded but the falling edge guarded only ±75 ps, an 0.8 ns step across fb's falling edge set DN once every 108 cycles for 4.8 ns, and the loop sat in a limit cycle swinging from −100 to +200 ps. The bench now guards from 175 ps before to 100 ps after each reference edge every 25 ps and around fb's falling edge every 50 ps, and refuses its figures if a judged rising fb edge fell in a step over 12.5 ps or a falling one in a step over 25 ps. `wide` then falls at 1.51 to 1.98 µs and V_B reaches its floor at 6.0 to 10.4 µs over the corners, so finding S3 does not occur with the pump as built.
+
+## The in-lock start drifts more than 2 ps with zero offset
+
+The `inlock` bench's zero-offset run drifts 3.39, 1.73 and 4.62 ps over its ten cycles at typical, slow and fast, against the 2 ps of the review's test for P3. In the first eight cycles after the start the varactor bias settles, which carries fb about 13 ps early. The frequency before the offset then reads within 20 ppm, but the adaptive loop, with V_B on its floor, is still taking that phase back (a 60-cycle run at fast settles near 2.5 ps early after about 45 cycles). The paired runs cancel this drift, and the locked rows are read on half their difference.
