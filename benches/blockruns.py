@@ -32,6 +32,14 @@ TUNE_FIT_FROM = 8e-9
 TUNE_STOP = 36e-9
 TUNE_LEFT = 1e-3
 TUNE_CHECK = 12e-9
+# At a rail with ff transistors and wcs passives the varactors sit at the end of their range, and a
+# copy moves by only 0.9 to 2.2 MHz in the window with a tau of 30 to 35 ns. The fit still places the
+# final level for a tau of up to TUNE_LONGEST windows (within 0.25 MHz on known settlings of 1 to 4
+# MHz), and it is kept there because at that corner the other copies' late means sit 1.4 to 2.4 MHz off
+# their fits. A slower settling is read as the mean of its last TUNE_CHECK, and only when the fitted
+# final lies within TUNE_AHEAD of that mean, about the fit's own scatter against the 70 ns runs.
+TUNE_LONGEST = 2.0
+TUNE_AHEAD = 2e-4
 # The agreement runs keep the earlier read, the mean over 40 to 70 ns with its drift checked between
 # halves. Their adaptive start is so sensitive to the preset that the fitted read, 0.1 to 0.7 MHz away,
 # moved the typical figure from 17.8 to 21.1%.
@@ -55,6 +63,10 @@ HOLD_START = 20e-9
 HOLD_PULSES = 50
 HOLD_STOP = HOLD_START + HOLD_PULSES / F_REF
 CONTROL_STOP = 1.2e-6
+# V_B decays to where the controller with Δθ low draws no current, not to vfloor. At ff and 125 °C the
+# charge switch leaks about 57 nA into V_B and holds that level 10.7 mV up, which read towards vfloor
+# gave C_BW 7% high. The level is read from the V_B sweep and may lie at most REST_SPAN from the floor.
+REST_SPAN = 0.05
 RAMP = (50e-9, 350e-9, 400e-9, 700e-9)
 
 # pin: the free copy's pulses go on to the end of the run, and fallback rises at PIN_AT, after V_B's peak.
@@ -393,7 +405,8 @@ def pfd_deck(settings):
 def read_frequency(time, signal, code, ctrl, fitted):
     """The copy's settled frequency, and the window in which its divider and ctrl are checked."""
     if fitted:
-        frequency, _, left = blocks.settled_frequency(time, signal, TUNE_FIT_FROM, TUNE_STOP)
+        frequency, _, left = blocks.settled_frequency(time, signal, TUNE_FIT_FROM, TUNE_STOP, TUNE_LONGEST,
+                                                      TUNE_CHECK, TUNE_AHEAD)
         if abs(left) > TUNE_LEFT * frequency:
             raise BenchError(f"code {code} at {ctrl:.2f} V is still {left / 1e6:.2f} MHz from its settled "
                              "frequency at the end of the run")
@@ -464,7 +477,7 @@ def fast_gain(vectors):
     return ratio, tau, (final - before) / STEP_SIZE
 
 
-def controller(vectors, pinned, vdd, r_bw):
+def controller(vectors, pinned, vdd, r_bw, rest):
     time = vectors["time"]
     vb = vectors["v(vb_free)"]
     floor = blocks.value_at(time, vectors["v(vfloor_free)"], HOLD_STOP)
@@ -472,14 +485,14 @@ def controller(vectors, pinned, vdd, r_bw):
     peak = float(np.max(vb[pulsed]))
     if not peak > floor + 0.05:
         raise BenchError(f"V_B did not rise above its floor under a held phase error ({floor:.3f}, {peak:.3f} V)")
-    tau = blocks.decay_fit(time, vb, floor, HOLD_STOP + 100e-9, CONTROL_STOP)
+    tau = blocks.decay_fit(time, vb, rest, HOLD_STOP + 100e-9, CONTROL_STOP)
     rise, high, fall, low = RAMP
     wide_on = blocks.value_at(time, vectors["v(vb_held)"],
                               blocks.crossing(time, vectors["v(wide_held)"], vdd / 2, True, rise))
     wide_off = blocks.value_at(time, vectors["v(vb_held)"],
                                blocks.crossing(time, vectors["v(wide_held)"], vdd / 2, False, fall))
     found = {"vb_floor": floor, "vb_peak": peak, "wide_on": wide_on, "wide_off": wide_off,
-             "tau_bw": tau, "c_bw": tau / r_bw}
+             "tau_bw": tau, "c_bw": tau / r_bw, "vb_rest": rest}
 
     # The pin must come after V_B has reached its peak, which the free copy shows under the same pulses.
     # A clamp that holds V_B flat leaves its maximum anywhere on the plateau, so the peak is reached
@@ -619,6 +632,19 @@ def discharge_resistance(vectors, floor):
     return 1 / slope
 
 
+def rest_level(vectors, floor):
+    """V_B at which the controller with Δθ low draws no current, where a free V_B comes to rest."""
+    vb, into = vectors["v(vbs)"], vectors["i(vsense_off)"]
+    near = np.abs(vb - floor) <= REST_SPAN
+    if np.count_nonzero(near) < 5:
+        raise BenchError("the V_B sweep does not cover the floor")
+    levels = blocks.crossings(vb[near], into[near], 0.0, True)
+    if levels.size != 1:
+        raise BenchError(f"the controller's current at V_B crosses zero {levels.size} times within "
+                         f"{REST_SPAN * 1e3:.0f} mV of the {floor:.3f} V floor, once expected")
+    return float(levels[0])
+
+
 def loop_filter(values):
     found = {}
     for mode in ("narrow", "wide"):
@@ -709,7 +735,8 @@ def loop_values(settings, bias, results, curves):
     vdd = float(settings["vdd"])
     ratio, tau, kvco_step = fast_gain(results["step"][0])
     r_bw = discharge_resistance(results["sweep"][0], bias["vfloor"])
-    control = controller(results["control"][0], results["pin"][0], vdd, r_bw)
+    rest = rest_level(results["sweep"][0], bias["vfloor"])
+    control = controller(results["control"][0], results["pin"][0], vdd, r_bw, rest)
     clamp_dc = clamp_level(results["sweep"][0], control["vb_floor"])
     control["vb_clamp"] = max(clamp_dc, control["vb_peak"])
     if bias["vfloor"] + SWING_ABOVE_FLOOR < control["vb_clamp"]:
@@ -735,8 +762,8 @@ def loop_values(settings, bias, results, curves):
     values.update(swept)
     values.update(filtered)
     values.update(detected)
-    extra = {"tau_bw": control["tau_bw"], "kvco_step": kvco_step, "bias": bias, "vb_peak": control["vb_peak"],
-             "blanking_spread": spread, "vb_clamp_dc": clamp_dc, "pin_settle": control["pin_settle"],
+    extra = {"tau_bw": control["tau_bw"], "vb_rest": control["vb_rest"], "kvco_step": kvco_step, "bias": bias,
+             "vb_peak": control["vb_peak"], "blanking_spread": spread, "vb_clamp_dc": clamp_dc, "pin_settle": control["pin_settle"],
              "floor_shift": control["floor_shift"], "ctrl_high_limit": swung["ctrl_high_limit"],
              "ctrl_low_limit": swung["ctrl_low_limit"]}
     return values, extra

@@ -49,6 +49,7 @@ def report(parameters, extra):
         "pump_floor_ua": (parameters["pump_up"][0] + parameters["pump_dn"][0]) / 2 * 1e6,
         "pump_clamp_ua": (parameters["pump_up"][-1] + parameters["pump_dn"][-1]) / 2 * 1e6,
         "vb_floor_v": parameters["vb_floor"],
+        "vb_rest_v": extra["vb_rest"],
         "vb_clamp_v": parameters["vb_clamp"],
         "vb_clamp_dc_v": extra["vb_clamp_dc"],
         "vb_peak_v": extra["vb_peak"],

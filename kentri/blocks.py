@@ -36,12 +36,15 @@ def cycle_frequencies(time, signal):
     return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
 
 
-def settled_frequency(time, signal, start, stop):
+def settled_frequency(time, signal, start, stop, longest=2.0, late=12e-9, ahead=2e-4):
     """Frequency that an oscillator settles to, from its cycles between start and stop.
 
     After start-up the varactor bias relaxes, so the cycle frequencies are fitted as
-    final + change * exp(-(t - start) / tau). Returns final, tau and the part of the change still
+    final + change * exp(-(t - start) / tau). Returns the frequency, tau and the fitted change still
     left at stop, which the caller bounds.
+
+    A tau of up to `longest` windows still places the final level. Beyond that the frequency is the mean
+    over the last `late` seconds, read only when the fitted final lies within `ahead` of it.
     """
     _window(time, start, stop)
     middle, values = cycle_frequencies(time, signal)
@@ -65,10 +68,21 @@ def settled_frequency(time, signal, start, stop):
         raise MeasureError(f"the settling did not fit: {error}") from None
     residual = np.sqrt(np.mean((shape(elapsed, final, change, tau) - shifted) ** 2)) * scale
     final = level + final * scale
-    if not (0 < tau < elapsed[-1]) or residual > 5e-4 * final:
+    if not tau > 0 or residual > 5e-4 * final:
         raise MeasureError(f"the settling fits poorly (tau {tau:.3g} ns, residual {residual / 1e6:.3g} MHz)")
-    left = change * scale * np.exp(-elapsed[-1] / tau)
-    return final, tau * 1e-9, left
+    if tau < longest * elapsed[-1]:
+        left = change * scale * np.exp(-elapsed[-1] / tau)
+        return final, tau * 1e-9, left
+
+    # Too slow to place the final level, so only a settling that has nearly stopped is read, from its tail.
+    tail = inside & (middle >= stop - late)
+    if np.count_nonzero(tail) < 10:
+        raise MeasureError(f"only {np.count_nonzero(tail)} cycles in the last {late:.3g} s")
+    mean = float(values[tail].mean())
+    if abs(final - mean) > ahead * mean:
+        raise MeasureError(f"the settling is too slow to read (tau {tau:.3g} ns, {(final - mean) / 1e6:.3g} MHz "
+                           f"still to come after the last {late * 1e9:.3g} ns)")
+    return mean, tau * 1e-9, mean - final
 
 
 def step_fit(time, frequency, step_time, before, after):
@@ -112,16 +126,16 @@ def step_fit(time, frequency, step_time, before, after):
     return initial, final + jump, final, tau
 
 
-def decay_fit(time, signal, floor, start, stop):
-    """Time constant of an exponential decay towards a known floor, from a log-linear fit."""
+def decay_fit(time, signal, rest, start, stop):
+    """Time constant of an exponential decay towards a known rest level, from a log-linear fit."""
     _window(time, start, stop)
     time = np.asarray(time, dtype=float)
     inside = (time >= start) & (time <= stop)
-    excess = np.asarray(signal, dtype=float)[inside] - floor
+    excess = np.asarray(signal, dtype=float)[inside] - rest
     if np.count_nonzero(inside) < 10:
         raise MeasureError("too few points in the decay window")
     if np.any(excess <= 0):
-        raise MeasureError("the signal reaches the floor inside the decay window")
+        raise MeasureError("the signal reaches its rest level inside the decay window")
     slope, _ = np.polyfit(time[inside], np.log(excess), 1)
     if slope >= 0:
         raise MeasureError("the signal does not decay")

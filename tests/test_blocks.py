@@ -100,6 +100,32 @@ def test_settled_frequency_refuses_a_drift_that_does_not_settle():
         settled_frequency(*relaxing(change=-40e6, tau=400e-9), 8e-9, 35e-9)
 
 
+def test_settled_frequency_places_a_settling_slower_than_its_window():
+    final, tau, left = settled_frequency(*relaxing(final=3.0e9, change=-2e6, tau=35e-9), 8e-9, 35e-9)
+    assert final == pytest.approx(3.0e9, abs=0.25e6)
+    assert tau > 27e-9
+    assert left == pytest.approx(-2e6 * np.exp(-1), rel=0.15)
+
+
+def test_settled_frequency_reads_a_nearly_stopped_settling_from_its_tail():
+    final, _, left = settled_frequency(*relaxing(final=3.0e9, change=-0.3e6, tau=300e-9), 8e-9, 35e-9)
+    tail = np.linspace(23e-9, 35e-9, 1001)
+    assert final == pytest.approx(3.0e9 - 0.3e6 * np.exp(-tail / 300e-9).mean(), abs=20e3)
+    assert abs(left) < 2e-4 * final
+
+
+def test_settled_frequency_refuses_a_slow_settling_with_much_still_to_come():
+    with pytest.raises(MeasureError):
+        settled_frequency(*relaxing(final=3.0e9, change=-4e6, tau=100e-9), 8e-9, 35e-9)
+    with pytest.raises(MeasureError):
+        settled_frequency(*relaxing(final=3.0e9, change=-2e6, tau=60e-9), 8e-9, 35e-9)
+
+
+def test_settled_frequency_reports_a_large_change_left_past_its_window():
+    final, _, left = settled_frequency(*relaxing(final=3.0e9, change=-20e6, tau=50e-9), 8e-9, 35e-9)
+    assert abs(left) > 1e-3 * final
+
+
 # ctrl step
 
 def stepped(before=3.471e9, fast=15e6, slow=3e6, tau=20e-9, at=60e-9, stop=140e-9):
@@ -140,6 +166,13 @@ def test_decay_fit_reads_the_time_constant():
     time = np.linspace(0, 1.2e-6, 2001)
     vb = 0.254 + 0.17 * np.exp(-time / 2.6e-6)
     assert decay_fit(time, vb, 0.254, 0.1e-6, 1.2e-6) == pytest.approx(2.6e-6, rel=1e-3)
+
+
+def test_decay_fit_takes_the_rest_level_not_the_floor():
+    time = np.linspace(0, 1.2e-6, 2001)
+    vb = 0.192 + 0.17 * np.exp(-time / 2.48e-6)
+    assert decay_fit(time, vb, 0.192, 0.52e-6, 1.2e-6) == pytest.approx(2.48e-6, rel=1e-3)
+    assert decay_fit(time, vb, 0.181, 0.52e-6, 1.2e-6) > 1.05 * 2.48e-6
 
 
 def test_decay_fit_refuses_a_rise():
