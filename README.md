@@ -122,19 +122,19 @@ The figures come from the schematic (transistor netlists with estimated wire loa
 | `divider_counts` | `divider` | 0 | 0 of 40 | 0 of 42 | **19**, all in the 3.8 GHz chain | 0 of 42 |
 | `startup_stress` | `startup` | at most 1.65 V | 1.236 | 1.295 | 1.383 | 1.134 |
 | `reference_spur`, worst of ten | `pfdcp` | at most −40 dBc | −79.8 | −82.9 | −77.1 | −85.1 |
-| `phase_margin_fallback` | `model` | at least 45° | 58.9 | no figure | 55.4 | no figure |
-| `phase_margin_adaptive` | `model` | at least 45° | 63.6 | no figure | 57.7 | no figure |
-| `bandwidth_fallback` | `model` | 0.4 to 0.6 MHz | 0.482 | no figure | 0.547 | no figure |
-| `bandwidth_adaptive` | `model` | at most 2 MHz | 1.579 | no figure | 1.423 | no figure |
-| `relock_adaptive` | `model` | at most 2 µs | **2.008** | no figure | 1.736 | no figure |
-| `relock_fallback` | `model` | at most 8 µs | 3.048 | no figure | 3.520 | no figure |
-| `spread_depth_adaptive` | `model` | 0.45 to 0.55% | 0.4990 | no figure | 0.4972 | no figure |
-| `spread_depth_fallback` | `model` | 0.45 to 0.55% | 0.4987 | no figure | 0.4970 | no figure |
-| `clamp_overshoot` | `model` | at most 10 mV | −8.5 | no figure | −2.5 | no figure |
-| `pin_settle` | `model` | at most 100 ns | 71.5 | no figure | 48.4 | no figure |
-| `floor_hold` | `model` | at most 10 mV | 0.7 | no figure | 4.6 | no figure |
+| `phase_margin_fallback` | `model` | at least 45° | 58.9 | 56.4 | 55.4 | 61.3 |
+| `phase_margin_adaptive` | `model` | at least 45° | 63.6 | 58.1 | 57.7 | 62.7 |
+| `bandwidth_fallback` | `model` | 0.4 to 0.6 MHz | 0.482 | 0.580 | 0.547 | 0.590 |
+| `bandwidth_adaptive` | `model` | at most 2 MHz | 1.579 | 1.552 | 1.423 | 1.631 |
+| `relock_adaptive` | `model` | at most 2 µs | **2.008** | 1.472 | 1.736 | 1.480 |
+| `relock_fallback` | `model` | at most 8 µs | 3.048 | 3.336 | 3.520 | 3.064 |
+| `spread_depth_adaptive` | `model` | 0.45 to 0.55% | 0.4990 | 0.4966 | 0.4972 | 0.4970 |
+| `spread_depth_fallback` | `model` | 0.45 to 0.55% | 0.4987 | 0.4965 | 0.4970 | 0.4968 |
+| `clamp_overshoot` | `model` | at most 10 mV | −8.5 | 5.2 | −2.5 | 7.4 |
+| `pin_settle` | `model` | at most 100 ns | 71.5 | 30.6 | 48.4 | 30.6 |
+| `floor_hold` | `model` | at most 10 mV | 0.7 | 9.3 | 4.6 | 3.2 |
 
-Figures in bold miss their row, and every other figure meets it. The `model` bench stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads, so it gave no loop figure there. These four cases stand in `signoff/pending`.
+Figures in bold miss their row, and every other figure meets it, and the two misses stand in `signoff/pending`. The `model` bench first stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads (`doc/crossing.md`). Its figures there come from the mended bench of commit 1424b01, which reads the same figures as before at typical, slow and fast to four decimals. `floor_hold` at `fast_hot_low` is 9.3 mV, within 0.7 mV of its limit.
 
 ### CI time
 

@@ -15,7 +15,7 @@ signoff takes extra corners from a configuration that includes the project's own
 
 ## Results
 
-The figures of every row at the four crossings are tabled in the README's section on crossing runs. Four cases miss or stop, and their causes follow.
+The figures of every row at the four crossings are tabled in the README's section on crossing runs. Two rows miss, and the `model` bench stopped at two crossings before its reads were mended. Their causes follow.
 
 ## Misses
 
@@ -46,8 +46,8 @@ The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs
 
 At `fast_hot_low` the `model` bench stops in its detector read ("blanking −21 ps, reset overlap 152 ps") and prints no loop figure. The cause is the bench's C_BW, not the detector. With Δθ off the controller's leakage at ff and 125 °C pushes 57.5 nA into V_B at vfloor (0.181 V), which holds V_B 10.7 mV above vfloor when it rests, and R_BW's DC sweep crosses zero at 0.192 V. The bench fits V_B's decay to vfloor, so it reads τ as 2.66 µs and C_BW as 14.2 pF, while an AC run at V_B gives 12.7 to 13.3 pF between 0.19 and 0.34 V. Each Δθ pulse then seems to charge about 9% more than the DC current can, and the blanking comes out negative. Fitted to its own rest level of 0.192 V, the same decay gives τ = 2.48 µs and C_BW = 13.2 pF, and the blanking reads 37 ps (30 to 42 ps over the leads, 45 ps at the fast corner).
 
-The same block runs, read with that fit, give phase margins of 56.4° (fallback) and 58.1° (adaptive), bandwidths of 0.580 and 1.552 MHz, relock in 1.464 and 3.336 µs, spread depths of 0.4966 and 0.4965%, `clamp_overshoot` 5.2 mV, `pin_settle` 30.6 ns and `floor_hold` 9.3 mV. These come from a changed read and are not bench results. They show that the loop rows hold at this crossing and that `floor_hold` is within 0.7 mV of its limit there.
+The same block runs, read with that fit, give phase margins of 56.4° (fallback) and 58.1° (adaptive), bandwidths of 0.580 and 1.552 MHz, relock in 1.464 and 3.336 µs, spread depths of 0.4966 and 0.4965%, `clamp_overshoot` 5.2 mV, `pin_settle` 30.6 ns and `floor_hold` 9.3 mV. The bench now fits the decay towards that rest level (commit 1424b01), and its run at this crossing gives the same figures to the first decimal, with a blanking of 37.5 ps and `floor_hold` at 9.3 mV, within 0.7 mV of its limit.
 
 ### Model bench with ff transistors and wcs passives
 
-At `fast_wcs` the `model` bench stops in its tuning read ("the settling fits poorly (tau 29.8 ns, residual 0.122 MHz)"). Three of the 36 tuning runs fail the fit, all at a rail: code 0 at 0 V and at 1.26 V and code 7 at 0 V. There the varactors are at the end of their range, so the frequency moves by only 0.9 to 2.2 MHz over the fitted 28 ns, and the fitted τ (29.8, 35.1 and 30.9 ns) comes out longer than the window, which the fit refuses. The residuals (0.09 to 0.16 MHz) are far inside the fit's bound. Every run inside the window fits, with τ of 14 to 22 ns. This is a limit of the bench's read and not of the oscillator. Read with the mean over each refused run's last 12 ns instead, the same runs give phase margins of 61.3° and 62.7°, bandwidths of 0.590 and 1.631 MHz, relock in 1.480 and 3.064 µs, spread depths of 0.4970 and 0.4968%, `clamp_overshoot` 7.4 mV, `pin_settle` 30.6 ns and `floor_hold` 3.2 mV. As at `fast_hot_low`, these are not bench results.
+At `fast_wcs` the `model` bench stops in its tuning read ("the settling fits poorly (tau 29.8 ns, residual 0.122 MHz)"). Three of the 36 tuning runs fail the fit, all at a rail: code 0 at 0 V and at 1.26 V and code 7 at 0 V. There the varactors are at the end of their range, so the frequency moves by only 0.9 to 2.2 MHz over the fitted 28 ns, and the fitted τ (29.8, 35.1 and 30.9 ns) comes out longer than the window, which the fit refuses. The residuals (0.09 to 0.16 MHz) are far inside the fit's bound. Every run inside the window fits, with τ of 14 to 22 ns. This is a limit of the bench's read and not of the oscillator. Read with the mean over each refused run's last 12 ns instead, the same runs give phase margins of 61.3° and 62.7°, bandwidths of 0.590 and 1.631 MHz, relock in 1.480 and 3.064 µs, spread depths of 0.4970 and 0.4968%, `clamp_overshoot` 7.4 mV, `pin_settle` 30.6 ns and `floor_hold` 3.2 mV. The bench now keeps the fitted final level for a τ of up to two windows (commit 1424b01), and its run at this crossing gives phase margins of 61.3° and 62.7°, relock in 1.480 and 3.064 µs and `floor_hold` 3.2 mV, with every row met.

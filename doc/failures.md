@@ -287,3 +287,11 @@ The first `settle` runs never let `wide` fall within 12 µs. At slow the oscilla
 ## The in-lock start drifts more than 2 ps with zero offset
 
 The `inlock` bench's zero-offset run drifts 3.39, 1.73 and 4.62 ps over its ten cycles at typical, slow and fast, against the 2 ps of the review's test for P3. In the first eight cycles after the start the varactor bias settles, which carries fb about 13 ps early. The frequency before the offset then reads within 20 ppm, but the adaptive loop, with V_B on its floor, is still taking that phase back (a 60-cycle run at fast settles near 2.5 ps early after about 45 cycles). The paired runs cancel this drift, and the locked rows are read on half their difference.
+
+## The model bench read C_BW high at fast, hot and low supply
+
+The bench fitted V_B's decay towards vfloor, but at ff and 125 °C the controller's charge switch leaks about 57 nA into V_B and holds its rest level 10.7 mV higher. τ therefore read 2.66 µs and C_BW 14.2 pF, each Δθ step seemed to carry more charge than the DC current can, and the blanking came out at −21 ps, which stopped the bench. The decay is now fitted towards the rest level, the V_B at which the controller with Δθ low draws no current in the V_B sweep (0.192 V there). That gives C_BW 13.22 pF and a blanking of 37.5 ps, and no model row moved at typical, slow or fast.
+
+## The tuning read refused rail settlings at ff with wcs passives
+
+At code 0 at 0 V and at 1.26 V, and at code 7 at 0 V, the varactors sit at the end of their range and the copies settle with a τ of 29.8 to 35.1 ns, longer than the 28 ns fit window. The fit refused them although their residuals were only 0.09 to 0.16 MHz. The fitted final is now kept for a τ of up to two windows, under the existing bound on the change left. A slower settling is read as the mean of its last 12 ns only when the fitted final lies within 2e-4 of that mean, and is refused otherwise. The late mean alone was tried on the same runs and put the rail points 1.4 to 2.4 MHz off the rest of the curve.
