@@ -288,6 +288,8 @@ The first `settle` runs never let `wide` fall within 12 µs. At slow the oscilla
 
 The `inlock` bench's zero-offset run drifts 3.39, 1.73 and 4.62 ps over its ten cycles at typical, slow and fast, against the 2 ps of the review's test for P3. In the first eight cycles after the start the varactor bias settles, which carries fb about 13 ps early. The frequency before the offset then reads within 20 ppm, but the adaptive loop, with V_B on its floor, is still taking that phase back (a 60-cycle run at fast settles near 2.5 ps early after about 45 cycles). The paired runs cancel this drift, and the locked rows are read on half their difference.
 
+One attempt was made to start in phase: each try began from the previous try's dumped state, with the reference placed ahead by the offset read at its end, and went on only when the frequency was within 20 ppm and the phase had bent by less than 0.3 ps over the last cycles. In eight tries at each corner no start met both at once, and hand runs at typical with the best start still drifted by −0.5 to 2.6 ps over the ten cycles. The change was reverted; the item stays open in the pending list.
+
 ## The model bench read C_BW high at fast, hot and low supply
 
 The bench fitted V_B's decay towards vfloor, but at ff and 125 °C the controller's charge switch leaks about 57 nA into V_B and holds its rest level 10.7 mV higher. τ therefore read 2.66 µs and C_BW 14.2 pF, each Δθ step seemed to carry more charge than the DC current can, and the blanking came out at −21 ps, which stopped the bench. The decay is now fitted towards the rest level, the V_B at which the controller with Δθ low draws no current in the V_B sweep (0.192 V there). That gives C_BW 13.22 pF and a blanking of 37.5 ps, and no model row moved at typical, slow or fast.
