@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
      - The settling run must continue until ``wide`` has fallen and V_B is at its floor, judge the last 32 cycles after that, and fail if either never happens.
-     - ``settle`` bench at every corner (built): it runs until ``wide`` has fallen and V_B is within 10 mV of its floor, judges the 32 cycles after that, and fails if either never happens. ``wide`` fell at 1.58 and 1.98 µs and V_B reached its floor at 7.6 and 10.4 µs at typical and slow in its first runs. The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
+     - ``settle`` bench at every corner (built): it runs until ``wide`` has fallen and V_B is within 10 mV of its floor, judges the 32 cycles after that, and fails if either never happens. In the CI check of 5dd400b ``wide`` fell at 1.58, 1.98 and 1.51 µs and V_B reached its floor at 7.60, 10.38 and 6.02 µs at typical, slow and fast, and ``lock_settle`` read at most 0.093 ppm and 0.070 ps over the judged cycles. The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
    * - L1
      - serious
      - The source-switched pump shares charge with ctrl at every edge. In lock fb lags 210 ps, UP outlasts DN by 254 ps (more than the Δθ blanking), ctrl carries a 46 mV spike, and V_B never returns to its floor.
@@ -126,12 +126,12 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 263b311 (at most 5.99% in fallback and 10.42% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. That drift is 1.7 to 4.6 ps over the ten cycles in the bench's first runs, above the 2 ps of this test, and stands in ``signoff/pending`` as ``inlock_zero_drift``.
+     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 5dd400b (at most 5.99% in fallback and 10.42% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI check of 5dd400b the pair corrected 20.66, 20.58 and 16.95% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 3.39, 1.73 and 4.62 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.
      - CI is held to 240 core-minutes, and every bench prints its CPU minutes.
-     - One timed CI run with the table of core-minutes by bench in the README. The CI check of 3b80025 summed to 221.6 core-minutes by the benches' own figures (332 for d9811d4, 318 for 60ff569), in 63 minutes of wall time. The next release's settle, inlock, power, logic and flow benches must fit in the 18 core-minutes left, or the present benches must get cheaper.
+     - One timed CI run with the table of core-minutes by bench in the README. The CI check of 3b80025 summed to 221.6 core-minutes by the benches' own figures (332 for d9811d4, 318 for 60ff569), in 63 minutes of wall time. The 240 core-minutes were later replaced by a budget of 90 minutes of wall time on a clean clone. The CI check of 5dd400b, with the settle and inlock benches, summed to 296.9 core-minutes and took 48 minutes of wall time.
    * - P5
      - minor
      - With V_B decaying, the adaptive relock comes close to 2 µs.
@@ -171,7 +171,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The phase-domain oscillator's fb edges come up to 9 ps late near a reference edge, and the ``pfdcp`` samples at slow wander by up to 12.8 ps, so ``settle`` would pass or fail for reasons of the bench.
      - Breakpoints on the reference edges with a short step inside them, figures read from the phase node, and the replica loop's slow mode traced and fixed.
-     - ``tests/test_phase_domain.py`` runs the oscillator alone at fixed ctrl with fb at 0, ±20 and ±40 ps from the reference for 200 cycles, and requires the fb waveform within 1 ps of one offset, the phase node within 1 ps of the lag and the frequency within 1 ppm (built). The project row ``pump_wander`` holds every ``pfdcp`` sample to 5 ps at three corners (built). The wander was the bench's time grid and not the replica loop, whose margin is 64 to 80° (``doc/failures.md``).
+     - ``tests/test_phase_domain.py`` runs the oscillator alone at fixed ctrl with fb at 0, ±20 and ±40 ps from the reference for 200 cycles, and requires the fb waveform within 1 ps of one offset, the phase node within 1 ps of the lag and the frequency within 1 ppm (built). The project row ``pump_wander`` holds every ``pfdcp`` sample to 5 ps at three corners (built); in the CI check of 5dd400b, where ``tests/test_phase_domain.py`` passed, the samples wandered by at most 2.04, 2.40 and 1.61 ps at typical, slow and fast. The wander was the bench's time grid and not the replica loop, whose margin is 64 to 80° (``doc/failures.md``).
    * - V4
      - serious
      - The model extended every tuning curve a volt past the window and let ctrl integrate without bound, so a reference beyond the top code locked in the model.

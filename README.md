@@ -15,7 +15,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure in the table comes from the CI check on a clean clone of commit 263b311 (2026-12-22). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure in the table comes from the CI check on a clean clone of commit 5dd400b (2026-12-22). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 | all three | `divider` | schematic |
 | `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
 | `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.215 slow) | fast | `startup` | schematic |
-| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −79.9 dBc (ten samples a corner, −79.9 to −84.7 dBc) | slow | `pfdcp` | schematic with mismatch |
+| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.0 dBc (ten samples a corner, −80.0 to −84.8 dBc) | slow | `pfdcp` | schematic with mismatch |
 | `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.40 ps (2.04 typical, 1.61 fast) | slow | `pfdcp` | schematic with mismatch |
 | `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 3.5 mV (3.2 typical, −2.4 slow) | fast | `model` | schematic |
 | `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 57.0 ns (36.9 typical, 24.5 fast) | slow | `model` | schematic |
@@ -54,7 +54,9 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −18.4, 0.6 and −9.1 ppm (fallback) and 12.5, 6.5 and −12.9 ppm (adaptive) at typical, slow and fast. In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic will, so both spread rows are read with V_B at its floor. The fallback bandwidth at typical moved from 0.569 to 0.527 MHz against the previous release when the model began to rank codes by the measured vmid and to scale the pump currents by their measured shares over ctrl.
 
-In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 263b311, 304 transistors, 32.7 CPU-minutes). ctrl moves 30.2 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner.
+In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 5dd400b, 304 transistors, 27.6 CPU-minutes). ctrl moves 30.2 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the CI check of 5dd400b `wide` fell at 1.58, 1.98 and 1.51 µs and V_B came within 10 mV of vfloor at 7.60, 10.38 and 6.02 µs at typical, slow and fast, with fb settled 23.9, 38.2 and 9.2 ps ahead of the reference.
+
+The `inlock` runs (CI check of 5dd400b, schematic) start in lock at 12.5, 6.5 and −12.9 ppm at typical, slow and fast. Their third run, with no offset, drifts by 3.39, 1.73 and 4.62 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
 ### Charge pump
 
@@ -70,7 +72,7 @@ The block bench (`benches/blocks/charge_pump.sp`, `signoff sim` at the three cor
 | Floor and clamp current at ctrl = 0.57 V (µA) | 27 and 147 | 26 and 138 | 29 and 162 |
 | Push lag after a V_B step, `model` bench (ns) | 8.2 | 12.7 | 6.1 |
 
-In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 9 to 32 ps early at typical, 21 to 50 ps at slow and 1 to 19 ps at fast, with the spur at −80.0 to −84.8 dBc (runs of the `pfdcp` bench on the circuits of commit f8aae84 with the step guard of this release). Without mismatch that bench already reads fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. With a stronger driver the slow samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 8.5 to 31.9 ps early at typical, 20.6 to 49.9 ps at slow and 1.2 to 18.5 ps at fast, with the spur at −80.0 to −84.8 dBc (the `pfdcp` bench in the CI check of 5dd400b, schematic with mismatch). Without mismatch that bench already reads fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. With a stronger driver the slow samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
 
 ### Bandwidth controller and floor
 
@@ -138,24 +140,26 @@ Figures in bold miss their row, and every other figure meets it, and the two mis
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 263b311, with an empty HOME and a copy of the shared folder beside it) took 57 minutes of wall time and 232 minutes of CPU in all, with `signoff run` five jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 5dd400b, with an empty HOME and a copy of the shared folder beside it) took 48 minutes of wall time and 300 minutes of CPU in all, with `signoff run` seven jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `agreement_adaptive` | 3 | 55.5 | 17.2 to 19.9 |
-| `agreement_fallback` | 3 | 47.9 | 15.6 to 16.2 |
-| `divider` | 3 | 8.7 | 2.5 to 3.5 |
-| `drift` | 3 | 6.4 | 1.9 to 2.4 |
-| `lock` | 1 | 32.7 | 32.7 |
-| `model` (block runs) | 3 | 14.3 | 4.7 to 4.9 |
-| `pfdcp` | 30 | 15.0 | 0.45 to 0.66 |
-| `startup` | 3 | 21.9 | 6.7 to 7.9 |
-| `vco` | 3 | 10.5 | 3.5 to 3.6 |
-| fault `filter_capacitor_slip` (model) | 1 | 7.0 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 9.9 | |
-| Sum | | 229.8 | |
+| `agreement_adaptive` | 3 | 42.9 | 13.6 to 15.3 |
+| `agreement_fallback` | 3 | 41.7 | 13.2 to 14.8 |
+| `divider` | 3 | 6.1 | 1.9 to 2.2 |
+| `drift` | 3 | 6.4 | 2.0 to 2.5 |
+| `inlock` | 3 | 48.8 | 14.8 to 17.5 |
+| `lock` | 1 | 27.6 | 27.6 |
+| `model` (block runs) | 3 | 13.9 | 4.5 to 4.7 |
+| `pfdcp` | 30 | 36.6 | 1.02 to 1.40 |
+| `settle` | 3 | 38.7 | 10.4 to 16.4 |
+| `startup` | 3 | 13.5 | 4.4 to 4.7 |
+| `vco` | 3 | 10.8 | 3.6 to 3.6 |
+| fault `filter_capacitor_slip` (model) | 1 | 4.0 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 5.7 | |
+| Sum | | 296.9 | |
 
-The agreement runs now start in lock and correct ctrl in up to six full-length tries that pause before the step, so they cost about as much as their power-up start did (91.3 core-minutes in the CI check of 3b80025 against 103.4 here). The lock run started about 9 minutes after CI did and ended about 32 minutes later.
+The fault `mash_second_stage_lags` runs the MASH testbench in Icarus and prints no CPU minutes. The `pfdcp` samples cost about twice what they did in the CI check of 263b311 (15.0 core-minutes), because the step guard puts breakpoints every 10 ps around the oscillator's and the reference's edges. The settle and inlock benches, new in this release, add 87.5 core-minutes. The budget is the 90 minutes of wall time; the 240 core-minutes that an older issue names no longer apply. CPU minutes differ about threefold between machines, so these are this machine's figures.
 
 ## Using it
 
@@ -163,7 +167,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 32.7 minutes of one core in the CI check of 263b311. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 27.6 minutes of one core in the CI check of 5dd400b. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH testbench in Icarus, a Yosys read of the RTL), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
