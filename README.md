@@ -72,7 +72,7 @@ The block bench (`benches/blocks/charge_pump.sp`, `signoff sim` at the three cor
 | Floor and clamp current at ctrl = 0.57 V (µA) | 27 and 147 | 26 and 138 | 29 and 162 |
 | Push lag after a V_B step, `model` bench (ns) | 8.2 | 12.7 | 6.1 |
 
-In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 8.5 to 31.9 ps early at typical, 20.6 to 49.9 ps at slow and 1.2 to 18.5 ps at fast, with the spur at −80.0 to −84.8 dBc (the `pfdcp` bench in the CI check of 5dd400b, schematic with mismatch). Without mismatch that bench already reads fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. With a stronger driver the slow samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 8.5 to 31.9 ps early at typical, 20.6 to 49.9 ps at slow and 1.2 to 18.5 ps at fast, with the spur at −80.0 to −84.8 dBc (the `pfdcp` bench in the CI check of 5dd400b, schematic with mismatch). Hand runs of the same deck without mismatch (schematic, outside CI, on the circuits of this release) read fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. In hand runs at slow with the divider's own output stage driving fb instead, the samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
 
 ### Bandwidth controller and floor
 
@@ -154,12 +154,12 @@ The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, com
 | `pfdcp` | 30 | 36.6 | 1.02 to 1.40 |
 | `settle` | 3 | 38.7 | 10.4 to 16.4 |
 | `startup` | 3 | 13.5 | 4.4 to 4.7 |
-| `vco` | 3 | 10.8 | 3.6 to 3.6 |
+| `vco` | 3 | 10.8 | 3.55 to 3.65 |
 | fault `filter_capacitor_slip` (model) | 1 | 4.0 | |
 | fault `swapped_swallow_bits` (divider) | 3 | 5.7 | |
 | Sum | | 296.9 | |
 
-The fault `mash_second_stage_lags` runs the MASH testbench in Icarus and prints no CPU minutes. The `pfdcp` samples cost about twice what they did in the CI check of 263b311 (15.0 core-minutes), because the step guard puts breakpoints every 10 ps around the oscillator's and the reference's edges. The settle and inlock benches, new in this release, add 87.5 core-minutes. The budget is the 90 minutes of wall time; the 240 core-minutes that an older issue names no longer apply. CPU minutes differ about threefold between machines, so these are this machine's figures.
+The fault `mash_second_stage_lags` runs the MASH testbench in Icarus and prints no CPU minutes. The `pfdcp` samples cost about 2.4 times what they did in the CI check of 263b311 (15.0 core-minutes), because the step guard puts breakpoints every 10 ps around the oscillator's and the reference's edges. The settle and inlock benches, new in this release, add 87.5 core-minutes. The budget is the 90 minutes of wall time; the 240 core-minutes that an older issue names no longer apply. CPU minutes differ about threefold between machines, so these are this machine's figures.
 
 ## Using it
 
