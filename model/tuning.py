@@ -75,3 +75,39 @@ def search_codes(params, frequency=None):
     """
     centre = centre_code(params, frequency)
     return [code for code in (centre - 1, centre, centre + 1) if code in tunings(params)]
+
+
+# the bank search counts fb edges over this many reference cycles with ctrl held at vmid
+SEARCH_CYCLES = 1024
+
+
+def search_counts(params, frequency=None):
+    """fb edges that each code gives over one search count, with ctrl at vmid, as real numbers.
+
+    The divider runs at the ratio that puts fb on the reference when the output is at `frequency`
+    (3.5 GHz by default), so a code that runs faster than that counts more than SEARCH_CYCLES.
+    """
+    if frequency is None:
+        frequency = params.ratio * params.f_ref
+    return {code: SEARCH_CYCLES * float(tuning(params.centre)) / frequency
+            for code, tuning in tunings(params).items()}
+
+
+def bank_code(params, frequency=None):
+    """The code that the logic's bank search ends on.
+
+    A higher code runs slower. The search brackets the target between the highest code that still
+    counts at least SEARCH_CYCLES and the code above it, and keeps the one whose count lies nearer,
+    the lower code on a tie. A target beyond every code's reach ends on code 0 (too slow) or on the
+    highest code (too fast), where acquisition will time out.
+    """
+    counts = search_counts(params, frequency)
+    codes = sorted(counts)
+    fast = [code for code in codes if counts[code] >= SEARCH_CYCLES]
+    if not fast:
+        return codes[0]
+    low = max(fast)
+    if low == codes[-1]:
+        return low
+    high = low + 1
+    return low if abs(counts[low] - SEARCH_CYCLES) <= abs(counts[high] - SEARCH_CYCLES) else high
