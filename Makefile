@@ -1,10 +1,13 @@
 # Kentri clock generator
 
+# Setup puts the Python packages in build/venv when the interpreter on PATH refuses pip, and every
+# bench must then run on that environment.
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# Seven runs at a time on eight cores, since the settle and inlock benches came in. With eight, the
-# agreement runs took 19 to 23 CPU-minutes each against 15 to 17 on a lightly loaded machine.
-SIGNOFF_CORES ?= 7
+# One sign-off run a core, so a smaller machine is never loaded past each run's own time limit
+SIGNOFF_CORES ?= $(shell nproc)
 CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog

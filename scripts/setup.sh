@@ -13,4 +13,29 @@ if [ -n "$missing" ]; then
 fi
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed on this machine"; exit 1; }
 
-python3 -c "import numpy, scipy, control, pytest" 2>/dev/null || python3 -m pip install -q numpy scipy control pytest
+# Python packages
+# An externally managed interpreter (Debian's own python3) refuses pip, so the packages then go into a
+# virtual environment in the build folder, which the Makefile puts first on PATH for every bench.
+packages="numpy scipy control pytest cocotb==2.1.0"
+modules="numpy, scipy, control, pytest, cocotb"
+venv=build/venv
+
+if [ -x "$venv/bin/python3" ]; then
+  "$venv/bin/python3" -c "import $modules" 2>/dev/null || "$venv/bin/python3" -m pip install -q --disable-pip-version-check $packages
+  exit 0
+fi
+python3 -c "import $modules" 2>/dev/null && exit 0
+
+managed=$(python3 -c 'import os, sysconfig; print(int(os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED"))))')
+if [ "$managed" = 0 ]; then
+  python3 -m pip install -q --disable-pip-version-check $packages
+else
+  echo "setup: $(command -v python3) is externally managed, so the Python packages go into $venv"
+  if ! python3 -m venv "$venv" 2>/dev/null; then
+    rm -rf "$venv"
+    apt-get update -qq
+    apt-get install -y -qq python3-venv
+    python3 -m venv "$venv"
+  fi
+  "$venv/bin/python3" -m pip install -q --disable-pip-version-check $packages
+fi
