@@ -9,9 +9,16 @@ SPREAD_STEP = 587
 SPREAD_HALF = 2000
 SPREAD_BOTTOM = FRACTION_TOP - SPREAD_HALF * SPREAD_STEP
 
+# the divider counts 12 to 16
+MODULUS_LOW = 12
+MODULUS_HIGH = 16
+
 
 class Mash:
-    """Integer plus the carries c1 + c2 - c2 delayed, clocked once per fb edge."""
+    """Integer plus the carries c1 + c2 - c2 delayed, clocked once per fb edge.
+
+    It never saturates, so a word that needs a modulus outside 12 to 16 reaches the loop, which refuses it.
+    """
 
     def __init__(self):
         self.accumulator1 = 0
@@ -25,9 +32,7 @@ class Mash:
         carry2, sum2 = sum2 >> FRACTION_BITS, sum2 & FRACTION_TOP
         modulus = integer + carry1 + carry2 - self.carry2_delayed
         self.accumulator1, self.accumulator2, self.carry2_delayed = sum1, sum2, carry2
-
-        # the divider takes 12 to 16 only, as the select saturates in the RTL
-        return min(max(modulus, 12), 16)
+        return modulus
 
 
 class Triangle:

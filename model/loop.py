@@ -2,18 +2,21 @@
 between edges and the oscillator phase integrated to give each fb edge."""
 
 import math
+import operator
 
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from model.divider import SPREAD_INTEGER, Mash, Triangle
+from model.divider import MODULUS_HIGH, MODULUS_LOW, SPREAD_INTEGER, Mash, Triangle
 from model.tuning import tunings
 
 # largest move of a pump current over one interval, as a share of its value at vmid, and the shortest
 # interval that this may ask for
 SCALE_STEP = 0.05
 SHORTEST_INTERVAL = 20e-12
+
+CHANGES = ("integer", "fraction", "spread", "code", "cal", "fallback")
 
 
 def pump_side(levels, scale, centre, rail):
@@ -50,9 +53,10 @@ class Loop:
     """Sampled loop model.
 
     A step covers the time from the middle of one reference period to the middle of the next, so it
-    holds the reference edge and, in lock, one fb edge. Times are absolute, with reference edge k at
-    k / f_ref + ref_offset. The oscillator phase is counted in output cycles, and fb rises each time it
-    reaches the next target, which grows by twice the divider modulus at every fb edge.
+    holds the reference edge and, in lock, one fb edge (more when the loop runs fast, none when it runs
+    slow). Times are absolute, with reference edge k at k / f_ref + ref_offset. The oscillator phase is
+    counted in output cycles, and fb rises each time it reaches the next target, which grows by twice
+    the divider modulus at every fb edge.
     """
 
     def __init__(self, params, code, fallback=False, ctrl=None, vb=None, phase_error=0.0,
@@ -84,6 +88,7 @@ class Loop:
         self.cycle = 0
         self.ref_offset = 0.0
         self.time = -self.period / 2
+        self.open_cycle = False
 
         # filter, varactor bias and controller
         ctrl = self.vmid if ctrl is None else ctrl
@@ -106,6 +111,7 @@ class Loop:
         self.phase = 0.0
         self.target = 0.0
         self.last_fb = math.nan
+        self.fb_edges = []
         self.phase_error = phase_error
         self.set_phase_error(phase_error)
 
@@ -306,11 +312,15 @@ class Loop:
         self.dtheta += asserted - self.xor_credited
         self.xor_credited = asserted
 
-    def _fb_edge(self):
-        self.last_fb = self.time
-        self._detector(dn=True)
-        integer, fraction = self.word()
-        self.target += 2 * self.mash.next(integer, fraction)
+    def _load(self, modulus):
+        """Count the next fb edge after `modulus` divider cycles, from the model's own MASH when None."""
+        if modulus is None:
+            modulus = self.mash.next(*self.word())
+        modulus = operator.index(modulus)
+        if not MODULUS_LOW <= modulus <= MODULUS_HIGH:
+            raise ValueError(f"modulus {modulus} at {self.time * 1e9:.3f} ns lies outside the divider's "
+                             f"{MODULUS_LOW} to {MODULUS_HIGH}")
+        self.target += 2 * modulus
 
     def word(self):
         if self.spread:
@@ -341,27 +351,31 @@ class Loop:
 
     # one reference cycle
 
-    def step(self, integer=None, fraction=None, spread=None, code=None, cal=None, fallback=None):
-        """Run to the middle of the next reference period and return the time of the fb edge in it
-        (NaN when the cycle has none). Arguments left as None keep their present value."""
-        if integer is not None:
-            self.integer = integer
-        if fraction is not None:
-            self.fraction = fraction
-        if spread is not None:
-            self.spread = spread
-        if code is not None:
-            self.code = code
-        if cal is not None:
-            self.cal = cal
-        if fallback is not None:
-            self.fallback = fallback
+    def edges(self, reference=True, **changes):
+        """Run to the middle of the next reference period, yielding the time of each fb edge as it comes.
 
+        The caller sends back the modulus loaded at that edge, or None for the model's own MASH and
+        triangle. Without a reference edge the detector sees fb alone, as with a stopped reference.
+        Changes (integer, fraction, spread, code, cal, fallback) left as None keep their present value.
+        The generator must be run to its end before the next cycle starts.
+        """
+        unknown = set(changes) - set(CHANGES)
+        if unknown:
+            raise TypeError(f"unknown changes {sorted(unknown)}, expected some of {', '.join(CHANGES)}")
+        if self.open_cycle:
+            raise RuntimeError(f"cycle {self.cycle} was started and never run to its end")
+        for name, value in changes.items():
+            if value is not None:
+                setattr(self, name, value)
+        self.open_cycle = True
+        return self._cycle(reference)
+
+    def _cycle(self, reference):
         start = self.time
         ref_edge = self.cycle * self.period + self.ref_offset
         end = ref_edge + self.period / 2
-        ref_pending = True
-        fb_time = math.nan
+        ref_pending = reference
+        self.fb_edges = []
         while self.time < end:
             events = [(end, "end")]
             if ref_pending:
@@ -373,8 +387,10 @@ class Loop:
             if length < moment - self.time:
                 moment, kind = self.time + length, "pump"
             if self._run(current, moment - self.time):
-                self._fb_edge()
-                fb_time = self.time
+                self.last_fb = self.time
+                self.fb_edges.append(self.time)
+                self._detector(dn=True)
+                self._load((yield self.time))
                 continue
             self.time = moment
             if kind == "pump":
@@ -395,10 +411,17 @@ class Loop:
             self.settle_filter(self.vmid)
         if self.spread:
             self.triangle.advance()
-        if not math.isnan(fb_time):
-            self.phase_error = fb_time - ref_edge
+        if self.fb_edges:
+            self.phase_error = self.fb_edges[-1] - ref_edge
         self.cycle += 1
-        return fb_time
+        self.open_cycle = False
+
+    def step(self, reference=True, **changes):
+        """One cycle of edges() on the model's own MASH. Returns the time of its last fb edge, NaN when
+        it has none, and leaves every edge of the cycle in fb_edges."""
+        for _ in self.edges(reference, **changes):
+            pass
+        return self.fb_edges[-1] if self.fb_edges else math.nan
 
     # state
 

@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from model import LoopParameters, Loop, figures, phase_step_response, relock_time
-from model.tuning import Tuning, centre_code, search_codes
+from model.tuning import SEARCH_CYCLES, Tuning, centre_code, search_codes
 from model.divider import SPREAD_BOTTOM, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
 from model.linear import linear_figures, lock_kvco, margins, mode_settings, open_loop
 from model.runs import cycle_frequencies, settled_loop, spread_depth_pct, spread_run
@@ -290,22 +290,139 @@ def test_a_reference_beyond_the_bank_never_locks_and_leaves_ctrl_at_the_rail(nom
     assert np.min(np.abs(last - rail)) < 0.005
 
 
-def test_cal_charges_ctrl_through_its_network(nominal):
+@pytest.mark.parametrize("start", [0.0, 1.0])
+def test_cal_charges_ctrl_through_its_network(nominal, start):
     p = nominal
     network = np.array([[-(1 / p.cal_resistance + 1 / p.r_filter) / p.c2, 1 / (p.r_filter * p.c2)],
                         [1 / (p.r_filter * p.c1), -1 / (p.r_filter * p.c1)]])
     slow = -1 / np.linalg.eigvals(network).max()
-    settled = slow * math.log(p.vmid / 1e-3)
+    settled = slow * math.log(abs(p.vmid - start) / 1e-3)
 
-    loop = Loop(p, 3, fallback=True, ctrl=0.0)
+    loop = Loop(p, 3, fallback=True, ctrl=start)
     trace = []
     while loop.time < settled:
         loop.step(cal=True)
-        trace.append((loop.time, loop.ctrl))
-    times, ctrl = np.array(trace).T
+        trace.append((loop.time, loop.ctrl, len(loop.fb_edges)))
+    times, ctrl, edges = np.array(trace).T
     assert abs(ctrl[-1] - p.vmid) < 1e-3
     assert abs(np.interp(0.8 * settled, times, ctrl) - p.vmid) > 1e-3
-    assert np.all(np.diff(ctrl) > 0)
+    assert np.all(np.sign(p.vmid - start) * np.diff(ctrl) > 0)
+
+    # the oscillator starts far off, so some cycles have no fb edge or two
+    assert (0 if start < p.vmid else 2) in edges
+
+
+# the logic bench's cycle of fb edges
+
+def run_cycle(loop, moduli=None, **changes):
+    """One cycle driven as the logic bench drives it, sending a modulus from `moduli` (None for the
+    model's own MASH) at each fb edge."""
+    edges = []
+    cycle = loop.edges(**changes)
+    try:
+        edge = next(cycle)
+        while True:
+            edges.append(edge)
+            edge = cycle.send(None if moduli is None else moduli(loop))
+    except StopIteration:
+        pass
+    return edges
+
+
+def whole_state(loop):
+    return dict(loop.state(), cycle=loop.cycle, time=loop.time, phase=loop.phase, target=loop.target,
+                dtheta=loop.dtheta, up=loop.up, dn=loop.dn, reset_at=loop.reset_at, last_fb=loop.last_fb,
+                mash=dict(vars(loop.mash)), triangle=loop.triangle.position)
+
+
+@pytest.mark.parametrize("offset, count", [(0.01, 1034), (-0.01, 1014)])
+def test_a_loop_held_off_frequency_counts_every_fb_edge(nominal, offset, count):
+    loop = Loop(nominal, 3, fallback=True)
+    loop.frequency_offset = (1 + offset) * F_OUT - loop.frequency()
+    per_cycle = [len(run_cycle(loop, cal=True)) for _ in range(SEARCH_CYCLES)]
+    assert abs(sum(per_cycle) - count) <= 1
+    if offset > 0:
+        assert max(per_cycle) == 2
+    else:
+        assert min(per_cycle) == 0
+    assert loop.ctrl == pytest.approx(nominal.vmid, abs=1e-9)
+
+
+def test_a_left_out_reference_edge_gives_no_up_pulse(nominal):
+    loop = settled_loop(nominal, "fallback", F_OUT)
+    for _ in range(5):
+        loop.step()
+    seen = []
+    detector = loop._detector
+
+    def recorded(*args, **options):
+        detector(*args, **options)
+        seen.append(loop.up)
+
+    loop._detector = recorded
+    loop.step()
+    assert any(seen)
+
+    seen.clear()
+    ctrl = loop.ctrl
+    edges = run_cycle(loop, reference=False)
+    assert len(edges) == 1 and seen
+    assert not any(seen)
+    assert loop.dn and loop.ctrl < ctrl
+
+    # the next reference edge raises UP against the DN still held, and the detector resets
+    seen.clear()
+    loop.step()
+    assert any(seen)
+    assert loop.reset_at is None and not loop.up
+
+
+@pytest.mark.parametrize("modulus", [11, 17])
+def test_a_sent_modulus_outside_the_divider_raises(nominal, modulus):
+    loop = settled_loop(nominal, "fallback", F_OUT)
+    cycle = loop.edges()
+    next(cycle)
+    with pytest.raises(ValueError, match=f"modulus {modulus}"):
+        cycle.send(modulus)
+
+    # the cycle stopped half way, so the loop refuses another
+    with pytest.raises(RuntimeError):
+        loop.step()
+
+
+def test_a_word_whose_mash_needs_eleven_raises(nominal):
+    fraction = int(0.1 * FRACTION_ONE)
+    mash = Mash()
+    first = next(index for index in itertools.count() if mash.next(12, fraction) == 11)
+    loop = Loop(nominal, 3, fallback=True, integer=12, fraction=fraction)
+    edges = 0
+    with pytest.raises(ValueError, match="modulus 11"):
+        for _ in range(100):
+            for _ in loop.edges():
+                edges += 1
+    assert edges == first + 1
+
+
+def test_the_edges_on_the_own_mash_match_the_step(nominal):
+    starts = [settled_loop(nominal, "adaptive", F_OUT, spread=True, phase_error=0.9e-9) for _ in range(3)]
+    stepped, sent_none, sent_twin = starts
+    twin = Mash()
+
+    def from_twin(loop):
+        return twin.next(*loop.word())
+
+    for _ in range(400):
+        returned = stepped.step()
+        none_edges = run_cycle(sent_none)
+        twin_edges = run_cycle(sent_twin, from_twin)
+        assert stepped.fb_edges == none_edges == twin_edges
+        assert len(none_edges) == 1 and returned == none_edges[0]
+        assert whole_state(stepped) == whole_state(sent_none)
+
+        # a caller that sends the same moduli leaves the model's own MASH unclocked
+        assert dict(whole_state(sent_twin), mash=None) == dict(whole_state(stepped), mash=None)
+    assert vars(twin) == vars(stepped.mash)
+    assert stepped.wide and stepped.triangle.position != SPREAD_HALF
 
 
 def test_the_fast_gain_relaxes_to_the_dc_gain(nominal):
