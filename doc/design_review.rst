@@ -140,7 +140,7 @@ The plan was reviewed against the specification before design work began, and a 
    * - P6
      - serious
      - A model with one Kvco a code at vmid misses the flat ends of the curves, where the fallback margin is least.
-     - The model takes each code's whole DC curve, and the margin rows are the worst over the window of the codes the bank search can leave the loop on (the centre code and its neighbours).
+     - The model takes each code's whole DC curve, and the margin rows are the worst over the window of the codes the bank search can leave the loop on (the code the search ends on and its neighbours).
      - ``phase_margin_fallback`` at three corners, and ``tests/test_model.py`` (a flattened segment of a searched code lowers the margin, one of another code does not). The split varactor keeps the searched codes' slopes within 293 to 514 MHz/V over the corners (``vco`` bench).
    * - P7
      - minor

@@ -9,6 +9,9 @@ SPREAD_STEP = 587
 SPREAD_HALF = 2000
 SPREAD_BOTTOM = FRACTION_TOP - SPREAD_HALF * SPREAD_STEP
 
+# output over reference at the middle of the triangle
+SPREAD_CENTRE = 2 * (SPREAD_INTEGER + (SPREAD_BOTTOM + FRACTION_TOP) / 2 / FRACTION_ONE)
+
 # the divider counts 12 to 16
 MODULUS_LOW = 12
 MODULUS_HIGH = 16

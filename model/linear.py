@@ -4,7 +4,7 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
-from model.tuning import centre_code, search_codes, tunings
+from model.tuning import bank_code, search_codes, tunings
 
 
 def open_loop(params, current, resistance, kvco):
@@ -78,8 +78,8 @@ def window_kvco(params):
 
 
 def lock_kvco(params):
-    """DC slope where the centre code gives the output frequency with spread off."""
-    code = centre_code(params)
+    """DC slope where the searched code gives the output frequency with spread off."""
+    code = bank_code(params)
     tuning = tunings(params)[code]
     return float(tuning.slope(tuning.ctrl_for(params.ratio * params.f_ref)))
 

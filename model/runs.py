@@ -5,10 +5,10 @@ import math
 import numpy as np
 
 from kentri.spread import spread_depth
-from model.divider import SPREAD_HALF
+from model.divider import SPREAD_CENTRE, SPREAD_HALF
 from model.linear import linear_figures
 from model.loop import Loop
-from model.tuning import centre_code, tunings
+from model.tuning import bank_code, tunings
 
 RELOCK_STEP = 17.5e6
 RELOCK_TOLERANCE = 20e-6
@@ -37,8 +37,8 @@ def cycle_frequencies(loop, cycles, **changes):
 
 def settled_loop(params, mode, frequency, code=None, **options):
     """A loop sitting at the given oscillator frequency with the filter and varactor bias at rest, on the
-    code that holds the frequency nearest vmid unless one is given."""
-    code = centre_code(params, frequency) if code is None else code
+    code that the bank search chooses for it unless one is given."""
+    code = bank_code(params, frequency) if code is None else code
     ctrl = tunings(params)[code].ctrl_for(frequency)
     return Loop(params, code, fallback=(mode == "fallback"), ctrl=ctrl, **options)
 
@@ -50,7 +50,7 @@ def relock_time(params, mode, step=RELOCK_STEP, code=None):
     for 2 us by 40 us gives infinity.
     """
     target = params.ratio * params.f_ref
-    code = centre_code(params) if code is None else code
+    code = bank_code(params) if code is None else code
     worst = 0.0
     for sign in (1, -1):
         loop = settled_loop(params, mode, target + sign * step, code=code)
@@ -72,11 +72,13 @@ def relock_time(params, mode, step=RELOCK_STEP, code=None):
 
 def spread_run(params, mode, code=None, settle=SPREAD_SETTLE):
     """Output frequency of each reference cycle with spread on, from rest at the top of the triangle,
-    after `settle` cycles, over one whole triangle and one averaging window.
+    after `settle` cycles, over one whole triangle and one averaging window. The code is the one that
+    the bank search chooses for the middle of the triangle unless one is given.
 
     In adaptive mode V_B runs free until the lock detector would first declare lock, and is pinned
     from then on as the sequencer does with spread on, before the settling cycles start.
     """
+    code = bank_code(params, SPREAD_CENTRE * params.f_ref) if code is None else code
     loop = settled_loop(params, mode, params.ratio * params.f_ref, code=code, spread=True)
     loop.triangle.position = SPREAD_HALF
     average_cycles = int(math.ceil(SPREAD_AVERAGE * params.f_ref))
@@ -97,14 +99,14 @@ def phase_step_response(params, mode, state, step_s, cycles):
     """Reference-sampled phase error (fb edge minus reference edge, s) of each cycle after the reference
     edges move `step_s` later, with the first cycle after the step first.
 
-    `state` gives the measured start: `ctrl` (V), and optionally `code` (the centre code by default),
+    `state` gives the measured start: `ctrl` (V), and optionally `code` (the searched code by default),
     `vb` (V, the floor by default), `push_vb` (V, the V_B that the push side has reached, vb by default),
     `c1` and `varactor` (V, ctrl by default), `wide`, `phase_error`
     (s, before the step, 0 by default) and `frequency_error` (the output frequency over 28 times the
     reference, minus 1, as measured over the first cycles; 0 by default). The frequency error is held by
     an offset on the tuning curve, so that the model starts with the same error at the same ctrl.
     """
-    code = state.get("code", centre_code(params))
+    code = state.get("code", bank_code(params))
     loop = Loop(params, code, fallback=(mode == "fallback"), ctrl=state["ctrl"], vb=state.get("vb"))
     loop.c1 = state.get("c1", loop.ctrl)
     loop.varactor = state.get("varactor", loop.ctrl)

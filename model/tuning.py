@@ -1,4 +1,4 @@
-"""Oscillator tuning per bank code: DC curve, local slopes and the code that holds a frequency."""
+"""Oscillator tuning per bank code (DC curve and local slopes) and the bank search's choice of code."""
 
 import numpy as np
 
@@ -52,29 +52,14 @@ def tunings(params):
     return {code: Tuning(curve["ctrl"], curve["frequency"]) for code, curve in params.tuning.items()}
 
 
-def centre_code(params, frequency=None):
-    """The code whose ctrl for the frequency (3.5 GHz by default) lies nearest vmid.
-
-    Only codes whose measured curve reaches the frequency count, and a frequency that no code reaches
-    raises ValueError.
-    """
-    if frequency is None:
-        frequency = params.ratio * params.f_ref
-    distance = {code: abs(tuning.ctrl_for(frequency) - params.centre)
-                for code, tuning in tunings(params).items() if tuning.reaches(frequency)}
-    if not distance:
-        raise ValueError(f"no bank code reaches {frequency / 1e9:.4f} GHz within its measured points")
-    return min(distance, key=distance.get)
-
-
 def search_codes(params, frequency=None):
-    """The codes that the bank search can leave the loop on: the centre code and its two neighbours.
+    """The codes that the bank search can leave the loop on: the code it ends on and its two neighbours.
 
-    The search keeps the nearer of two bracketing codes, so a target near a code boundary can end on
-    either neighbour, and an acquisition timeout steps once to the neighbour that ctrl points to.
+    A target near the middle of two counts can end on either code, and an acquisition timeout steps
+    once to the neighbour that ctrl points to.
     """
-    centre = centre_code(params, frequency)
-    return [code for code in (centre - 1, centre, centre + 1) if code in tunings(params)]
+    chosen = bank_code(params, frequency)
+    return [code for code in (chosen - 1, chosen, chosen + 1) if code in params.tuning]
 
 
 # the bank search counts fb edges over this many reference cycles with ctrl held at vmid

@@ -9,8 +9,8 @@ import pytest
 from scipy.optimize import brentq
 
 from model import LoopParameters, Loop, figures, phase_step_response, relock_time
-from model.tuning import SEARCH_CYCLES, Tuning, centre_code, search_codes
-from model.divider import SPREAD_BOTTOM, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
+from model.tuning import SEARCH_CYCLES, Tuning, bank_code, search_codes, search_counts
+from model.divider import SPREAD_BOTTOM, SPREAD_CENTRE, SPREAD_HALF, SPREAD_STEP, FRACTION_ONE, Mash, Triangle
 from model.linear import linear_figures, lock_kvco, margins, mode_settings, open_loop
 from model.runs import cycle_frequencies, settled_loop, spread_depth_pct, spread_run
 from model.sizing import scaled
@@ -18,10 +18,19 @@ from model.sizing import scaled
 CASES = pathlib.Path(__file__).parent / "cases"
 F_OUT = 3.5e9
 
+# the code that the bank search ends on for each parameter set, spread off and on
+SEARCHED_CODES = {"nominal": 3, "typical": 3, "slow": 2, "fast": 4}
+
 
 @pytest.fixture(scope="module")
 def nominal():
     return LoopParameters.from_json(CASES / "nominal_parameters.json")
+
+
+def parameter_set(name):
+    if name == "nominal":
+        return LoopParameters.from_json(CASES / "nominal_parameters.json")
+    return LoopParameters.from_json(CASES / f"parameters_{name}.json")
 
 
 # parameter file
@@ -97,12 +106,40 @@ def test_a_curve_is_flat_beyond_its_measured_points(nominal):
     assert tuning.ctrl_estimate(beyond) == pytest.approx(curve["ctrl"][-1] + 10e6 / tuning.slopes[-1])
 
 
-def test_the_centre_code_is_one_that_reaches_the_frequency(nominal):
-    assert centre_code(nominal) == 3
+@pytest.mark.parametrize("name", list(SEARCHED_CODES))
+@pytest.mark.parametrize("spread", [False, True])
+def test_the_bank_code_is_the_nearer_of_the_bracketing_pair(name, spread):
+    params = parameter_set(name)
+    target = (SPREAD_CENTRE if spread else params.ratio) * params.f_ref
+    counts = search_counts(params, target)
+    code = bank_code(params, target)
+    codes = sorted(counts)
+    assert np.all(np.diff([counts[each] for each in codes]) < 0)
+
+    # the pair around the target, and the code of all eight whose count lies nearest it
+    low = max(each for each in codes if counts[each] >= SEARCH_CYCLES)
+    assert code in (low, low + 1)
+    assert counts[low + 1] < SEARCH_CYCLES
+    nearest = min(codes, key=lambda each: (abs(counts[each] - SEARCH_CYCLES), each))
+    assert code == nearest
+    assert code == SEARCHED_CODES[name]
+
+
+def test_the_model_runs_the_searched_code():
+    # at slow the code whose ctrl for 3.5 GHz lies nearest vmid is 1, while the search keeps 2
+    slow = parameter_set("slow")
+    assert search_codes(slow) == [1, 2, 3]
+    assert settled_loop(slow, "fallback", F_OUT).code == 2
+    tuning = Tuning(slow.tuning[2]["ctrl"], slow.tuning[2]["frequency"])
+    assert lock_kvco(slow) == tuning.slope(tuning.ctrl_for(F_OUT))
+
+
+def test_a_target_beyond_the_bank_ends_on_the_outer_code(nominal):
     top = nominal.tuning[0]["frequency"][-1]
-    assert centre_code(nominal, top - 1e6) == 0
-    with pytest.raises(ValueError):
-        centre_code(nominal, top + 1e6)
+    bottom = nominal.tuning[7]["frequency"][0]
+    assert bank_code(nominal, 2 * top) == 0
+    assert bank_code(nominal, bottom / 2) == 7
+    assert search_codes(nominal, 2 * top) == [0, 1]
 
 
 # linear loop

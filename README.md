@@ -187,7 +187,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses just before the step and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
 
-The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the centre code and its two neighbours). Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
+The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. At the slow corner this is code 2, where the code whose ctrl for 3.5 GHz lies nearest vmid would be code 1. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
 
 The lock bench starts the loop from zero state with the supply up, apart from the bias block, which starts at its own operating point (capacitors' inner nodes included) because its mirrors take 140 to 230 ns to rise from power-up, which the `startup` bench covers. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. Every bench that holds the divide-by-2 starts its master latch from an `.ic`. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`, and `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced.
 

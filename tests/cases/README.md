@@ -1,0 +1,3 @@
+# Test cases
+
+`parameters_typical.json`, `parameters_slow.json` and `parameters_fast.json` are generated files. Each is the `parameters.json` that the `model` bench (`benches/model.py`) writes from its block runs, copied unchanged from `signoff sim signoff/kentri.toml model --corner CORNER` on the circuits of commit e4a6541. Run the bench again and copy its file over to renew one, and update the searched codes in `tests/test_model.py` if they move.
