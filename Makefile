@@ -9,7 +9,7 @@ CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
 
-.PHONY: all setup lock test unit rtl-test synth-check cosim signoff crossing clean
+.PHONY: all setup lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
 
 all: test
 
@@ -22,21 +22,35 @@ lock: setup
 	$(SIGNOFF) sim $(CONFIG) lock --corner typical
 
 # Build, own tests, then sign-off on every configuration
-test: setup cosim unit rtl-test synth-check signoff
+test: setup cosim unit rtl-test reset-test synth-check signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+RTL := rtl/mash2.sv rtl/triangle.sv rtl/lock_detector.sv rtl/bank_search.sv rtl/sequencer.sv \
+       rtl/registers.sv rtl/kentri_logic.sv
 
 rtl-test:
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o build/rtl/mash2_tb.vvp tests/rtl/mash2_tb.sv rtl/mash2.sv
 	vvp -n build/rtl/mash2_tb.vvp | tee build/rtl/mash2_tb.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/mash2_tb.log
+	$(IVERILOG) -g2012 -s logic_tb -o build/rtl/logic_tb.vvp tests/rtl/logic_tb.sv $(RTL)
+	vvp -n build/rtl/logic_tb.vvp | tee build/rtl/logic_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/logic_tb.log
 
-# The MASH must read and map in Yosys
+# Every output known through reset, and every register at its reset value
+reset-test:
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s reset_tb -o build/rtl/reset_tb.vvp tests/rtl/reset_tb.sv $(RTL)
+	vvp -n build/rtl/reset_tb.vvp | tee build/rtl/reset_tb.log
+	@grep -Eq '^reset_unknown = 0$$' build/rtl/reset_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/reset_tb.log
+
+# The logic must read and map in Yosys
 synth-check:
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/mash2_synth.log -p "read_slang rtl/mash2.sv; synth -top mash2; stat"
+	yosys -q -l build/rtl/kentri_logic_synth.log -p "read_slang $(RTL); synth -top kentri_logic; stat"
 
 # MASH for d_cosim, spread off (N = 14, fraction 0)
 cosim: $(COSIM_DIR)/mash2_loop.vvp
