@@ -47,17 +47,19 @@ module sequencer (
   localparam int ACQUIRE_CYCLES = 8000;
   localparam int EMPTY_WINDOW = -256;
 
-  typedef enum logic [2:0] {
-    OFF,
-    BIAS_WAIT,
-    CAL_WAIT,
-    SEARCH,
-    ACQUIRE,
-    LOCKED,
-    FAILED
+  // The top bit of the state is cal itself, so cal moves on the same edge as the status bits
+  // and never glitches on a state change
+  typedef enum logic [3:0] {
+    OFF       = 4'b0000,
+    BIAS_WAIT = 4'b0001,
+    ACQUIRE   = 4'b0010,
+    LOCKED    = 4'b0011,
+    CAL_WAIT  = 4'b1000,
+    SEARCH    = 4'b1001,
+    FAILED    = 4'b1010
   } state_t;
 
-  state_t             state;
+  (* fsm_encoding = "none" *) state_t state;
   logic [12:0]        timer;
   logic [2:0]         code;
   logic               stepped;
@@ -227,14 +229,14 @@ module sequencer (
   assign detector_run = (state == ACQUIRE) || (state == LOCKED);
   assign hold_centre  = (state == CAL_WAIT) || (state == SEARCH);
 
+  assign cal = state[3];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en   <= 1'b0;
-      cal  <= 1'b0;
       bank <= '0;
     end else begin
       en   <= enable && state != OFF;
-      cal  <= state == CAL_WAIT || state == SEARCH || state == FAILED;
       bank <= (state == SEARCH) ? search_code : code;
     end
   end
