@@ -135,6 +135,8 @@ module bank_search (
   end
 
   // Nearer of c and c + 1, c on a tie
+  // c counts at least 1024 and c + 1 fewer, so comparing their distances from 1024 comes down
+  // to comparing the sum of the two counts with 2048.
   function automatic logic [2:0] nearer(input logic [2:0] low_code, input logic [11:0] low,
                                         input logic [11:0] high);
     return ({1'b0, low} + {1'b0, high} <= 13'(2 * COUNT_CYCLES)) ? low_code : low_code + 3'd1;
