@@ -55,10 +55,8 @@ module lock_detector (
 
   logic [11:0] sample_binary;
 
-  always_comb begin
-    sample_binary[11] = gray_sync[11];
-    for (int i = 10; i >= 0; i--)
-      sample_binary[i] = sample_binary[i + 1] ^ gray_sync[i];
+  for (genvar i = 0; i < 12; i++) begin : gray_to_binary
+    assign sample_binary[i] = ^(gray_sync >> i);
   end
 
   always_ff @(posedge refclk or negedge rst_n) begin

@@ -165,18 +165,24 @@ module registers (
   end
 
   // Reads
+  logic [4:0] word_integer;
+  logic [7:0] fraction_low, fraction_middle, fraction_high, step_low, step_high;
+
+  assign {word_integer, fraction_high, fraction_middle, fraction_low} = word;
+  assign {step_high, step_low} = step;
+
   always_comb begin
     case (address)
       4'(CONTROL):         read_data = {4'd0, bank_manual, fallback, spread_on, enable};
       4'(BANK):            read_data = {5'd0, code};
       4'(STATUS):          read_data = {2'd0, word_refused, ref_lost, calibration_done,
                                         calibration_failed, lock_lost, locked};
-      4'(INTEGER):         read_data = {3'd0, word[28:24]};
-      4'(FRACTION_LOW):    read_data = word[7:0];
-      4'(FRACTION_MIDDLE): read_data = word[15:8];
-      4'(FRACTION_HIGH):   read_data = word[23:16];
-      4'(STEP_LOW):        read_data = step[7:0];
-      4'(STEP_HIGH):       read_data = step[15:8];
+      4'(INTEGER):         read_data = {3'd0, word_integer};
+      4'(FRACTION_LOW):    read_data = fraction_low;
+      4'(FRACTION_MIDDLE): read_data = fraction_middle;
+      4'(FRACTION_HIGH):   read_data = fraction_high;
+      4'(STEP_LOW):        read_data = step_low;
+      4'(STEP_HIGH):       read_data = step_high;
       default:             read_data = 8'd0;
     endcase
   end
