@@ -382,10 +382,16 @@ module logic_tb;
            $sformatf("locked again after %0d cycles on code %0d", waited, bank));
 
     // Watchdog with refclk stopped
+    // The stop falls just before a window closes, so that the first window after the return
+    // spans the stop.
+    calibrate("relock before the reference stop", 3, 0.3, 3);
     begin
       int edges;
-      @(posedge refclk);
-      #3.0 reference_running = 1'b0;
+      do begin
+        @(posedge refclk);
+        #0.1;
+      end while (dut.detector.window_timer != 8'd255);
+      #2.9 reference_running = 1'b0;
       edges = 0;
       reg_addr = 4'(STATUS);
       while (edges < 40 && !(reg_rdata[4] && cal && fallback && !reg_rdata[0])) begin
@@ -405,7 +411,7 @@ module logic_tb;
       wait_status(LOCKED, LOCKED, 9 * 256 + 20, waited);
       read_status(status_now);
       report("relock after the reference returns",
-             (status_now & (LOCKED | REF_LOST)) == (LOCKED | REF_LOST),
+             (status_now & (LOCKED | REF_LOST | LOCK_LOST)) == (LOCKED | REF_LOST),
              $sformatf("locked after %0d cycles, status %h", waited, status_now));
     end
 
