@@ -52,91 +52,128 @@ module registers (
   localparam int STEP_HIGH = 8;
   localparam int LOAD = 9;
 
-  // Triangle corners
-  // The triangle starts one LSB below the word and runs 2000 steps down, and the MASH then
-  // asks for floor(bottom) - 1 to floor(top) + 2, so the guard needs bottom >= 13 and top < 15.
-  // We build 2000 and 1000 times the step from shifts to keep the guard's path short.
-  function automatic logic signed [31:0] top_of(input logic [28:0] value);
-    return $signed({3'b000, value}) - 32'sd1;
-  endfunction
-
-  function automatic logic signed [31:0] span_of(input logic [15:0] step_size);
-    logic [31:0] wide_step;
-    wide_step = {16'd0, step_size};
-    return $signed((wide_step << 11) - (wide_step << 5) - (wide_step << 4));
-  endfunction
-
-  function automatic logic signed [31:0] half_span_of(input logic [15:0] step_size);
-    logic [31:0] wide_step;
-    wide_step = {16'd0, step_size};
-    return $signed((wide_step << 10) - (wide_step << 4) - (wide_step << 3));
-  endfunction
-
-  function automatic logic fits(input logic [28:0] value, input logic [15:0] step_size,
-                                input logic spread);
-    logic [4:0]         whole;
-    logic signed [31:0] top, bottom;
-    whole  = value[28:24];
-    top    = top_of(value);
-    bottom = top - span_of(step_size);
-    if (spread)
-      return bottom >= (32'sd13 <<< 24) && top < (32'sd15 <<< 24);
-    else if (value[23:0] == 24'd0)
-      return whole >= 5'd12 && whole <= 5'd16;
+  // Guard
+  // With spread on the MASH asks for floor(B) - 1 to floor(T) + 2, where T = W - 1 LSB and
+  // B = T - 2000 * step. floor(T) <= 14 is W <= 15.0, and floor(B) >= 13 is
+  // W - 13.0 - 1 - 2000 * step >= 0, which we form as one sum so that it maps to a short
+  // carry-save path.
+  function automatic logic fits_plain(input logic [28:0] value);
+    if (value[23:0] == 24'd0)
+      return value[28:24] >= 5'd12 && value[28:24] <= 5'd16;
     else
-      return whole >= 5'd13 && whole <= 5'd14;
+      return value[28:24] >= 5'd13 && value[28:24] <= 5'd14;
+  endfunction
+
+  function automatic logic fits_spread(input logic [28:0] value, input logic [15:0] step_size);
+    logic signed [33:0] margin;
+    margin = $signed({5'd0, value}) + $signed({13'd0, step_size, 5'd0})
+           + $signed({14'd0, step_size, 4'd0}) - $signed({7'd0, step_size, 11'd0})
+           - 34'sd218103809;
+    return !margin[33] && value <= 29'(15 << 24);
+  endfunction
+
+  // Triangle's centre, T - 1000 * step
+  function automatic logic [28:0] centre_of(input logic [28:0] value, input logic [15:0] step_size);
+    return value + {9'd0, step_size, 4'd0} + {10'd0, step_size, 3'd0}
+         - {3'd0, step_size, 10'd0} - 29'd1;
   endfunction
 
   // Shadow word
+  // The guard's verdicts on the shadow word are registered every cycle, and a load or a
+  // spread_on change is taken one cycle after its write, from those registers. Both wait
+  // exactly one cycle, so they are still applied in the order written.
   logic [4:0]  shadow_integer;
   logic [23:0] shadow_fraction;
   logic [15:0] shadow_step;
   logic [28:0] shadow_word;
+  logic [28:0] shadow_top, shadow_centre;
+  logic        shadow_fits_plain, shadow_fits_spread;
+  logic        word_fits_plain, word_fits_spread;
+  logic        load_pending, spread_pending, spread_request;
   logic        word_refused;
 
   assign shadow_word = {shadow_integer, shadow_fraction};
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shadow_top         <= WORD_RESET - 29'd1;
+      shadow_centre      <= centre_of(WORD_RESET, STEP_RESET);
+      shadow_fits_plain  <= 1'b1;
+      shadow_fits_spread <= 1'b1;
+    end else begin
+      shadow_top         <= shadow_word - 29'd1;
+      shadow_centre      <= centre_of(shadow_word, shadow_step);
+      shadow_fits_plain  <= fits_plain(shadow_word);
+      shadow_fits_spread <= fits_spread(shadow_word, shadow_step);
+    end
+  end
+
   // Writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable          <= 1'b1;
-      spread_on       <= 1'b0;
-      fallback        <= 1'b0;
-      bank_manual     <= 1'b0;
-      manual_code     <= '0;
-      restart         <= 1'b0;
-      word_loaded     <= 1'b0;
-      spread_changed  <= 1'b0;
-      shadow_integer  <= INTEGER_RESET;
-      shadow_fraction <= FRACTION_RESET;
-      shadow_step     <= STEP_RESET;
-      word            <= WORD_RESET;
-      word_top        <= 29'(top_of(WORD_RESET));
-      word_centre     <= 29'(top_of(WORD_RESET) - half_span_of(STEP_RESET));
-      step            <= STEP_RESET;
-      word_refused    <= 1'b0;
+      enable           <= 1'b1;
+      spread_on        <= 1'b0;
+      fallback         <= 1'b0;
+      bank_manual      <= 1'b0;
+      manual_code      <= '0;
+      restart          <= 1'b0;
+      word_loaded      <= 1'b0;
+      spread_changed   <= 1'b0;
+      shadow_integer   <= INTEGER_RESET;
+      shadow_fraction  <= FRACTION_RESET;
+      shadow_step      <= STEP_RESET;
+      word             <= WORD_RESET;
+      word_top         <= WORD_RESET - 29'd1;
+      word_centre      <= centre_of(WORD_RESET, STEP_RESET);
+      step             <= STEP_RESET;
+      word_fits_plain  <= 1'b1;
+      word_fits_spread <= 1'b1;
+      load_pending     <= 1'b0;
+      spread_pending   <= 1'b0;
+      spread_request   <= 1'b0;
+      word_refused     <= 1'b0;
     end else begin
       restart        <= 1'b0;
       word_loaded    <= 1'b0;
       spread_changed <= 1'b0;
+      load_pending   <= 1'b0;
+      spread_pending <= 1'b0;
+
+      // Load and spread_on change, a cycle after their writes
+      if (load_pending) begin
+        if (spread_on ? shadow_fits_spread : shadow_fits_plain) begin
+          word             <= shadow_word;
+          word_top         <= shadow_top;
+          word_centre      <= shadow_centre;
+          step             <= shadow_step;
+          word_fits_plain  <= shadow_fits_plain;
+          word_fits_spread <= shadow_fits_spread;
+          word_loaded      <= 1'b1;
+        end else begin
+          word_refused <= 1'b1;
+        end
+      end
+
+      if (spread_pending && spread_request != spread_on) begin
+        if (spread_request ? word_fits_spread : word_fits_plain) begin
+          spread_on      <= spread_request;
+          spread_changed <= 1'b1;
+        end else begin
+          word_refused <= 1'b1;
+        end
+      end
 
       if (write) begin
         case (address)
           4'(CONTROL): begin
-            enable      <= write_data[0];
-            fallback    <= write_data[2];
-            bank_manual <= write_data[3];
-            restart     <= write_data[4];
+            enable         <= write_data[0];
+            fallback       <= write_data[2];
+            bank_manual    <= write_data[3];
+            restart        <= write_data[4];
+            spread_request <= write_data[1];
+            spread_pending <= 1'b1;
             if (write_data[4])
               word_refused <= 1'b0;
-            if (write_data[1] != spread_on) begin
-              if (fits(word, step, write_data[1])) begin
-                spread_on      <= write_data[1];
-                spread_changed <= 1'b1;
-              end else begin
-                word_refused <= 1'b1;
-              end
-            end
           end
 
           4'(BANK):            manual_code <= write_data[2:0];
@@ -146,18 +183,7 @@ module registers (
           4'(FRACTION_HIGH):   shadow_fraction[23:16] <= write_data;
           4'(STEP_LOW):        shadow_step[7:0] <= write_data;
           4'(STEP_HIGH):       shadow_step[15:8] <= write_data;
-
-          4'(LOAD):
-            if (fits(shadow_word, shadow_step, spread_on)) begin
-              word        <= shadow_word;
-              word_top    <= 29'(top_of(shadow_word));
-              word_centre <= 29'(top_of(shadow_word) - half_span_of(shadow_step));
-              step        <= shadow_step;
-              word_loaded <= 1'b1;
-            end else begin
-              word_refused <= 1'b1;
-            end
-
+          4'(LOAD):            load_pending <= 1'b1;
           default: ;
         endcase
       end

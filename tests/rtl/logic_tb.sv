@@ -124,6 +124,26 @@ module logic_tb;
     @(negedge refclk);
     reg_write = 1'b0;
     reg_addr  = 4'(STATUS);
+
+    // A load or a spread_on change is taken a cycle after its write
+    @(negedge refclk);
+  endtask
+
+  // Writes on consecutive cycles, as a bus master would issue them
+  int         burst_address[4];
+  logic [7:0] burst_value[4];
+
+  task automatic write_burst(input int count);
+    for (int i = 0; i < count; i++) begin
+      @(negedge refclk);
+      reg_addr  = 4'(burst_address[i]);
+      reg_wdata = burst_value[i];
+      reg_write = 1'b1;
+    end
+    @(negedge refclk);
+    reg_write = 1'b0;
+    reg_addr  = 4'(STATUS);
+    @(negedge refclk);
   endtask
 
   task automatic read_register(input int address, output logic [7:0] data);
@@ -323,6 +343,48 @@ module logic_tb;
            $sformatf("step reads %0d, status %h", {second_read[0], data}, status_now));
     load_word(14, 0, 587);
     write_register(CONTROL, 8'h01);
+
+    // Back-to-back writes
+    // A load followed at once by spread_on must be judged on the new step, and spread_on
+    // followed at once by a load must judge the load with spread on.
+    begin
+      write_register(CONTROL, 8'h11);
+      burst_address[0] = STEP_LOW;
+      burst_value[0]   = 8'hC5;
+      burst_address[1] = STEP_HIGH;
+      burst_value[1]   = 8'h20;
+      burst_address[2] = LOAD;
+      burst_value[2]   = 8'h00;
+      burst_address[3] = CONTROL;
+      burst_value[3]   = 8'h03;
+      write_burst(4);
+      read_register(STEP_LOW, data);
+      read_register(STEP_HIGH, second_read[0]);
+      read_register(CONTROL, second_read[1]);
+      read_status(status_now);
+      report("load then spread_on at once",
+             {second_read[0], data} === 16'd8389 && second_read[1] === 8'h01
+             && (status_now & WORD_REFUSED) != 0,
+             $sformatf("step %0d, control %h, status %h", {second_read[0], data}, second_read[1],
+                       status_now));
+      load_word(14, 0, 587);
+      write_register(CONTROL, 8'h11);
+      burst_address[0] = INTEGER;
+      burst_value[0]   = 8'd13;
+      burst_address[1] = CONTROL;
+      burst_value[1]   = 8'h03;
+      burst_address[2] = LOAD;
+      burst_value[2]   = 8'h00;
+      write_burst(3);
+      read_register(INTEGER, data);
+      read_register(CONTROL, second_read[1]);
+      read_status(status_now);
+      report("spread_on then load at once",
+             data === 8'd14 && second_read[1] === 8'h03 && (status_now & WORD_REFUSED) != 0,
+             $sformatf("integer %0d, control %h, status %h", data, second_read[1], status_now));
+      write_register(CONTROL, 8'h11);
+      load_word(14, 0, 587);
+    end
 
     // Bank search and lock
     calibrate("target 0.3 step beyond code 3", 3, 0.3, 3);

@@ -54,7 +54,7 @@ Integer, fraction and step are written into shadow registers, which cannot be re
 
 ### Word guard
 
-The guard makes sure that the MASH never asks the divider for a modulus outside 12 to 16. It runs at every load, on the shadow word and the present spread_on, and at every control write that changes spread_on, on the word in use and the new spread_on. A refused load leaves the word in use as it was, a refused spread_on change keeps the old spread_on (the rest of that control write is taken), and either sets word_refused.
+The guard makes sure that the MASH never asks the divider for a modulus outside 12 to 16. It runs at every load, on the shadow word and the present spread_on, and at every control write that changes spread_on, on the word in use and the new spread_on. A refused load leaves the word in use as it was, a refused spread_on change keeps the old spread_on (the rest of that control write is taken), and either sets word_refused. The guard's verdicts on the shadow word are registered every cycle to keep its adders off the write path, so a load and a spread_on change both take effect one cycle after their write. Since both wait the same cycle, writes on consecutive cycles are still judged in the order written (a load followed at once by spread_on judges spread_on on the new word).
 
 With W = integer + fraction / 2^24, the ranges that the guard checks are these.
 
