@@ -31,15 +31,8 @@ module mash2 (
   logic        carry1, carry2;
 
   // Cascade
-  // The second stage is formed as one three-operand sum, so that sel does not wait for two
-  // chained 24-bit carries (fb is timed at 6 ns). Its top bits are c1 + c2, and c2 is what
-  // remains once c1 is taken away.
-  logic [25:0] total;
-
   assign {carry1, sum1} = {1'b0, accumulator1} + {1'b0, fraction};
-  assign total          = {2'b00, accumulator1} + {2'b00, fraction} + {2'b00, accumulator2};
-  assign sum2           = total[23:0];
-  assign carry2         = total[25] || (total[24] && !carry1);
+  assign {carry2, sum2} = {1'b0, accumulator2} + {1'b0, sum1};
 
   // Next modulus
   logic signed [7:0] step;
@@ -47,7 +40,8 @@ module mash2 (
   logic [2:0]        sel_next;
 
   always_comb begin
-    step   = enable ? ($signed({6'd0, total[25:24]}) - $signed({7'd0, carry2_delayed}))
+    step   = enable ? ($signed({7'd0, carry1}) + $signed({7'd0, carry2})
+                       - $signed({7'd0, carry2_delayed}))
                     : 8'sd0;
     offset = $signed({3'd0, integer_part}) - 8'sd12 + step;
 
