@@ -224,7 +224,7 @@ module kentri_logic (
   logic [4:0]  integer_part;
   logic [23:0] fraction;
 
-  triangle ramp (
+  triangle spread (
     .clk          (fb),
     .rst_n        (fb_rst_n),
     .update       (update),
