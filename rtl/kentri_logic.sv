@@ -249,8 +249,8 @@ module kentri_logic (
   );
 
   // Reference watchdog
-  logic       reference_toggle;
-  logic       toggle_meta, toggle_sync, toggle_last;
+  logic [1:0] reference_count;
+  logic [1:0] count_meta, count_sync, count_last;
   logic       reference_edge;
   logic [3:0] quiet, quiet_next;
   logic       missing_next;
@@ -259,12 +259,14 @@ module kentri_logic (
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n)
-      reference_toggle <= 1'b0;
+      reference_count <= '0;
     else
-      reference_toggle <= !reference_toggle;
+      reference_count <= {reference_count[0], !reference_count[1]};
   end
 
-  assign reference_edge = toggle_sync != toggle_last;
+  // A 2-bit Gray count rather than a toggle: with fb dithered across the refclk edge, two fb
+  // samples can lie two reference edges apart, which a toggle would read as no edge at all.
+  assign reference_edge = count_sync != count_last;
   assign quiet_next     = reference_edge ? 4'd0
                         : (quiet == 4'(QUIET_LIMIT)) ? quiet : quiet + 4'd1;
 
@@ -274,18 +276,18 @@ module kentri_logic (
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      toggle_meta <= 1'b0;
-      toggle_sync <= 1'b0;
-      toggle_last <= 1'b0;
+      count_meta  <= '0;
+      count_sync  <= '0;
+      count_last  <= '0;
       quiet       <= '0;
       ref_missing <= 1'b0;
       seen_meta   <= 1'b0;
       seen_sync   <= 1'b0;
       fallback    <= 1'b0;
     end else begin
-      toggle_meta <= reference_toggle;
-      toggle_sync <= toggle_meta;
-      toggle_last <= toggle_sync;
+      count_meta  <= reference_count;
+      count_sync  <= count_meta;
+      count_last  <= count_sync;
       quiet       <= quiet_next;
       ref_missing <= missing_next;
       seen_meta   <= missing_seen;

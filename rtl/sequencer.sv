@@ -155,6 +155,8 @@ module sequencer (
               code             <= search_result;
               calibration_done <= 1'b1;
               start_acquire();
+            end else begin
+              code <= search_code;
             end
 
           ACQUIRE:
@@ -229,16 +231,14 @@ module sequencer (
   assign detector_run = (state == ACQUIRE) || (state == LOCKED);
   assign hold_centre  = (state == CAL_WAIT) || (state == SEARCH);
 
-  assign cal = state[3];
+  assign cal  = state[3];
+  assign bank = code;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      en   <= 1'b0;
-      bank <= '0;
-    end else begin
-      en   <= enable && state != OFF;
-      bank <= (state == SEARCH) ? search_code : code;
-    end
+    if (!rst_n)
+      en <= 1'b0;
+    else
+      en <= enable && state != OFF;
   end
 
 endmodule

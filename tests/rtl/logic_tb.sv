@@ -94,25 +94,45 @@ module logic_tb;
     end
   end
 
+  // In lock, fb can be dithered around its edge by up to 0.5 ns, as the MASH moves it. The
+  // sign alternates from edge to edge, as it does for a fraction near one half.
+  bit  dither = 1'b0;
+  bit  dither_sign = 1'b0;
+  int  dither_seed = 12345;
+  real lock_edge;
+
   always begin : fb_source
     real period;
+    real jitter;
     if (plant_mode == PLANT_LOCK) begin
+      period = REFERENCE_PERIOD / (1.0 + lock_error);
       if (align) begin
         fb = 1'b0;
         @(posedge refclk);
-        #(skew);
+        lock_edge = $realtime + skew;
         align = 1'b0;
+      end else begin
+        lock_edge += period;
       end
-      period = REFERENCE_PERIOD / (1.0 + lock_error);
-    end else if (plant_mode == PLANT_FIXED) begin
-      period = fixed_period;
+      dither_sign = !dither_sign;
+      jitter = dither ? (dither_sign ? 1.0 : -1.0) * (100 + $unsigned($random(dither_seed)) % 400)
+                        / 1000.0
+                      : 0.0;
+      if (lock_edge + jitter > $realtime)
+        #(lock_edge + jitter - $realtime);
+      fb = 1'b1;
+      #(period / 2);
+      fb = 1'b0;
     end else begin
-      period = $isunknown(bank) ? REFERENCE_PERIOD : code_period[bank];
+      if (plant_mode == PLANT_FIXED)
+        period = fixed_period;
+      else
+        period = $isunknown(bank) ? REFERENCE_PERIOD : code_period[bank];
+      fb = 1'b1;
+      #(period / 2);
+      fb = 1'b0;
+      #(period / 2);
     end
-    fb = 1'b1;
-    #(period / 2);
-    fb = 1'b0;
-    #(period / 2);
   end
 
   // Register port
@@ -203,6 +223,17 @@ module logic_tb;
     set_table(code, beyond);
     write_register(CONTROL, 8'h11);
     wait_cal(1'b1, 400, waited);
+
+    // The code must be in place on the cycle that shows calibration_done
+    waited = 0;
+    do begin
+      @(negedge refclk);
+      read_status(data);
+      waited++;
+    end while ((data & CALIBRATION_DONE) == 0 && waited < 3125 + 5 * 1100);
+    report({name, " code with calibration_done"}, bank === 3'(expected_code) && cal === 1'b0,
+           $sformatf("bank %0d, cal %b on the first cycle with calibration_done", bank, cal));
+
     wait_cal(1'b0, 3125 + 5 * 1100 + 100, waited);
     read_status(data);
     report({name, " search ends"}, cal === 1'b0 && (data & CALIBRATION_DONE) != 0,
@@ -425,6 +456,31 @@ module logic_tb;
       repeat (10) @(posedge fb);
       report("pin released with spread off", fallback === 1'b0,
              $sformatf("fallback %b", fallback));
+    end
+
+    // fb dithered around the reference edge in lock
+    // The watchdog must not take a reference edge that falls between two fb samples for a
+    // missing one.
+    begin
+      int unlocked;
+      int missing;
+      lock_edge -= skew;
+      dither = 1'b1;
+      unlocked = 0;
+      missing = 0;
+      repeat (20 * 256) begin
+        @(posedge refclk);
+        read_status(status_now);
+        if ((status_now & LOCKED) == 0)
+          unlocked++;
+        if ((status_now & REF_LOST) != 0 || cal !== 1'b0)
+          missing++;
+      end
+      report("lock with fb dithered around the reference edge", unlocked == 0 && missing == 0,
+             $sformatf("%0d cycles unlocked, %0d with ref_lost or cal over 20 windows", unlocked,
+                       missing));
+      dither = 1'b0;
+      lock_edge += skew;
     end
 
     // Steady 0.1% error after lock

@@ -111,7 +111,7 @@ evaluated on every fb cycle from the settings that the last strobe brought over,
 
 ## Reference watchdog
 
-The watchdog runs on fb. The reference side toggles a flop on every refclk edge, and the fb side counts fb cycles since it last saw that toggle change. After 16 fb cycles without a change (including the three cycles of its synchroniser and edge detector) it flags the reference as missing. It then asserts cal and the V_B pin, and the status reads show ref_lost set and locked clear, all without refclk. The flag is only dropped once the reference side has seen it, so every stop is reported. When refclk returns, the reference side sets the sticky ref_lost, clears locked and restarts acquisition from the present code, without a new search.
+The watchdog runs on fb. The reference side steps a 2-bit Gray count on every refclk edge, and the fb side counts fb cycles since it last saw that count change. A single toggle would not do, because with fb dithered across the refclk edge (skew and MASH) two successive fb samples can lie two reference edges apart, and a toggle then reads no change at all. With the count, two fb cycles in a row without a change cannot happen while the reference runs. After 16 fb cycles without a change (including the three cycles of its synchroniser and edge detector) it flags the reference as missing. It then asserts cal and the V_B pin, and the status reads show ref_lost set and locked clear, all without refclk. The flag is only dropped once the reference side has seen it, so every stop is reported. When refclk returns, the reference side sets the sticky ref_lost, clears locked and restarts acquisition from the present code, without a new search.
 
 ## Clock domains
 
