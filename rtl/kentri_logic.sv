@@ -264,8 +264,8 @@ module kentri_logic (
       reference_count <= {reference_count[0], !reference_count[1]};
   end
 
-  // A 2-bit Gray count rather than a toggle: with fb dithered across the refclk edge, two fb
-  // samples can lie two reference edges apart, which a toggle would read as no edge at all.
+  // We send a 2-bit Gray count rather than a toggle. With fb dithered across the refclk edge,
+  // two fb samples can lie two reference edges apart, and a toggle reads that as no edge.
   assign reference_edge = count_sync != count_last;
   assign quiet_next     = reference_edge ? 4'd0
                         : (quiet == 4'(QUIET_LIMIT)) ? quiet : quiet + 4'd1;

@@ -319,7 +319,7 @@ module logic_tb;
       load_word(14, 0, 587);
     end
 
-    // Guard: integer 13, then spread_on
+    // Guard with integer 13, then spread_on
     load_word(13, 0, 587);
     read_register(INTEGER, data);
     read_status(status_now);
@@ -338,7 +338,7 @@ module logic_tb;
     report("restart clears word_refused", (status_now & WORD_REFUSED) == 0,
            $sformatf("status %h", status_now));
 
-    // Guard: step 8389
+    // Guard with a step of 8389
     // With spread off the step does not reach the MASH, so the guard takes it and checks it
     // when spread_on is written.
     load_word(14, 0, 8389);
