@@ -130,7 +130,7 @@ With spread off the loaded word goes straight to the MASH, so 14.0 gives sel = 2
 | Target | Testbench | What it checks |
 |---|---|---|
 | `make rtl-test` | `tests/rtl/mash2_tb.sv` | MASH against its integer model |
-| | `tests/rtl/logic_tb.sv` | Register port and unused addresses, guard refusals, atomic load, search result against a frequency-per-code table, lock after 8 windows, loss of lock on a steady 0.1% error, spread corners and pin, watchdog, acquisition timeout and step |
+| | `tests/rtl/logic_tb.sv` | Register port and unused addresses, guard refusals (also on back-to-back writes), atomic load, search result against a frequency-per-code table, lock after 8 windows, lock held with fb dithered across the reference edge, loss of lock on a steady 0.1% error, spread corners and pin, watchdog, acquisition timeout and step |
 | `make reset-test` | `tests/rtl/reset_tb.sv` | No unknown bit on any output through reset and release with both clocks running, and every register's reset value |
 | `make synth-check` | | The logic reads and maps in Yosys |
 
