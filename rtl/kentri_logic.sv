@@ -24,8 +24,7 @@ module kentri_logic (
 
   localparam logic [28:0] WORD_RESET = {5'd14, 24'd0};
   localparam logic [15:0] STEP_RESET = 16'd587;
-  localparam logic [28:0] TOP_RESET = WORD_RESET - 29'd1;
-  localparam logic [28:0] CENTRE_RESET = TOP_RESET - 29'(1000 * 587);
+  localparam logic [28:0] CENTRE_RESET = WORD_RESET - 29'd1 - 29'(1000 * 587);
 
   // The two synchroniser stages and the change detector take three of the 16 fb cycles
   localparam int QUIET_LIMIT = 13;
@@ -55,7 +54,7 @@ module kentri_logic (
   logic               enable, spread_on, fallback_bit, bank_manual, restart;
   logic               word_loaded, spread_changed;
   logic [2:0]         manual_code;
-  logic [28:0]        word, word_top, word_centre;
+  logic [28:0]        word, word_centre;
   logic [15:0]        step;
 
   logic               search_start, search_done;
@@ -91,7 +90,6 @@ module kentri_logic (
     .word_loaded        (word_loaded),
     .spread_changed     (spread_changed),
     .word               (word),
-    .word_top           (word_top),
     .word_centre        (word_centre),
     .step               (step)
   );
@@ -154,20 +152,20 @@ module kentri_logic (
   // Settings bundle, reference side
   // A new bundle is only sent once the previous one has been acknowledged, and it stays
   // unchanged until then, so the fb side always captures settled data.
-  localparam int BUNDLE_WIDTH = 3 * 29 + 16 + 5;
+  localparam int BUNDLE_WIDTH = 2 * 29 + 16 + 5;
 
   logic [BUNDLE_WIDTH-1:0] bundle_next, bundle_sent;
   logic                    word_version;
   logic                    request, acknowledge_meta, acknowledge_sync;
   logic                    acknowledge;
 
-  assign bundle_next = {word, word_top, word_centre, step, spread_on, hold_centre, fallback_bit,
-                        locked, word_version};
+  assign bundle_next = {word, word_centre, step, spread_on, hold_centre, fallback_bit, locked,
+                        word_version};
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       word_version     <= 1'b0;
-      bundle_sent      <= {WORD_RESET, TOP_RESET, CENTRE_RESET, STEP_RESET, 5'b00000};
+      bundle_sent      <= {WORD_RESET, CENTRE_RESET, STEP_RESET, 5'b00000};
       request          <= 1'b0;
       acknowledge_meta <= 1'b0;
       acknowledge_sync <= 1'b0;
@@ -190,11 +188,11 @@ module kentri_logic (
   logic [BUNDLE_WIDTH-1:0] bundle;
   logic                    strobe, update, fresh;
 
-  logic [28:0] fb_word, fb_top, fb_centre;
+  logic [28:0] fb_word, fb_centre;
   logic [15:0] fb_step;
   logic        fb_spread_on, fb_hold, fb_fallback, fb_locked, fb_word_version;
 
-  assign {fb_word, fb_top, fb_centre, fb_step, fb_spread_on, fb_hold, fb_fallback, fb_locked,
+  assign {fb_word, fb_centre, fb_step, fb_spread_on, fb_hold, fb_fallback, fb_locked,
           fb_word_version} = bundle;
 
   assign strobe = request_sync != acknowledge;
@@ -204,7 +202,7 @@ module kentri_logic (
       request_meta <= 1'b0;
       request_sync <= 1'b0;
       acknowledge  <= 1'b0;
-      bundle       <= {WORD_RESET, TOP_RESET, CENTRE_RESET, STEP_RESET, 5'b00000};
+      bundle       <= {WORD_RESET, CENTRE_RESET, STEP_RESET, 5'b00000};
       update       <= 1'b0;
       fresh        <= 1'b0;
     end else begin
@@ -232,7 +230,6 @@ module kentri_logic (
     .spread_on    (fb_spread_on),
     .hold         (fb_hold),
     .word         (fb_word),
-    .top          (fb_top),
     .centre       (fb_centre),
     .step         (fb_step),
     .integer_part (integer_part),

@@ -31,7 +31,6 @@ module registers (
   output logic        word_loaded,
   output logic        spread_changed,
   output logic [28:0] word,
-  output logic [28:0] word_top,
   output logic [28:0] word_centre,
   output logic [15:0] step
 );
@@ -86,7 +85,7 @@ module registers (
   logic [23:0] shadow_fraction;
   logic [15:0] shadow_step;
   logic [28:0] shadow_word;
-  logic [28:0] shadow_top, shadow_centre;
+  logic [28:0] shadow_centre;
   logic        shadow_fits_plain, shadow_fits_spread;
   logic        word_fits_plain, word_fits_spread;
   logic        load_pending, spread_pending, spread_request;
@@ -96,12 +95,10 @@ module registers (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      shadow_top         <= WORD_RESET - 29'd1;
       shadow_centre      <= centre_of(WORD_RESET, STEP_RESET);
       shadow_fits_plain  <= 1'b1;
       shadow_fits_spread <= 1'b1;
     end else begin
-      shadow_top         <= shadow_word - 29'd1;
       shadow_centre      <= centre_of(shadow_word, shadow_step);
       shadow_fits_plain  <= fits_plain(shadow_word);
       shadow_fits_spread <= fits_spread(shadow_word, shadow_step);
@@ -123,7 +120,6 @@ module registers (
       shadow_fraction  <= FRACTION_RESET;
       shadow_step      <= STEP_RESET;
       word             <= WORD_RESET;
-      word_top         <= WORD_RESET - 29'd1;
       word_centre      <= centre_of(WORD_RESET, STEP_RESET);
       step             <= STEP_RESET;
       word_fits_plain  <= 1'b1;
@@ -143,7 +139,6 @@ module registers (
       if (load_pending) begin
         if (spread_on ? shadow_fits_spread : shadow_fits_plain) begin
           word             <= shadow_word;
-          word_top         <= shadow_top;
           word_centre      <= shadow_centre;
           step             <= shadow_step;
           word_fits_plain  <= shadow_fits_plain;

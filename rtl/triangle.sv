@@ -14,7 +14,6 @@ module triangle (
   input  logic        spread_on,
   input  logic        hold,
   input  logic [28:0] word,
-  input  logic [28:0] top,
   input  logic [28:0] centre,
   input  logic [15:0] step,
   output logic [4:0]  integer_part,
@@ -50,7 +49,7 @@ module triangle (
         count    <= 11'(HALF_PERIOD / 2);
         falling  <= 1'b1;
       end else if (update && fresh) begin
-        position <= top;
+        position <= word - 29'd1;
         count    <= '0;
         falling  <= 1'b1;
       end else if (ramp) begin

@@ -117,7 +117,7 @@ The watchdog runs on fb. The reference side steps a 2-bit Gray count on every re
 
 fb is counted in its own domain by a 12-bit Gray counter. The reference side samples it on the falling edge of refclk through two flops and converts it to binary. In lock every fb edge lies near a rising refclk edge, moved by at most 571 ps by the MASH, so the falling edge, 4 ns away, always reads a settled count and every window reads the same. Before lock the first flop can go metastable, and the Gray code keeps the sample within one edge whichever way it settles.
 
-Settings reach the fb domain as one bundle: the word, the triangle's top and centre, the step, spread_on, the centre hold, the fallback bit, locked and a flag that marks a new load. The reference side copies the bundle into a holding register and toggles a request, and it changes neither until the fb side has acknowledged. The fb side synchronises the request through two flops, captures the whole bundle on one fb edge and returns the toggle as its acknowledgement. That capture is the strobe at which a mode change takes effect, three to five fb cycles after the write. Writing fallback, spread_on or a new word while locked therefore changes the pin or the divider word at one fb edge and does not by itself lose lock.
+Settings reach the fb domain as one bundle: the word, the triangle's centre, the step, spread_on, the centre hold, the fallback bit, locked and a flag that marks a new load. The reference side copies the bundle into a holding register and toggles a request, and it changes neither until the fb side has acknowledged. The fb side synchronises the request through two flops, captures the whole bundle on one fb edge and returns the toggle as its acknowledgement. That capture is the strobe at which a mode change takes effect, three to five fb cycles after the write. Writing fallback, spread_on or a new word while locked therefore changes the pin or the divider word at one fb edge and does not by itself lose lock.
 
 ### Triangle
 
