@@ -26,7 +26,7 @@ XPD3 ed3 ed2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
 XND3 ed3 ed2 vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
 XPD4 errord ed3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; slow inverter
 XND4 errord ed3 vss vss sg13_lv_nmos w=0.25u l=0.13u ; slow inverter
-XCD2 ed2 vss cparasitic c=4f ; trims blanking to about 150 ps
+XCD2 ed2 vss cparasitic c=1f ; trims blanking, 1 fF since the inverter that drives XNCS adds its own delay
 
 * delta-theta, nand of error, delayed error, below the clamp and not in fallback
 * The comparator's output drives the nand directly, at the input nearest its output, because each
@@ -40,21 +40,31 @@ XNT1 nt1 error nt2 vss sg13_lv_nmos w=2u l=0.13u ; series stack
 XNT2 nt2 errord nt3 vss sg13_lv_nmos w=2u l=0.13u ; series stack
 XNT4 nt3 fallbackb vss vss sg13_lv_nmos w=2u l=0.13u ; series stack
 
-* charge path into C_BW
+* charge path into C_BW, a T-switch
+* XPCH times every pulse, and when off it still leaks about 60 nA from vdd at ff and 125 C, which
+* held V_B 11 mV above vfloor through R_BW. XNCS next to V_B is off with tee held at vfloor, so it sees
+* no voltage and the leak goes to vfloor instead.
 * The series resistor sets the charge current, so it spreads less over corners than a bare switch.
 * Its value trades the slow corner's rise from the floor against the step past the clamp at fast.
-XPCH charge dthetab vdd vdd sg13_lv_pmos w=6u l=0.13u ; low-ohmic switch
-XRCH charge vb vss rppd w=1u l=11u ; 2.9 kOhm, about 235 to 350 uA at the floor
+XPCH charge dthetab vdd vdd sg13_lv_pmos w=6u l=0.13u ; low-ohmic switch, its edges time the pulse and the cut
+XRCH charge tee vss rppd w=1u l=10.2u ; 2.7 kOhm, with XNCS about 240 to 380 uA at the floor
+XPDT dtheta dthetab vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives XNCS, small load on dthetab
+XNDT dtheta dthetab vss vss sg13_lv_nmos w=1u l=0.13u ; drives XNCS, small load on dthetab
+XNCS tee dtheta vb vss sg13_lv_nmos w=10u l=0.13u ; NMOS, a PMOS at V_B has too little gate drive
+XNCT tee dthetab vfloor vss sg13_lv_nmos w=0.3u l=1u ; weak holder, sinks the leak but little of a pulse
+
+* XNCS is wide because near the clamp at slow it has only about 0.7 V of gate drive. Its channel
+* charge leaves V_B about 6 fC short at every turn-off, some 20 ps of blanking at typical.
 
 * C_BW and R_BW to the floor
 XCBW vb vss cap_cmim w=90u l=90u ; 12 pF
 XRBW vb vfloor vss rppd w=0.5u l=404u ; 208 kOhm, 2.8 us with C_BW
 
 * fallback pins vb to the floor
-* The pin's gate rises through about 6 ns of RC, so C_BW's charge ramps into the floor buffer
+* The pin's gate rises through about 7 ns of RC, so C_BW's charge ramps into the floor buffer
 * instead of lifting vfloor before the buffer's follower takes it.
 XRGS fallback fallback_slow vss rppd w=0.5u l=110u ; 57 kOhm
-XCGS fallback_slow vss cap_cmim w=8u l=8u ; 0.1 pF
+XCGS fallback_slow vss cap_cmim w=9u l=9u ; 0.12 pF, 0.1 pF let vfloor jump 11 mV at ff, 125 C and 1.26 V
 XNFB vb fallback_slow vfloor vss sg13_lv_nmos w=2u l=0.13u ; low-ohmic to the floor
 XPFB vb fallbackb vfloor vdd sg13_lv_pmos w=4u l=0.13u ; low-ohmic to the floor
 

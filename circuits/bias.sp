@@ -40,10 +40,12 @@ XCMD vmid vss cap_cmim w=30u l=30u ; 1.35 pF, quiet vmid
 * floor of V_B, replica of the pump's vb device at a quarter scale
 * The replica loop sets the level and a flipped follower holds it. When fallback dumps C_BW onto
 * vfloor, the follower's drain fsink rises and XNFS sinks the charge, so the comparators keep their reference.
-XPOF fdrain pgate vdd vdd sg13_lv_pmos w=2.9u l=1u ; sets the floor, 27.4 uA in the pump at typical, trimmed for the raised fdrain
+* The follower's current sets how fast fsink answers. At about 55 uA a pin from the clamp lifted vfloor
+* 11 mV at ff, 125 C and 1.26 V, where weak inversion gives the least gain for its current.
+XPOF fdrain pgate vdd vdd sg13_lv_pmos w=2.95u l=1u ; sets the floor, 27.3 uA in the pump at typical, trimmed for the raised fdrain
 XNFR fdrain vfloor vss vss sg13_lv_nmos w=12u l=2u ng=3 ; a quarter of the pump device
 XCFD fdrain vss cap_cmim w=14u l=14u ; 0.3 pF, keeps the replica loop slower than the follower, which rings without it
-XPFS fsink pgate vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 ; about 55 uA, sets the follower's speed
+XPFS fsink pgate vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 ; about 100 uA, sets the follower's speed
 XNFF fsink fdrain vfloor vss sg13_lv_nmos w=16u l=0.3u ng=4 ; level shift about 0.42 V, near weak inversion for gain
 XNFS vfloor fsink vss vss sg13_lv_nmos w=12u l=0.2u ng=3 ; wide and short, little gate swing for the dump current
 XRFL vfloor vss vss rppd w=0.5u l=110u ; 57 kOhm, takes vfloor to vss when disabled

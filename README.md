@@ -76,20 +76,23 @@ In the `pfdcp` samples (ten a corner) fb settles further ahead than the block be
 
 ### Bandwidth controller and floor
 
-Δθ charges C_BW through a PMOS switch from vdd and 2.9 kΩ of rppd, 237 to 348 µA at the floor over the corners, so each pulse carries the current that the model bench's DC sweep reads. The clamp comparator compares four fingers of the pump's vb device against 5.35 floor units and is read by two self-biased inverter stages. Its output gates Δθ directly as the input nearest the output of a four-input NAND, so the charge is cut within a pulse. Under a sustained 1 ns error V_B stops within a few millivolts of the clamp's DC level, and it reaches 10 mV below the clamp in 57, 137 and 33 ns at typical, slow and fast (`model` bench at commit f8aae84). The comparator's stages draw about 75 µA.
+Δθ charges C_BW through a T-switch: a PMOS from vdd, 2.7 kΩ of rppd and an NMOS next to V_B, 243 to 361 µA at the floor over the corners, so each pulse carries the current that the model bench's DC sweep reads. The PMOS times each pulse and the cut. While Δθ is idle the node between the resistor and the NMOS is held at vfloor by a weak device, so the PMOS's leak (about 60 nA at ff and 125 °C) goes to vfloor and not into C_BW. With the single PMOS that leak held V_B 10.7 mV above vfloor at ff, 125 °C and 1.14 V (11.7 mV at 1.26 V), and with the T-switch it rests 0.06 and 0.07 mV above it (operating points of the controller with the bias block and the pump's vb gate, schematic). The clamp comparator compares four fingers of the pump's vb device against 5.35 floor units and is read by two self-biased inverter stages. Its output gates Δθ directly as the input nearest the output of a four-input NAND, so the charge is cut within a pulse. Under a sustained 1 ns error V_B stops within a few millivolts of the clamp's DC level at typical and fast and 8 mV below it at slow, and it reaches 10 mV below the clamp in 65, 145 and 33 ns at typical, slow and fast (`model` bench, `signoff sim` on the T-switch). The comparator's stages draw about 75 µA.
 
-fallback pins V_B by switching C_BW onto vfloor. vfloor is held on 9.6 pF by a flipped voltage follower in the bias block, whose sink device takes C_BW's charge while the replica loop keeps the floor's level, and the pin switch's gate rises through about 6 ns of RC so that the charge ramps into the follower.
+fallback pins V_B by switching C_BW onto vfloor. vfloor is held on 9.6 pF by a flipped voltage follower in the bias block, whose sink device takes C_BW's charge while the replica loop keeps the floor's level, and the pin switch's gate rises through about 7 ns of RC so that the charge ramps into the follower. The follower runs about 100 µA, because at ff and 125 °C its devices sit in weak inversion and at 55 µA a pin lifted vfloor 11.2 mV at 1.26 V.
 
-| Figure (`model` bench at commit f8aae84, schematic) | typical | slow | fast | Limit |
-|---|---|---|---|---|
-| Clamp's DC level and V_B's peak under 50 pulses (V) | 0.4043, 0.4075 | 0.4246, 0.4223 | 0.3802, 0.3837 | |
-| `clamp_overshoot` (mV) | 3.2 | −2.4 | 3.5 | at most 10 |
-| Pump current at the floor and at the clamp (µA) | 27.4, 148.2 | 26.3, 134.8 | 28.4, 163.2 | |
-| Δθ charge current at the floor (µA) | 284 | 237 | 348 | |
-| Blanking (ps) | 85 | 184 | 45 | |
-| `pin_settle`, fallback edge to V_B within 10 mV of the floor (ns) | 36.9 | 57.0 | 24.5 | at most 100 |
-| `floor_hold`, vfloor's largest excursion after the pin (mV) | 3.4 | 4.4 | 3.3 | at most 10 |
-| Pin time constant that the model takes (ns) | 27.7 | 37.3 | 19.6 | |
+| Figure (`model` bench, `signoff sim` on the T-switch, schematic) | typical | slow | fast | ff, 125 °C, 1.14 V | ff, 125 °C, 1.26 V | Limit |
+|---|---|---|---|---|---|---|
+| vfloor and V_B's rest level (V) | 0.2730, 0.2730 | 0.2524, 0.2526 | 0.2712, 0.2712 | 0.1807, 0.1810 | 0.1815, 0.1818 | |
+| Clamp's DC level and V_B's peak under 50 pulses (V) | 0.4039, 0.4026 | 0.4239, 0.4158 | 0.3799, 0.3846 | 0.3601, 0.3633 | 0.3656, 0.3670 | |
+| `clamp_overshoot` (mV) | −1.3 | −8.1 | 4.8 | 3.2 | 1.4 | at most 10 |
+| Pump current at the floor and at the clamp (µA) | 27.3, 143.4 | 26.1, 134.1 | 28.4, 164.8 | | | |
+| Δθ charge current at the floor (µA) | 294 | 243 | 361 | 330 | 378 | |
+| V_B within 10 mV of the clamp after a sustained error starts (ns) | 65 | 145 | 33 | 65 | 57 | at most 200 |
+| Blanking (ps) | 126 | 208 | 77 | 57 | 31 | |
+| `pin_settle`, fallback edge to V_B within 10 mV of the floor (ns) | 39.9 | 60.6 | 26.9 | 32.6 | 28.1 | at most 100 |
+| `floor_hold`, vfloor's largest excursion after the pin (mV) | 1.8 | 2.4 | 1.8 | 5.2 | 6.6 | at most 10 |
+
+The single charge PMOS and the 55 µA follower read, in the same order, `clamp_overshoot` 3.2, −2.4, 3.5, 5.2 and 7.5 mV, charge currents of 284, 237, 348, 320 and 365 µA, V_B near the clamp after 57, 137, 33, 65 and 57 ns, blanking of 85, 186, 45, 37 and 19 ps, `pin_settle` 36.9, 57.0, 24.5, 30.6 and 26.3 ns, and `floor_hold` 3.4, 4.4, 3.3, 9.3 and 11.2 mV, the last over its limit. The NMOS's channel charge leaves V_B about 6 fC short at each turn-off, which shows as the longer blanking.
 
 The pulses in that run are exactly 1 ns wide. The comparator still needs about 0.6 ns to cut at fast, so pulses of 0.9 to 1.1 ns let V_B step up to 12.9 mV past the clamp there (block runs of the same circuit), which is listed in `signoff/pending`.
 
@@ -136,7 +139,7 @@ The figures come from the schematic (transistor netlists with estimated wire loa
 | `pin_settle` | `model` | at most 100 ns | 71.5 | 30.6 | 48.4 | 30.6 |
 | `floor_hold` | `model` | at most 10 mV | 0.7 | 9.3 | 4.6 | 3.2 |
 
-Figures in bold miss their row, and every other figure meets it, and the two misses stand in `signoff/pending`. The `model` bench first stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads (`doc/crossing.md`). Its figures there come from the mended bench of commit 1424b01, which reads the same figures as before at typical, slow and fast to four decimals. `floor_hold` at `fast_hot_low` is 9.3 mV, within 0.7 mV of its limit.
+Figures in bold miss their row, and every other figure meets it, and the two misses stand in `signoff/pending`. The `model` bench first stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads (`doc/crossing.md`). Its figures there come from the mended bench of commit 1424b01, which reads the same figures as before at typical, slow and fast to four decimals. `floor_hold` at `fast_hot_low` is 9.3 mV, within 0.7 mV of its limit. With the T-switch and the faster floor follower the `model` bench at `fast_hot_low` reads `floor_hold` 5.2 mV and meets every row (section above), and `settle` there reaches the floor at 7.27 µs. The other crossings were not rerun on those circuits.
 
 ### CI time
 
@@ -219,7 +222,8 @@ Three deliberate test bugs are planted by signoff in copies of the project. `tes
 - The model carries the push current's lag behind V_B, measured by a block run at the corner. The replica amplifier's first 3.3 µA tail let it lag by about 62 ns, which pushed the adaptive relock at slow past 2 µs, so the amplifier now runs 50 µA with a series R-C at its replica node and the lag is 6 to 13 ns.
 - CI runs seven benches at a time (`SIGNOFF_CORES` in the Makefile, five before the settle and inlock benches came in), the agreement runs take 20 steps a cycle, the lock and divider decks keep `trtol` at 7 under their XSPICE devices and the model bench's tuning copies run for 36 ns with a fitted read, to bring CI toward its 240 core-minutes.
 - The clamp comparator is four pump fingers read by self-biased gain stages and cuts Δθ within a pulse, because one finger at a few µA acted cycles late and let V_B run 24 to 39 mV past the clamp. The charge resistor is 2.9 kΩ instead of 2.1 kΩ, so the step past the clamp at fast stays small. `doc/failures.md` lists the attempts on the way.
-- vfloor is held by a flipped voltage follower that sinks, and the pin switch turns on through 6 ns of RC, because the plain follower let a pin from the clamp lift vfloor by 107 to 157 mV.
+- Δθ charges C_BW through a T-switch with an NMOS next to V_B, because the single charge PMOS leaked 57 nA into C_BW at ff and 125 °C and held V_B 11 mV above its floor.
+- vfloor is held by a flipped voltage follower that sinks, and the pin switch turns on through 7 ns of RC, because the plain follower let a pin from the clamp lift vfloor by 107 to 157 mV. The follower runs about 100 µA, because at 55 µA it let vfloor move 11.2 mV at ff, 125 °C and 1.26 V.
 - The bias block's start-up device is a follower into the core's gate instead of a pull-down on the mirror gate, because the pull-down overshot the tail current to twice its value and the pair's voltage past the kit's rating at power-up.
 - The loop benches start the bias block at its operating point, because its mirrors now take 140 to 230 ns to rise.
 - The agreement runs start in lock from the loop's operating point and correct ctrl from the loop's own frequency before the step. The open-loop copies miss the in-loop tuning by 600 to 1100 ppm from that start.

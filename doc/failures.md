@@ -297,3 +297,32 @@ The bench fitted V_B's decay towards vfloor, but at ff and 125 °C the controlle
 ## The tuning read refused rail settlings at ff with wcs passives
 
 At code 0 at 0 V and at 1.26 V, and at code 7 at 0 V, the varactors sit at the end of their range and the copies settle with a τ of 29.8 to 35.1 ns, longer than the 28 ns fit window. The fit refused them although their residuals were only 0.09 to 0.16 MHz. The fitted final is now kept for a τ of up to two windows, under the existing bound on the change left. A slower settling is read as the mean of its last 12 ns only when the fitted final lies within 2e-4 of that mean, and is refused otherwise. The late mean alone was tried on the same runs and put the rail points 1.4 to 2.4 MHz off the rest of the curve.
+
+## The charge switch leaked into C_BW at hot
+
+With Δθ idle, the charge PMOS (6 µm by 0.13 µm from vdd) still leaks into V_B through the 2.9 kΩ charge resistor. An operating point of the controller with the bias block and the pump's vb gate, at ff and 125 °C, reads 56.6 nA through it and V_B 10.7 mV above vfloor at 1.14 V (11.7 mV at 1.26 V), against 0.03 mV at typical. In adaptive mode the pump then rests above its floor current, and `settle` at ff, 125 °C and 1.14 V ran out of its 2500 cycles before V_B came within 10 mV of vfloor. The cut is a T-switch: the switch next to V_B is off while the node behind it is held at vfloor, so it sees no voltage and the leak goes to vfloor. Three arrangements were tried, each with the `model` bench (and hand runs of its detector and controller decks).
+
+A PMOS T with both devices on dthetab (8 µm each, the holder a 0.5 µm NMOS on dthetab, the resistor shortened to 2.6 kΩ for the same charge current) left V_B 0.23 and 0.26 mV above vfloor at ff and 125 °C, but dthetab then carries 2.7 times the gate, and its four-high NMOS stack pulls it down more slowly. The blanking at fast read 106 ps instead of 45. With that stack doubled in width to win the speed back, the larger gates slowed error and errord instead, and at slow the bench stopped ("the blanking reads 119 to 520 ps over the leads"), because in the 600 ps pulses two PMOS in series at partial gate drive hardly charge.
+
+The second try turned the vdd-side PMOS (12 µm) and the holder on from an inverter of error, which comes before Δθ, and left a 6 µm PMOS on dthetab to time the pulse. Every `model` row was met at slow and fast, but the blanking at slow grew from 186 to 254 ps, the adaptive relock at slow from 1.736 to 1.776 µs and the step past the clamp at fast from 3.5 to 5.5 mV, since the inverter loads error and the timing PMOS still works through a second one. The mirrored order (timing PMOS at vdd, the second PMOS on the error inverter) cut the step of a 600 ps lead at slow from 5.7 to 1.1 mV, since error glitches at the detector's reset and the inverter follows it.
+
+The circuit kept has the timing PMOS from vdd as before, the charge resistor (2.7 kΩ), and a 10 µm NMOS next to V_B, driven by an inverter from dthetab. An NMOS has about 0.7 V of gate drive at V_B near the clamp where a PMOS has almost none. A tee holder of 0.5 µm by 0.13 µm on dthetab turned on while the NMOS was still on after each cut, so at slow V_B wobbled by 1.6 mV on the clamp and the bench stopped ("V_B peaks at 261 ns, after fallback pins it at 200 ns"). The holder is now 0.3 µm by 1 µm, which sinks the leak but takes little of a pulse. The blanking chain's trim capacitor went from 4 to 1 fF to win back the inverter's delay.
+
+With the T-switch the operating point reads V_B 0.06 and 0.07 mV above vfloor at ff and 125 °C with 1.14 and 1.26 V, and −0.007 mV at typical. The charge current at the floor is 294, 243 and 361 µA at typical, slow and fast (284, 237 and 348 µA before), and V_B reaches 10 mV below the clamp in 65, 145 and 33 ns under a sustained 1 ns error (57, 137 and 33 ns before). The NMOS's channel charge leaves V_B about 6 fC short at every turn-off, so the `model` bench's blanking reads 126, 208 and 77 ps against 85, 186 and 45 ps before, and V_B stops on the clamp 8.1 mV below its DC level at slow (2.4 mV below before). No row moved past its limit. `settle` at ff, 125 °C and 1.14 V now reaches the floor at 7.27 µs, in 942 cycles.
+
+## vfloor moved 11 mV under a pin at fast, hot and high supply
+
+At ff, 125 °C and 1.26 V a pin from the clamp lifted vfloor 11.2 mV (9.3 mV at 1.14 V), against the 10 mV of `floor_hold`. The pin's current ramps up to about 170 µA within 4 ns, and the flipped follower answers it through fsink. At hot its devices run in weak inversion, where 55 µA give the least gain, so vfloor rises until fsink has lifted the sink device. Hand runs of the bench's pin deck at that crossing, with the old charge switch:
+
+| Change | vfloor's excursion (mV) |
+|---|---|
+| none | 11.2 |
+| sink device XNFS 1.5 times wider | 14.3 |
+| XNFS 0.3 µm long | 14.9 |
+| follower XNFF 0.5 µm long | 12.8 |
+| pin gate capacitor 0.15 pF | 8.7 |
+| follower current 1.5 times | 8.8 |
+| follower current twice | 7.6 |
+| follower current twice, pin gate capacitor 0.12 pF | 6.7 |
+
+A larger sink gate only loads fsink. The follower now runs about 100 µA (XPFS 24 µm), which adds about 50 µA to the bias block, and the pin's gate capacitor is 0.12 pF. The larger follower current raises fdrain, which lowered the floor current by about 2%, so XPOF went from 2.9 to 2.95 µm and the pump's floor is within 0.8% of its earlier value at the three corners. The `model` bench reads `floor_hold` 6.6 mV at ff, 125 °C and 1.26 V (5.2 mV at 1.14 V) and `pin_settle` 28.1 ns there, and 60.6 ns at slow against 57.0 ns before.
