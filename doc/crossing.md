@@ -46,7 +46,7 @@ The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs
 
 At `fast_hot_low` the `model` bench stops in its detector read ("blanking −21 ps, reset overlap 152 ps") and prints no loop figure. The cause is the bench's C_BW, not the detector. With Δθ off the controller's leakage at ff and 125 °C pushes 57.5 nA into V_B at vfloor (0.181 V), which holds V_B 10.7 mV above vfloor when it rests, and R_BW's DC sweep crosses zero at 0.192 V. The bench fits V_B's decay to vfloor, so it reads τ as 2.66 µs and C_BW as 14.2 pF, while an AC run at V_B gives 12.7 to 13.3 pF between 0.19 and 0.34 V. Each Δθ pulse then seems to charge about 9% more than the DC current can, and the blanking comes out negative. Fitted to its own rest level of 0.192 V, the same decay gives τ = 2.48 µs and C_BW = 13.2 pF, and the blanking reads 37 ps (30 to 42 ps over the leads, 45 ps at the fast corner).
 
-The same block runs, read with that fit, give phase margins of 56.4° (fallback) and 58.1° (adaptive), bandwidths of 0.580 and 1.552 MHz, relock in 1.464 and 3.336 µs, spread depths of 0.4966 and 0.4965%, `clamp_overshoot` 5.2 mV, `pin_settle` 30.6 ns and `floor_hold` 9.3 mV. The bench now fits the decay towards that rest level (commit 1424b01), and its run at this crossing gives the same figures to the first decimal, with a blanking of 37.5 ps and `floor_hold` at 9.3 mV, within 0.7 mV of its limit.
+The same block runs, read with that fit, give phase margins of 56.4° (fallback) and 58.1° (adaptive), bandwidths of 0.580 and 1.552 MHz, relock in 1.464 and 3.336 µs, spread depths of 0.4966 and 0.4965%, `clamp_overshoot` 5.2 mV, `pin_settle` 30.6 ns and `floor_hold` 9.3 mV. The bench now fits the decay towards that rest level (commit 1424b01), and its run at this crossing gives the same figures to the first decimal, with a blanking of 37.5 ps and `floor_hold` at 9.3 mV, within 0.7 mV of its limit. The charge path has since become a T-switch that takes the leak to vfloor (failure notes, "The charge switch leaked into C_BW at hot"), and the follower that holds vfloor runs twice the current. The bench at this crossing then reads a rest level 0.3 mV above vfloor, a blanking of 57 ps and `floor_hold` at 5.2 mV, and `settle` reaches the floor at 7.27 µs where it ran out of its 2500 cycles 10.8 mV above it before.
 
 ### Model bench with ff transistors and wcs passives
 
