@@ -94,7 +94,7 @@ fallback pins V_B by switching C_BW onto vfloor. vfloor is held on 9.6 pF by a f
 
 The single charge PMOS and the 55 µA follower read, in the same order, `clamp_overshoot` 3.2, −2.4, 3.5, 5.2 and 7.5 mV, charge currents of 284, 237, 348, 320 and 365 µA, V_B near the clamp after 57, 137, 33, 65 and 57 ns, blanking of 85, 186, 45, 37 and 19 ps, `pin_settle` 36.9, 57.0, 24.5, 30.6 and 26.3 ns, and `floor_hold` 3.4, 4.4, 3.3, 9.3 and 11.2 mV, the last over its limit. The NMOS's channel charge leaves V_B about 6 fC short at each turn-off, which shows as the longer blanking.
 
-The pulses in that run are exactly 1 ns wide. The comparator still needs about 0.6 ns to cut at fast, so pulses of 0.9 to 1.1 ns let V_B step up to 12.9 mV past the clamp there (block runs of the same circuit), which is listed in `signoff/pending`.
+The pulses in that run are exactly 1 ns wide. The comparator still needs about 0.6 ns to cut at fast, so pulses of 0.9 to 1.1 ns let V_B step up to 12.1 mV past the clamp there (the bench's controller deck with those widths, 12.8 mV on the single charge PMOS), which is listed in `signoff/pending`.
 
 ### Oscillator stress
 
