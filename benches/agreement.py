@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blockruns as runs  # noqa: E402
 from benches import loopstart as loop  # noqa: E402
+from benches.plan import PERIOD, WINDOW  # noqa: E402
 from kentri import blocks, compare  # noqa: E402
 from model.parameters import LoopParameters  # noqa: E402
 from model.runs import phase_step_response  # noqa: E402
@@ -29,7 +30,12 @@ BenchError = loop.BenchError
 # block runs for the model
 
 def model_parameters(settings, folder, bias, code, curve, ctrl):
-    start = round(min(max(ctrl - runs.STEP_SIZE / 2, loop.WINDOW[0]), loop.WINDOW[1] - runs.STEP_SIZE), 3)
+    # The start takes a drifting read as a seed, but the model's tuning may not.
+    for level, frequency, drift in zip(curve["ctrl"], curve["frequency"], curve["drift"]):
+        if abs(drift) > runs.MEAN_DRIFT * frequency:
+            raise BenchError(f"the model's tuning of code {code} at {level:.2f} V drifts by {abs(drift) / 1e6:.2f} MHz "
+                             "in its read window")
+    start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
     decks = runs.loop_decks(settings, bias, code, start, loop.STEP)
     results = {name: runs.run_ngspice(deck, folder, name) for name, deck in decks.items()}
     values, _ = runs.loop_values(settings, bias, results, {code: curve})
@@ -61,7 +67,7 @@ def starting_state(vectors, ref_edges, errors, vdd, code, push_tau):
     frequency error, as the model takes them. The V_B that the push side has reached is estimated by
     passing the run's V_B through the push lag that the pump's block run gives."""
     time = vectors["time"]
-    moment = ref_edges[loop.STEP_EDGE] - PHASE_STEP - loop.PERIOD / 2
+    moment = ref_edges[loop.STEP_EDGE] - PHASE_STEP - PERIOD / 2
     return {
         "code": code,
         "ctrl": mean_between(time, vectors["v(xcore.ctrl)"], moment),

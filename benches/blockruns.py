@@ -2,24 +2,22 @@
 
 import os
 import resource
+import types
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from benches import lock
+from benches.plan import CODES, F_REF, F_TARGET, RATIO, STDCELLS, WINDOW
 from kentri import blocks, spice
+from model.tuning import SEARCH_CYCLES, bank_code, search_counts
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 125e6
-RATIO = 28.0
-WINDOW = (0.30, 0.84)
-CODES = range(8)
 # 30 steps a cycle; trap's frequency error is then 0.37% and falls out of the gains. At 20 steps the
 # copies at fast still drifted by up to 0.98 MHz across the read window (code 0 at 0.48 V), over the
 # drift check, and the DC gain of code 3 at typical read 427 against 412 MHz/V.
-STEP = 1 / (RATIO * F_REF * 30)
+STEP = 1 / (F_TARGET * 30)
 
 # Each fixed-ctrl copy runs in a deck of its own, because ngspice's time a copy and step nearly doubles
 # with 16 copies in one matrix. After start-up the varactor bias relaxes with a time constant of 9 to
@@ -49,6 +47,9 @@ MEAN_DRIFT = 2e-4
 # ctrl's feed in the oscillator copies, and how far ctrl may sit from its source in the read window
 FEED_OHMS = 100
 FEED_ERROR = 2e-3
+
+# the bank search's walk starts here
+SEARCH_FROM = 3
 
 # ctrl step for the fast gain, on code 3 at the window centre
 STEP_CODE = 3
@@ -107,7 +108,7 @@ def run_ngspice(deck, folder, name):
 def head(settings, title, cells=False):
     lines = [f"* model bench, {title}", f".include {settings['header']}", f".include {settings['netlist']}"]
     if cells:
-        lines.append(f".include {lock.STDCELLS}")
+        lines.append(f".include {STDCELLS}")
     return lines + ["vdd vdd 0 {vdd}", "vhi hi_set 0 {vdd}", "rhi hi_set hi 1k", "rlo lo 0 1k"]
 
 
@@ -402,33 +403,38 @@ def pfd_deck(settings):
 
 # measurements
 
-def read_frequency(time, signal, code, ctrl, fitted):
-    """The copy's settled frequency, and the window in which its divider and ctrl are checked."""
+def read_frequency(time, signal, code, ctrl, fitted, seed=False):
+    """The copy's settled frequency, its drift between the halves of a mean read, and the window in
+    which its divider and ctrl are checked. A seed read reports a drift instead of refusing it."""
     if fitted:
         frequency, _, left = blocks.settled_frequency(time, signal, TUNE_FIT_FROM, TUNE_STOP, TUNE_LONGEST,
                                                       TUNE_CHECK, TUNE_AHEAD)
         if abs(left) > TUNE_LEFT * frequency:
             raise BenchError(f"code {code} at {ctrl:.2f} V is still {left / 1e6:.2f} MHz from its settled "
                              "frequency at the end of the run")
-        return frequency, TUNE_STOP - TUNE_CHECK, TUNE_STOP
+        return frequency, 0.0, TUNE_STOP - TUNE_CHECK, TUNE_STOP
     stop = MEAN_SETTLE + MEAN_READ
     frequency = blocks.mean_frequency(time, signal, MEAN_SETTLE, stop)
     first = blocks.mean_frequency(time, signal, MEAN_SETTLE, MEAN_SETTLE + MEAN_READ / 2)
     second = blocks.mean_frequency(time, signal, MEAN_SETTLE + MEAN_READ / 2, stop)
+    drift = second - first
     if abs(second / first - 1) > MEAN_DRIFT:
-        raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(second - first) / 1e6:.2f} MHz "
-                         "in the read window")
-    return frequency, MEAN_SETTLE, stop
+        if not seed:
+            raise BenchError(f"code {code} at {ctrl:.2f} V still drifts by {abs(drift) / 1e6:.2f} MHz "
+                             "in the read window")
+        print(f"code {code} at {ctrl:.2f} V still drifts by {abs(drift) / 1e6:.2f} MHz in the read window, "
+              "so its read only seeds the start")
+    return frequency, drift, MEAN_SETTLE, stop
 
 
-def tuning_curves(vectors_list, copies, fitted=True):
+def tuning_curves(vectors_list, copies, fitted=True, seed=False):
     codes = sorted({code for group in copies for _, code, _ in group})
-    curves = {code: {"ctrl": [], "frequency": []} for code in codes}
+    curves = {code: {"ctrl": [], "frequency": [], "drift": []} for code in codes}
     for vectors, group in zip(vectors_list, copies):
         for index, code, ctrl in group:
             time = vectors["time"]
             signal = vectors[f"v(tankp{index})"] - vectors[f"v(tankn{index})"]
-            frequency, start, stop = read_frequency(time, signal, code, ctrl, fitted)
+            frequency, drift, start, stop = read_frequency(time, signal, code, ctrl, fitted, seed)
 
             # a divider that does not divide loads the tank otherwise, so its output is checked
             tank = blocks.mean_frequency(time, signal, start, stop)
@@ -443,10 +449,11 @@ def tuning_curves(vectors_list, copies, fitted=True):
                 raise BenchError(f"code {code}: ctrl sits at {level:.4f} V against its {ctrl:.2f} V source")
             curves[code]["ctrl"].append(ctrl)
             curves[code]["frequency"].append(frequency)
+            curves[code]["drift"].append(drift)
     for code, curve in curves.items():
         order = np.argsort(curve["ctrl"])
-        curve["ctrl"] = list(np.asarray(curve["ctrl"])[order])
-        curve["frequency"] = list(np.asarray(curve["frequency"])[order])
+        for key in ("ctrl", "frequency", "drift"):
+            curve[key] = list(np.asarray(curve[key])[order])
         frequency = np.asarray(curve["frequency"])
         if not np.all(np.diff(frequency) > 0):
             raise BenchError(f"code {code}: the frequency does not rise with ctrl ({frequency / 1e9})")
@@ -715,6 +722,59 @@ def bias_point(settings, folder):
     return bias
 
 
+def code_curve(settings, bias, folder, code, fitted=True, step=STEP, seed=False):
+    """One code's tuning at TUNE_LEVELS, one copy a deck, because ngspice slows every copy down when
+    many share a matrix."""
+    groups = [[(0, code, ctrl)] for ctrl in TUNE_LEVELS]
+    results = [run_ngspice(tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V",
+                                       fitted=fitted, step=step),
+                           folder, f"tune_{code}_{round(group[0][2] * 100):02d}")[0] for group in groups]
+    return tuning_curves(results, groups, fitted=fitted, seed=seed)[code]
+
+
+def search_plan(curves, vmid):
+    """What the bank search rule reads: each measured code's tuning and the ctrl that cal holds."""
+    tuning = {code: {"ctrl": curve["ctrl"], "frequency": curve["frequency"]} for code, curve in curves.items()}
+    return types.SimpleNamespace(tuning=tuning, centre=vmid, ratio=RATIO, f_ref=F_REF)
+
+
+def search_code(settings, bias, folder):
+    """The code that the logic's bank search ends on, from copies held at the corner's vmid.
+
+    A higher code runs slower, so the walk goes from SEARCH_FROM towards the target and stops once it
+    holds the bracketing pair or an end code, which is all the rule reads. Every copy is read as the
+    model bench reads its own, so the bench and the model rank the codes alike.
+    """
+    vmid = bias["vmid"]
+    curves = {}
+
+    def fast(code):
+        group = [(0, code, vmid)]
+        deck = tuning_deck(settings, bias, group, f"bank search, code {code} at vmid")
+        vectors, _ = run_ngspice(deck, folder, f"search_{code}")
+        curves.update(tuning_curves([vectors], [group]))
+        return search_counts(search_plan(curves, vmid))[code] >= SEARCH_CYCLES
+
+    code = SEARCH_FROM
+    first = fast(code)
+    direction = 1 if first else -1
+    while code + direction in CODES:
+        code += direction
+        if fast(code) != first:
+            break
+
+    measured = sorted(curves)
+    frequencies = np.array([curves[known]["frequency"][0] for known in measured])
+    if not np.all(np.diff(frequencies) < 0):
+        raise BenchError(f"at vmid the codes {measured} do not fall in frequency with the code ({frequencies / 1e9})")
+    plan = search_plan(curves, vmid)
+    counts = search_counts(plan)
+    chosen = bank_code(plan)
+    print(f"bank search at vmid {vmid:.4f} V: "
+          + ", ".join(f"code {known} counts {counts[known]:.1f}" for known in measured) + f", keeps code {chosen}")
+    return chosen
+
+
 def loop_decks(settings, bias, code=STEP_CODE, start=STEP_FROM, step=STEP):
     """Every block run but the tuning copies."""
     return {
@@ -751,7 +811,7 @@ def loop_values(settings, bias, results, curves):
     spread = np.ptp(detector_estimates(results["pfd"][0], vdd, swept["charge_vb"], swept["charge_current"],
                                        control["c_bw"])[1])
 
-    values = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=RATIO,
+    values = dict(corner=settings["corner"], vdd=vdd, f_ref=F_REF, ratio=float(RATIO),
                   tuning={code: {"ctrl": [float(v) for v in curve["ctrl"]],
                                  "frequency": [float(f) for f in curve["frequency"]]} for code, curve in curves.items()},
                   fast_gain_ratio=ratio, varactor_tau=tau, window=list(WINDOW),

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blockruns as runs  # noqa: E402
 from benches import loopstart as loop  # noqa: E402
+from benches.plan import RATIO  # noqa: E402
 from kentri import measure  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
@@ -64,9 +65,9 @@ def run(settings):
     miscount = 0
     for name in ("late", "early"):
         found = counts(records[name][0], fb_edges[name])
-        if np.any(found != loop.RATIO):
+        if np.any(found != RATIO):
             print(f"{name} run, output cycles in each fb cycle: {' '.join(str(count) for count in found)}")
-        miscount += int(np.count_nonzero(found != loop.RATIO))
+        miscount += int(np.count_nonzero(found != RATIO))
 
     print(f"start_frequency_error_ppm = {loop.frequency_error(fb_edges['late']) * 1e6:.2f}")
     print(f"zero_start_ps = {errors['zero'][first] * 1e12:.3f}")

@@ -15,11 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blockruns  # noqa: E402
+from benches.plan import F_REF, F_TARGET, RATIO, STDCELLS, WINDOW  # noqa: E402
 from kentri import measure, netlist, raw, spice  # noqa: E402
 
-F_REF = 125e6
-RATIO = 28
-F_TARGET = RATIO * F_REF
 # 20 steps a cycle, as in the agreement runs. The preset copies take the same step, so the trap
 # integrator's frequency offset (about 0.8% low at this step) is in the preset and the loop absorbs it.
 STEP = 1 / (F_TARGET * 20)
@@ -43,11 +41,6 @@ FIRST_FB = 30e-9
 KICK = 0.1
 # the divide-by-2 is symmetric, so its master latch starts this far apart
 LATCH_SPLIT = 0.6
-WINDOW = (0.30, 0.84)
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# bank code nearest 3.5 GHz at vmid at the typical corner, from the vco bench
-BANK_CODE = 3
 
 GROUPS = {
     "filter": ["loop_filter"],
@@ -84,7 +77,7 @@ def logic_driver(name, node, level):
     return [f"v{name}_set {name}_set 0 {{{level}}}", f"x{name}_drive {node} {name}_set vdd 0 sg13g2_buf_1"]
 
 
-def common(settings, includes):
+def common(settings, includes, code):
     lines = [f".include {settings['header']}"]
     lines += [f".include {path}" for path in includes]
     lines += [f".include {settings['netlist']}", f".include {ROOT / 'circuits/kentri_core.sp'}",
@@ -93,7 +86,7 @@ def common(settings, includes):
     # because the whole loop's operating point converged only now and then (gmin and source stepping
     # both failed). A ramped supply would forward-bias the PMOS drains on the preset ctrl and drain it.
     lines += ["vdd vdd 0 {vdd}"]
-    bits = [(BANK_CODE >> bit) & 1 for bit in range(3)]
+    bits = [(code >> bit) & 1 for bit in range(3)]
     for bit, value in enumerate(bits):
         lines += logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if value else 0)
     lines += logic_driver("en", "en", "vdd")
@@ -111,7 +104,7 @@ def run_ngspice(deck, folder, name):
     return spice.run(deck, folder, name)[0]
 
 
-def preset(settings, includes, folder, bias):
+def preset(settings, includes, folder, bias, code):
     """The ctrl that puts the oscillator at its target, interpolated between two open-loop copies.
 
     Both copies run in one deck at two fixed ctrl levels that bracket the target, each with its own
@@ -119,7 +112,7 @@ def preset(settings, includes, folder, bias):
     """
     levels = (0.58, 0.70)
     lines = ["* lock bench preset run"]
-    lines += common(settings, includes)
+    lines += common(settings, includes, code)
     kicks = []
     for copy, ctrl in enumerate(levels):
         fb = "fb" if copy == 0 else f"fb{copy}"
@@ -162,15 +155,15 @@ def preset(settings, includes, folder, bias):
         raise BenchError(f"the oscillator frequency does not rise with ctrl ({f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz)")
     ctrl = c0 + (F_TARGET - f0) * (c1 - c0) / (f1 - f0)
     if not WINDOW[0] <= ctrl <= WINDOW[1]:
-        raise BenchError(f"bank code {BANK_CODE} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
+        raise BenchError(f"bank code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
     return ctrl, frequencies
 
 
-def closed_run(settings, includes, folder, ctrl, nodes, bias, name, stop, ref_delay=None):
+def closed_run(settings, includes, folder, code, ctrl, nodes, bias, name, stop, ref_delay=None):
     """The whole loop from power-up, ctrl preset; with no ref_delay the reference stays low."""
     period = 1 / F_REF
     lines = [f"* lock bench closed loop, {name}"]
-    lines += common(settings, includes)
+    lines += common(settings, includes, code)
     lines += logic_driver("cal", "cal", 0)
     if ref_delay is None:
         lines += logic_driver("fallback", "fallback", "vdd")
@@ -207,13 +200,13 @@ def core_bias_start(bias):
     return " " + " ".join(terms)
 
 
-def first_feedback(settings, includes, folder, ctrl, nodes, bias):
+def first_feedback(settings, includes, folder, code, ctrl, nodes, bias):
     """The first fb edge after start-up, from the closed loop with the reference held low.
 
     The lock run is the same circuit from the same start, so it has this edge too, and its first
     reference edge can be placed a known time after it.
     """
-    vectors = closed_run(settings, includes, folder, ctrl, nodes, bias, "start", FIRST_FB + 3 / F_REF)
+    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, "start", FIRST_FB + 3 / F_REF)
     edges = measure.crossings(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2)
     late = edges[edges > FIRST_FB]
     if late.size == 0:
@@ -260,19 +253,21 @@ def main():
     includes = [path for path in [behavioural(groups, folder)] if path]
     # The bias block starts at its operating point, because its mirrors take 140 to 230 ns to rise
     # from power-up, which the startup block deck shows.
-    bias = None if "bias" in groups else blockruns.bias_point(settings, folder)
+    operating = blockruns.bias_point(settings, folder)
+    bias = None if "bias" in groups else operating
+    code = blockruns.search_code(settings, operating, folder)
+    print(f"code = {code}")
     if args.ctrl is None:
-        ctrl, frequencies = preset(settings, includes, folder, bias)
+        ctrl, frequencies = preset(settings, includes, folder, bias, code)
         print(f"preset_low_ghz = {frequencies[0] / 1e9:.6f}")
         print(f"preset_high_ghz = {frequencies[1] / 1e9:.6f}")
     else:
         ctrl = args.ctrl
-    print(f"bank_code = {BANK_CODE}")
     print(f"ctrl_preset_v = {ctrl:.5f}")
 
     nodes = ["xcore.ctrl", "xcore.xfilter.lower"] if "filter" in groups else filter_nodes()
-    first_fb = first_feedback(settings, includes, folder, ctrl, nodes, bias)
-    vectors = closed_run(settings, includes, folder, ctrl, nodes, bias, "lock", STOP, first_fb + START_OFFSET)
+    first_fb = first_feedback(settings, includes, folder, code, ctrl, nodes, bias)
+    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, "lock", STOP, first_fb + START_OFFSET)
     figures = measure.lock_figures(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vectors["v(ckout_p)"],
                                    vectors["v(ckout_n)"], float(settings["vdd"]), RATIO, stop=STOP)
     texts = [Path(settings["netlist"]).read_text(), (ROOT / "circuits/kentri_core.sp").read_text()]

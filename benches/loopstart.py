@@ -7,30 +7,22 @@ import numpy as np
 
 from benches import blockruns as runs
 from benches import lock
+from benches.plan import F_TARGET, PERIOD, STDCELLS, WINDOW
 from kentri import compare, measure, raw, spice
 from model.tuning import Tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 125e6
-RATIO = 28
-F_TARGET = RATIO * F_REF
-PERIOD = 1 / F_REF
 # The oscillator copies that give the preset take the same step, so their trap offset matches the loop's.
 # At typical 30 steps a cycle gave error_pct within 0.9 points of 50 steps. 20 steps moved
 # the adaptive run at typical from 28.8 to 24.1% for three quarters of the CPU, which CI's budget needs.
 STEPS_PER_CYCLE = 20
 STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
-WINDOW = (0.30, 0.84)
 
 # start from the operating point
 FIRST_FB = 16e-9
 # later start runs stop this long after the previous try's first fb edge
 FIRST_AFTER = 1e-9
-# a try pauses this long before the moved reference edge to judge its frequency
-PAUSE_LEAD = 0.1e-9
-KICK = 0.1
-LATCH_SPLIT = 0.6
 # The varactors' charge moves onto ctrl in the first nanoseconds of swing, about 6 mV at typical,
 # and the loop would take hundreds of ns to work off the phase it costs. ctrl is read over the last
 # DUMP_READ before the first fb edge, and C2 starts that far below C1 when it is more than DUMP_LIMIT.
@@ -49,11 +41,6 @@ JUDGE_MARGIN = 1e-6
 # adaptive mode: fallback falls this long before the first reference edge
 RELEASE = 0.5e-9
 
-# bank code search starts here and walks while a neighbour may hold 3.5 GHz nearer the window centre
-FIRST_CODE = 3
-# smallest bank step, as a share of the frequency, for that test
-BANK_STEP = 0.016
-
 FLOOR_NODES = ("xcore.vb", "xcore.xcontrol.xcbw.1", "xcore.vfloor", "xcore.xbias.xcfl.1")
 # nodes that settle over tens of nanoseconds, carried from one start run to the next
 WELLS = tuple(f"xcore.xvco.{side}{section}" for section in range(4) for side in ("vsp", "vsn", "vbv"))
@@ -69,39 +56,17 @@ BenchError = runs.BenchError
 
 # preset
 
-def tuning_curve(settings, bias, folder, code, fitted=False, step=STEP):
-    # one copy a deck, because ngspice slows down a copy with many copies in one matrix
-    groups = [[(0, code, ctrl)] for ctrl in runs.TUNE_LEVELS]
-    results = [runs.run_ngspice(runs.tuning_deck(settings, bias, group, f"tuning, code {code} at {group[0][2]:.2f} V",
-                                                 fitted=fitted, step=step),
-                                folder, f"tune_{code}_{round(group[0][2] * 100):02d}")[0] for group in groups]
-    return runs.tuning_curves(results, groups, fitted=fitted)[code]
-
-
-def choose_code(settings, bias, folder, fitted=False, step=STEP):
-    """The code whose ctrl for 3.5 GHz lies nearest the window centre, and the curves measured to find it."""
-    centre = float(np.mean(WINDOW))
-    curves, code = {}, FIRST_CODE
-    while True:
-        curves[code] = tuning_curve(settings, bias, folder, code, fitted, step)
-        distance = {}
-        for known, curve in curves.items():
-            distance[known] = abs(Tuning(curve["ctrl"], curve["frequency"]).ctrl_estimate(F_TARGET) - centre)
-        best = min(distance, key=distance.get)
-        tuning = Tuning(curves[best]["ctrl"], curves[best]["frequency"])
-        ctrl = tuning.ctrl_estimate(F_TARGET)
-        # a higher code tunes lower, so a code that needs less ctrl than the centre gives way upwards
-        neighbour = best + 1 if ctrl < centre else best - 1
-        reach = BANK_STEP * F_TARGET / float(tuning.slope(ctrl)) / 2
-        if best != code or neighbour in curves or not 0 <= neighbour <= 7 or abs(ctrl - centre) <= reach:
-            return best, ctrl, curves
-        code = neighbour
-
-
 def preset(settings, folder):
-    """The bias point, the bank code and ctrl for 3.5 GHz, and the tuning curves measured to find them."""
+    """The bias point, the code that the bank search keeps, and the ctrl for 3.5 GHz on that code's curve.
+
+    The curve is read as the loop runs (mean read, the loop's step), so the trap offset is in the
+    preset. It only seeds the start, whose tries correct ctrl from the loop's own frequency, so a copy
+    that still drifts in its read window is reported and kept.
+    """
     bias = runs.bias_point(settings, folder)
-    code, ctrl, curves = choose_code(settings, bias, folder)
+    code = runs.search_code(settings, bias, folder)
+    curves = {code: runs.code_curve(settings, bias, folder, code, fitted=False, step=STEP, seed=True)}
+    ctrl = Tuning(curves[code]["ctrl"], curves[code]["frequency"]).ctrl_estimate(F_TARGET)
     if not WINDOW[0] <= ctrl <= WINDOW[1]:
         raise BenchError(f"code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
     print(f"code = {code}")
@@ -136,7 +101,7 @@ def block_point_deck(settings, code, ctrl):
         "xpump lo hi lo hi vb ibias_pump lo vmid ctrl vdd 0 charge_pump",
         "xcontrol lo lo hi vfloor vb wide vdd 0 bandwidth_control",
         "xfilter ctrl wide vdd 0 loop_filter",
-        f".ic v(tankp)={vdd - KICK:.4f} v(xhalf.mp)={vdd:.4f} v(xhalf.mn)={vdd - LATCH_SPLIT:.4f}",
+        f".ic v(tankp)={vdd - lock.KICK:.4f} v(xhalf.mp)={vdd:.4f} v(xhalf.mn)={vdd - lock.LATCH_SPLIT:.4f}",
         ".op",
         ".end",
     ]
@@ -162,7 +127,7 @@ def block_point(settings, folder, code, ctrl):
 def buffer_delay(settings, folder):
     """Delay of the reference's kit buffer into the detector, from one edge with fb held low."""
     lines = ["* loop start, reference buffer delay", f".include {settings['header']}",
-             f".include {settings['netlist']}", f".include {lock.STDCELLS}", "vdd vdd 0 {vdd}",
+             f".include {settings['netlist']}", f".include {STDCELLS}", "vdd vdd 0 {vdd}",
              reference_source([1e-9]), "vfb fb 0 0",
              "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
              "xpfd refclk fb up upb dn dnb vdd 0 pfd",
@@ -189,9 +154,9 @@ def start_terms(settings, start, bias):
         terms[node] = ctrl - start.get("dump", 0.0)
 
     # ngspice has no noise, so the tank and the divider latch start unbalanced, and the detector reset
-    terms["xcore.tankp"] = start["point"]["xcore.tankp"] - KICK
+    terms["xcore.tankp"] = start["point"]["xcore.tankp"] - lock.KICK
     terms["xcore.xhalf.mp"] = vdd
-    terms["xcore.xhalf.mn"] = vdd - LATCH_SPLIT
+    terms["xcore.xhalf.mn"] = vdd - lock.LATCH_SPLIT
     terms["xcore.xpfd.yup"] = vdd
     terms["xcore.xpfd.ydn"] = vdd
     return " ".join(f"v({node})={level:.6f}" for node, level in terms.items())
@@ -200,7 +165,7 @@ def start_terms(settings, start, bias):
 def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None):
     """The whole loop from its operating point in lock; with no edges the reference stays low."""
     lines = [f"* whole loop in lock, {title}", f".include {settings['header']}", f".include {settings['netlist']}",
-             f".include {ROOT / 'circuits/kentri_core.sp'}", f".include {lock.STDCELLS}", "vdd vdd 0 {vdd}"]
+             f".include {ROOT / 'circuits/kentri_core.sp'}", f".include {STDCELLS}", "vdd vdd 0 {vdd}"]
     for bit in range(3):
         lines += lock.logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if (code >> bit) & 1 else 0)
     for bit, value in enumerate(SELECT):
@@ -231,20 +196,30 @@ def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None)
 
 def judge_control(settings, edges, name):
     """A control block that pauses the run once fb edge STEP_EDGE has passed and goes on to the end
-    only if fb's frequency over the FREQUENCY_CYCLES cycles before it is within START_LIMIT."""
+    only if fb's frequency over the FREQUENCY_CYCLES cycles before it is within START_LIMIT.
+
+    A pause at a fixed time misses fb edge STEP_EDGE when the try runs slow, and meas then fails. The
+    run therefore pauses half a period after reference edge STEP_EDGE - 1 and goes on to fb's next
+    rising edge, which is edge STEP_EDGE whichever way the try is off.
+    """
     level = float(settings["vdd"]) / 2
-    pause = edges[STEP_EDGE] - PAUSE_LEAD
     early = edges[STEP_EDGE - FREQUENCY_CYCLES] - PERIOD / 2
     late = edges[STEP_EDGE - 1] + PERIOD / 2
     return [
         ".control",
-        f"stop when time > {pause:.9e}",
+        f"stop when time > {late:.9e}",
         "run",
+        "delete all",
+        f"stop when v(fb) < {level:.4f}",
+        "resume",
+        "delete all",
+        f"stop when v(fb) > {level:.4f}",
+        "resume",
+        "delete all",
         f"meas tran early when v(fb)={level:.4f} rise=1 td={early:.9e}",
         f"meas tran late when v(fb)={level:.4f} rise=1 td={late:.9e}",
         f"let error = {FREQUENCY_CYCLES * PERIOD:.9e} / (late - early) - 1",
         f"if abs(error) le {START_LIMIT - JUDGE_MARGIN:.3e}",
-        "  delete all",
         "  resume",
         "end",
         f"write {name}.raw {SAVED}",

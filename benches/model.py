@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blockruns as runs  # noqa: E402
 from benches.blockruns import BenchError  # noqa: E402
+from benches.plan import CODES  # noqa: E402
 from kentri import raw, spice  # noqa: E402
 from kentri.measure import MeasureError  # noqa: E402
 
@@ -19,10 +20,10 @@ def measure(settings, folder):
     bias = runs.bias_point(settings, folder)
     vdd = float(settings["vdd"])
     groups = {f"tune_{code}_{round(ctrl * 100):02d}": [(0, code, ctrl)]
-              for code in runs.CODES for ctrl in runs.TUNE_LEVELS}
+              for code in CODES for ctrl in runs.TUNE_LEVELS}
 
     # the end codes are also measured with ctrl at the rails
-    for code in (min(runs.CODES), max(runs.CODES)):
+    for code in (min(CODES), max(CODES)):
         for ctrl in (0.0, vdd):
             groups[f"tune_{code}_{round(ctrl * 100):02d}"] = [(0, code, ctrl)]
     decks = {name: runs.tuning_deck(settings, bias, group, f"tuning, code {group[0][1]} at {group[0][2]:.2f} V")

@@ -12,15 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import phasedomain  # noqa: E402
+from benches.plan import F_REF, PERIOD, RATIO, STDCELLS, WINDOW  # noqa: E402
 from kentri import measure, raw, spice, spur  # noqa: E402
 
-F_REF = 125e6
-PERIOD = 1 / F_REF
-RATIO = 28
 KVCO_BOUND = 800e6
 CYCLES = 32
-WINDOW = (0.30, 0.84)
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # oscillator of code 3 at typical near vmid, from the model bench: DC gain from the fixed-ctrl runs,
 # fast gain and its relaxation from a small ctrl step

@@ -11,17 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blockruns as runs  # noqa: E402
-from benches import loopstart as loop  # noqa: E402
 from benches import pfdcp  # noqa: E402
 from benches import phasedomain  # noqa: E402
+from benches.plan import F_REF, F_TARGET, PERIOD, RATIO, STDCELLS, WINDOW  # noqa: E402
 from kentri import blocks, measure, raw, spice  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
-
-F_REF = 125e6
-PERIOD = 1 / F_REF
-RATIO = 28
-F_TARGET = RATIO * F_REF
-WINDOW = (0.30, 0.84)
 
 # As in the lock bench, the detector starts with fb well over 1 ns early (1.39 to 1.41 ns in the runs)
 # and fallback holds V_B at its floor until RELEASE before the first reference edge. START_OFFSET is
@@ -70,15 +64,17 @@ class BenchError(RuntimeError):
 # oscillator fit
 
 def fit(settings, bias, folder):
-    """The code in use and the preset ctrl for 3.5 GHz, its DC curve, and the varactor network's fast
-    gain and pole from a ctrl step at that ctrl."""
-    code, ctrl, curves = loop.choose_code(settings, bias, folder, fitted=True, step=runs.STEP)
+    """The code that the bank search keeps and the preset ctrl for 3.5 GHz, its DC curve, and the
+    varactor network's fast gain and pole from a ctrl step at that ctrl."""
+    code = runs.search_code(settings, bias, folder)
+    curve = runs.code_curve(settings, bias, folder, code)
+    tuning = Tuning(curve["ctrl"], curve["frequency"])
+    ctrl = tuning.ctrl_estimate(F_TARGET)
     if not WINDOW[0] <= ctrl <= WINDOW[1]:
         raise BenchError(f"code {code} needs ctrl {ctrl:.3f} V for {F_TARGET / 1e9:g} GHz, outside the window")
     start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
     vectors, _ = runs.run_ngspice(runs.step_deck(settings, bias, code, start, runs.STEP), folder, "step")
     ratio, tau, _ = runs.fast_gain(vectors)
-    tuning = Tuning(curves[code]["ctrl"], curves[code]["frequency"])
     return {"code": code, "ctrl": tuning.ctrl_for(F_TARGET), "tuning": tuning, "ratio": ratio, "tau": tau}
 
 
@@ -170,7 +166,7 @@ def deck(settings, fitted, name):
     lines = ["* settle bench, adaptive settling from a preset code",
              f".include {settings['header']}",
              f".include {settings['netlist']}",
-             f".include {pfdcp.STDCELLS}",
+             f".include {STDCELLS}",
              f".include {ROOT / 'benches/models/phase_domain.sp'}",
              "vdd vdd 0 {vdd}"]
 
