@@ -49,6 +49,9 @@ SAVED = " ".join(f"v({node})" for node in ("refclk", "fb", "xcore.ctrl", "xcore.
                                              "xcore.tankp", "xcore.tankn") + SLOW_NODES)
 # N = 14 on the select pins, as the MASH gives with spread off
 SELECT = (0, 1, 0)
+# the divider chain's own state run, where the loop's operating point needs it
+CHAIN_SPLIT = 0.1
+CHAIN_SETTLE = 5e-9
 
 
 BenchError = runs.BenchError
@@ -108,6 +111,33 @@ def block_point_deck(settings, code, ctrl):
     return "\n".join(lines) + "\n"
 
 
+def chain_state(settings, folder, start):
+    """Every node of the divider chain after the divide-by-2, as loop node names, CHAIN_SETTLE after a
+    start from zero state with the supply up and the chain's inputs held apart."""
+    common = (start["point"]["xcore.halfp"] + start["point"]["xcore.halfn"]) / 2
+    lines = ["* loop start, divider chain state", f".include {settings['header']}", f".include {settings['netlist']}",
+             "vdd vdd 0 {vdd}", f"vhalfp halfp 0 {common + CHAIN_SPLIT / 2:.4f}",
+             f"vhalfn halfn 0 {common - CHAIN_SPLIT / 2:.4f}"]
+    lines += [f"vsel{bit} sel{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(SELECT)]
+    lines += ["xpreamp halfp halfn divclk vdd 0 cvs_preamp",
+              "xprescaler divclk mode prescaled vdd 0 prescaler_45",
+              "xcounter prescaled sel0 sel1 sel2 mode fb vdd 0 modulus_counter",
+              "xwire_fb fb 0 cparasitic c=20f",
+              f".tran {STEP:.5g} {CHAIN_SETTLE:.5g} 0 {STEP:.5g} uic", ".end"]
+    vectors, _ = runs.run_ngspice("\n".join(lines) + "\n", folder, "chain")
+    state = {}
+    for name, values in vectors.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node in ("vdd", "halfp", "halfn", "sel0", "sel1", "sel2"):
+            continue
+        state[node if node == "fb" else f"xcore.{node}"] = float(values[-1])
+    if "fb" not in state:
+        raise BenchError("the divider chain run gave no fb")
+    return state
+
+
 def block_point(settings, folder, code, ctrl):
     """Every node voltage of the block operating point, as loop node names."""
     vectors, _ = runs.run_ngspice(block_point_deck(settings, code, ctrl), folder, "point")
@@ -148,6 +178,7 @@ def start_terms(settings, start, bias):
     terms.update({node: bias["vfloor"] for node in FLOOR_NODES})
     terms.update({f"xcore.{node}": level for node, level in bias["nodes"].items() if node != "vfloor"})
     terms.update(start.get("slow", {}))
+    terms.update(start.get("chain", {}))
 
     # The varactors dump charge onto ctrl while the swing builds, so C2 starts below C1 by that much.
     for node in ("xcore.ctrl", "xcore.xfilter.xc2.1"):
@@ -231,8 +262,16 @@ def judge_control(settings, edges, name):
 def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, name="start"):
     """The first fb edge from the start with the reference held low, and how far ctrl then stands above
     C1 before it. The DN that the edge sets moves ctrl only after it."""
-    vectors, _ = runs.run_ngspice(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge"),
-                                   folder, name)
+    vectors, text = runs.run_ngspice(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge"),
+                                      folder, name)
+    if "transient op" in text.lower():
+        if "chain" in start:
+            raise BenchError(f"the loop's operating point did not converge in {name}, with the divider chain held too")
+        # The chain's operating point has no solution at ss and -40 C, so there the start also holds
+        # the chain in a state that it reaches from zero.
+        print(f"the loop's operating point did not converge in {name}, so the start holds the divider chain too")
+        start["chain"] = chain_state(settings, folder, start)
+        return first_feedback(settings, folder, code, start, bias, mode, stop, name)
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
     if not edges.size or edges[0] < DUMP_READ:
@@ -343,7 +382,8 @@ def settle(settings, folder, code, ctrl, tuning, bias, mode, offset, after):
                 wanted = c1 - f1 / secant
         slow = {node: level for node, level in means.items() if node in WELLS}
         start = {"ctrl": wanted, "point": block_point(settings, folder, code, wanted), "slow": slow,
-                 "dump": start.get("dump", 0.0), "buffer": start["buffer"], "first": float(fb_edges[0])}
+                 "dump": start.get("dump", 0.0), "buffer": start["buffer"], "first": float(fb_edges[0]),
+                 **({"chain": start["chain"]} if "chain" in start else {})}
     print(f"start_frequency_error_ppm = {error * 1e6:.2f}")
     raise BenchError(f"the loop is still {error * 1e6:.1f} ppm off its frequency before the offset after "
                      f"{START_TRIES} tries")
