@@ -51,23 +51,27 @@ signoff:
 	  $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
-# Block benches at the crossings of the specification's ranges, outside CI. The passive
-# crossings are corners of their own in signoff/crossing/kentri.toml.
+# Benches at the crossings of the specification's ranges, outside CI. The passive crossings are
+# corners of their own in signoff/crossing/kentri.toml. Each entry is a crossing's name, its
+# settings, then "--" and its benches.
 CROSSING_CONFIG := signoff/crossing/kentri.toml
 CROSSING_BENCHES := vco drift divider startup pfdcp model
+CROSSING_LOOP_BENCHES := inlock settle
 CROSSING_CORES ?= 2
 
 crossing: setup
 	@mkdir -p build/crossing
 	@status=0; \
-	for crossing in "slow_cold --corner slow --at temp=-40" \
-	                "fast_hot_low --corner fast --at temp=125 --at vdd=1.14" \
-	                "slow_bcs --corner slow_bcs" \
-	                "fast_wcs --corner fast_wcs"; do \
-	  set -- $$crossing; name=$$1; shift; \
-	  echo "== $$name: $$*"; \
-	  $(SIGNOFF) sim -j $(CROSSING_CORES) --out build/crossing/$$name "$$@" \
-	    $(CROSSING_CONFIG) $(CROSSING_BENCHES) > build/crossing/$$name.log 2>&1 || status=1; \
+	for crossing in "slow_cold --corner slow --at temp=-40 -- $(CROSSING_BENCHES) $(CROSSING_LOOP_BENCHES)" \
+	                "fast_hot_low --corner fast --at temp=125 --at vdd=1.14 -- $(CROSSING_BENCHES) $(CROSSING_LOOP_BENCHES)" \
+	                "fast_hot_high --corner fast --at temp=125 --at vdd=1.26 -- model" \
+	                "slow_bcs --corner slow_bcs -- $(CROSSING_BENCHES)" \
+	                "fast_wcs --corner fast_wcs -- $(CROSSING_BENCHES)"; do \
+	  set -- $$crossing; name=$$1; shift; settings=""; \
+	  while [ "$$1" != "--" ]; do settings="$$settings $$1"; shift; done; shift; \
+	  echo "== $$name:$$settings"; \
+	  $(SIGNOFF) sim -j $(CROSSING_CORES) --out build/crossing/$$name $$settings \
+	    $(CROSSING_CONFIG) "$$@" > build/crossing/$$name.log 2>&1 || status=1; \
 	  cat build/crossing/$$name.log; \
 	done; \
 	exit $$status
