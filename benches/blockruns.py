@@ -738,12 +738,22 @@ def search_plan(curves, vmid):
     return types.SimpleNamespace(tuning=tuning, centre=vmid, ratio=RATIO, f_ref=F_REF)
 
 
+def search_walk(fast, first=SEARCH_FROM):
+    """Walk from the first code towards the target, calling fast(code) on each, until the walk holds the
+    bracketing pair or an end code, which is all the bank search rule reads. A higher code runs slower."""
+    code = first
+    start = fast(code)
+    direction = 1 if start else -1
+    while code + direction in CODES:
+        code += direction
+        if fast(code) != start:
+            break
+
+
 def search_code(settings, bias, folder):
     """The code that the logic's bank search ends on, from copies held at the corner's vmid.
 
-    A higher code runs slower, so the walk goes from SEARCH_FROM towards the target and stops once it
-    holds the bracketing pair or an end code, which is all the rule reads. Every copy is read as the
-    model bench reads its own, so the bench and the model rank the codes alike.
+    Every copy is read as the model bench reads its own, so the bench and the model rank the codes alike.
     """
     vmid = bias["vmid"]
     curves = {}
@@ -755,14 +765,7 @@ def search_code(settings, bias, folder):
         curves.update(tuning_curves([vectors], [group]))
         return search_counts(search_plan(curves, vmid))[code] >= SEARCH_CYCLES
 
-    code = SEARCH_FROM
-    first = fast(code)
-    direction = 1 if first else -1
-    while code + direction in CODES:
-        code += direction
-        if fast(code) != first:
-            break
-
+    search_walk(fast)
     measured = sorted(curves)
     frequencies = np.array([curves[known]["frequency"][0] for known in measured])
     if not np.all(np.diff(frequencies) < 0):
