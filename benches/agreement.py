@@ -36,7 +36,10 @@ def model_parameters(settings, folder, bias, code, curve, ctrl):
             raise BenchError(f"the model's tuning of code {code} at {level:.2f} V drifts by {abs(drift) / 1e6:.2f} MHz "
                              "in its read window")
     start = round(min(max(ctrl - runs.STEP_SIZE / 2, WINDOW[0]), WINDOW[1] - runs.STEP_SIZE), 3)
-    decks = runs.loop_decks(settings, bias, code, start, loop.STEP)
+    # The fast gain's step is read at the model bench's step. At the loop's 20 steps a cycle single cycles
+    # scatter by 1.4 MHz rms, which on code 3 at typical (0.656 to 0.696 V) buried the 4.4 MHz relaxation
+    # and failed the fit.
+    decks = runs.loop_decks(settings, bias, code, start)
     results = {name: runs.run_ngspice(deck, folder, name) for name, deck in decks.items()}
     values, _ = runs.loop_values(settings, bias, results, {code: curve})
     return LoopParameters(**values)
