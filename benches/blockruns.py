@@ -1,4 +1,4 @@
-"""Block runs that give the loop model its parameters at a corner, shared by the model and agreement benches."""
+"""Block runs at a corner for the loop model's parameters and the bank search, shared by the loop benches."""
 
 import os
 import resource

@@ -179,15 +179,17 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code held at five ctrl levels from 0.30 to 0.84 V from time zero, one 30 mV step a level for the fast gain, the divide-by-2 checked behind every code. ctrl is fed through 100 Ω into a copy of the filter's C2, as the loop loads it, and the bench fails when ctrl's mean strays 2 mV from its source | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
-| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: bank code preset, ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: the bank code that the search keeps at the corner (below), ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 1.5 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 | `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
-| `settle` (`benches/settle.py`) | The same transistor blocks around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank rule picks, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
+| `settle` (`benches/settle.py`) | The same transistor blocks around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
 | `inlock` (`benches/inlock.py`) | The whole transistor loop in adaptive mode, started in lock from its operating point as the agreement runs are (`benches/loopstart.py`). From one start, two runs move the reference by +200 and −200 ps from edge 12 on and run ten cycles more, and a third runs with no offset. The figures are read on half the pair's difference, which drops the drift they share. Each run counts the oscillator's cycles in every fb period | `lock_count`, `lock_correction`, `lock_correction_start` |
 | `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle` and `floor_hold` |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
-| `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code in use, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses just before the step and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
+| `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code that the search keeps, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses once fb edge 12 has passed and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
 
 The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the centre code and its two neighbours). Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
+
+Every loop bench runs the code that the logic's bank search would keep at its corner. The bench holds oscillator copies at the vmid that its bias run gives, read as the `model` bench reads its own, and walks from code 3 until it holds the two codes that bracket 1024 fb counts over 1024 reference cycles (or an end code). `bank_code` in `model/tuning.py` then keeps the nearer of the two, the lower code on a tie, and the bench prints it as `code`. Only that code's tuning curve is measured for the preset. The in-lock start of `inlock` and the agreement benches takes its open-loop curve only as a seed, so a copy that still drifts in its read window is reported and not refused there, but the agreement model refuses it. Where the loop's operating point falls back on a transient op (the divider chain has no operating point at ss and −40 °C), the start also holds the chain after the divide-by-2 in the state that a 5 ns run from zero reaches.
 
 The lock bench starts the loop from zero state with the supply up, apart from the bias block, which starts at its own operating point (capacitors' inner nodes included) because its mirrors take 140 to 230 ns to rise from power-up, which the `startup` bench covers. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. Every bench that holds the divide-by-2 starts its master latch from an `.ic`. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`, and `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced.
 
@@ -198,7 +200,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `circuits/` | One analog block a file, and the top level `kentri_core.sp` |
 | `rtl/` | The MASH (`mash2.sv`) |
 | `model/` | The sampled loop model and its linearised loop |
-| `benches/` | Sign-off benches, the block runs that the model and agreement benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
+| `benches/` | Sign-off benches, the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
 | `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | Unit tests, the MASH testbench, planted faults (`faults/`) |

@@ -1,15 +1,16 @@
 # Crossing runs
 
-The locked corners tie each transistor corner to one temperature, one supply and one passive corner. The specification's ranges also allow the crossings between them, so each block's shortest bench was run once at four of them, outside CI.
+The locked corners tie each transistor corner to one temperature, one supply and one passive corner. The specification's ranges also allow the crossings between them, so each block's shortest bench is run once at four of them, outside CI, and the loop benches that stopped or came close to a limit at a crossing are run there too.
 
 | Crossing | Transistors | Supply | Temperature | rppd, cap_cmim, HBT | How it is set |
 |---|---|---|---|---|---|
 | `slow_cold` | ss | 1.14 V | −40 °C | wcs | `--corner slow --at temp=-40` |
 | `fast_hot_low` | ff | 1.14 V | 125 °C | bcs | `--corner fast --at temp=125 --at vdd=1.14` |
+| `fast_hot_high` | ff | 1.26 V | 125 °C | bcs | `--corner fast --at temp=125 --at vdd=1.26` |
 | `slow_bcs` | ss | 1.14 V | 125 °C | bcs | corner `slow_bcs` in `signoff/crossing/kentri.toml` |
 | `fast_wcs` | ff | 1.26 V | −40 °C | wcs | corner `fast_wcs` in `signoff/crossing/kentri.toml` |
 
-`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at all four with `signoff sim`, two runs at a time (`CROSSING_CORES`), and writes each crossing's runs to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. The whole-loop benches are not run here. A crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
+`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at `slow_cold`, `fast_hot_low`, `slow_bcs` and `fast_wcs` with `signoff sim`, two runs at a time (`CROSSING_CORES`). At `slow_cold` and `fast_hot_low` it also runs `inlock` and `settle`, and at `fast_hot_high` only `model`, because the floor is weakest there. Each crossing's runs go to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. `lock` and the agreement benches are not run here. The block benches of a crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
 
 signoff takes extra corners from a configuration that includes the project's own, so `signoff/crossing/kentri.toml` holds only the two passive-crossed corners, each a locked corner with its resistor, capacitor and HBT corners swapped. It lives in a folder of its own because `make test` runs every `signoff/*.toml`.
 

@@ -278,7 +278,7 @@ The circuit kept is the plain one. The PMOS switch from vdd and a rppd (now 2.9 
 
 The model bench reads the DC level on a 1 mV sweep instead of 5 mV, because interpolating a sharp cut-off inside a 5 mV step read it up to 3 mV low. Its pin run took the exact maximum of V_B as the time of the peak, which on a clamp that holds V_B flat can fall anywhere on the plateau, after the pin. V_B now counts as at its peak from the first time it comes within 0.5 mV of it.
 
-A try that passed used to be run a second time as the full run, which cost about 22 CPU-minutes a run at typical. Every try is now a full-length deck whose `.control` block pauses just before the moved reference edge, measures the fb edges, and goes on only within 19 ppm, because ngspice's `meas` and the bench's own crossings differ by up to 0.5 ppm and a try that goes on wrongly costs a whole run. The bench's own 20 ppm check on the full run still decides. The first reference edge must sit on the fb edge to a fraction of a picosecond, because each picosecond there moves the error over the eight judged cycles by about 5 ppm. Two other ways were tried and dropped. Keeping the first try's varactor wells for every later try made the error jump with ctrl (+6.5 ppm for +0.21 mV, then −221 ppm for −2.2 mV), and an extra oscillator copy at the curve's estimate left the second try further off. From the six runs at commit 263b311 the preset needs two tries at fast and three at typical and slow, and a run cost 15.7 to 17.3 CPU-minutes with seven runs on the machine at once.
+A try that passed used to be run a second time as the full run, which cost about 22 CPU-minutes a run at typical. Every try is now a full-length deck whose `.control` block pauses once fb edge 12 has passed, measures the fb edges, and goes on only within 19 ppm, because ngspice's `meas` and the bench's own crossings differ by up to 0.5 ppm and a try that goes on wrongly costs a whole run. The bench's own 20 ppm check on the full run still decides. The first reference edge must sit on the fb edge to a fraction of a picosecond, because each picosecond there moves the error over the eight judged cycles by about 5 ppm. Two other ways were tried and dropped. Keeping the first try's varactor wells for every later try made the error jump with ctrl (+6.5 ppm for +0.21 mV, then −221 ppm for −2.2 mV), and an extra oscillator copy at the curve's estimate left the second try further off. From the six runs at commit 263b311 the preset needs two tries at fast and three at typical and slow, and a run cost 15.7 to 17.3 CPU-minutes with seven runs on the machine at once.
 
 ## The settling run stayed wide for reasons of the bench
 
@@ -297,3 +297,38 @@ The bench fitted V_B's decay towards vfloor, but at ff and 125 °C the controlle
 ## The tuning read refused rail settlings at ff with wcs passives
 
 At code 0 at 0 V and at 1.26 V, and at code 7 at 0 V, the varactors sit at the end of their range and the copies settle with a τ of 29.8 to 35.1 ns, longer than the 28 ns fit window. The fit refused them although their residuals were only 0.09 to 0.16 MHz. The fitted final is now kept for a τ of up to two windows, under the existing bound on the change left. A slower settling is read as the mean of its last 12 ns only when the fitted final lies within 2e-4 of that mean, and is refused otherwise. The late mean alone was tried on the same runs and put the rail points 1.4 to 2.4 MHz off the rest of the curve.
+
+## The loop benches ran codes that the chip would not choose
+
+The `settle`, `inlock` and agreement benches took the code whose ctrl for 3.5 GHz lay nearest the window centre, and `lock` fixed code 3, while the logic keeps the nearer of the two codes that bracket 1024 fb counts at vmid. At typical that put the first three on code 2 where the logic keeps code 3, and at slow on code 1 where it keeps code 2. Every loop bench now takes its code from `bank_code` in `model/tuning.py`, on oscillator copies held at the vmid of its own bias run and read as the `model` bench reads its copies. The walk starts at code 3 and stops once it holds the bracketing pair, so a corner costs two or three copies besides the chosen code's curve. The counts of the runs of this change (`signoff sim`, schematic) are these.
+
+| Corner | vmid (V) | fb counts over 1024 reference cycles | Code kept |
+|---|---|---|---|
+| typical | 0.5743 | code 2 1035.6, code 3 1014.7 | 3 |
+| slow | 0.6127 | code 1 1036.0, code 2 1012.9, code 3 992.2 | 2 |
+| fast | 0.5331 | code 3 1035.4, code 4 1015.3 | 4 |
+| `slow_cold` | 0.6028 | code 1 1044.2, code 2 1020.0, code 3 998.7 | 2 |
+| `fast_hot_low` | 0.5285 | code 3 1036.9, code 4 1017.4 | 4 |
+
+The `model` bench's curves, interpolated between 0.48 and 0.66 V, count 1035.1 and 1014.4 at typical and 1035.6 and 1012.6 at slow, so the reads at vmid itself keep the same codes.
+
+On code 3 at typical the agreement benches' ctrl step (0.656 to 0.696 V) failed its fit at the loop's 20 steps a cycle, because single cycles scattered by 1.4 MHz rms against the 4.4 MHz that the varactor bias adds after the jump. The step is now read at the `model` bench's 30 steps a cycle, where it gives a fast-gain ratio of 0.723 and a τ of 7.2 ns. The agreement figures below therefore moved with both the code and this read.
+
+## The in-lock start stopped at the crossings
+
+At the fast corner, 125 °C and 1.26 V, the first try of the in-lock start ran slow enough that fb edge 12 came after the control block's pause, which sat 0.1 ns before the moved reference edge. ngspice's `meas` then found no edge and the bench stopped instead of taking another try. The pause now comes half a period after reference edge 11, and the run goes on to fb's next fall and rise, so it always stops just after fb edge 12, however far the try is off. At slow and −40 °C the open-loop copy of code 2 at 0.66 V still drifted by 1.18 MHz in its read window, over the 0.70 MHz check, and that stopped the bench before its first try. The tries correct ctrl from the loop's own frequency, so that curve only seeds them, and its drift is now printed and kept. The agreement model takes the same curve and still refuses it.
+
+With both mended, the start at `slow_cold` then lost its operating point. The divider chain after the divide-by-2 has no operating point of its own at ss and −40 °C (see "The whole divider chain has no DC solution at slow and −40 °C" above), gmin and source stepping failed, and ngspice fell back on a transient op, which drops every `.ic`. The start run now looks for that in its log, and where it finds it, holds the chain in the state that a 5 ns run of the chain alone reaches from zero with its inputs held 0.1 V apart. The loop's operating point then converged by dynamic gmin stepping in about 3 s. At the three sign-off corners the start converges without it, and nothing changes there.
+
+The `inlock` runs at the two crossings then met every row, on code 2 at `slow_cold` and code 4 at `fast_hot_low`.
+
+| Figure | `slow_cold` | `fast_hot_low` |
+|---|---|---|
+| Tries, and the frequency error of each (ppm) | 5: −22.7, +223.7, +105.9, −117.7, +11.3 | 3: +453.9, +46.6, −9.0 |
+| `lock_count` | 0 | 0 |
+| `lock_correction` (%) | 16.11 | 19.65 |
+| `lock_correction_start` (ps) | 200.05 | 199.94 |
+| Zero-offset drift over ten cycles (ps) | 1.33 | 3.94 |
+| CPU minutes | 11.3 | 10.7 |
+
+At `slow_cold` the start needed five of its six tries. Each try starts the varactor wells from the previous try's means, so there the same preset gave frequency errors up to 130 ppm apart, and the secant between tries overshot twice.
