@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import blockruns as runs
 from benches import lock
-from benches.plan import F_TARGET, PERIOD, STDCELLS, WINDOW
+from benches.plan import F_TARGET, PERIOD, RATIO, STDCELLS, WINDOW
 from kentri import compare, measure, raw, spice
 from model.tuning import Tuning
 
@@ -325,6 +325,14 @@ def frequency_error(fb_edges):
     return float(FREQUENCY_CYCLES * PERIOD / span - 1)
 
 
+def divider_counts(vectors, fb_edges):
+    """Output cycles in each fb period of the window that judges the start. The run may stop just
+    after fb edge STEP_EDGE, so a last period that the output edges do not cover is left out."""
+    tank = measure.crossings(vectors["time"], vectors["v(xcore.tankp)"] - vectors["v(xcore.tankn)"], 0.0)
+    marks = fb_edges[STEP_EDGE - FREQUENCY_CYCLES:STEP_EDGE + 1]
+    return measure.cycle_counts(tank, marks[marks < tank[-1]])
+
+
 def read_window(vectors, fb_edges):
     """Mean of every slow node over the fb cycles that judge the start."""
     time = vectors["time"]
@@ -366,6 +374,10 @@ def settle(settings, folder, code, ctrl, tuning, bias, mode, offset, after):
               f"first fb edge {(fb_edges[0] - planned) * 1e12:.2f} ps from the reference, "
               f"{error * 1e6:.2f} ppm and {(fb_edges[STEP_EDGE] - fb_edges[0] - STEP_EDGE * PERIOD) * 1e12:.2f} ps "
               f"before the offset{'' if errors is None else ', run to the end'}")
+        divided = divider_counts(vectors, fb_edges)
+        if np.any(divided != RATIO):
+            raise BenchError(f"in try {attempt} the divider gives {' '.join(str(count) for count in divided)} output "
+                             f"cycles in the fb periods before the offset, not {RATIO}, so no ctrl can lock the loop")
         if errors is not None and abs(error) <= START_LIMIT:
             return vectors, ref_edges, errors, used
         if attempt == START_TRIES:
@@ -380,6 +392,8 @@ def settle(settings, folder, code, ctrl, tuning, bias, mode, offset, after):
             secant = (f1 - f0) / (c1 - c0) if c1 != c0 else 0.0
             if 0.2 * slope < secant < 3 * slope:
                 wanted = c1 - f1 / secant
+        if not WINDOW[0] <= wanted <= WINDOW[1]:
+            raise BenchError(f"after try {attempt} the start asks for ctrl {wanted:.3f} V, outside the window")
         slow = {node: level for node, level in means.items() if node in WELLS}
         start = {"ctrl": wanted, "point": block_point(settings, folder, code, wanted), "slow": slow,
                  "dump": start.get("dump", 0.0), "buffer": start["buffer"], "first": float(fb_edges[0]),

@@ -58,6 +58,26 @@ In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with
 
 The `inlock` runs (CI check of 5dd400b, schematic) start in lock at 12.5, 6.5 and −12.9 ppm at typical, slow and fast. Their third run, with no offset, drifts by 3.39, 1.73 and 4.62 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
+### Loop benches on the searched code
+
+The loop benches now run the code that the logic's bank search keeps at each corner (code 3 at typical, 2 at slow and 4 at fast), where `settle`, `inlock` and the agreement benches used to run codes 2, 1 and 4 and `lock` code 3 alone. The figures below come from one `signoff sim` run of each bench at each corner (schematic), not from a CI check. The table above keeps the CI check's figures until the next one. The agreement runs also read the oscillator's fast gain at 30 steps a cycle now, so their figures moved with both changes.
+
+| Row | Bench | typical | slow | fast | Before, typical, slow and fast |
+|---|---|---|---|---|---|
+| `lock_typical` (ppm) | `lock` | 12.65 | | | 12.65 |
+| `lock_typical_hold` (ps) | `lock` | 3.34 | | | 3.34 |
+| `lock_typical_start` (ps) | `lock` | 1354 | | | 1354 |
+| `lock_settle` (ppm) | `settle` | 0.163 | 0.117 | 0.050 | 0.001, 0.093, 0.050 |
+| `lock_settle_hold` (ps) | `settle` | 0.041 | 0.112 | 0.018 | 0.070, 0.052, 0.018 |
+| `lock_settle_start` (ps) | `settle` | 1389 | 1357 | 1412 | 1390, 1357, 1412 |
+| `lock_count` | `inlock` | 0 | 0 | 0 | 0, 0, 0 |
+| `lock_correction` (%) | `inlock` | 15.60 | 15.27 | 16.98 | 20.66, 20.58, 16.95 |
+| `lock_correction_start` (ps) | `inlock` | 200.4 | 200.0 | 199.9 | at least 199.8 |
+| `agreement_fallback` (%) | `agreement_fallback` | 1.68 | 2.99 | 1.76 | 5.27, 5.99, 2.00 |
+| `agreement_adaptive` (%) | `agreement_adaptive` | 2.08 | 7.87 | 2.40 | 4.58, 10.42, 2.43 |
+
+The in-lock starts began at −2.65, −5.19 and 4.24 ppm (adaptive, and `inlock`, whose start is the same) and at 6.47, −9.53 and −8.51 ppm (fallback). The zero-offset `inlock` run drifted by 4.07, −1.19 and 3.12 ps over its ten cycles, so `inlock_zero_drift` stays open. The runs took 19.1 CPU-minutes for `lock`, 7.8, 9.4 and 5.9 for `settle`, 12.1, 9.1 and 9.3 for `inlock`, 9.3, 8.0 and 7.9 for `agreement_fallback` and 8.2, 8.1 and 7.5 for `agreement_adaptive`, with three runs at a time on the shared machine.
+
 ### Charge pump
 
 The pump keeps both current sources on and steers each between ctrl and a dump node, which a two-stage follower holds at ctrl. Each steering pair is a PMOS (push) or NMOS (pull) pair driven from interlocked NAND and NOR gates, so one side of a pair is always on. A replica branch and amplifier set the push source's gate so that push equals pull at the present ctrl. The amplifier's replica node integrates the push-pull difference on a few tens of femtofarads, so it carries a series R-C (12 pF and 3.9 kΩ) to out, which leaves one integrator in the loop. With that and a 50 µA tail the push current follows a 130 mV step of V_B with a lag of 8.2, 12.7 and 6.1 ns and an overshoot of 9.3, 8.5 and 12.5% at typical, slow and fast (hand-run step decks, out at vmid). At out = 0.30 V the overshoot is 20 to 22%.
