@@ -64,7 +64,7 @@ crossing: setup
 	@status=0; \
 	for crossing in "slow_cold --corner slow --at temp=-40 -- $(CROSSING_BENCHES) $(CROSSING_LOOP_BENCHES)" \
 	                "fast_hot_low --corner fast --at temp=125 --at vdd=1.14 -- $(CROSSING_BENCHES) $(CROSSING_LOOP_BENCHES)" \
-	                "fast_hot_high --corner fast --at temp=125 --at vdd=1.26 -- model" \
+	                "fast_hot_high --corner fast --at temp=125 --at vdd=1.26 -- model divider" \
 	                "slow_bcs --corner slow_bcs -- $(CROSSING_BENCHES)" \
 	                "fast_wcs --corner fast_wcs -- $(CROSSING_BENCHES)"; do \
 	  set -- $$crossing; name=$$1; shift; settings=""; \

@@ -158,6 +158,23 @@ The figures come from the schematic (transistor netlists with estimated wire loa
 
 Figures in bold miss their row, and every other figure meets it, and the two misses stand in `signoff/pending`. The `model` bench first stopped at `fast_hot_low` and `fast_wcs`, in its C_BW and rail-tuning reads (`doc/crossing.md`). Its figures there come from the mended bench of commit 1424b01, which reads the same figures as before at typical, slow and fast to four decimals. `floor_hold` at `fast_hot_low` is 9.3 mV, within 0.7 mV of its limit.
 
+The loop benches and a fifth crossing, ff at 125 °C and 1.26 V (`fast_hot_high`), were added to `make crossing` later, and each was run once with `signoff sim` on the commit that added them (schematic). The runs are not a whole `make crossing`, and `settle` has not been run at the crossings yet.
+
+| Row | Bench | Limit | `slow_cold` | `fast_hot_low` | `fast_hot_high` |
+|---|---|---|---|---|---|
+| `lock_count` | `inlock` | 0 | 0 (code 2) | 0 (code 4) | stopped, divider gives 24 |
+| `lock_correction` | `inlock` | at least 5% | 16.11 | 19.65 | |
+| `lock_correction_start` | `inlock` | at least 50 ps | 200.0 | 199.9 | |
+| `divider_counts` | `divider` | 0 | | | **1** of 42 |
+| `phase_margin_fallback`, `phase_margin_adaptive` | `model` | at least 45° | | | 54.4, 56.8 |
+| `bandwidth_fallback`, `bandwidth_adaptive` | `model` | 0.4 to 0.6 MHz, at most 2 MHz | | | 0.577, 1.585 |
+| `relock_adaptive`, `relock_fallback` | `model` | at most 2 and 8 µs | | | 1.408, 3.392 |
+| `spread_depth_adaptive`, `spread_depth_fallback` | `model` | 0.45 to 0.55% | | | 0.4979, 0.4976 |
+| `clamp_overshoot`, `pin_settle` | `model` | at most 10 mV and 100 ns | | | 7.5, 26.3 |
+| `floor_hold` | `model` | at most 10 mV | | | **11.16** |
+
+Both misses at `fast_hot_high` stand in `signoff/pending`, and `doc/crossing.md` traces them as far as they go.
+
 ### CI time
 
 The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 5dd400b, with an empty HOME and a copy of the shared folder beside it) took 48 minutes of wall time and 300 minutes of CPU in all, with `signoff run` seven jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.

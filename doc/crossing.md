@@ -10,7 +10,7 @@ The locked corners tie each transistor corner to one temperature, one supply and
 | `slow_bcs` | ss | 1.14 V | 125 °C | bcs | corner `slow_bcs` in `signoff/crossing/kentri.toml` |
 | `fast_wcs` | ff | 1.26 V | −40 °C | wcs | corner `fast_wcs` in `signoff/crossing/kentri.toml` |
 
-`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at `slow_cold`, `fast_hot_low`, `slow_bcs` and `fast_wcs` with `signoff sim`, two runs at a time (`CROSSING_CORES`). At `slow_cold` and `fast_hot_low` it also runs `inlock` and `settle`, and at `fast_hot_high` only `model`, because the floor is weakest there. Each crossing's runs go to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. `lock` and the agreement benches are not run here. The block benches of a crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
+`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at `slow_cold`, `fast_hot_low`, `slow_bcs` and `fast_wcs` with `signoff sim`, two runs at a time (`CROSSING_CORES`). At `slow_cold` and `fast_hot_low` it also runs `inlock` and `settle`, and at `fast_hot_high` only `model`, because the floor is weakest there, and `divider`, which misses there. Each crossing's runs go to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. `lock` and the agreement benches are not run here. The block benches of a crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
 
 signoff takes extra corners from a configuration that includes the project's own, so `signoff/crossing/kentri.toml` holds only the two passive-crossed corners, each a locked corner with its resistor, capacitor and HBT corners swapped. It lives in a folder of its own because `make test` runs every `signoff/*.toml`.
 
@@ -18,7 +18,17 @@ signoff takes extra corners from a configuration that includes the project's own
 
 The figures of every row at the four crossings are tabled in the README's section on crossing runs. Two rows miss, and the `model` bench stopped at two crossings before its reads were mended. Their causes follow.
 
+The loop benches and the new crossing were each run once with `signoff sim` on the commit that added them (schematic). `inlock` met its rows at `slow_cold` and `fast_hot_low` (the failure notes give the figures, under "The in-lock start stopped at the crossings"), and `settle` has not been run at its crossings yet. At `fast_hot_high` the `model` bench misses `floor_hold` and the divider chain miscounts, which follow.
+
 ## Misses
+
+### Floor hold at fast, hot and high supply
+
+At `fast_hot_high` the `model` bench reads `floor_hold` at 11.16 mV against 10 mV, while every other row is met (phase margins 54.4° and 56.8°, bandwidths 0.577 and 1.585 MHz, relock in 1.408 and 3.392 µs, spread depths 0.4979 and 0.4976%, `clamp_overshoot` 7.5 mV, `pin_settle` 26.3 ns, 2.9 CPU-minutes). V_B rests at 0.1938 V against a 0.1821 V floor there, 11.7 mV up, which is the leak into C_BW that grows with temperature. The same bench reads 9.3 mV at `fast_hot_low`.
+
+### Divider chain at fast, hot and high supply
+
+An `inlock` run at `fast_hot_high` found the whole loop's divider giving 24 output cycles in every fb period, with N = 14 on the select pins, so the in-lock start could not reach 3.5 GHz at any ctrl. Two 120 ns runs of the loop with the reference held low, one from the loop's operating point and one with the chain held in the state it reaches from zero, divided by 24 in all 16 and 15 periods. The `divider` bench at this corner (`--corner fast --at temp=125 --at vdd=1.26`) counts one of the 20 periods of its 3.5 GHz chain wrong and all 22 of its 3.8 GHz chain right. The cause has not been traced. The in-lock start now stops at its first try with that count, where it used to walk ctrl out of the window for six tries.
 
 ### Adaptive relock at slow and cold
 
