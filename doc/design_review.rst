@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). The first transistor loop was then reviewed with its runs (findings L1 to L7), and the updated plan once more (P1 to P7). The rebuilt pump and the loop model were reviewed with a clean-clone CI run (findings M1 and M2), and the as-built loop once more against the work still to come (V1 to V5). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). The first transistor loop was then reviewed with its runs (findings L1 to L7), and the updated plan once more (P1 to P7). The rebuilt pump and the loop model were reviewed with a clean-clone CI run (findings M1 and M2), and the as-built loop once more against the work still to come (V1 to V5). The loop at every corner was reviewed with its ``settle`` runs and a reading of the plan for the logic (C1 to C4 from the reading, H1, H2 and N1 from the runs). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +182,38 @@ The plan was reviewed against the specification before design work began, and a 
      - The benches still to come would push CI past its time, and CPU time differs threefold between machines.
      - CI is held to 90 minutes of wall time on a clean clone, every bench prints its CPU, and the README tables them from that run. The loop runs start from the operating point.
      - One timed CI run on a clean clone, with the README's table of core-minutes by bench.
-
+   * - C1
+     - serious
+     - Four rules picked the bank code. At typical the logic keeps code 3 (counts 1035.1 and 1014.4 for codes 2 and 3) while ``settle``, ``inlock`` and both agreement runs ran code 2, and at slow the logic keeps code 2 while the model and benches ran code 1.
+     - One function, ``bank_code`` in ``model/tuning.py``, holds the logic's rule (fb counts over 1024 reference cycles at the measured vmid, the nearer of the bracketing pair, the lower code on a tie). The model, the in-lock start (``benches/blockruns.py`` walks the codes at the bench's own vmid until it holds the pair) and ``lock`` take their code from it.
+     - Unit tests on the nominal parameters and on one parameter set of each corner (``tests/test_model.py``), a test that the benches' walk keeps the rule's code over all eight codes, and every ``logic`` case, which compares the code the RTL ends on with the rule's. The benches run codes 3, 2 and 4 at typical, slow and fast.
+   * - C2
+     - serious
+     - The model's step gave one fb edge a cycle and drew each modulus from its own MASH, so a count around it clipped at 1024 and calibration failure could not be seen, nor a stopped reference made.
+     - ``Loop.edges()`` yields every fb edge of a reference cycle and takes the modulus that the caller loads at each, a cycle can leave out its reference edge, and a modulus outside 12 to 16 raises.
+     - Unit tests in ``tests/test_model.py`` (a loop held 1% fast counts 1034 ± 1 edges over 1024 cycles, a left-out reference edge gives no UP pulse, a modulus of 11 raises, ``edges()`` and ``step()`` agree), and the ``logic`` cases ``fail_slow_reference`` and ``fail_integer_12``.
+   * - C3
+     - moderate
+     - The register guard checked the integer and fraction but not the spread, so integer 13 then spread_on, or a step of 8389, asked the MASH for 11 and both the MASH and the model clamped it silently.
+     - The guard takes the triangle's top and bottom at every load and every spread_on change, refuses a word whose MASH range leaves 12 to 16 and sets the sticky ``word_refused``. The model raises on any modulus outside 12 to 16.
+     - The ``logic`` case ``bad_writes``, the guard cases of ``tests/rtl/logic_tb.sv``, and the model test where a modulus of 11 raises.
+   * - C4
+     - serious
+     - ``SIGNOFF_CORES`` was fixed at 7, so a machine of two cores would run seven jobs and stretch each run 3.5 times past its own limit.
+     - The job count follows ``nproc``, and ``.ci/run`` prints the core count.
+     - One timed clean-clone CI run, with the README's table of core-minutes by bench.
+   * - H1
+     - moderate
+     - At the fast corner, 125 °C and 1.14 V, V_B rested 10.8 mV above vfloor because the off charge switch leaked about 50 nA into R_BW, so ``settle`` never saw V_B reach its floor, and ``floor_hold`` read 11.2 mV at 125 °C and 1.26 V.
+     - The charge path is a T-switch: an NMOS next to V_B whose inner node a weak holder ties to vfloor while Δθ is idle (``circuits/bandwidth_control.sp``). The floor's follower runs about 100 µA instead of 55 µA (``circuits/bias.sp``). V_B now rests 0.06 and 0.08 mV above vfloor there.
+     - ``settle`` at fast, 125 °C and 1.14 V (V_B within 10 mV of its floor at 7.27 µs), and the ``model`` bench at fast, 125 °C and 1.26 V (``floor_hold`` 6.6 mV), both in ``make crossing`` (``doc/crossing.md``).
+   * - H2
+     - moderate
+     - The in-lock start stopped at two crossings: the judge's ``meas`` found no fb edge 12 when a try lagged, and the open-loop read refused a drifting copy.
+     - The judge pauses after reference edge 11 and runs on to fb's next edge whichever way the try is off, and the open-loop read only seeds the tries. Where the loop's operating point falls back on a transient one, the divider chain is held at a state a short run reaches.
+     - ``inlock`` at ``slow_cold`` and ``fast_hot_low`` in ``make crossing`` (both met, ``doc/crossing.md``). At fast, 125 °C and 1.26 V the divider chain miscounts, so ``inlock`` stops there with the count (``crossing_divider_fast_hot_high`` in ``signoff/pending``).
+   * - N1
+     - minor
+     - With the system's externally managed Python first on PATH, pip refused and CI stopped in seconds.
+     - ``scripts/setup.sh`` installs the packages (cocotb among them) into ``build/venv`` when the interpreter is externally managed, and the Makefile puts that environment first on PATH for every bench.
+     - A clean clone with ``/usr/bin`` first on PATH ran ``make setup`` and ``make unit`` (183 passed) on the virtual environment.
