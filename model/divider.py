@@ -9,9 +9,19 @@ SPREAD_STEP = 587
 SPREAD_HALF = 2000
 SPREAD_BOTTOM = FRACTION_TOP - SPREAD_HALF * SPREAD_STEP
 
+# output over reference at the middle of the triangle
+SPREAD_CENTRE = 2 * (SPREAD_INTEGER + (SPREAD_BOTTOM + FRACTION_TOP) / 2 / FRACTION_ONE)
+
+# the divider counts 12 to 16
+MODULUS_LOW = 12
+MODULUS_HIGH = 16
+
 
 class Mash:
-    """Integer plus the carries c1 + c2 - c2 delayed, clocked once per fb edge."""
+    """Integer plus the carries c1 + c2 - c2 delayed, clocked once per fb edge.
+
+    It never saturates, so a word that needs a modulus outside 12 to 16 reaches the loop, which refuses it.
+    """
 
     def __init__(self):
         self.accumulator1 = 0
@@ -25,9 +35,7 @@ class Mash:
         carry2, sum2 = sum2 >> FRACTION_BITS, sum2 & FRACTION_TOP
         modulus = integer + carry1 + carry2 - self.carry2_delayed
         self.accumulator1, self.accumulator2, self.carry2_delayed = sum1, sum2, carry2
-
-        # the divider takes 12 to 16 only, as the select saturates in the RTL
-        return min(max(modulus, 12), 16)
+        return modulus
 
 
 class Triangle:
