@@ -76,14 +76,16 @@ def simulate(folder, parameter_file):
 
 
 def reset_test():
-    """The RTL's own reset test, which prints reset_unknown = N."""
+    """The RTL's own reset test. Its count of unknown outputs is printed whenever the test reports one,
+    and a test that fails for any reason still fails the bench."""
     process = subprocess.run(["make", "-s", "reset-test"], cwd=ROOT, capture_output=True, text=True)
     found = [line.split("=", 1)[1].strip() for line in process.stdout.splitlines()
              if line.strip().startswith("reset_unknown") and "=" in line]
+    if len(found) == 1:
+        print(f"reset_unknown = {int(found[0])}")
     if process.returncode != 0 or len(found) != 1:
         tail = (process.stdout + process.stderr).strip().splitlines()[-5:]
         raise BenchError(f"make reset-test failed (exit {process.returncode}): {' | '.join(tail)}")
-    return int(found[0])
 
 
 def expected_names():
@@ -131,9 +133,10 @@ def main():
     failures, cases = report(entries)
     print(f"failures = {failures}")
     print(f"cases = {cases}")
-    unknown = reset_test()
-    print(f"reset_unknown = {unknown}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    try:
+        reset_test()
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
