@@ -94,25 +94,45 @@ module logic_tb;
     end
   end
 
+  // In lock, fb can be dithered around its edge by up to 0.5 ns, as the MASH moves it. The
+  // sign alternates from edge to edge, as it does for a fraction near one half.
+  bit  dither = 1'b0;
+  bit  dither_sign = 1'b0;
+  int  dither_seed = 12345;
+  real lock_edge;
+
   always begin : fb_source
     real period;
+    real jitter;
     if (plant_mode == PLANT_LOCK) begin
+      period = REFERENCE_PERIOD / (1.0 + lock_error);
       if (align) begin
         fb = 1'b0;
         @(posedge refclk);
-        #(skew);
+        lock_edge = $realtime + skew;
         align = 1'b0;
+      end else begin
+        lock_edge += period;
       end
-      period = REFERENCE_PERIOD / (1.0 + lock_error);
-    end else if (plant_mode == PLANT_FIXED) begin
-      period = fixed_period;
+      dither_sign = !dither_sign;
+      jitter = dither ? (dither_sign ? 1.0 : -1.0) * (100 + $unsigned($random(dither_seed)) % 400)
+                        / 1000.0
+                      : 0.0;
+      if (lock_edge + jitter > $realtime)
+        #(lock_edge + jitter - $realtime);
+      fb = 1'b1;
+      #(period / 2);
+      fb = 1'b0;
     end else begin
-      period = $isunknown(bank) ? REFERENCE_PERIOD : code_period[bank];
+      if (plant_mode == PLANT_FIXED)
+        period = fixed_period;
+      else
+        period = $isunknown(bank) ? REFERENCE_PERIOD : code_period[bank];
+      fb = 1'b1;
+      #(period / 2);
+      fb = 1'b0;
+      #(period / 2);
     end
-    fb = 1'b1;
-    #(period / 2);
-    fb = 1'b0;
-    #(period / 2);
   end
 
   // Register port
@@ -124,6 +144,26 @@ module logic_tb;
     @(negedge refclk);
     reg_write = 1'b0;
     reg_addr  = 4'(STATUS);
+
+    // A load or a spread_on change is taken a cycle after its write
+    @(negedge refclk);
+  endtask
+
+  // Writes on consecutive cycles, as a bus master would issue them
+  int         burst_address[4];
+  logic [7:0] burst_value[4];
+
+  task automatic write_burst(input int count);
+    for (int i = 0; i < count; i++) begin
+      @(negedge refclk);
+      reg_addr  = 4'(burst_address[i]);
+      reg_wdata = burst_value[i];
+      reg_write = 1'b1;
+    end
+    @(negedge refclk);
+    reg_write = 1'b0;
+    reg_addr  = 4'(STATUS);
+    @(negedge refclk);
   endtask
 
   task automatic read_register(input int address, output logic [7:0] data);
@@ -183,6 +223,17 @@ module logic_tb;
     set_table(code, beyond);
     write_register(CONTROL, 8'h11);
     wait_cal(1'b1, 400, waited);
+
+    // The code must be in place on the cycle that shows calibration_done
+    waited = 0;
+    do begin
+      @(negedge refclk);
+      read_status(data);
+      waited++;
+    end while ((data & CALIBRATION_DONE) == 0 && waited < 3125 + 5 * 1100);
+    report({name, " code with calibration_done"}, bank === 3'(expected_code) && cal === 1'b0,
+           $sformatf("bank %0d, cal %b on the first cycle with calibration_done", bank, cal));
+
     wait_cal(1'b0, 3125 + 5 * 1100 + 100, waited);
     read_status(data);
     report({name, " search ends"}, cal === 1'b0 && (data & CALIBRATION_DONE) != 0,
@@ -324,6 +375,48 @@ module logic_tb;
     load_word(14, 0, 587);
     write_register(CONTROL, 8'h01);
 
+    // Back-to-back writes
+    // A load followed at once by spread_on must be judged on the new step, and spread_on
+    // followed at once by a load must judge the load with spread on.
+    begin
+      write_register(CONTROL, 8'h11);
+      burst_address[0] = STEP_LOW;
+      burst_value[0]   = 8'hC5;
+      burst_address[1] = STEP_HIGH;
+      burst_value[1]   = 8'h20;
+      burst_address[2] = LOAD;
+      burst_value[2]   = 8'h00;
+      burst_address[3] = CONTROL;
+      burst_value[3]   = 8'h03;
+      write_burst(4);
+      read_register(STEP_LOW, data);
+      read_register(STEP_HIGH, second_read[0]);
+      read_register(CONTROL, second_read[1]);
+      read_status(status_now);
+      report("load then spread_on at once",
+             {second_read[0], data} === 16'd8389 && second_read[1] === 8'h01
+             && (status_now & WORD_REFUSED) != 0,
+             $sformatf("step %0d, control %h, status %h", {second_read[0], data}, second_read[1],
+                       status_now));
+      load_word(14, 0, 587);
+      write_register(CONTROL, 8'h11);
+      burst_address[0] = INTEGER;
+      burst_value[0]   = 8'd13;
+      burst_address[1] = CONTROL;
+      burst_value[1]   = 8'h03;
+      burst_address[2] = LOAD;
+      burst_value[2]   = 8'h00;
+      write_burst(3);
+      read_register(INTEGER, data);
+      read_register(CONTROL, second_read[1]);
+      read_status(status_now);
+      report("spread_on then load at once",
+             data === 8'd14 && second_read[1] === 8'h03 && (status_now & WORD_REFUSED) != 0,
+             $sformatf("integer %0d, control %h, status %h", data, second_read[1], status_now));
+      write_register(CONTROL, 8'h11);
+      load_word(14, 0, 587);
+    end
+
     // Bank search and lock
     calibrate("target 0.3 step beyond code 3", 3, 0.3, 3);
     calibrate("target 0.7 step beyond code 3", 3, 0.7, 4);
@@ -363,6 +456,31 @@ module logic_tb;
       repeat (10) @(posedge fb);
       report("pin released with spread off", fallback === 1'b0,
              $sformatf("fallback %b", fallback));
+    end
+
+    // fb dithered around the reference edge in lock
+    // The watchdog must not take a reference edge that falls between two fb samples for a
+    // missing one.
+    begin
+      int unlocked;
+      int missing;
+      lock_edge -= skew;
+      dither = 1'b1;
+      unlocked = 0;
+      missing = 0;
+      repeat (20 * 256) begin
+        @(posedge refclk);
+        read_status(status_now);
+        if ((status_now & LOCKED) == 0)
+          unlocked++;
+        if ((status_now & REF_LOST) != 0 || cal !== 1'b0)
+          missing++;
+      end
+      report("lock with fb dithered around the reference edge", unlocked == 0 && missing == 0,
+             $sformatf("%0d cycles unlocked, %0d with ref_lost or cal over 20 windows", unlocked,
+                       missing));
+      dither = 1'b0;
+      lock_edge += skew;
     end
 
     // Steady 0.1% error after lock

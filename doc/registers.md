@@ -54,7 +54,7 @@ Integer, fraction and step are written into shadow registers, which cannot be re
 
 ### Word guard
 
-The guard makes sure that the MASH never asks the divider for a modulus outside 12 to 16. It runs at every load, on the shadow word and the present spread_on, and at every control write that changes spread_on, on the word in use and the new spread_on. A refused load leaves the word in use as it was, a refused spread_on change keeps the old spread_on (the rest of that control write is taken), and either sets word_refused.
+The guard makes sure that the MASH never asks the divider for a modulus outside 12 to 16. It runs at every load, on the shadow word and the present spread_on, and at every control write that changes spread_on, on the word in use and the new spread_on. A refused load leaves the word in use as it was, a refused spread_on change keeps the old spread_on (the rest of that control write is taken), and either sets word_refused. The guard's verdicts on the shadow word are registered every cycle to keep its adders off the write path, so a load and a spread_on change both take effect one cycle after their write. Since both wait the same cycle, writes on consecutive cycles are still judged in the order written (a load followed at once by spread_on judges spread_on on the new word).
 
 With W = integer + fraction / 2^24, the ranges that the guard checks are these.
 
@@ -111,7 +111,7 @@ evaluated on every fb cycle from the settings that the last strobe brought over,
 
 ## Reference watchdog
 
-The watchdog runs on fb. The reference side toggles a flop on every refclk edge, and the fb side counts fb cycles since it last saw that toggle change. After 16 fb cycles without a change (including the three cycles of its synchroniser and edge detector) it flags the reference as missing. It then asserts cal and the V_B pin, and the status reads show ref_lost set and locked clear, all without refclk. The flag is only dropped once the reference side has seen it, so every stop is reported. When refclk returns, the reference side sets the sticky ref_lost, clears locked and restarts acquisition from the present code, without a new search.
+The watchdog runs on fb. The reference side steps a 2-bit Gray count on every refclk edge, and the fb side counts fb cycles since it last saw that count change. A single toggle would not do, because with fb dithered across the refclk edge (skew and MASH) two successive fb samples can lie two reference edges apart, and a toggle then reads no change at all. With the count, two fb cycles in a row without a change cannot happen while the reference runs. After 16 fb cycles without a change (including the three cycles of its synchroniser and edge detector) it flags the reference as missing. It then asserts cal and the V_B pin, and the status reads show ref_lost set and locked clear, all without refclk. The flag is only dropped once the reference side has seen it, so every stop is reported. When refclk returns, the reference side sets the sticky ref_lost, clears locked and restarts acquisition from the present code, without a new search.
 
 ## Clock domains
 
