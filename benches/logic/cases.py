@@ -42,6 +42,9 @@ STEADY_ERROR = 1e-3
 SLIP_AT_LOSS = (2, 3)
 LOSS_WINDOWS = 16
 RELOCK_STEP = 17.5e6
+RELOCK_TOLERANCE = 20e-6
+RELOCK_HELD = 2e-6
+RELOCK_RUN = 5000
 REFERENCE_STOP = 20e-6
 WATCHDOG_EDGES = 16
 SPREAD_SETTLE = 1500
@@ -69,8 +72,9 @@ class Result:
         if not self.check(condition, text):
             raise CaseError(text)
 
-    def figure(self, name, value, unit=""):
-        self.figures[name] = f"{value:.4g}{(' ' + unit) if unit else ''}" if isinstance(value, float) else f"{value}{(' ' + unit) if unit else ''}"
+    def figure(self, name, value, unit="", digits=3):
+        shown = f"{value:.{digits}f}" if isinstance(value, float) else str(value)
+        self.figures[name] = f"{shown} {unit}".strip()
 
     @property
     def passed(self):
@@ -217,8 +221,12 @@ async def lock_adaptive(dut, result, benches):
     result.check(bench.state["status"].calibration_done, "calibration_done is clear in lock")
     result.check(not bench.state["cal"], "cal is high in lock")
     result.check(not bench.state["fallback"], "V_B is pinned in adaptive mode without spread")
+    offset = bench.loop.vb - bench.params.vb_floor
+    result.figure("vb_above_floor_mv", offset * 1e3, "mV")
+    result.check(abs(offset) <= PIN_BAND, f"V_B sits {offset * 1e3:.1f} mV above the floor at lock")
     result.figure("ctrl_v", bench.loop.ctrl, "V")
     end_code(bench, result, expected)
+    result.summary = f"locked on code {expected} as the rule gives, V_B on its floor"
 
 
 @case
@@ -228,6 +236,7 @@ async def lock_fallback(dut, result, benches):
     result.check(bench.state["fallback"], "fallback is low in fallback mode")
     result.figure("vb_above_floor_mv", (bench.loop.vb - bench.params.vb_floor) * 1e3, "mV")
     end_code(bench, result, expected)
+    result.summary = f"locked in fallback on code {expected} as the rule gives"
 
 
 # R3: targets near a code and near the middle between codes
@@ -239,10 +248,11 @@ async def target_case(dut, result, benches, direction, share):
     result.require(neighbour in params.tuning, f"code {centre} has no neighbour on that side")
     here, there = vmid_frequency(params, centre), vmid_frequency(params, neighbour)
     target = here + share * (there - here)
-    result.figure("target_ghz", target / 1e9, "GHz")
+    result.figure("target_ghz", target / 1e9, "GHz", digits=4)
     bench, expected = await lock_up(dut, result, benches, f_ref=target / params.ratio)
-    result.figure("f_ref_mhz", bench.params.f_ref / 1e6, "MHz")
+    result.figure("f_ref_mhz", bench.params.f_ref / 1e6, "MHz", digits=4)
     end_code(bench, result, expected)
+    result.summary = f"target {share} of a step towards code {neighbour}, searched and locked on code {expected}"
 
 
 @case
@@ -275,13 +285,14 @@ async def cal_from(dut, result, benches, ctrl):
         if state["cal"] and not rise:
             rise.append(bench.cycle)
         elif rise and bench.cycle == rise[0] + CAL_WAIT:
-            result.figure("ctrl_at_first_count_v", bench.loop.ctrl, "V")
+            result.figure("ctrl_at_first_count_v", bench.loop.ctrl, "V", digits=4)
 
     bench.hooks.append(watch)
     expected = bank_code(bench.params)
     await search(bench, result, expected)
     await acquire(bench, result)
     end_code(bench, result, expected)
+    result.summary = f"from {ctrl:.1f} V the search ends on the centre code {expected}"
 
 
 @case
@@ -307,7 +318,7 @@ async def search_two_codes_off(dut, result, benches):
     offset = vmid_frequency(params, code) - vmid_frequency(params, code + 2)
     placed = with_reference(params, target / params.ratio)
     searched = bank_code(shifted(placed, offset), target)
-    result.figure("target_ghz", target / 1e9, "GHz")
+    result.figure("target_ghz", target / 1e9, "GHz", digits=4)
     result.figure("search_offset_mhz", offset / 1e6, "MHz")
     result.require(highest_frequency(placed, searched) < target,
                    f"code {searched} reaches the target, so no timeout can follow")
@@ -339,6 +350,7 @@ async def search_two_codes_off(dut, result, benches):
     await acquire(bench, result)
     result.check(not bench.state["status"].calibration_failed, "calibration_failed is set after the step")
     end_code(bench, result, searched - 1)
+    result.summary = f"searched code {searched}, timed out, stepped and locked on code {searched - 1}"
 
 
 # V4, C2: calibration that cannot succeed
@@ -361,6 +373,7 @@ async def cannot_succeed(dut, result, benches, f_ref=None, integer=14):
     result.check(all("calibration_failed" in shown["status"] for shown in held), "calibration_failed clears")
     result.check(not any("locked" in shown["status"].split(",") for _, _, shown in bench.trace), "locked was set")
     end_code(bench, result, expected)
+    result.summary = f"calibration_failed with cal held on code {expected}"
     return bench
 
 
@@ -397,7 +410,7 @@ async def spread_skew(dut, result, benches, skew):
     settled = int(unsettled[-1]) + 1 if unsettled.size else 0
     windows = (locked - settled) / WINDOW
     result.figure("settled_cycle", first + settled)
-    result.figure("lock_windows_after_settling", windows)
+    result.figure("lock_windows_after_settling", windows, digits=2)
     result.check(windows <= LOCK_WINDOWS, f"lock came {windows:.2f} windows after the loop settled")
 
     pinned = await bench.until(lambda state: state["fallback"], STROBE_LIMIT)
@@ -408,6 +421,7 @@ async def spread_skew(dut, result, benches, skew):
     result.check(abs(offset) <= PIN_BAND, f"V_B sits {offset * 1e3:.1f} mV from the floor a window after lock")
     result.check(bench.state["fallback"] and bench.state["status"].locked, "pin or lock lost a window after lock")
     end_code(bench, result, expected)
+    result.summary = f"locked {windows:.2f} windows after settling with fb {skew * 1e9:+.0f} ns, V_B pinned"
 
 
 @case
@@ -443,7 +457,7 @@ async def steady_error_loss(dut, result, benches):
     lost = await bench.until(lambda state: state["status"].lock_lost or not state["status"].locked,
                              LOSS_WINDOWS * WINDOW)
     result.require(lost is not None, f"no loss of lock within {LOSS_WINDOWS} windows of a 0.1% error")
-    result.figure("loss_after_windows", (bench.cycle - start) / WINDOW)
+    result.figure("loss_after_windows", (bench.cycle - start) / WINDOW, digits=2)
 
     # fb edges gained on the reference from the error's start to the loss; the sum must reach 2
     slip = int(bench.recorded("edges").sum()) - len(bench.recorded("edges"))
@@ -454,6 +468,7 @@ async def steady_error_loss(dut, result, benches):
     status = bench.state["status"]
     result.check(status.lock_lost and not status.locked, f"status reads {status} after the loss")
     end_code(bench, result, expected)
+    result.summary = f"loss of lock declared at a slip of {slip} fb edges"
 
 
 # V1, R6: spread depth with V_B pinned
@@ -471,13 +486,14 @@ async def spread_depth(dut, result, benches):
     figures = spread.spread_depth(bench.recorded("time"), bench.recorded("frequency"), 2 * SPREAD_HALF * bench.period,
                            window=SPREAD_WINDOW)
     depth = 100 * figures.depth
-    result.figure("spread_depth_pct", depth, "%")
+    result.figure("spread_depth_pct", depth, "%", digits=4)
     result.check(SPREAD_DEPTH[0] <= depth <= SPREAD_DEPTH[1], f"spread depth {depth:.4f}% outside 0.45 to 0.55%")
     offset = float(np.max(np.abs(bench.recorded("vb") - bench.params.vb_floor)))
     result.figure("vb_from_floor_max_mv", offset * 1e3, "mV")
     result.check(offset <= PIN_BAND, f"V_B strays {offset * 1e3:.1f} mV from the floor during the spread")
     held_lock(bench, result, mark, "lock held over the spread")
     end_code(bench, result, expected)
+    result.summary = f"depth {depth:.4f}% with V_B pinned and lock held"
 
 
 # P1: spread_on set and cleared in lock, then a 17.5 MHz step
@@ -497,23 +513,39 @@ async def spread_toggle_step(dut, result, benches):
     await bench.write(CONTROL, ENABLE)
     released = await bench.until(lambda state: not state["fallback"], STROBE_LIMIT)
     result.check(released is not None, f"the pin holds {STROBE_LIMIT} cycles after spread_on is cleared")
+
+    # with spread off and 14.0 loaded the MASH must sit idle at sel = 2
+    selects = []
+    bench.edge_watch = lambda edge: selects.append(int(bench.dut.sel.value))
+    await bench.run(2 * WINDOW)
+    bench.edge_watch = None
+    moved = sorted(set(selects) - {2})
+    result.check(not moved, f"sel takes {moved} besides 2 over two windows after spread_on is cleared "
+                            f"({len(selects) - selects.count(2)} of {len(selects)} fb edges)")
     held_lock(bench, result, mark, "lock held through spread_on set and cleared")
 
     bench.start_record()
     bench.loop.frequency_offset = RELOCK_STEP
     step = bench.cycle
-    await bench.run(5 * ACQUIRE_TIMEOUT // 8)
+    await bench.run(RELOCK_RUN)
     vb = bench.recorded("vb")
     result.figure("vb_peak_v", float(vb.max()), "V")
     result.check(vb.max() >= bench.params.wide_on and bench.recorded("wide").any(),
                  f"V_B peaks at {vb.max():.3f} V, under the wide threshold {bench.params.wide_on:.3f} V")
+
+    # the relock must finish: 20 ppm held over the last 2 us, and V_B back on its floor
     frequency = bench.recorded("frequency")
-    target = search_frequency(bench.params)
-    outside = np.nonzero(np.abs(frequency / target - 1) > 20e-6)[0]
-    if outside.size:
-        result.figure("relock_us", (outside[-1] + 1) * bench.period * 1e6, "us")
+    outside = np.nonzero(np.abs(frequency / search_frequency(bench.params) - 1) > RELOCK_TOLERANCE)[0]
+    settled = (outside[-1] + 1) if outside.size else 0
+    result.figure("relock_us", settled * bench.period * 1e6, "us")
+    result.check(len(frequency) - settled >= RELOCK_HELD * bench.params.f_ref,
+                 f"the output is not within 20 ppm over the last 2 us of {RELOCK_RUN} cycles after the step")
+    offset = bench.loop.vb - bench.params.vb_floor
+    result.figure("vb_above_floor_end_mv", offset * 1e3, "mV")
+    result.check(abs(offset) <= PIN_BAND, f"V_B ends {offset * 1e3:.1f} mV above the floor")
     result.check(bench.state["status"].locked, f"not locked {bench.cycle - step} cycles after the step")
     end_code(bench, result, expected)
+    result.summary = "pin set and released in lock, MASH idle after, adaptive relock back to the floor"
 
 
 # P2: the reference stops for 20 us in lock
@@ -558,6 +590,7 @@ async def reference_stop(dut, result, benches, control):
     result.check(codes == [code], f"the bank moved through {codes} (a search) after the stop")
     result.check(bench.state["status"].ref_lost, "ref_lost is not held after the return")
     end_code(bench, result, expected)
+    result.summary = f"watchdog at fb edge {caught[0]}, relocked on code {code} without a search"
 
 
 @case
@@ -591,10 +624,11 @@ async def ratio_load(dut, result, benches):
     await bench.run(ACQUIRE_TIMEOUT // 2)
     held_lock(bench, result, mark, "lock held through the new ratio")
     ratio = mean_frequency(bench, 2000) / bench.params.f_ref
-    result.figure("output_ratio", ratio)
+    result.figure("output_ratio", ratio, digits=5)
     result.check(abs(ratio / (2 * (13 + fraction / (1 << 24))) - 1) <= RATIO_TOLERANCE,
                  f"output runs at {ratio:.5f} times the reference")
     end_code(bench, result, expected)
+    result.summary = "13.93 loaded in lock without loss of lock"
 
 
 # fallback written in lock
@@ -616,6 +650,7 @@ async def fallback_toggle(dut, result, benches):
     await bench.run(8 * WINDOW)
     held_lock(bench, result, mark, "lock held through fallback set and cleared")
     end_code(bench, result, expected)
+    result.summary = "fallback set and cleared in lock without loss of lock"
 
 
 # C3: writes that must change nothing or be refused
@@ -667,3 +702,4 @@ async def bad_writes(dut, result, benches):
     bank = await bench.read(BANK)
     result.check(bank == expected, f"the bank register reads {bank}, the rule gives {expected}")
     end_code(bench, result, expected)
+    result.summary = "unused writes ignored, 13 with spread and a step of 8389 refused, then locked"
