@@ -26,12 +26,12 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A three-step binary search can end a whole step from the target, ctrl rails and the sequencer hangs in acquisition.
      - A fourth count keeps the nearer bracketing code, counts run over 1024 cycles, the search aims at the spread's centre, and an acquisition timeout steps the code once and then sets calibration_failed.
-     - ``logic`` bench cases with the target at 0.1 and 0.9 of a step in both directions, and a settling run from the searched code. Not built yet (no logic).
+     - ``logic`` bench cases ``target_faster_tenth``, ``target_faster_nine_tenths``, ``target_slower_tenth`` and ``target_slower_nine_tenths`` (built, met: each ends on the code of the model's rule), and ``search_two_codes_off`` for the timeout and the step. The settling run starts from the code of the same rule.
    * - R4
      - serious
      - With spread on, fb edges dithered by up to ±571 ps land on the refclk edges that close the lock detector's windows, so lock takes about 1 ms.
      - Count windows close on the falling edge of refclk.
-     - ``logic`` bench case with dithered fb at skews of −1 to +1 ns. Not built yet.
+     - ``logic`` bench cases ``spread_skew_minus_1ns``, ``spread_skew_0ns`` and ``spread_skew_plus_1ns`` (built, met: lock 8.69 windows after the loop settles, V_B pinned).
    * - R5
      - serious
      - A 2 µs lock run reads 22 to 28 ppm, and a run long enough passes the default 30-minute bench limit.
@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - An 8-bit spread step register cannot hold 587, so the depth is 0.22%.
      - 4-bit register address and a 16-bit step in registers 7 and 8.
-     - ``logic`` reset test and a spread case through the model. Not built yet.
+     - The reset test, which reads the default step, and the ``logic`` case ``spread_depth`` (built, met: 0.4976% through the model with the RTL's triangle and MASH).
    * - R7
      - minor
      - The fb domain was to be timed at 8 ns, but fb runs at 6.0 ns during acquisition at the fast corner.
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A steady error below 1/256 (for example 0.29%) never makes two windows of 256 reference cycles differ by 2, so loss of lock is never declared.
      - The lock detector accumulates the signed difference of fb and refclk counts from the moment of lock and declares loss at ±2, without clearing it each window.
-     - A ``logic`` bench case with a steady 0.1% error. Not built yet (the rule is written into the pending item ``lock_detector_drift``).
+     - ``logic`` bench case ``steady_error_loss`` (built, met: a 0.1% error after lock is declared lost at a slip of 2 fb edges, 6 windows in).
    * - S3
      - serious
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
@@ -116,12 +116,12 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - Spread set in adaptive mode keeps V_B at the clamp, and clearing it leaves V_B pinned.
      - The V_B pin is a level, fallback or (spread_on and locked), evaluated at every strobe.
-     - ``logic`` cases. Not built yet (no logic).
+     - ``logic`` case ``spread_toggle_step`` (built, missed and listed in ``signoff/pending``: after spread_on is cleared the MASH keeps stepping sel by ±1 at 14.0, so V_B stays off its floor after the 17.5 MHz step).
    * - P2
      - serious
      - A stopped reference leaves DN set and ``locked`` high.
      - A reference watchdog clocked by fb clears ``locked``, sets ``ref_lost``, pins V_B and asserts cal.
-     - ``logic`` case with refclk stopped for 20 µs. Not built yet.
+     - ``logic`` cases ``reference_stop_spread`` and ``reference_stop_plain`` (built, met: the watchdog acts by the 16th fb edge, and the loop relocks without a search).
    * - P3
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
@@ -146,7 +146,7 @@ The plan was reviewed against the specification before design work began, and a 
      - minor
      - Separate integer and fraction writes pass through a wrong ratio and lose lock.
      - The divider word loads atomically through shadow registers and a strobe.
-     - ``logic`` case writing a new ratio in lock. Not built yet.
+     - ``logic`` case ``ratio_load`` (built, met: 13.93 loaded in lock without loss of lock).
    * - M1
      - serious
      - Under a sustained 1 ns error V_B ran 26 to 40 mV past the clamp comparator's DC cut-off, because each Δθ pulse adds 20 to 30 mV and the comparator acted cycles late, while the model stopped V_B at the cut-off and read ``bandwidth_adaptive`` below the level the transistors reach.
@@ -166,7 +166,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - cal charges C1 through vmid's 28.5 kΩ with τ near 3 µs, so a count started at once reads about one code step low, while the model set ctrl to vmid in one step.
      - The model holds ctrl through the measured cal network (vmid's source resistance and the pump's switch, from the ``model`` bench at the corner). The sequencer's wait before its first count belongs to the logic.
-     - The cal test in ``tests/test_model.py`` (from ctrl at 0 V, within 1 mV of vmid after the network's time and not before). The ``logic`` cases from ctrl at 0 V and 1.0 V are not built yet.
+     - The cal test in ``tests/test_model.py`` (from ctrl at 0 V, within 1 mV of vmid after the network's time and not before). The ``logic`` cases ``cal_from_0v`` and ``cal_from_1v`` (built, met: the search ends on the centre code, with ctrl within 0.3 mV of vmid at the first count).
    * - V3
      - serious
      - The phase-domain oscillator's fb edges come up to 9 ps late near a reference edge, and the ``pfdcp`` samples at slow wander by up to 12.8 ps, so ``settle`` would pass or fail for reasons of the bench.
@@ -176,7 +176,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The model extended every tuning curve a volt past the window and let ctrl integrate without bound, so a reference beyond the top code locked in the model.
      - The ``model`` bench measures codes 0 and 7 to the rails and the pump's currents over out from 0.05 V to vdd − 0.05 V. Tuning curves end at their measured points, and the model scales each pump current by its measured share at the present ctrl, so ctrl stops where the current falls away.
-     - The rail test in ``tests/test_model.py`` (a reference 20 MHz beyond code 0's reach never locks and leaves ctrl at its rail). The ``logic`` case that searches two codes off is not built yet.
+     - The rail test in ``tests/test_model.py`` (a reference 20 MHz beyond code 0's reach never locks and leaves ctrl at its rail). The ``logic`` cases ``search_two_codes_off``, ``fail_slow_reference`` and ``fail_integer_12`` (built, met).
    * - V5
      - serious
      - The benches still to come would push CI past its time, and CPU time differs threefold between machines.

@@ -1,0 +1,47 @@
+# Logic bench
+
+The `logic` bench closes kentri_logic's loops around the loop model. The RTL runs in Icarus under cocotb, and the model stands in for everything analog: the detector, pump, controller, filter, oscillator and divider. The model's parameters come from its own block runs at the typical corner, measured by the same functions as the `model` bench, so the RTL sees the oscillator that the transistors give today.
+
+## How the loop is closed
+
+The model steps from the middle of one reference period to the middle of the next, and yields every fb rising edge of that period as it comes. The harness drives refclk and fb onto the RTL at exactly those times (rounded to the 1 ps precision of the build), reads sel 2 ns after each fb edge, just before fb falls, and sends 12 + sel back to the model as the modulus loaded at that edge. So the RTL's MASH and triangle set the divider, and the model's own MASH is not used.
+
+Once a reference cycle, at the falling edge of refclk, the harness reads cal, bank and fallback and applies them to the model's next step. The register port is driven at the same falling edge and taken by the RTL at the next rising edge, one access a cycle. When no access is pending, reg_addr sits on the status register, so status is read every cycle.
+
+Because refclk comes from the model's times and not from a free-running clock, a case can stop it (the model then leaves out its reference edges) or move its frequency (refclk's period and the model's f_ref together). A skew between fb and refclk is added as a delay on one side only: a positive skew delays the RTL's fb, a negative one its refclk, so the edges reach the RTL in time order.
+
+Every case starts with a reset of the RTL and a new model loop, and checks that the RTL ends on the code that `model.tuning.bank_code` gives for what its search saw (review finding C1). A case that raises, for example on an unknown output or on a modulus the model refuses, is a miss.
+
+## Cases
+
+| Case | Finding | What it does and checks |
+|---|---|---|
+| `lock_adaptive` | C1 | Calibration and lock from reset. Search code against the rule, lock within the acquisition timeout, V_B within 10 mV of its floor at lock |
+| `lock_fallback` | C1 | The same with fallback set, V_B pinned |
+| `target_faster_tenth`, `target_faster_nine_tenths`, `target_slower_tenth`, `target_slower_nine_tenths` | R3 | Reference moved so that the target lies 0.1 and 0.9 of a code step from the centre code towards either neighbour |
+| `cal_from_0v`, `cal_from_1v` | V2 | ctrl placed at 0 V or 1.0 V when cal rises; the search must still end on the centre code |
+| `search_two_codes_off` | V4 | Oscillator two code steps fast during the search and restored when cal falls, with the target a quarter step below the centre code. The search ends two codes off on a code that cannot reach the target, steps one code after the 8000-cycle timeout and locks there |
+| `fail_slow_reference` | V4, C2 | 140 MHz reference (3.92 GHz, beyond code 0's top): calibration_failed, cal held, code 0 kept |
+| `fail_integer_12` | V4, C2 | Integer 12 at 125 MHz (3.0 GHz, below code 7's bottom): calibration_failed, cal held, code 7 kept |
+| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | R4 | Spread on from reset, adaptive, fb skewed by −1, 0 and +1 ns. Lock within 9 windows of 256 cycles after the loop settles (every fb edge within 2 ns of its reference edge, one a cycle), then V_B pinned |
+| `steady_error_loss` | S2 | After lock the model's cal holds ctrl at vmid with the oscillator 0.1% fast. Loss of lock within 16 windows, at a slip of 2 or 3 fb edges |
+| `spread_depth` | V1, R6 | Spread on in adaptive mode. After lock and 1500 cycles, one triangle and 1 µs read through `kentri.spread`: depth 0.45 to 0.55%, V_B within 10 mV of the floor throughout, lock held |
+| `spread_toggle_step` | P1 | spread_on set in lock (pin within 16 cycles, lock held over a triangle, V_B on the floor) and cleared (pin released, sel back to 2), then a 17.5 MHz step of the oscillator: V_B above the wide threshold, 20 ppm held over the last 2 µs of 40 µs, V_B back on the floor, locked |
+| `reference_stop_spread`, `reference_stop_plain` | P2 | refclk stopped for 20 µs in lock, with spread on and off. ref_lost, cal and the pin set and locked clear by the 16th fb edge, then relock within 8000 cycles of the return with the bank unchanged, ref_lost held |
+| `ratio_load` | P7 | 13.93 written through the shadow registers and loaded in lock. The integer reads 14 until the load, lock is held for 4000 cycles, the output runs at 27.86 times the reference within 100 ppm |
+| `fallback_toggle` | | fallback set and cleared in lock: the pin follows within 16 cycles and lock is held |
+| `bad_writes` | C3 | Writes to addresses 10 to 15 change nothing and read 0. Integer 13 is accepted with spread off, spread_on after it is refused with word_refused. After a restart, a step of 8389 with spread on is refused. The loop then calibrates and locks on the word in use |
+
+The bench also runs the RTL's own reset test (`make reset-test`) and prints its count of unknown outputs.
+
+## Results
+
+Run with `signoff sim signoff/kentri.toml logic --corner typical` on the schematic block runs at typical.
+
+RESULTS_TABLE
+
+The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree and the cases rerun on parameters from the bench's earlier run. FAULT_RESULT
+
+## Running it
+
+The bench measures the model's parameters afresh every time, which takes about 2 CPU-minutes of ngspice. While working on the cases, `KENTRI_LOGIC_REUSE_PARAMETERS=path/to/parameters.json` makes it take an earlier run's file instead and says so in its output. CI never sets it. The bench writes `parameters.json`, `cases.jsonl` (one line a case, with every check), `cases.log` and `results.xml` into its run folder.
