@@ -8,7 +8,7 @@ import traceback
 import cocotb
 import numpy as np
 
-from harness import (BANK, CONTROL, ENABLE, FALLBACK, FRACTION, INTEGER, RESTART, SPREAD_ON, STATUS, STEP,
+from harness import (BANK, CONTROL, ENABLE, FALLBACK, FRACTION, INTEGER, LOAD, RESTART, SPREAD_ON, STATUS, STEP,
                      Bench, CaseError, centre_ratio)
 from kentri import spread
 from model.parameters import LoopParameters
@@ -615,7 +615,7 @@ async def ratio_load(dut, result, benches):
     result.check(shadow == 14, f"integer reads {shadow} before the load, the word in use is 14")
     for index, address in enumerate(FRACTION):
         await bench.write(address, fraction >> (8 * index) & 0xFF)
-    await bench.write(9, 0)
+    await bench.write(LOAD, 0)
     word = [await bench.read(address) for address in (INTEGER, *FRACTION)]
     expected_word = [13, fraction & 0xFF, fraction >> 8 & 0xFF, fraction >> 16]
     result.check(word == expected_word, f"registers 3 to 6 read {word} after the load, not {expected_word}")
@@ -688,7 +688,7 @@ async def bad_writes(dut, result, benches):
     result.check(control & SPREAD_ON, f"spread_on with 14.0 was refused (control reads {control:#04x})")
     await bench.write(STEP[0], 8389 & 0xFF)
     await bench.write(STEP[1], 8389 >> 8)
-    await bench.write(9, 0)
+    await bench.write(LOAD, 0)
     step = [await bench.read(address) for address in STEP]
     status = await bench.read(STATUS)
     result.check(step == [SPREAD_STEP & 0xFF, SPREAD_STEP >> 8], f"the step reads {step} after a refused 8389")

@@ -24,7 +24,8 @@ ENABLE, SPREAD_ON, FALLBACK, BANK_MANUAL, RESTART = 1, 2, 4, 8, 16
 STATUS_BITS = ("locked", "lock_lost", "calibration_failed", "calibration_done", "ref_lost", "word_refused")
 
 FRACTION_ONE = 1 << 24
-LOW_MODULUS, HIGH_MODULUS = 12, 16
+# sel is the modulus less 12
+LOW_MODULUS = 12
 
 
 class CaseError(RuntimeError):
