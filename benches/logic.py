@@ -58,7 +58,7 @@ def simulate(folder, parameter_file):
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
                      always=True, log_file=folder / "build.log")
-    except (SystemExit, subprocess.CalledProcessError) as error:
+    except (SystemExit, RuntimeError, subprocess.CalledProcessError) as error:
         raise BenchError(f"the RTL does not build in Icarus ({error}); see {folder / 'build.log'}") from None
 
     # the runner hands the simulator this interpreter's sys.path as PYTHONPATH
@@ -67,8 +67,8 @@ def simulate(folder, parameter_file):
     try:
         runner.test(test_module="cases", hdl_toplevel=TOP, build_dir=build, test_dir=folder, seed=SEED,
                     extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "cases.log")
-    except SystemExit as error:
-        raise BenchError(f"the simulation stopped with {error.code}; see {folder / 'cases.log'}") from None
+    except (SystemExit, RuntimeError) as error:
+        raise BenchError(f"the simulation stopped ({error}); see {folder / 'cases.log'}") from None
 
     if not results.exists():
         raise BenchError(f"the simulation wrote no results; see {folder / 'cases.log'}")
