@@ -52,9 +52,6 @@ SPREAD_WINDOW = 1e-6
 SPREAD_DEPTH = (0.45, 0.55)
 RATIO_TOLERANCE = 100e-6
 
-NAMES = []
-
-
 class Result:
     def __init__(self, name):
         self.name = name
@@ -99,8 +96,6 @@ class Result:
 
 def case(function):
     """Register a case as a cocotb test. A case that raises is a miss, never a skip."""
-    NAMES.append(function.__name__)
-
     async def test(dut):
         result = Result(function.__name__)
         benches = []
@@ -181,15 +176,14 @@ async def acquire(bench, result, limit=LOCK_LIMIT):
     taken = await bench.until(lambda state: state["status"].locked, limit)
     result.require(taken is not None, f"no lock within {limit} cycles of cycle {start}")
     result.figure("lock_cycle", bench.cycle)
-    result.figure("lock_after_search_us", (bench.cycle - start) * bench.period * 1e6, "us")
+    result.figure("acquire_us", (bench.cycle - start) * bench.period * 1e6, "us")
     return bench.cycle
 
 
-async def lock_up(dut, result, benches, f_ref=None, control=ENABLE, skew=0.0, ctrl_at_cal=None, frequency=None):
+async def lock_up(dut, result, benches, f_ref=None, control=ENABLE, skew=0.0, ctrl_at_cal=None):
     bench = await start(dut, result, benches, f_ref=f_ref, control=control, skew=skew, ctrl_at_cal=ctrl_at_cal)
     spread = bool(control & SPREAD_ON)
-    target = frequency or search_frequency(bench.params, spread=spread)
-    expected = bank_code(bench.params, target)
+    expected = bank_code(bench.params, search_frequency(bench.params, spread=spread))
     await search(bench, result, expected)
     result.check(not bench.state["status"].calibration_failed, "calibration_failed is set after the search")
     await acquire(bench, result)
