@@ -161,7 +161,7 @@ The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, com
 
 The fault `mash_second_stage_lags` runs the MASH testbench in Icarus and prints no CPU minutes. The `pfdcp` samples cost about 2.4 times what they did in the CI check of 263b311 (15.0 core-minutes), because the step guard puts breakpoints every 10 ps around the oscillator's and the reference's edges. The settle and inlock benches, new in this release, add 87.5 core-minutes. The budget is the 90 minutes of wall time; the 240 core-minutes that an older issue names no longer apply. CPU minutes differ about threefold between machines, so these are this machine's figures.
 
-The `logic` bench came in after that check and is not in the table. One `signoff sim` run of it at typical took 4.9 CPU-minutes on this machine, about 2 of them its block runs and the rest the 22 cases in Icarus, and its fault `search_keeps_farther_code` reruns it once. It has not been through a CI check yet.
+The `logic` bench came in after that check and is not in the table. Two `signoff sim` runs of it at typical took 4.9 and 5.2 CPU-minutes on this machine, about 2 of them its block runs and the rest the 22 cases in Icarus, and its fault `search_keeps_farther_code` reruns it once. It has not been through a CI check yet.
 
 ## Using it
 

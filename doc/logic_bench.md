@@ -38,7 +38,7 @@ The bench also runs the RTL's own reset test (`make reset-test`) and prints its 
 
 Run with `signoff sim signoff/kentri.toml logic --corner typical` on the schematic block runs at typical.
 
-The run took 4.9 CPU-minutes, about 2 of them the block runs. It printed `failures = 1`, `cases = 22` and `reset_unknown = 0`, so `logic_cases` and `logic_reset` are met and `logic_bench` is missed. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
+Two runs took 4.9 and 5.2 CPU-minutes, about 2 of them the block runs, with the same results. It printed `failures = 1`, `cases = 22` and `reset_unknown = 0`, so `logic_cases` and `logic_reset` are met and `logic_bench` is missed. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
 
 | Case | Result | Code | Figures |
 |---|---|---|---|
