@@ -1,0 +1,72 @@
+# Logic bench
+
+The `logic` bench closes kentri_logic's loops around the loop model. The RTL runs in Icarus under cocotb, and the model stands in for everything analog: the detector, pump, controller, filter, oscillator and divider. The model's parameters come from its own block runs at the typical corner, measured by the same functions as the `model` bench, so the RTL sees the oscillator that the transistors give today.
+
+## How the loop is closed
+
+The model steps from the middle of one reference period to the middle of the next, and yields every fb rising edge of that period as it comes. The harness drives refclk and fb onto the RTL at exactly those times (rounded to the 1 ps precision of the build), reads sel 2 ns after each fb edge, just before fb falls, and sends 12 + sel back to the model as the modulus loaded at that edge. So the RTL's MASH and triangle set the divider, and the model's own MASH is not used.
+
+Once a reference cycle, at the falling edge of refclk, the harness reads cal, bank and fallback and applies them to the model's next step. The register port is driven at the same falling edge and taken by the RTL at the next rising edge, one access a cycle. When no access is pending, reg_addr sits on the status register, so status is read every cycle.
+
+Because refclk comes from the model's times and not from a free-running clock, a case can stop it (the model then leaves out its reference edges) or move its frequency (refclk's period and the model's f_ref together). A skew between fb and refclk is added as a delay on one side only: a positive skew delays the RTL's fb, a negative one its refclk, so the edges reach the RTL in time order.
+
+Every case starts with a reset of the RTL and a new model loop, and checks that the RTL ends on the code that `model.tuning.bank_code` gives for what its search saw (review finding C1). A case that raises, for example on an unknown output or on a modulus the model refuses, is a miss.
+
+## Cases
+
+| Case | Finding | What it does and checks |
+|---|---|---|
+| `lock_adaptive` | C1 | Calibration and lock from reset. Search code against the rule, lock within the acquisition timeout, V_B within 10 mV of its floor at lock |
+| `lock_fallback` | C1 | The same with fallback set, V_B pinned |
+| `target_faster_tenth`, `target_faster_nine_tenths`, `target_slower_tenth`, `target_slower_nine_tenths` | R3 | Reference moved so that the target lies 0.1 and 0.9 of a code step from the centre code towards either neighbour |
+| `cal_from_0v`, `cal_from_1v` | V2 | ctrl placed at 0 V or 1.0 V when cal rises; the search must still end on the centre code |
+| `search_two_codes_off` | V4 | Oscillator two code steps fast during the search and restored when cal falls, with the target a quarter step below the centre code. The search ends two codes off on a code that cannot reach the target, steps one code after the 8000-cycle timeout and locks there |
+| `fail_slow_reference` | V4, C2 | 140 MHz reference (3.92 GHz, beyond code 0's top): calibration_failed, cal held, code 0 kept |
+| `fail_integer_12` | V4, C2 | Integer 12 at 125 MHz (3.0 GHz, below code 7's bottom): calibration_failed, cal held, code 7 kept |
+| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | R4 | Spread on from reset, adaptive, fb skewed by −1, 0 and +1 ns. Lock within 9 windows of 256 cycles after the loop settles (every fb edge within 2 ns of its reference edge, one a cycle), then V_B pinned |
+| `steady_error_loss` | S2 | After lock the model's cal holds ctrl at vmid with the oscillator 0.1% fast. Loss of lock within 16 windows, at a slip of 2 or 3 fb edges |
+| `spread_depth` | V1, R6 | Spread on in adaptive mode. After lock and 1500 cycles, one triangle and 1 µs read through `kentri.spread`: depth 0.45 to 0.55%, V_B within 10 mV of the floor throughout, lock held |
+| `spread_toggle_step` | P1 | spread_on set in lock (pin within 16 cycles, lock held over a triangle, V_B on the floor) and cleared (pin released, sel back to 2), then a 17.5 MHz step of the oscillator: V_B above the wide threshold, 20 ppm held over the last 2 µs of 40 µs, V_B back on the floor, locked |
+| `reference_stop_spread`, `reference_stop_plain` | P2 | refclk stopped for 20 µs in lock, with spread on and off. ref_lost, cal and the pin set and locked clear by the 16th fb edge, then relock within 8000 cycles of the return with the bank unchanged, ref_lost held |
+| `ratio_load` | P7 | 13.93 written through the shadow registers and loaded in lock. The integer reads 14 until the load, lock is held for 4000 cycles, the output runs at 27.86 times the reference within 100 ppm |
+| `fallback_toggle` | | fallback set and cleared in lock: the pin follows within 16 cycles and lock is held |
+| `bad_writes` | C3 | Writes to addresses 10 to 15 change nothing and read 0. Integer 13 is accepted with spread off, spread_on after it is refused with word_refused. After a restart, a step of 8389 with spread on is refused. The loop then calibrates and locks on the word in use |
+
+The bench also runs the RTL's own reset test (`make reset-test`) and prints its count of unknown outputs.
+
+## Results
+
+Run with `signoff sim signoff/kentri.toml logic --corner typical` on the schematic block runs at typical.
+
+Two runs took 4.9 and 5.2 CPU-minutes, about 2 of them the block runs, with the same results. It printed `failures = 1`, `cases = 22` and `reset_unknown = 0`, so `logic_cases` and `logic_reset` are met and `logic_bench` is missed. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
+
+| Case | Result | Code | Figures |
+|---|---|---|---|
+| `lock_adaptive` | pass | 3 | lock 18.45 µs after the search, V_B 0.37 mV above the floor, ctrl 0.654 V |
+| `lock_fallback` | pass | 3 | lock 16.40 µs after the search |
+| `target_faster_tenth` | pass | 3 | target 3.4742 GHz (reference 124.079 MHz) |
+| `target_faster_nine_tenths` | pass | 2 | target 3.5309 GHz (126.102 MHz) |
+| `target_slower_tenth` | pass | 3 | target 3.4600 GHz (123.572 MHz) |
+| `target_slower_nine_tenths` | pass | 4 | target 3.4030 GHz (121.535 MHz) |
+| `cal_from_0v` | pass | 3 | ctrl 0.5742 V at the first count (vmid 0.5743 V) |
+| `cal_from_1v` | pass | 3 | ctrl 0.5745 V at the first count |
+| `search_two_codes_off` | pass | 4 | target 3.4493 GHz, oscillator 132.7 MHz fast during the search, search on code 5, step 8000 cycles later, lock 16.64 µs after the step |
+| `fail_slow_reference` | pass | 0 | code 0 tops out at 3.841 GHz against 3.920 GHz, calibration_failed 8000 cycles after the search |
+| `fail_integer_12` | pass | 7 | code 7 bottoms out at 3.073 GHz against 3.000 GHz, calibration_failed 8000 cycles after the search |
+| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | pass | 3 | lock 8.69 windows after the loop settled, V_B on the floor a window later |
+| `steady_error_loss` | pass | 3 | loss 6 windows after the 0.1% error began, at a slip of 2 fb edges |
+| `spread_depth` | pass | 3 | depth 0.4976%, V_B within 0.001 mV of the floor |
+| `spread_toggle_step` | miss | 3 | see below |
+| `reference_stop_spread` | pass | 3 | watchdog at fb edge 16, cal released 5 cycles after the return, relock 16.43 µs after it |
+| `reference_stop_plain` | pass | 3 | watchdog at fb edge 15, the rest as above |
+| `ratio_load` | pass | 3 | output at 27.86000 times the reference |
+| `fallback_toggle` | pass | 3 | V_B on the floor while pinned |
+| `bad_writes` | pass | 3 | writes done by cycle 104, then a normal lock |
+
+`spread_toggle_step` misses because the MASH is not idle once spread_on is cleared. In lock at 14.0, spread_on was set at cycle 8818 and cleared at cycle 12818 (102.54 µs). From cycle 12822 sel reads 3 and then 1 about every 21 fb cycles (48 of the 512 fb edges of the next two windows), while the MASH is given integer 14 and fraction 0. Its first accumulator still holds 806828 from the triangle, so the second one wraps every 2^24 / 806828 fb cycles. Each pair moves fb by 571 ps and back, which is beyond the Δθ blanking, so after the 17.5 MHz step V_B stays near the clamp (132.5 mV above the floor after 40 µs) and the output never holds 20 ppm. The pin itself is set and released as it should be, and lock is held throughout.
+
+The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree and the cases rerun on parameters from the bench's earlier run. Every case but `fail_slow_reference` and `fail_integer_12`, whose targets lie beyond the bank and never reach the comparison, then missed (20 of 22), most of them by ending on code 2 where the rule gives 3.
+
+## Running it
+
+The bench measures the model's parameters afresh every time, which takes about 2 CPU-minutes of ngspice. While working on the cases, `KENTRI_LOGIC_REUSE_PARAMETERS=path/to/parameters.json` makes it take an earlier run's file instead and says so in its output. CI never sets it. The bench writes `parameters.json`, `cases.jsonl` (one line a case, with every check), `cases.log` and `results.xml` into its run folder.
