@@ -26,9 +26,10 @@ STEP = 1 / (F_TARGET * 20)
 # moves sel on fb edges, so the runs keep the default. A 200 ns piece of the lock deck at 30 steps
 # a cycle took 733 s of CPU at trtol 1 and 418 s at 7, and at 20 steps 319 s.
 CONTROL = [".control", "set xtrtol=7", ".endc"]
-# In a 1.5 us run at 50 steps a cycle on the steered pump the loop read 37, 16 and 6 ppm over the
-# 32 cycles before 1.0, 1.2 and 1.5 us, so the run stops at 1.5 us.
-STOP = 1.5e-6
+# With the T-switch in the controller's charge path the loop still rings at 1.5 us (27.8 ppm over the
+# last 32 cycles at typical), and wide falls near 1.9 us. A 2.0 us run read 9.9, 15.9 and 5.9 ppm over
+# the 32 cycles before 1.8, 1.9 and 2.0 us, so the run stops at 2.0 us.
+STOP = 2.0e-6
 # power-up and the varactors' bias network take about 60 ns, so the frequency is read over the last 30 ns
 PRESET_STOP = 120e-9
 PRESET_READ = 90e-9

@@ -236,10 +236,16 @@ module kentri_logic (
     .fraction     (fraction)
   );
 
+  // An integer word with spread off runs the MASH idle, with its accumulators cleared, so that
+  // the residue the triangle left behind cannot keep dithering the divider.
+  logic mash_enable;
+
+  assign mash_enable = fb_spread_on || fraction != '0;
+
   mash2 modulator (
     .clk          (fb),
     .rst_n        (fb_rst_n),
-    .enable       (1'b1),
+    .enable       (mash_enable),
     .integer_part (integer_part),
     .fraction     (fraction),
     .sel          (sel)
