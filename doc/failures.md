@@ -360,3 +360,11 @@ The `inlock` runs at the two crossings then met every row, on code 2 at `slow_co
 | CPU minutes | 11.3 | 10.7 |
 
 At `slow_cold` the start needed five of its six tries. Each try starts the varactor wells from the previous try's means, so there the same preset gave frequency errors up to 130 ppm apart, and the secant between tries overshot twice.
+
+## The MASH kept dithering after spread was cleared
+
+The `logic` bench's case `spread_toggle_step` set spread_on in lock at 14.0, cleared it 4000 cycles later and then stepped the oscillator by 17.5 MHz. After spread_on was cleared, sel still read 3 and then 1 about every 21 fb cycles (48 of 512 fb edges over two windows), and V_B stayed 132 mV above its floor 40 µs after the step, so the output never held 20 ppm. The cause was the MASH's first accumulator, which still held 806828 from the triangle. With a fraction of 0 it no longer moves, but the second accumulator adds it every cycle and carries every 2^24 / 806828 cycles, and each carry moves fb by 571 ps and back, past the Δθ blanking. The MASH is now enabled only with spread on or a fraction other than 0, so an integer word clears its accumulators and the divider runs at N alone. The case then passes with all 22 others (`signoff sim` of the `logic` bench at typical).
+
+## The lock run still rang at 1.5 µs on the T-switch
+
+With the T-switch in the controller's charge path, the `lock` run at typical read 27.8 ppm and 7.0 ps over its last 32 cycles at 1.5 µs, against 12.6 ppm and 3.3 ps on the single charge switch. Both runs follow the same path, but the T-switch's NMOS leaves about 6 fC of each Δθ pulse out of C_BW, so the blanking is 40 ps longer at typical and the loop's overshoot decays more slowly. Read over windows ending every 50 ns, the error passes 7 ppm at 1.40 µs and rises again to 28 to 30 ppm up to 1.65 µs, and `wide` falls near 1.9 µs. The run now stops at 2.0 µs, where it reads 5.9 ppm and 3.8 ps (20.2 CPU-minutes against 14.6), which the plan's 2.2 µs allowed from the start.
