@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work began, and a 
    * - R5
      - serious
      - A 2 µs lock run reads 22 to 28 ppm, and a run long enough passes the default 30-minute bench limit.
-     - The lock bench runs 1.5 µs in adaptive mode (2.2 µs on the first pump), presets ctrl from its own open-loop oscillator run, starts from power-up, has ``minutes = 100``, and prints its device count and CPU time.
+     - The lock bench runs 2.0 µs in adaptive mode (2.2 µs on the first pump, 1.5 µs on the single charge switch), presets ctrl from its own open-loop oscillator run, starts from power-up, has ``minutes = 100``, and prints its device count and CPU time.
      - ``signoff sim signoff/kentri.toml lock --corner typical`` (built; figures in the README).
    * - R6
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - Spread set in adaptive mode keeps V_B at the clamp, and clearing it leaves V_B pinned.
      - The V_B pin is a level, fallback or (spread_on and locked), evaluated at every strobe.
-     - ``logic`` case ``spread_toggle_step`` (built, missed and listed in ``signoff/pending``: after spread_on is cleared the MASH keeps stepping sel by ±1 at 14.0, so V_B stays off its floor after the 17.5 MHz step).
+     - ``logic`` case ``spread_toggle_step`` (built, met: the pin is set and released in lock, sel stays at 2 once spread_on is cleared, and the 17.5 MHz step relocks through the adaptive path back to the floor). It first missed because the MASH kept dithering on the triangle's residue, which the logic now clears (``doc/failures.md``).
    * - P2
      - serious
      - A stopped reference leaves DN set and ``locked`` high.

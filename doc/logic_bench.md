@@ -36,36 +36,32 @@ The bench also runs the RTL's own reset test (`make reset-test`) and prints its 
 
 ## Results
 
-Run with `signoff sim signoff/kentri.toml logic --corner typical` on the schematic block runs at typical.
-
-Two runs took 4.9 and 5.2 CPU-minutes, about 2 of them the block runs, with the same results. It printed `failures = 1`, `cases = 22` and `reset_unknown = 0`, so `logic_cases` and `logic_reset` are met and `logic_bench` is missed. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
+Run with `signoff sim signoff/kentri.toml logic --corner typical` at commit 2178a9a, on the schematic block runs at typical. It took 5.56 CPU-minutes, about 2 of them the block runs, and printed `failures = 0`, `cases = 22` and `reset_unknown = 0`, so `logic_bench`, `logic_cases` and `logic_reset` are met. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
 
 | Case | Result | Code | Figures |
 |---|---|---|---|
-| `lock_adaptive` | pass | 3 | lock 18.45 µs after the search, V_B 0.37 mV above the floor, ctrl 0.654 V |
-| `lock_fallback` | pass | 3 | lock 16.40 µs after the search |
+| `lock_adaptive` | pass | 3 | V_B on its floor at lock |
+| `lock_fallback` | pass | 3 | |
 | `target_faster_tenth` | pass | 3 | target 3.4742 GHz (reference 124.079 MHz) |
 | `target_faster_nine_tenths` | pass | 2 | target 3.5309 GHz (126.102 MHz) |
 | `target_slower_tenth` | pass | 3 | target 3.4600 GHz (123.572 MHz) |
 | `target_slower_nine_tenths` | pass | 4 | target 3.4030 GHz (121.535 MHz) |
-| `cal_from_0v` | pass | 3 | ctrl 0.5742 V at the first count (vmid 0.5743 V) |
-| `cal_from_1v` | pass | 3 | ctrl 0.5745 V at the first count |
-| `search_two_codes_off` | pass | 4 | target 3.4493 GHz, oscillator 132.7 MHz fast during the search, search on code 5, step 8000 cycles later, lock 16.64 µs after the step |
-| `fail_slow_reference` | pass | 0 | code 0 tops out at 3.841 GHz against 3.920 GHz, calibration_failed 8000 cycles after the search |
-| `fail_integer_12` | pass | 7 | code 7 bottoms out at 3.073 GHz against 3.000 GHz, calibration_failed 8000 cycles after the search |
-| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | pass | 3 | lock 8.69 windows after the loop settled, V_B on the floor a window later |
-| `steady_error_loss` | pass | 3 | loss 6 windows after the 0.1% error began, at a slip of 2 fb edges |
-| `spread_depth` | pass | 3 | depth 0.4976%, V_B within 0.001 mV of the floor |
-| `spread_toggle_step` | miss | 3 | see below |
-| `reference_stop_spread` | pass | 3 | watchdog at fb edge 16, cal released 5 cycles after the return, relock 16.43 µs after it |
-| `reference_stop_plain` | pass | 3 | watchdog at fb edge 15, the rest as above |
-| `ratio_load` | pass | 3 | output at 27.86000 times the reference |
-| `fallback_toggle` | pass | 3 | V_B on the floor while pinned |
-| `bad_writes` | pass | 3 | writes done by cycle 104, then a normal lock |
+| `cal_from_0v`, `cal_from_1v` | pass | 3 | |
+| `search_two_codes_off` | pass | 4 | search on code 5, step after the 8000-cycle timeout, lock on code 4 |
+| `fail_slow_reference` | pass | 0 | code 0 tops out at 3.841 GHz against 3.920 GHz |
+| `fail_integer_12` | pass | 7 | code 7 bottoms out at 3.073 GHz against 3.000 GHz |
+| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | pass | 3 | lock 8.01 windows after the loop settled, V_B pinned |
+| `steady_error_loss` | pass | 3 | loss at a slip of 2 fb edges |
+| `spread_depth` | pass | 3 | depth 0.4976%, V_B pinned, lock held |
+| `spread_toggle_step` | pass | 3 | pin set and released, sel 2 on every fb edge after spread is cleared, adaptive relock back to the floor |
+| `reference_stop_spread`, `reference_stop_plain` | pass | 3 | watchdog at fb edge 15, relock without a search |
+| `ratio_load` | pass | 3 | 13.93 loaded in lock without loss of lock |
+| `fallback_toggle` | pass | 3 | |
+| `bad_writes` | pass | 3 | unused writes ignored, integer 13 then spread_on and a step of 8389 refused, then a normal lock |
 
-`spread_toggle_step` misses because the MASH is not idle once spread_on is cleared. In lock at 14.0, spread_on was set at cycle 8818 and cleared at cycle 12818 (102.54 µs). From cycle 12822 sel reads 3 and then 1 about every 21 fb cycles (48 of the 512 fb edges of the next two windows), while the MASH is given integer 14 and fraction 0. Its first accumulator still holds 806828 from the triangle, so the second one wraps every 2^24 / 806828 fb cycles. Each pair moves fb by 571 ps and back, which is beyond the Δθ blanking, so after the 17.5 MHz step V_B stays near the clamp (132.5 mV above the floor after 40 µs) and the output never holds 20 ppm. The pin itself is set and released as it should be, and lock is held throughout.
+Before commit 2178a9a, `spread_toggle_step` missed. Once spread_on was cleared the MASH was given integer 14 and fraction 0, but its first accumulator still held 806828 from the triangle, so the second one wrapped every 2^24 / 806828 fb cycles and sel read 3 and then 1 about every 21 fb cycles. Each pair moved fb by 571 ps and back, past the Δθ blanking, so after the 17.5 MHz step V_B stayed 132 mV above its floor and the output never held 20 ppm. The MASH now runs only with spread on or a fraction other than 0 (`doc/failures.md`).
 
-The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree and the cases rerun on parameters from the bench's earlier run. Every case but `fail_slow_reference` and `fail_integer_12`, whose targets lie beyond the bank and never reach the comparison, then missed (20 of 22), most of them by ending on code 2 where the rule gives 3.
+The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree and the cases rerun on parameters from an earlier run of the bench. Every case but `fail_slow_reference` and `fail_integer_12`, whose targets lie beyond the bank and never reach the comparison, then missed (20 of 22), most of them by ending on code 2 where the rule gives 3.
 
 ## Running it
 
