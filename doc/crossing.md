@@ -18,13 +18,13 @@ signoff takes extra corners from a configuration that includes the project's own
 
 The figures of every row at the four crossings are tabled in the README's section on crossing runs. Two rows miss, and the `model` bench stopped at two crossings before its reads were mended. Their causes follow.
 
-The loop benches and the new crossing were each run once with `signoff sim` on the commit that added them (schematic). `inlock` met its rows at `slow_cold` and `fast_hot_low` (the failure notes give the figures, under "The in-lock start stopped at the crossings"), and `settle` has not been run at its crossings yet. At `fast_hot_high` the `model` bench misses `floor_hold` and the divider chain miscounts, which follow.
+The loop benches and the new crossing were each run once with `signoff sim` on the commit that added them (schematic). `inlock` met its rows at `slow_cold` and `fast_hot_low` (the failure notes give the figures, under "The in-lock start stopped at the crossings"), and `settle` was run at `fast_hot_low` on the T-switch, where V_B came within 10 mV of its floor at 7.27 µs (942 cycles) and `wide` fell at 1.44 µs, with 0.088 ppm, 0.023 ps and 1402 ps against the `lock_settle` rows (6.5 CPU-minutes). On the single charge switch the same run ended its 2500 cycles with V_B 10.8 mV above its floor. `settle` has not been run at `slow_cold`. At `fast_hot_high` the `model` bench missed `floor_hold` on the single charge switch, and the divider chain miscounts, which follow.
 
 ## Misses
 
 ### Floor hold at fast, hot and high supply
 
-At `fast_hot_high` the `model` bench reads `floor_hold` at 11.16 mV against 10 mV, while every other row is met (phase margins 54.4° and 56.8°, bandwidths 0.577 and 1.585 MHz, relock in 1.408 and 3.392 µs, spread depths 0.4979 and 0.4976%, `clamp_overshoot` 7.5 mV, `pin_settle` 26.3 ns, 2.9 CPU-minutes). V_B rests at 0.1938 V against a 0.1821 V floor there, 11.7 mV up, which is the leak into C_BW that grows with temperature. The same bench reads 9.3 mV at `fast_hot_low`.
+At `fast_hot_high` the `model` bench reads `floor_hold` at 11.16 mV against 10 mV, while every other row is met (phase margins 54.4° and 56.8°, bandwidths 0.577 and 1.585 MHz, relock in 1.408 and 3.392 µs, spread depths 0.4979 and 0.4976%, `clamp_overshoot` 7.5 mV, `pin_settle` 26.3 ns, 2.9 CPU-minutes). V_B rests at 0.1938 V against a 0.1821 V floor there, 11.7 mV up, which is the leak into C_BW that grows with temperature. The same bench read 9.3 mV at `fast_hot_low`. With the T-switch in the charge path and the floor follower at about 100 µA, V_B rests 0.08 mV above the floor there and the bench reads `floor_hold` 6.6 mV at `fast_hot_high` and 5.2 mV at `fast_hot_low`, with every other row met, so this miss is closed.
 
 ### Divider chain at fast, hot and high supply
 
