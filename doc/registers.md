@@ -101,6 +101,10 @@ Acquisition times out 8000 cycles (64 µs) after it starts, or at once on a wind
 
 From lock on, the signed window errors are summed without clearing, and loss of lock is declared when the sum reaches +2 or -2. A steady error of 0.1% (0.256 counts a window) is therefore caught after about 8 windows, which no single window would show. On a loss, lock_lost is set, locked clears and acquisition starts again from the present code. A second loss within 8000 cycles of the first sends the sequencer back to the cal wait and a new search.
 
+## MASH
+
+The MASH runs only with spread on or a fraction other than 0. On an integer word with spread off its accumulators are held at zero and sel gives the integer alone, so the residue that the triangle leaves behind when spread is cleared cannot keep dithering the divider.
+
 ## V_B pin
 
 The fallback output is
