@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The lock run ends at 2.2 µs, before V_B has fallen and ``wide`` has dropped, so a controller that stays wide, or a filter switch that disturbs ctrl when it opens, still passes.
      - The settling run must continue until ``wide`` has fallen and V_B is at its floor, judge the last 32 cycles after that, and fail if either never happens.
-     - ``settle`` bench at every corner (built): it runs until ``wide`` has fallen and V_B is within 10 mV of its floor, judges the 32 cycles after that, and fails if either never happens. In the CI check of 5dd400b ``wide`` fell at 1.58, 1.98 and 1.51 µs and V_B reached its floor at 7.60, 10.38 and 6.02 µs at typical, slow and fast, and ``lock_settle`` read at most 0.093 ppm and 0.070 ps over the judged cycles. The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
+     - ``settle`` bench at every corner (built): it runs until ``wide`` has fallen and V_B is within 10 mV of its floor, judges the 32 cycles after that, and fails if either never happens. In the CI check of 85e2bff ``wide`` fell at 1.73, 1.87 and 1.49 µs and V_B reached its floor at 7.74, 10.12 and 6.00 µs at typical, slow and fast, and ``lock_settle`` read at most 0.42 ppm and 0.151 ps over the judged cycles. The lock bench prints V_B and ``wide`` at its end for the record, and judges nothing on them.
    * - L1
      - serious
      - The source-switched pump shares charge with ctrl at every edge. In lock fb lags 210 ps, UP outlasts DN by 254 ps (more than the Δθ blanking), ctrl carries a 46 mV spike, and V_B never returns to its floor.
@@ -126,12 +126,12 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 5dd400b (at most 5.99% in fallback and 10.42% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI check of 5dd400b the pair corrected 20.66, 20.58 and 16.95% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 3.39, 1.73 and 4.62 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
+     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 85e2bff (at most 3.05% in fallback and 7.74% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI check of 85e2bff the pair corrected 15.28, 15.22 and 16.43% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 4.25, −1.15 and 5.27 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.
      - CI is held to 240 core-minutes, and every bench prints its CPU minutes.
-     - One timed CI run with the table of core-minutes by bench in the README. The CI check of 3b80025 summed to 221.6 core-minutes by the benches' own figures (332 for d9811d4, 318 for 60ff569), in 63 minutes of wall time. The 240 core-minutes were later replaced by a budget of 90 minutes of wall time on a clean clone. The CI check of 5dd400b, with the settle and inlock benches, summed to 296.9 core-minutes and took 48 minutes of wall time.
+     - One timed CI run with the table of core-minutes by bench in the README. The CI check of 3b80025 summed to 221.6 core-minutes by the benches' own figures (332 for d9811d4, 318 for 60ff569), in 63 minutes of wall time. The 240 core-minutes were later replaced by a budget of 90 minutes of wall time on a clean clone. The CI check of 5dd400b, with the settle and inlock benches, summed to 296.9 core-minutes and took 48 minutes of wall time. The CI check of 85e2bff, with the logic bench and its fault, summed to 189.1 core-minutes and took 29 minutes 25 seconds, eight jobs at a time on eight cores.
    * - P5
      - minor
      - With V_B decaying, the adaptive relock comes close to 2 µs.
@@ -201,7 +201,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - ``SIGNOFF_CORES`` was fixed at 7, so a machine of two cores would run seven jobs and stretch each run 3.5 times past its own limit.
      - The job count follows ``nproc``, and ``.ci/run`` prints the core count.
-     - One timed clean-clone CI run, with the README's table of core-minutes by bench.
+     - One timed clean-clone CI run, with the README's table of core-minutes by bench: the CI check of 85e2bff printed 8 cores and 8 runs at a time, and took 29 minutes 25 seconds.
    * - H1
      - moderate
      - At the fast corner, 125 °C and 1.14 V, V_B rested 10.8 mV above vfloor because the off charge switch leaked about 50 nA into R_BW, so ``settle`` never saw V_B reach its floor, and ``floor_hold`` read 11.2 mV at 125 °C and 1.26 V.

@@ -16,19 +16,19 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure in the table comes from the CI check on a clean clone of commit 5dd400b (2026-12-22). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads, no layout) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same schematics. Every figure in the table comes from the CI check on a clean clone of commit 85e2bff (2026-12-22). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 12.65 ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 3.34 ps | typical | `lock` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 5.87 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 3.79 ps | typical | `lock` | schematic |
 | `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
-| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.093 ppm (0.001 typical, 0.050 fast) | slow | `settle` | schematic blocks around a fitted model |
-| `lock_settle_hold` | at most 10 ps | 0.070 ps (0.052 slow, 0.018 fast) | typical | `settle` | schematic blocks around a fitted model |
-| `lock_settle_start` | at least 1000 ps | 1357 ps (1390 typical, 1412 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.42 ppm (0.17 typical, below 0.0001 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle_hold` | at most 10 ps | 0.151 ps (0.041 typical, 0.021 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle_start` | at least 1000 ps | 1357 ps (1389 typical, 1412 fast) | slow | `settle` | schematic blocks around a fitted model |
 | `lock_count`, reference cycles of ten whose output count is not 28, both runs of the pair | 0 | 0 | all three | `inlock` | schematic |
-| `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 16.95% (20.66 typical, 20.58 slow) | fast | `inlock` | schematic |
-| `lock_correction_start`, starting offset of the pair | at least 50 ps | 199.8 ps | typical | `inlock` | schematic |
+| `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 15.22% (15.28 typical, 16.43 fast) | slow | `inlock` | schematic |
+| `lock_correction_start`, starting offset of the pair | at least 50 ps | 199.8 ps | fast | `inlock` | schematic |
 | `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
 | `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
 | `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 179.1% | slow | `vco` | schematic |
@@ -36,28 +36,31 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 386.5 mV | fast | `vco` | schematic |
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 | all three | `divider` | schematic |
 | `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
-| `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.215 slow) | fast | `startup` | schematic |
+| `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.214 slow) | fast | `startup` | schematic |
 | `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.0 dBc (ten samples a corner, −80.0 to −84.8 dBc) | slow | `pfdcp` | schematic with mismatch |
-| `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.40 ps (2.04 typical, 1.61 fast) | slow | `pfdcp` | schematic with mismatch |
-| `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 3.5 mV (3.2 typical, −2.4 slow) | fast | `model` | schematic |
-| `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 57.0 ns (36.9 typical, 24.5 fast) | slow | `model` | schematic |
-| `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 4.4 mV (3.4 typical, 3.3 fast) | slow | `model` | schematic |
-| `phase_margin_fallback` | at least 45° | 54.7° (59.3° typical, 61.2° slow) | fast | `model` | model |
-| `phase_margin_adaptive` | at least 45° | 57.0° (60.8° typical, 62.2° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.527 MHz | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.605 MHz (1.461 typical, 1.481 fast) | slow | `model` | model |
-| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.736 µs (1.248 typical, 1.584 fast) | slow | `model` | model |
-| `relock_fallback` | at most 8 µs | 3.728 µs (3.152 slow, 3.560 fast) | typical | `model` | model |
-| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4972 to 0.4977% | all three | `model` | model |
-| `spread_depth_fallback` | 0.45 to 0.55% | 0.4971 to 0.4975% | all three | `model` | model |
-| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 5.99% (5.27% typical, 2.00% fast) | slow | `agreement_fallback` | model against schematic |
-| `agreement_adaptive` | at most 20% | 10.42% (4.58% typical, 2.43% fast) | slow | `agreement_adaptive` | model against schematic |
+| `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.84 ps (2.02 typical, 1.19 fast) | slow | `pfdcp` | schematic with mismatch |
+| `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 4.8 mV (−1.3 typical, −8.1 slow) | fast | `model` | schematic |
+| `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 60.6 ns (39.9 typical, 26.9 fast) | slow | `model` | schematic |
+| `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 2.4 mV (1.8 typical, 1.8 fast) | slow | `model` | schematic |
+| `phase_margin_fallback` | at least 45° | 54.6° (59.3° typical, 61.1° slow) | fast | `model` | model |
+| `phase_margin_adaptive` | at least 45° | 57.1° (60.5° typical, 62.2° slow) | fast | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.526 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.496 MHz (1.418 typical, 1.494 fast) | slow | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.632 µs (1.256 typical, 1.584 fast) | slow | `model` | model |
+| `relock_fallback` | at most 8 µs | 3.736 µs (3.120 slow, 3.560 fast) | typical | `model` | model |
+| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4974 to 0.4994% | all three | `model` | model |
+| `spread_depth_fallback` | 0.45 to 0.55% | 0.4973 to 0.4991% | all three | `model` | model |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 3.05% (2.00% typical, 2.10% fast) | slow | `agreement_fallback` | model against schematic |
+| `agreement_adaptive` | at most 20% | 7.74% (2.32% typical, 2.21% fast) | slow | `agreement_adaptive` | model against schematic |
+| `logic_bench`, failed cases of the logic bench around the model | 0 | 0 of 22 | typical | `logic` | RTL around the model |
+| `logic_cases`, cases run | at least 6 | 22 | typical | `logic` | RTL around the model |
+| `logic_reset`, outputs unknown after reset in Icarus | 0 | 0 | typical | `logic` | RTL |
 
-The agreement runs started from −18.4, 0.6 and −9.1 ppm (fallback) and 12.5, 6.5 and −12.9 ppm (adaptive) at typical, slow and fast. In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic will, so both spread rows are read with V_B at its floor. The fallback bandwidth at typical moved from 0.569 to 0.527 MHz against the previous release when the model began to rank codes by the measured vmid and to scale the pump currents by their measured shares over ctrl.
+The agreement runs started from 0.3, −9.2 and −17.5 ppm (fallback) and −11.4, −5.4 and 7.7 ppm (adaptive) at typical, slow and fast. In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `settle` figure at fast prints as 0.0000 ppm, below the bench's four decimals. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 23.2 ps ahead of the reference, with V_B at 0.366 V and `wide` still asserted at 1.5 µs (lock bench in the CI check of 5dd400b, 304 transistors, 27.6 CPU-minutes). ctrl moves 30.2 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the CI check of 5dd400b `wide` fell at 1.58, 1.98 and 1.51 µs and V_B came within 10 mV of vfloor at 7.60, 10.38 and 6.02 µs at typical, slow and fast, with fb settled 23.9, 38.2 and 9.2 ps ahead of the reference.
+In lock at typical the loop settles with fb 17.4 ps ahead of the reference, with V_B at 0.348 V and `wide` fallen by 2.0 µs (lock bench in the CI check of 85e2bff, 308 transistors, 19.8 CPU-minutes). ctrl moves 30.8 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.73, 1.87 and 1.49 µs and V_B came within 10 mV of vfloor at 7.74, 10.12 and 6.00 µs at typical, slow and fast, with fb settled 21.8, 39.6 and 9.2 ps ahead of the reference.
 
-The `inlock` runs (CI check of 5dd400b, schematic) start in lock at 12.5, 6.5 and −12.9 ppm at typical, slow and fast. Their third run, with no offset, drifts by 3.39, 1.73 and 4.62 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
+The `inlock` runs (CI check of 85e2bff, schematic) start in lock at −11.4, −5.4 and 7.7 ppm at typical, slow and fast. Their third run, with no offset, drifts by 4.25, −1.15 and 5.27 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
 ### Loop benches on the searched code
 
@@ -165,28 +168,28 @@ The `floor_hold` miss at `fast_hot_high` was read on the single charge switch an
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 5dd400b, with an empty HOME and a copy of the shared folder beside it) took 48 minutes of wall time and 300 minutes of CPU in all, with `signoff run` seven jobs at a time. It exited 0 and ended SIGNOFF OPEN: every failed item is on the pending list, and the faults check caught 3 of 3. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 85e2bff, with an empty HOME and a copy of the shared folder beside it) took 29 minutes 25 seconds of wall time, with `signoff run` eight jobs at a time (one a core). It exited 0 and ended SIGNOFF OPEN: 35 of 40 spec items passed, every failed item is on the pending list, and the faults check caught 4 of 4. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `agreement_adaptive` | 3 | 42.9 | 13.6 to 15.3 |
-| `agreement_fallback` | 3 | 41.7 | 13.2 to 14.8 |
-| `divider` | 3 | 6.1 | 1.9 to 2.2 |
-| `drift` | 3 | 6.4 | 2.0 to 2.5 |
-| `inlock` | 3 | 48.8 | 14.8 to 17.5 |
-| `lock` | 1 | 27.6 | 27.6 |
-| `model` (block runs) | 3 | 13.9 | 4.5 to 4.7 |
-| `pfdcp` | 30 | 36.6 | 1.02 to 1.40 |
-| `settle` | 3 | 38.7 | 10.4 to 16.4 |
-| `startup` | 3 | 13.5 | 4.4 to 4.7 |
-| `vco` | 3 | 10.8 | 3.55 to 3.65 |
-| fault `filter_capacitor_slip` (model) | 1 | 4.0 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 5.7 | |
-| Sum | | 296.9 | |
+| `agreement_adaptive` | 3 | 23.2 | 6.70 to 8.89 |
+| `agreement_fallback` | 3 | 25.2 | 7.04 to 9.90 |
+| `divider` | 3 | 3.4 | 1.11 to 1.17 |
+| `drift` | 3 | 3.1 | 0.94 to 1.19 |
+| `inlock` | 3 | 27.9 | 8.32 to 10.80 |
+| `lock` | 1 | 19.8 | 19.8 |
+| `logic` (block runs, 22 cases and the reset test) | 1 | 4.9 | 4.9 |
+| `model` (block runs) | 3 | 8.6 | 2.78 to 2.95 |
+| `pfdcp` | 30 | 24.2 | 0.68 to 0.97 |
+| `settle` | 3 | 23.6 | 6.20 to 9.82 |
+| `startup` | 3 | 7.1 | 2.22 to 2.55 |
+| `vco` | 3 | 6.7 | 2.17 to 2.26 |
+| fault `filter_capacitor_slip` (model) | 1 | 2.8 | |
+| fault `search_keeps_farther_code` (logic) | 1 | 5.0 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 3.5 | |
+| Sum | | 189.1 | |
 
-The fault `mash_second_stage_lags` runs the MASH testbench in Icarus and prints no CPU minutes. The `pfdcp` samples cost about 2.4 times what they did in the CI check of 263b311 (15.0 core-minutes), because the step guard puts breakpoints every 10 ps around the oscillator's and the reference's edges. The settle and inlock benches, new in this release, add 87.5 core-minutes. The budget is the 90 minutes of wall time; the 240 core-minutes that an older issue names no longer apply. CPU minutes differ about threefold between machines, so these are this machine's figures.
-
-The `logic` bench came in after that check and is not in the table. Two `signoff sim` runs of it at typical took 4.9 and 5.2 CPU-minutes on this machine, about 2 of them its block runs and the rest the 22 cases in Icarus, and its fault `search_keeps_farther_code` reruns it once. It has not been through a CI check yet.
+The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus and prints no CPU minutes. The whole took 189 core-minutes against 297 in the CI check of 5dd400b (48 minutes of wall time, seven jobs at a time). The benches changed between the two and the machine's load differed too, and the two causes were not separated here, so the checks compare only loosely. The `lock` run now lasts 2.0 µs instead of 1.5 µs. CPU minutes differ about threefold between machines, so these are this machine's figures, and the budget is the 90 minutes of wall time.
 
 ## Using it
 
@@ -194,7 +197,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 27.6 minutes of one core in the CI check of 5dd400b. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 19.8 minutes of one core in the CI check of 85e2bff. |
 | `make test` | Builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
