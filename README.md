@@ -64,7 +64,7 @@ The `inlock` runs (CI check of 85e2bff, schematic) start in lock at −11.4, −
 
 ### Loop benches on the searched code
 
-The loop benches run the code that the logic's bank search keeps at each corner, code 3 at typical, 2 at slow and 4 at fast, where `settle`, `inlock` and the agreement benches used to run codes 2, 1 and 4 and `lock` code 3 alone. Each bench finds it from its own oscillator copies at the vmid of its own bias run (counts at typical 1035.6 for code 2 and 1014.7 for code 3, at slow 1036.0 for code 1 and 1012.9 for code 2, at fast 1035.4 for code 3 and 1015.3 for code 4). The agreement runs also read the oscillator's fast gain at 30 steps a cycle now. The table above gives their figures on those codes.
+The loop benches run the code that the logic's bank search keeps at each corner, code 3 at typical, 2 at slow and 4 at fast, where `settle`, `inlock` and the agreement benches used to run codes 2, 1 and 4 and `lock` code 3 alone. Each bench finds it from its own oscillator copies at the vmid of its own bias run (in the benches' `signoff sim` runs while the rule was brought in, schematic, the counts were at typical 1035.6 for code 2 and 1014.7 for code 3, at slow 1036.0 for code 1 and 1012.9 for code 2, at fast 1035.4 for code 3 and 1015.3 for code 4). The agreement runs also read the oscillator's fast gain at 30 steps a cycle now. The table above gives their figures on those codes.
 
 ### Charge pump
 
