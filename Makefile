@@ -12,7 +12,7 @@ CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
 
-.PHONY: all setup lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
+.PHONY: all setup layout lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
 
 all: test
 
@@ -25,7 +25,20 @@ lock: setup
 	$(SIGNOFF) sim $(CONFIG) lock --corner typical
 
 # Build, own tests, then sign-off on every configuration
-test: setup cosim unit rtl-test reset-test synth-check signoff
+test: setup layout cosim unit rtl-test reset-test synth-check signoff
+
+# The drawn front end: each Magic script writes its block into build/layout/CELL.mag
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := divide_by_2 cvs_preamp prescaler_45
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 unit:
 	$(PYTHON) -m pytest -q tests
