@@ -15,8 +15,4 @@ XMP3 yb xp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ low threshold
 XMN4 out yb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ drives three clock inputs
 XMP4 out yb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives three clock inputs
 
-* wire loads
-XCW1 xn vss cparasitic c=2f
-XCW2 xp vss cparasitic c=2f
-XCW3 out vss cparasitic c=5f
 .ends cvs_preamp

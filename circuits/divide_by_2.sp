@@ -31,11 +31,4 @@ XML4 outp outn ls vss sg13_lv_nmos w=5u l=0.13u ng=2 $ latch loop gain above 2
 XMC3 ss ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ clock device, carries the full current
 XMC4 ls ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ clock device, carries the full current
 
-* wire loads
-XCW1 mp vss cparasitic c=3f
-XCW2 mn vss cparasitic c=3f
-XCW3 outp vss cparasitic c=5f
-XCW4 outn vss cparasitic c=5f
-XCW5 ckp vss cparasitic c=3f
-XCW6 ckn vss cparasitic c=3f
 .ends divide_by_2

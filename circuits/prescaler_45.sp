@@ -48,9 +48,4 @@ XN5 q2c q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ taper
 XP6 out q2c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ five counter clock inputs
 XN6 out q2c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ five counter clock inputs
 
-* wire loads
-XCW1 clk vss cparasitic c=5f
-XCW2 out vss cparasitic c=5f
-XCW3 q2 vss cparasitic c=2f
-XCW4 q2b vss cparasitic c=2f
 .ends prescaler_45
