@@ -12,7 +12,7 @@ CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
 
-.PHONY: all setup layout lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
+.PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
 
 all: test
 
@@ -39,6 +39,19 @@ build/layout/%.mag: layout/%.tcl
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# Layout plot for the documents: Magic writes each block's GDS, KLayout renders them in a row
+layout-plot: layout
+	@for cell in $(DRAWN); do \
+	  printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $$cell $$cell > build/layout/gds_$$cell.tcl; \
+	  (cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gds_$$cell.tcl > gds_$$cell.log 2>&1 < /dev/null); \
+	  test -s build/layout/$$cell.gds || { cat build/layout/gds_$$cell.log; exit 1; }; \
+	done
+	klayout -zz -r scripts/layout_plot.py
+
+# Whole-IP area estimate, after sign-off has run on the drawn blocks' configurations
+floorplan:
+	$(PYTHON) scripts/floorplan.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
