@@ -85,7 +85,7 @@ signoff:
 # corners of their own in signoff/crossing/kentri.toml. Each entry is a crossing's name, its
 # settings, then "--" and its benches.
 CROSSING_CONFIG := signoff/crossing/kentri.toml
-CROSSING_BENCHES := vco drift divider startup pfdcp model
+CROSSING_BENCHES := vco drift divider frontend startup pfdcp model
 CROSSING_LOOP_BENCHES := inlock settle
 CROSSING_CORES ?= 2
 

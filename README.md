@@ -208,6 +208,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|---|
 | `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code held at five ctrl levels from 0.30 to 0.84 V from time zero, one 30 mV step a level for the fast gain, the divide-by-2 checked behind every code. ctrl is fed through 100 Ω into a copy of the filter's C2, as the loop loads it, and the bench fails when ctrl's mean strays 2 mV from its source | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
+| `frontend` (`benches/frontend.py`) | The bias block's operating point for the divide-by-2's current, then eleven copies of the divider chain side by side at N = 13 (the prescaler divides by 5, 4 and 4), one for each tank frequency from 3.8 to 4.8 GHz in 100 MHz steps, each fed as in `divider` and loaded with the core's wires, 50 steps a cycle at 4.8 GHz. It prints `fmax_ghz`, the highest grid frequency up to which every copy counts every output period right, and fails if the lowest copy miscounts | `frontend_speed` (project row) |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
 | `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: the bank code that the search keeps at the corner (below), ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 2.0 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 | `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
