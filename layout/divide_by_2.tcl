@@ -232,15 +232,15 @@ set ground_y [expr {$cap_top + 0.5}]
 stack $ground_x $ground_y {via1 via2 via3 via4}
 rect metal1 [expr {$ground_x - 0.15}] [expr {$ground_y - 0.15}] [expr {$ground_x + 0.15}] [expr {$ring_bottom + 0.3}]
 
-# clock bias resistors at both sides, clock end at the bottom
+# clock bias resistors outside the row and the capacitors, clock end at the bottom
 foreach name {xrb1 xrb2} {
     place $scratch -100 sg13g2::rppd $name w $bleed_w l $bleed_l bar 0 guard 0
     set scratch [expr {$scratch - 20}]
 }
 set rb [bbox xrb1]
 set bleed_width [expr {[lindex $rb 2] - [lindex $rb 0]}]
-set rb1 [put xrb1 [expr {[lindex $cc1 0] - 1.0 - $bleed_width}] $cap_bottom]
-set rb2 [put xrb2 [expr {[lindex $cc2 2] + 1.0}] $cap_bottom]
+set rb1 [put xrb1 [expr {min([lindex $cc1 0], $ring_left) - 1.0 - $bleed_width}] $cap_bottom]
+set rb2 [put xrb2 [expr {max([lindex $cc2 2], $ring_right + $ring_width) + 1.0}] $cap_bottom]
 foreach {b plate_x} [list $rb1 [lindex $cc1 0] $rb2 [lindex $cc2 2]] {
     set rx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set low_y [expr {[lindex $b 1] + 0.2}]

@@ -205,7 +205,7 @@ Xprescaler_35 divclk_35 vss prescaled_35 vdd vss prescaler_45
 set num_threads=1
 
 * The prescalers have no operating point, so every copy starts from zero state with the supply
-* already up. 10 ps is 20 steps a cycle at the top of the grid.
+* already up. 10 ps is 18 steps a cycle at the top of the grid.
 tran 10p 20n 0 10p uic
 
 * A copy divides when every period of half_p - half_n after 4 ns lies within a quarter
@@ -219,7 +219,6 @@ foreach tag 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54
   let y = v(half_p_$tag) - v(half_n_$tag)
   let npts = length(y)
   let tprev = -1
-  let tfirst = -1
   let checked = 0
   let wrong = 0
   let i = 1
@@ -233,8 +232,6 @@ foreach tag 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54
               let wrong = wrong + 1
             end
             let checked = checked + 1
-          else
-            let tfirst = tc
           end
           let tprev = tc
         end
