@@ -2,13 +2,13 @@
 
 # device sizes (w is the schematic's total width)
 set l_mos 0.13
-set sense_w 3.0
-set sense_nf 2
-set latch_w 5.0
-set latch_nf 2
+set sense_w 4.5
+set sense_nf 3
+set latch_w 7.5
+set latch_nf 3
 set clock_w 6.0
 set clock_nf 4
-set diode_w 3.0
+set diode_w 2.0
 set diode_nf 1
 set load_w 1.0
 set load_l 3.6
