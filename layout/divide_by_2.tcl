@@ -281,25 +281,30 @@ set rail_left [expr {[lindex $rail_x 0] - 0.5}]
 set rail_right [expr {[lindex $rail_x end] + 0.5}]
 rect metal2 $rail_left [expr {$rail_y - 0.15}] $rail_right [expr {$rail_y + 0.15}]
 
-# tracks, each differential pair drawn to the same length
+# tracks, each differential pair drawn to the same length within the span of both
 proc span {channel net} {
     global landings
     set xs [lsort -real [dict get $landings [list $channel $net]]]
     return [list [lindex $xs 0] [lindex $xs end]]
 }
-foreach {channel first second} {top mn mp top outn outp gate outn outp gate mn mp gate ckp ckn} {
-    lassign [span $channel $first] a1 a2
-    lassign [span $channel $second] b1 b2
-    set width [expr {max($a2 - $a1, $b2 - $b1)}]
-    dict set length [list $channel $first] $width
-    dict set length [list $channel $second] $width
-}
+set ends [dict create]
 dict for {key xs} $landings {
-    lassign $key channel net
-    lassign [span $channel $net] x1 x2
-    if {[dict exists $length $key]} {
-        set x2 [expr {$x1 + [dict get $length $key]}]
+    dict set ends $key [span {*}$key]
+}
+foreach {channel first second} {top mn mp top outn outp gate outn outp gate mn mp gate ckp ckn} {
+    lassign [dict get $ends [list $channel $first]] a1 a2
+    lassign [dict get $ends [list $channel $second]] b1 b2
+    set length [expr {max($a2 - $a1, $b2 - $b1)}]
+    foreach net [list $first $second] {
+        lassign [dict get $ends [list $channel $net]] x1 x2
+        set x1 [expr {max(min($a1, $b1), $x2 - $length)}]
+        set x2 [expr {$x1 + $length}]
+        dict set ends [list $channel $net] [list $x1 $x2]
     }
+}
+dict for {key span} $ends {
+    lassign $key channel net
+    lassign $span x1 x2
     set y [dict get [set ${channel}_y] $net]
     rect metal3 [expr {$x1 - 0.15}] [expr {$y - $track_half}] [expr {$x2 + 0.15}] [expr {$y + $track_half}]
 }
