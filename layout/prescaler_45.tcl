@@ -1,0 +1,334 @@
+# Divide-by-4/5 E-TSPC prescaler, drawn from the kit's MOS generator
+
+set cell prescaler_45
+
+# sizes as in the schematic: total width (um) and fingers
+foreach name {P1A P1B P1C P1D P2A P2B P3A P3B} {
+    set size($name) {2.0 1}
+}
+foreach name {N1A N1B N1C P1E N1D N1E P1F N1F N1G} {
+    set size($name) {1.0 1}
+}
+foreach name {N2A P2C N2B N2C P2D N2D N2E N3A P3C N3B N3C P3D N3D N3E} {
+    set size($name) {1.0 1}
+}
+set size(P4) {1.0 1}
+set size(N4) {0.5 1}
+set size(P5) {1.0 1}
+set size(N5) {0.5 1}
+set size(P6) {3.0 2}
+set size(N6) {1.5 1}
+
+# rows, left to right: device, then the nets of its contact stripes and its gate.
+# The flops run left to right, with the q2 inverter between the second and third,
+# so q2b stays short; q2 and q3 return to the first flop on long runs.
+set nrow {
+    N6 {out vss} q2c
+    N5 {q2c vss} q2
+    N1A {vss x1} q2
+    N1B {x1 c1} q3
+    N1C {c1 vss} mode
+    N1E {vss d1} clk
+    N1D {d1 y1} x1
+    N1G {vss e1} clk
+    N1F {e1 q1} y1
+    N2A {vss x2} q1
+    N2C {vss d2} clk
+    N2B {d2 y2} x2
+    N2E {vss e2} clk
+    N2D {e2 q2b} y2
+    N4 {q2 vss} q2b
+    N3A {vss x3} q2b
+    N3C {vss d3} clk
+    N3B {d3 y3} x3
+    N3E {vss e3} clk
+    N3D {e3 q3} y3
+}
+set prow {
+    P6 {vdd out vdd} q2c
+    P5 {q2c vdd} q2
+    P1A {vdd a1} clk
+    P1B {a1 b1} q2
+    P1C {b1 x1} q3
+    P1D {x1 b1} mode
+    P1E {vdd y1} clk
+    P1F {vdd q1} y1
+    P2A {vdd a2} clk
+    P2B {a2 x2} q1
+    P2C {vdd y2} clk
+    P2D {vdd q2b} y2
+    P4 {q2 vdd} q2b
+    P3A {vdd a3} clk
+    P3B {a3 x3} q2b
+    P3C {vdd y3} clk
+    P3D {vdd q3} y3
+}
+
+# Runs of each net, as levels 0.5 um apart in three bands: B from the foot of the
+# NMOS stripes, M from the NMOS gate vias up to the PMOS gate vias at level 5, and
+# T from the top of the 1 um PMOS stripes. A net's runs meet on metal4 over the
+# named NMOS stripe. The levels were chosen by hand so that no two runs on a level
+# overlap, and they hold while the rows keep their order and finger counts.
+array set level {
+    clk,M 1  mode,M 4
+    q1,B 0  q1,M 3  q1,T 1
+    q2,B -1  q2,M 2  q2,T 1
+    q2b,B 0  q2b,M 3  q2b,T 0
+    q3,B 0  q3,M 0  q3,T 0
+    x1,B 0  x1,M 3  x1,T 0
+    y1,B 0  y1,M 5  y1,T 0
+    x2,B -1  x2,M 4  x2,T 0
+    y2,B 0  y2,M 5  y2,T 1
+    x3,B 0  x3,M 2  x3,T 0
+    y3,B 0  y3,M 3  y3,T 1
+    q2c,B -1  q2c,M 1  q2c,T 1
+    out,B 0  out,T 0
+    b1,T 1
+}
+set feeds {
+    x1 N1A 1  y1 N1D 1  q1 N1F 1
+    x2 N2A 1  y2 N2B 1  q2b N2D 1  q2 N4 0
+    x3 N3A 1  y3 N3B 1  q3 N3D 1
+    q2c N5 0  out N6 0
+}
+set mtop 5
+
+# Grid is Magic's internal unit, 5 nm. Horizontal runs are metal3 and vertical
+# ones metal2, with every via on a 0.29 um pad.
+set pitch 100
+set pad 29
+set wire 40
+set gap 42
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+proc internal {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+# devices, placed by the left edge of their diffusion
+proc device {name kind x y} {
+    global size geometry
+    lassign $size($name) width fingers
+    set finger [expr {$width / $fingers}]
+    set joined [expr {$fingers > 1}]
+    if {$kind eq "n"} {
+        set generator sg13g2::sg13_lv_nmos
+        set contacts {topc 1 botc 0}
+        set origin $x
+    } else {
+        set generator sg13g2::sg13_lv_pmos
+        set contacts {topc 0 botc 1}
+        set origin [expr {$x - 62}]
+    }
+    box values ${origin}i ${y}i ${origin}i ${y}i
+    magic::gencell $generator $name w $finger l 0.13 nf $fingers conn_gates $joined \
+        viasrc 0 viadrn 0 {*}$contacts
+    select cell $name
+    lassign [lmap value [box values] {internal $value}] x1 y1 x2 y2
+    select clear
+
+    # stripes every 0.51 um from 0.15 um into the diffusion; the gate via sits mid-gate
+    set stripes {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        lappend stripes [expr {$x + 30 + 102 * $index}]
+    }
+    set gatex [expr {$x + 30 + 51 * $fingers}]
+    if {$kind eq "n"} {
+        set bottom [expr {$y1 + 36}]
+        set top [expr {$y2 - 74}]
+        set gatey [expr {$y2 - 30}]
+        set low [expr {$bottom + 43}]
+        set high [expr {min($top - 43, $gatey - 100)}]
+    } else {
+        set bottom [expr {$y1 + 74}]
+        set top [expr {$y2 - 62}]
+        set gatey [expr {$y1 + 30}]
+        set low [expr {max($bottom + 43, $gatey + 100)}]
+        set high [expr {$top - 43}]
+    }
+    set geometry($name) [list $kind $x [expr {$x + 60 + 102 * $fingers}] $bottom $top $stripes $gatex $gatey $low $high]
+    return [lindex $geometry($name) 2]
+}
+
+# via cuts go in last, over the pads and wires
+set vias {}
+proc via {cut x y} {
+    global vias pad
+    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $cut]
+    foreach layer $layers {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    lappend vias [list $cut $x $y]
+}
+
+# a metal2 riser from a terminal's via to its run; a short one grows by 0.36 um
+# in the direction given, for the metal2 area rule
+proc riser {x from to grow} {
+    global pad
+    if {abs($to - $from) < 72 && $grow != 0} {
+        set to [expr {$from + $grow * 72}]
+    }
+    rect metal2 [expr {$x - $pad}] $from [expr {$x + $pad}] $to
+}
+
+# a terminal on a net: via1, then metal2 to the net's run in its band
+proc terminal {net band x y grow {cut via1}} {
+    global height reach
+    set run $height($net,$band)
+    if {$cut ne ""} {
+        via $cut $x $y
+    }
+    riser $x $y $run $grow
+    via via2 $x $run
+    lappend reach($net,$band) $x
+}
+
+load ${cell}_devices
+box values 0 0 0 0
+
+# NMOS row over the substrate tie
+set rail 72
+set nbase 100
+set x 0
+foreach {name nets gate} $nrow {
+    set x [expr {[device $name n $x $nbase] + $gap}]
+}
+set right [expr {$x - $gap}]
+set band0 [lindex $geometry(N1A) 8]
+set middle0 [lindex $geometry(N1A) 7]
+
+# PMOS row under the well tie. Each PMOS gate sits half a device pitch from the
+# NMOS gates, so gate risers from the two rows never meet.
+set pgate [expr {$middle0 + $mtop * $pitch}]
+set pbase [expr {$pgate - 30}]
+set x 0
+foreach {name nets gate} $prow {
+    set phase [expr {[lindex $size($name) 1] > 1 ? 51 : 102}]
+    set x [expr {$x + (($phase - $x) % 204 + 204) % 204}]
+    set x [expr {[device $name p $x $pbase] + $gap}]
+}
+set right [expr {max($right, $x - $gap)}]
+set pbottom [lindex $geometry(P1E) 3]
+set ptop [tcl::mathfunc::max {*}[lmap {name nets gate} $prow {lindex $geometry($name) 4}]]
+set railp [expr {$ptop + 60}]
+
+foreach key [array names level] {
+    lassign [split $key ,] net band
+    set base [dict get [list B $band0 M $middle0 T [expr {$pbottom + 157}]] $band]
+    set height($key) [expr {$base + $level($key) * $pitch}]
+}
+
+# terminals; a stripe that shares its net with the stripe before it is joined
+# to it on metal1 instead
+foreach row [list $nrow $prow] {
+    set previous {}
+    foreach {name nets gate} $row {
+        lassign $geometry($name) kind - - bottom top stripes gatex gatey low high
+        if {$kind eq "n"} {
+            lassign {vss B -1 1} supply band away toward
+        } else {
+            lassign {vdd T 1 -1} supply band away toward
+        }
+        set first 1
+        foreach net $nets x $stripes {
+            if {$net eq $supply} {
+                if {$kind eq "n"} {
+                    rect metal1 [expr {$x - 26}] 0 [expr {$x + 26}] [expr {$bottom + 14}]
+                } else {
+                    rect metal1 [expr {$x - 26}] [expr {$top - 14}] [expr {$x + 26}] $railp
+                }
+            } elseif {$first && $previous ne "" && [lindex $previous 0] eq $net} {
+                lassign $previous - px previoustop
+                rect metal1 [expr {$px - 26}] [expr {$bottom + 14}] [expr {$x + 26}] [expr {min($top, $previoustop) - 14}]
+            } elseif {[info exists height($net,$band)]} {
+                set y [expr {max($low, min($high, $height($net,$band)))}]
+                terminal $net $band $x $y $away
+            }
+            set first 0
+        }
+        set previous [list [lindex $nets end] [lindex $stripes end] $top]
+
+        # the generator puts the gate's via1 in place; two fingers also get a
+        # metal2 bar, widened here to a pad's height for the metal2 area rule
+        if {[llength $stripes] > 2} {
+            rect metal2 [lindex $stripes 0] [expr {$gatey - $pad}] [lindex $stripes end] [expr {$gatey + $pad}]
+            terminal $gate M $gatex $gatey 0 ""
+        } else {
+            rect metal2 [expr {$gatex - $pad}] [expr {$gatey - $pad}] [expr {$gatex + $pad}] [expr {$gatey + $pad}]
+            terminal $gate M $gatex $gatey $toward ""
+        }
+    }
+}
+
+# metal4 joins each net's runs over its NMOS stripe
+foreach {net name index} $feeds {
+    set x [lindex $geometry($name) 5 $index]
+    set levels {}
+    foreach band {B M T} {
+        if {[info exists height($net,$band)]} {
+            via via3 $x $height($net,$band)
+            lappend reach($net,$band) $x
+            lappend levels $height($net,$band)
+        }
+    }
+    set feed($net) $x
+    rect metal4 [expr {$x - $wire / 2}] [tcl::mathfunc::min {*}$levels] [expr {$x + $wire / 2}] [tcl::mathfunc::max {*}$levels]
+}
+
+# metal3 runs
+foreach key [array names reach] {
+    set y $height($key)
+    set x1 [tcl::mathfunc::min {*}$reach($key)]
+    set x2 [tcl::mathfunc::max {*}$reach($key)]
+    if {$x2 - $x1 < 120} {
+        set middle [expr {($x1 + $x2) / 2}]
+        set x1 [expr {$middle - 60}]
+        set x2 [expr {$middle + 60}]
+    }
+    rect metal3 $x1 [expr {$y - $wire / 2}] $x2 [expr {$y + $wire / 2}]
+}
+
+foreach entry $vias {
+    lassign $entry cut x y
+    rect $cut [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# rails and ties
+set left -62
+set edge [expr {$right + 62}]
+rect metal1 $left 0 $edge $rail
+rect psd [expr {$left + 20}] 6 [expr {$edge - 20}] 66
+rect psc [expr {$left + 34}] 20 [expr {$edge - 34}] 52
+rect metal1 $left $railp $edge [expr {$railp + 80}]
+rect nsd [expr {$left + 48}] [expr {$railp + 10}] [expr {$edge - 48}] [expr {$railp + 70}]
+rect nsc [expr {$left + 62}] [expr {$railp + 24}] [expr {$edge - 62}] [expr {$railp + 56}]
+rect nwell $left [expr {$pbase + 12}] $edge [expr {$railp + 118}]
+
+# one flat cell, then the ports in the schematic's order
+select top cell
+expand
+flatten -nolabels ${cell}_flat
+load ${cell}_flat
+
+proc pin {name index layer x y} {
+    rect $layer [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    label $name c $layer
+    port make $index
+}
+set middle [expr {$right / 2}]
+set clkx [lindex [lsort -integer $reach(clk,M)] 0]
+set modex [lindex [lsort -integer $reach(mode,M)] 0]
+pin clk 1 metal3 [expr {$clkx + 60}] $height(clk,M)
+pin mode 2 metal3 [expr {$modex + 60}] $height(mode,M)
+pin out 3 metal4 $feed(out) [expr {($height(out,B) + $height(out,T)) / 2}]
+pin vdd 4 metal1 $middle [expr {$railp + 40}]
+pin vss 5 metal1 $middle [expr {$rail / 2}]
+
+save $cell
+quit -noprompt
