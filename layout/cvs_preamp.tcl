@@ -21,7 +21,7 @@ set nrow {
 }
 set prow {
     MP1 {vdd xn} xp
-    MP2 {xp vdd} xn
+    MP2 {vdd xp} xn
     MP3 {vdd yb} xp
     MP4 {vdd out vdd} yb
 }
@@ -54,6 +54,7 @@ proc device {name kind x y} {
     global size geometry
     lassign $size($name) width fingers
     set finger [expr {$width / $fingers}]
+    set joined [expr {$fingers > 1}]
     if {$kind eq "n"} {
         set generator sg13g2::sg13_lv_nmos
         set contacts {topc 1 botc 0}
@@ -64,13 +65,13 @@ proc device {name kind x y} {
         set origin [expr {$x - 62}]
     }
     box values ${origin}i ${y}i ${origin}i ${y}i
-    magic::gencell $generator $name w $finger l 0.13 nf $fingers conn_gates 1 \
+    magic::gencell $generator $name w $finger l 0.13 nf $fingers conn_gates $joined \
         viasrc 0 viadrn 0 {*}$contacts
     select cell $name
     lassign [lmap value [box values] {internal $value}] x1 y1 x2 y2
     select clear
 
-    # stripes every 0.51 um from 0.15 um into the diffusion; the gate via sits mid-bar
+    # stripes every 0.51 um from 0.15 um into the diffusion; the gate via sits mid-gate
     set stripes {}
     for {set index 0} {$index <= $fingers} {incr index} {
         lappend stripes [expr {$x + 30 + 102 * $index}]
@@ -190,10 +191,15 @@ foreach row [list $nrow $prow] {
             set y [expr {max($low, min($high, $track($net,$band)))}]
             terminal $net $band $x $y $away
         }
-        # the generator puts the gate's via1 and a metal2 bar over its contacts;
-        # the bar is widened to a pad's height for the metal2 area rule
-        rect metal2 [lindex $stripes 0] [expr {$gatey - $pad}] [lindex $stripes end] [expr {$gatey + $pad}]
-        terminal $gate M $gatex $gatey 0 ""
+        # the generator puts the gate's via1 in place; two fingers also get a
+        # metal2 bar, widened here to a pad's height for the metal2 area rule
+        if {[llength $stripes] > 2} {
+            rect metal2 [lindex $stripes 0] [expr {$gatey - $pad}] [lindex $stripes end] [expr {$gatey + $pad}]
+            terminal $gate M $gatex $gatey 0 ""
+        } else {
+            rect metal2 [expr {$gatex - $pad}] [expr {$gatey - $pad}] [expr {$gatex + $pad}] [expr {$gatey + $pad}]
+            terminal $gate M $gatex $gatey $toward ""
+        }
     }
 }
 
