@@ -7,32 +7,44 @@ set size(MN1) {2.0 2}
 set size(MN2) {2.0 2}
 set size(MP1) {2.0 1}
 set size(MP2) {2.0 1}
-set size(MN3) {1.5 1}
-set size(MP3) {1.5 1}
-set size(MN4) {2.0 2}
-set size(MP4) {4.0 2}
+set size(MN3) {3.5 2}
+set size(MP3) {2.25 1}
+set size(MN4) {3.0 2}
+set size(MP4) {6.0 3}
 
 # rows, left to right: device, then the nets of its contact stripes and its gate
 set nrow {
     MN1 {vss xn vss} inp
     MN2 {vss xp vss} inn
-    MN3 {vss yb} xp
+    MN3 {vss yb vss} xp
     MN4 {vss out vss} yb
 }
 set prow {
     MP1 {vdd xn} xp
     MP2 {vdd xp} xn
     MP3 {vdd yb} xp
-    MP4 {vdd out vdd} yb
+    MP4 {vdd out vdd out} yb
 }
 
-# PMOS placed under the NMOS of the same output, so out and yb run straight up
-set palign {MP3 MN3 MP4 MN4}
+# Runs of each net, as levels 0.5 um apart in three bands: B from the foot of the
+# NMOS stripes, M from the MN1 gate via up to the PMOS gate vias at level 3, and
+# T from 0.785 um above the foot of the PMOS diffusion. A net's runs meet on
+# metal4 over the named NMOS stripe. The levels were chosen by hand so that no
+# two runs on a level overlap.
+array set level {
+    inp,M 0  inn,M 0
+    xn,B 0  xn,M 1  xn,T 0
+    xp,B 0  xp,M 2  xp,T 0
+    yb,B 0  yb,M 1  yb,T 0
+    out,B 0  out,T 0
+}
+set feeds {
+    xn MN1 1  xp MN2 1  yb MN3 1  out MN4 1
+}
+set mtop 3
 
-# Grid is Magic's internal unit, 5 nm. Tracks are 0.5 um apart, and every via
-# lands on a 0.29 um pad. Horizontal runs are metal3 and vertical runs metal2,
-# while metal4 joins a net's runs in the three bands (under the NMOS, between
-# the rows, over the PMOS).
+# Grid is Magic's internal unit, 5 nm. Horizontal runs are metal3 and vertical
+# ones metal2, with every via on a 0.29 um pad.
 set pitch 100
 set pad 29
 set wire 40
@@ -49,16 +61,25 @@ proc internal {value} {
     return [expr {int(round($value * 200))}]
 }
 
-# devices, placed by the left edge of their diffusion
+# NMOS gates sit on a 1.02 um grid and PMOS gates half way between, so gate
+# risers from the two rows never meet
+proc phase {kind} {
+    return [expr {$kind eq "n" ? 81 : 183}]
+}
+
+# devices, placed by the left edge of their diffusion; one finger goes on the grid
 proc device {name kind x y} {
     global size geometry
     lassign $size($name) width fingers
     set finger [expr {$width / $fingers}]
     set joined [expr {$fingers > 1}]
+    if {!$joined} {
+        set x [expr {$x + ([phase $kind] - 81 - $x) % 204}]
+    }
     if {$kind eq "n"} {
         set generator sg13g2::sg13_lv_nmos
         set contacts {topc 1 botc 0}
-        set origin [expr {$x}]
+        set origin $x
     } else {
         set generator sg13g2::sg13_lv_pmos
         set contacts {topc 0 botc 1}
@@ -71,12 +92,14 @@ proc device {name kind x y} {
     lassign [lmap value [box values] {internal $value}] x1 y1 x2 y2
     select clear
 
-    # stripes every 0.51 um from 0.15 um into the diffusion; the gate via sits mid-gate
+    # stripes every 0.51 um from 0.15 um into the diffusion; the gate riser of
+    # several fingers leaves their metal2 bar on the row's gate grid
     set stripes {}
     for {set index 0} {$index <= $fingers} {incr index} {
         lappend stripes [expr {$x + 30 + 102 * $index}]
     }
-    set gatex [expr {$x + 30 + 51 * $fingers}]
+    set first [lindex $stripes 0]
+    set gatex [expr {$first + ([phase $kind] - $first) % 204}]
     if {$kind eq "n"} {
         set bottom [expr {$y1 + 36}]
         set top [expr {$y2 - 74}]
@@ -105,73 +128,73 @@ proc via {cut x y} {
     lappend vias [list $cut $x $y]
 }
 
-# a metal2 riser from a terminal's via to its track; a short one grows away from
-# the gate until it meets the metal2 area rule
-proc riser {x from to away} {
-    global pad
-    if {abs($to - $from) < 72 && $away != 0} {
-        set to [expr {$from + $away * 72}]
+# a metal2 riser from a terminal's via to its run, a wire between two pads; a
+# short one is pad wide, and grows by 0.36 um in the direction given for the
+# metal2 area rule
+proc riser {x from to grow} {
+    global pad wire
+    set half [expr {$wire / 2}]
+    if {abs($to - $from) < 100} {
+        set half $pad
+        if {abs($to - $from) < 72 && $grow != 0} {
+            set to [expr {$from + $grow * 72}]
+        }
     }
-    rect metal2 [expr {$x - $pad}] $from [expr {$x + $pad}] $to
+    rect metal2 [expr {$x - $half}] $from [expr {$x + $half}] $to
 }
 
 # a terminal on a net: via1, then metal2 to the net's run in its band
-proc terminal {net band x y away {cut via1}} {
-    global track reach
-    set level $track($net,$band)
+proc terminal {net band x y grow {cut via1}} {
+    global height reach
+    set run $height($net,$band)
     if {$cut ne ""} {
         via $cut $x $y
     }
-    riser $x $y $level $away
-    via via2 $x $level
+    riser $x $y $run $grow
+    via via2 $x $run
     lappend reach($net,$band) $x
 }
 
 load ${cell}_devices
 box values 0 0 0 0
 
-# NMOS row over the substrate tie, PMOS row under the well tie
+# NMOS row over the substrate tie
 set rail 72
 set nbase 100
 set x 0
 foreach {name nets gate} $nrow {
-    set right [device $name n $x $nbase]
-    set x [expr {$right + $gap}]
+    set x [expr {[device $name n $x $nbase] + $gap}]
 }
-set nright [expr {$x - $gap}]
-
+set right [expr {$x - $gap}]
 set band0 [lindex $geometry(MN1) 8]
 set middle0 [lindex $geometry(MN1) 7]
-set pgate [expr {$middle0 + 2 * $pitch}]
+
+# PMOS row under the well tie
+set pgate [expr {$middle0 + $mtop * $pitch}]
 set pbase [expr {$pgate - 30}]
 set x 0
 foreach {name nets gate} $prow {
-    if {[dict exists $palign $name]} {
-        set x [lindex $geometry([dict get $palign $name]) 1]
+    if {$name eq "MP3"} {
+        # over MN3, so its xp riser lands on MN3's gate bar instead of ending beside it
+        set x [expr {max($x, [lindex $geometry(MN3) 1] + 102)}]
     }
-    set right [device $name p $x $pbase]
-    set x [expr {$right + $gap}]
+    set x [expr {[device $name p $x $pbase] + $gap}]
 }
-set pright [expr {$x - $gap}]
-set right [expr {max($nright, $pright)}]
+set right [expr {max($right, $x - $gap)}]
+set pbottom [lindex $geometry(MP1) 3]
 set ptop [tcl::mathfunc::max {*}[lmap {name nets gate} $prow {lindex $geometry($name) 4}]]
-set pvia [expr {$ptop - 43}]
 set railp [expr {$ptop + 60}]
 
-# runs of each net in its bands: B under the NMOS, M between the rows, T over the PMOS
-array set track [list \
-    xn,B $band0  xn,M [expr {$middle0 + 2 * $pitch}]  xn,T $pvia \
-    xp,B $band0  xp,M [expr {$middle0 + $pitch}]  xp,T [expr {$pvia - $pitch}] \
-    yb,B $band0  yb,M $middle0  yb,T [expr {$pvia - $pitch}] \
-    out,B $band0  out,T $pvia \
-    inp,M $middle0  inn,M $middle0 \
-]
-foreach {net name} {xn MN1 xp MN2 yb MN3 out MN4} {
-    set feed($net) [lindex $geometry($name) 5 1]
+foreach key [array names level] {
+    lassign [split $key ,] net band
+    set base [dict get [list B $band0 M $middle0 T [expr {$pbottom + 157}]] $band]
+    set height($key) [expr {$base + $level($key) * $pitch}]
 }
 
-# terminals
+# terminals; a stripe that shares its net with the stripe before it is joined
+# to it on metal1 instead
 foreach row [list $nrow $prow] {
+    set previous {}
     foreach {name nets gate} $row {
         lassign $geometry($name) kind - - bottom top stripes gatex gatey low high
         if {$kind eq "n"} {
@@ -179,6 +202,7 @@ foreach row [list $nrow $prow] {
         } else {
             lassign {vdd T 1 -1} supply band away toward
         }
+        set first 1
         foreach net $nets x $stripes {
             if {$net eq $supply} {
                 if {$kind eq "n"} {
@@ -186,15 +210,22 @@ foreach row [list $nrow $prow] {
                 } else {
                     rect metal1 [expr {$x - 26}] [expr {$top - 14}] [expr {$x + 26}] $railp
                 }
-                continue
+            } elseif {$first && $previous ne "" && [lindex $previous 0] eq $net} {
+                lassign $previous - px previoustop
+                rect metal1 [expr {$px - 26}] [expr {$bottom + 14}] [expr {$x + 26}] [expr {min($top, $previoustop) - 14}]
+            } elseif {[info exists height($net,$band)]} {
+                set y [expr {max($low, min($high, $height($net,$band)))}]
+                terminal $net $band $x $y $away
             }
-            set y [expr {max($low, min($high, $track($net,$band)))}]
-            terminal $net $band $x $y $away
+            set first 0
         }
-        # the generator puts the gate's via1 in place; two fingers also get a
-        # metal2 bar, widened here to a pad's height for the metal2 area rule
+        set previous [list [lindex $nets end] [lindex $stripes end] $top]
+
+        # the generator puts the gate's via1 in place; several fingers also get a
+        # metal2 bar, widened here by a pad all round, for the metal2 area rule and
+        # to meet a riser of the same net that ends beside it
         if {[llength $stripes] > 2} {
-            rect metal2 [lindex $stripes 0] [expr {$gatey - $pad}] [lindex $stripes end] [expr {$gatey + $pad}]
+            rect metal2 [expr {[lindex $stripes 0] - $pad}] [expr {$gatey - $pad}] [expr {[lindex $stripes end] + $pad}] [expr {$gatey + $pad}]
             terminal $gate M $gatex $gatey 0 ""
         } else {
             rect metal2 [expr {$gatex - $pad}] [expr {$gatey - $pad}] [expr {$gatex + $pad}] [expr {$gatey + $pad}]
@@ -203,23 +234,24 @@ foreach row [list $nrow $prow] {
     }
 }
 
-# metal4 joins each net's runs
-foreach net [array names feed] {
+# metal4 joins each net's runs over its NMOS stripe
+foreach {net name index} $feeds {
+    set x [lindex $geometry($name) 5 $index]
     set levels {}
     foreach band {B M T} {
-        if {[info exists track($net,$band)]} {
-            via via3 $feed($net) $track($net,$band)
-            lappend reach($net,$band) $feed($net)
-            lappend levels $track($net,$band)
+        if {[info exists height($net,$band)]} {
+            via via3 $x $height($net,$band)
+            lappend reach($net,$band) $x
+            lappend levels $height($net,$band)
         }
     }
-    set x $feed($net)
+    set feed($net) $x
     rect metal4 [expr {$x - $wire / 2}] [tcl::mathfunc::min {*}$levels] [expr {$x + $wire / 2}] [tcl::mathfunc::max {*}$levels]
 }
 
 # metal3 runs
 foreach key [array names reach] {
-    set y $track($key)
+    set y $height($key)
     set x1 [tcl::mathfunc::min {*}$reach($key)]
     set x2 [tcl::mathfunc::max {*}$reach($key)]
     if {$x2 - $x1 < 120} {
@@ -258,9 +290,10 @@ proc pin {name index layer x y} {
     port make $index
 }
 set middle [expr {$right / 2}]
-pin inp 1 metal3 [lindex $geometry(MN1) 6] $track(inp,M)
-pin inn 2 metal3 [lindex $geometry(MN2) 6] $track(inn,M)
-pin out 3 metal4 $feed(out) [expr {($track(out,B) + $track(out,T)) / 2}]
+foreach {name index} {inp 1 inn 2} {
+    pin $name $index metal3 [expr {[lindex $reach($name,M) 0] - 50}] $height($name,M)
+}
+pin out 3 metal4 $feed(out) [expr {($height(out,B) + $height(out,T)) / 2}]
 pin vdd 4 metal1 $middle [expr {$railp + 40}]
 pin vss 5 metal1 $middle [expr {$rail / 2}]
 

@@ -4,26 +4,26 @@ set cell prescaler_45
 
 # sizes as in the schematic: total width (um) and fingers
 foreach name {P1A P1B P1C P1D P2A P2B P3A P3B} {
+    set size($name) {4.0 2}
+}
+foreach name {N1A N1B N1C N1D N1E N1F N1G P1E P1F} {
     set size($name) {2.0 1}
 }
-foreach name {N1A N1B N1C P1E N1D N1E P1F N1F N1G} {
-    set size($name) {1.0 1}
+foreach name {N2A N2B N2C N2D N2E P2C P2D N3A N3B N3C N3D N3E P3C P3D} {
+    set size($name) {2.0 1}
 }
-foreach name {N2A P2C N2B N2C P2D N2D N2E N3A P3C N3B N3C P3D N3D N3E} {
-    set size($name) {1.0 1}
-}
-set size(P4) {1.0 1}
-set size(N4) {0.5 1}
-set size(P5) {1.0 1}
-set size(N5) {0.5 1}
-set size(P6) {3.0 2}
-set size(N6) {1.5 1}
+set size(P4) {2.0 1}
+set size(N4) {1.0 1}
+set size(P5) {2.0 1}
+set size(N5) {1.0 1}
+set size(P6) {6.0 3}
+set size(N6) {3.0 2}
 
 # rows, left to right: device, then the nets of its contact stripes and its gate.
 # The flops run left to right, with the q2 inverter between the second and third,
 # so q2b stays short; q2 and q3 return to the first flop on long runs.
 set nrow {
-    N6 {out vss} q2c
+    N6 {vss out vss} q2c
     N5 {q2c vss} q2
     N1A {vss x1} q2
     N1B {x1 c1} q3
@@ -45,53 +45,55 @@ set nrow {
     N3D {e3 q3} y3
 }
 set prow {
-    P6 {vdd out vdd} q2c
+    P6 {vdd out vdd out} q2c
     P5 {q2c vdd} q2
-    P1A {vdd a1} clk
-    P1B {a1 b1} q2
-    P1C {b1 x1} q3
-    P1D {x1 b1} mode
+    P1A {vdd a1 vdd} q2
+    P1B {a1 b1 a1} q3
+    P1C {a1 b1 a1} mode
+    P1D {b1 x1 b1} clk
     P1E {vdd y1} clk
     P1F {vdd q1} y1
-    P2A {vdd a2} clk
-    P2B {a2 x2} q1
+    P2A {vdd a2 vdd} q1
+    P2B {a2 x2 a2} clk
     P2C {vdd y2} clk
     P2D {vdd q2b} y2
     P4 {q2 vdd} q2b
-    P3A {vdd a3} clk
-    P3B {a3 x3} q2b
+    P3A {vdd a3 vdd} q2b
+    P3B {a3 x3 a3} clk
     P3C {vdd y3} clk
     P3D {vdd q3} y3
 }
 
 # Runs of each net, as levels 0.5 um apart in three bands: B from the foot of the
-# NMOS stripes, M from the NMOS gate vias up to the PMOS gate vias at level 5, and
-# T from the top of the 1 um PMOS stripes. A net's runs meet on metal4 over the
-# named NMOS stripe. The levels were chosen by hand so that no two runs on a level
-# overlap, and they hold while the rows keep their order and finger counts.
+# NMOS stripes, M from the NMOS gate vias up to the PMOS gate vias at level 7, and
+# T from 0.79 um up the PMOS stripes. A net's runs meet on metal4 over the named
+# NMOS stripe. The levels were chosen by hand so that no two runs on a level
+# overlap, and they hold while the rows keep their order and finger counts. The
+# clock has level 0 to itself with level 1 left empty along it, and the long q2
+# and q3 returns lie away from it and from each other, to keep the clock's load low.
 array set level {
-    clk,M 1  mode,M 4
+    clk,M 0  mode,M 4
     q1,B 0  q1,M 3  q1,T 1
-    q2,B -1  q2,M 2  q2,T 1
-    q2b,B 0  q2b,M 3  q2b,T 0
-    q3,B 0  q3,M 0  q3,T 0
+    q2,B 1  q2,M 2  q2,T 2
+    q2b,B 0  q2b,M 4  q2b,T 0
+    q3,B 0  q3,M 6  q3,T 0
     x1,B 0  x1,M 3  x1,T 0
-    y1,B 0  y1,M 5  y1,T 0
-    x2,B -1  x2,M 4  x2,T 0
-    y2,B 0  y2,M 5  y2,T 1
-    x3,B 0  x3,M 2  x3,T 0
-    y3,B 0  y3,M 3  y3,T 1
-    q2c,B -1  q2c,M 1  q2c,T 1
+    y1,B 0  y1,M 4  y1,T -1
+    x2,B 1  x2,M 5  x2,T 0
+    y2,B 0  y2,M 3  y2,T 1
+    x3,B 0  x3,M 3  x3,T 0
+    y3,B 0  y3,M 2  y3,T 1
+    q2c,B 0  q2c,M 0  q2c,T 1
     out,B 0  out,T 0
-    b1,T 1
+    a1,T 1  b1,T 2  a2,T 2  a3,T 2
 }
 set feeds {
     x1 N1A 1  y1 N1D 1  q1 N1F 1
     x2 N2A 1  y2 N2B 1  q2b N2D 1  q2 N4 0
     x3 N3A 1  y3 N3B 1  q3 N3D 1
-    q2c N5 0  out N6 0
+    q2c N5 0  out N6 1
 }
-set mtop 5
+set mtop 7
 
 # Grid is Magic's internal unit, 5 nm. Horizontal runs are metal3 and vertical
 # ones metal2, with every via on a 0.29 um pad.
@@ -111,12 +113,21 @@ proc internal {value} {
     return [expr {int(round($value * 200))}]
 }
 
-# devices, placed by the left edge of their diffusion
+# NMOS gates sit on a 1.02 um grid and PMOS gates half way between, so gate
+# risers from the two rows never meet
+proc phase {kind} {
+    return [expr {$kind eq "n" ? 81 : 183}]
+}
+
+# devices, placed by the left edge of their diffusion; one finger goes on the grid
 proc device {name kind x y} {
     global size geometry
     lassign $size($name) width fingers
     set finger [expr {$width / $fingers}]
     set joined [expr {$fingers > 1}]
+    if {!$joined} {
+        set x [expr {$x + ([phase $kind] - 81 - $x) % 204}]
+    }
     if {$kind eq "n"} {
         set generator sg13g2::sg13_lv_nmos
         set contacts {topc 1 botc 0}
@@ -133,12 +144,14 @@ proc device {name kind x y} {
     lassign [lmap value [box values] {internal $value}] x1 y1 x2 y2
     select clear
 
-    # stripes every 0.51 um from 0.15 um into the diffusion; the gate via sits mid-gate
+    # stripes every 0.51 um from 0.15 um into the diffusion; the gate riser of
+    # several fingers leaves their metal2 bar on the row's gate grid
     set stripes {}
     for {set index 0} {$index <= $fingers} {incr index} {
         lappend stripes [expr {$x + 30 + 102 * $index}]
     }
-    set gatex [expr {$x + 30 + 51 * $fingers}]
+    set first [lindex $stripes 0]
+    set gatex [expr {$first + ([phase $kind] - $first) % 204}]
     if {$kind eq "n"} {
         set bottom [expr {$y1 + 36}]
         set top [expr {$y2 - 74}]
@@ -167,14 +180,19 @@ proc via {cut x y} {
     lappend vias [list $cut $x $y]
 }
 
-# a metal2 riser from a terminal's via to its run; a short one grows by 0.36 um
-# in the direction given, for the metal2 area rule
+# a metal2 riser from a terminal's via to its run, a wire between two pads; a
+# short one is pad wide, and grows by 0.36 um in the direction given for the
+# metal2 area rule
 proc riser {x from to grow} {
-    global pad
-    if {abs($to - $from) < 72 && $grow != 0} {
-        set to [expr {$from + $grow * 72}]
+    global pad wire
+    set half [expr {$wire / 2}]
+    if {abs($to - $from) < 100} {
+        set half $pad
+        if {abs($to - $from) < 72 && $grow != 0} {
+            set to [expr {$from + $grow * 72}]
+        }
     }
-    rect metal2 [expr {$x - $pad}] $from [expr {$x + $pad}] $to
+    rect metal2 [expr {$x - $half}] $from [expr {$x + $half}] $to
 }
 
 # a terminal on a net: via1, then metal2 to the net's run in its band
@@ -203,18 +221,15 @@ set right [expr {$x - $gap}]
 set band0 [lindex $geometry(N1A) 8]
 set middle0 [lindex $geometry(N1A) 7]
 
-# PMOS row under the well tie. Each PMOS gate sits half a device pitch from the
-# NMOS gates, so gate risers from the two rows never meet.
+# PMOS row under the well tie
 set pgate [expr {$middle0 + $mtop * $pitch}]
 set pbase [expr {$pgate - 30}]
 set x 0
 foreach {name nets gate} $prow {
-    set phase [expr {[lindex $size($name) 1] > 1 ? 51 : 102}]
-    set x [expr {$x + (($phase - $x) % 204 + 204) % 204}]
     set x [expr {[device $name p $x $pbase] + $gap}]
 }
 set right [expr {max($right, $x - $gap)}]
-set pbottom [lindex $geometry(P1E) 3]
+set pbottom [lindex $geometry(P1A) 3]
 set ptop [tcl::mathfunc::max {*}[lmap {name nets gate} $prow {lindex $geometry($name) 4}]]
 set railp [expr {$ptop + 60}]
 
@@ -254,10 +269,11 @@ foreach row [list $nrow $prow] {
         }
         set previous [list [lindex $nets end] [lindex $stripes end] $top]
 
-        # the generator puts the gate's via1 in place; two fingers also get a
-        # metal2 bar, widened here to a pad's height for the metal2 area rule
+        # the generator puts the gate's via1 in place; several fingers also get a
+        # metal2 bar, widened here by a pad all round, for the metal2 area rule and
+        # to meet a riser of the same net that ends beside it
         if {[llength $stripes] > 2} {
-            rect metal2 [lindex $stripes 0] [expr {$gatey - $pad}] [lindex $stripes end] [expr {$gatey + $pad}]
+            rect metal2 [expr {[lindex $stripes 0] - $pad}] [expr {$gatey - $pad}] [expr {[lindex $stripes end] + $pad}] [expr {$gatey + $pad}]
             terminal $gate M $gatex $gatey 0 ""
         } else {
             rect metal2 [expr {$gatex - $pad}] [expr {$gatey - $pad}] [expr {$gatex + $pad}] [expr {$gatey + $pad}]
