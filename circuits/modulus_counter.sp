@@ -83,11 +83,16 @@ XNMD mode y5 e5 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the prescaler gate
 XNME e5 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the prescaler gate
 
 * fb driver, rising at the reload
-XPO out q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ detector and MASH clock
-XNO out q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ detector and MASH clock
+XO q2 out vdd vss fb_driver
 
 * wire loads
 XCW1 clk vss cparasitic c=5f
-XCW2 out vss cparasitic c=5f
 XCW3 mode vss cparasitic c=3f
 .ends modulus_counter
+
+* fb driver and its wire, also used by the phase-domain loop benches to drive fb
+.subckt fb_driver q2 out vdd vss
+XPO out q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ detector and MASH clock
+XNO out q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ detector and MASH clock
+XCW2 out vss cparasitic c=5f
+.ends fb_driver
