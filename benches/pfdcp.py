@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Reference spur bench: detector, pump, controller, filter and bias in lock around a phase-domain oscillator."""
+"""Reference spur bench: detector, pump, controller, filter and bias in lock around a phase-domain oscillator
+and the divider's fb driver."""
 
 import os
 import resource
@@ -84,6 +85,9 @@ TOP_LOADS = [
     "xwire_ibias_div ibias_div 0 cparasitic c=30f",
     "xwire_ibias_buf ibias_buf 0 cparasitic c=30f",
     "xwire_ibias_pump ibias_pump 0 cparasitic c=30f",
+
+    # the logic's clock input on fb, a kit buffer as in the lock bench's logic
+    "xmash_clock mash_clock fb vdd 0 sg13g2_buf_1",
 ]
 
 
@@ -137,11 +141,11 @@ def deck(settings, gain, lag, stop, sweep=0.0):
     lines += [
         *LOOP_BLOCKS,
         f"xosc ctrl fb vdd 0 phase_oscillator fref={F_REF:g} ratio={RATIO} f0={RATIO * F_REF * speedup:.12g} vcenter={VCENTER} "
-        f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge=50p",
+        f"kdc={gain * KVCO_DC:g} kfast={gain * KVCO_FAST:g} tau={TAU:g} start={FIRST_EDGE + lag:.6e} edge={phasedomain.q2_edge():.4g}",
         *TOP_LOADS,
     ]
-    # The reference's edges get the step guard too. In lock its buffer switches about 140 ps after the
-    # divided edge, past the end of that edge's guard, and in the open-loop run fb sweeps away from it.
+    # The reference's edges get the step guard too. In lock its buffer switches 55 to 140 ps after the
+    # divided edge, at slow past the end of that edge's guard, and in the open-loop run fb sweeps away from it.
     # Unguarded, refclk's edges came up to 1.6 ps off, which moved the balance and the locked offset by
     # a few ps and left some samples walking 4 ps within the judged cycles.
     rising = oscillator_edges(lag, stop, sweep)
@@ -170,7 +174,7 @@ def oscillator_edges(lag, stop, sweep=0.0):
     """The oscillator's own rising edges as started, where its step guard goes.
 
     In lock the divided edges lie near these, and not at the reference source's edges, because fb's
-    buffer is slower than the reference's by about 60 ps. With the gain at zero they are exact.
+    driver is slower than the reference's buffer by 10 to 50 ps. With the gain at zero they are exact.
     """
     speedup = 1 + sweep / PERIOD
     start = (FIRST_EDGE + lag) / speedup
@@ -226,8 +230,9 @@ def balance(settings, folder, vdd):
 def detector_delays(vectors, vdd, lag, edges, guards):
     """Delay from each ideal reference edge to the nearest fb edge, as the detector sees them.
 
-    The fb edges come from the oscillator's phase node. The two kit buffers differ by a few ps, which
-    is read on the waveforms in the cycles where fb lies inside the step guard, and added.
+    The fb edges come from the oscillator's phase node. The delays of the reference's kit buffer and of the fb
+    driver differ, and the difference is read on the waveforms in the cycles where fb lies inside the step
+    guard, and added.
     """
     time = vectors["time"]
     fb_edges = phasedomain.fb_edges(vectors, "xosc", FIRST_EDGE + lag, F_REF)

@@ -1,10 +1,16 @@
 """Phase-domain oscillator in loop benches: the step guard on the reference edges, and fb read from the phase node."""
 
+import os
+
 import numpy as np
 
 from kentri import measure
 
 MODEL = "benches/models/phase_domain.sp"
+
+# The divided edge stands in for the counter's q2, which feeds the fb driver. In the divider bench's chain,
+# with fb loaded as at the top level, q2 falls in these 10-90% times (scripts/counter_edges.py).
+Q2_FALL = {"typical": 85e-12, "slow": 119e-12, "fast": 64e-12}
 
 # The oscillator's edge is a function of time with no breakpoints of its own, so a long step across it
 # moved single fb edges by up to 9 ps where a reference edge lay near, and by several ps elsewhere.
@@ -39,7 +45,7 @@ def edge_guard(rising, period):
     """The guard around an oscillator's rising edges and the falling edges between them.
 
     The falling edge needs its guard too: a 1 ns step across it stopped a slow mismatch sample of the
-    pfdcp bench with a time step too small in the buffer that fb leaves through.
+    pfdcp bench with a time step too small in the kit buffer that fb then left through.
     """
     rising = np.asarray(rising, dtype=float)
     return guard_source(np.concatenate([rising, rising + period / 2]))
@@ -51,8 +57,16 @@ def lead_node(instance):
 
 
 def fb_edges(vectors, instance, start, reference):
-    """Rising fb edges of the instance, before its output buffer, read from its phase node."""
+    """Rising fb edges of the instance, before its fb driver, read from its phase node."""
     key = f"v({lead_node(instance)})"
     if key not in vectors:
         raise measure.MeasureError(f"the run saved no phase node {key}")
     return measure.phase_edges(vectors["time"], 1e-9 * np.asarray(vectors[key]), start, reference)
+
+
+def q2_edge():
+    """The q2 edge time of the corner that signoff runs, for the oscillator's edge parameter."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in Q2_FALL:
+        raise measure.MeasureError(f"no q2 edge time is known for the corner {corner}")
+    return Q2_FALL[corner]

@@ -19,7 +19,7 @@ from model.tuning import Tuning  # noqa: E402
 
 # As in the lock bench, the detector starts with fb well over 1 ns early (1.39 to 1.41 ns in the runs)
 # and fallback holds V_B at its floor until RELEASE before the first reference edge. START_OFFSET is
-# taken from the oscillator's own edge, which leads fb's pin by the kit buffer's delay.
+# taken from the oscillator's own edge, which leads fb's pin by the fb driver's delay.
 FIRST_EDGE = 3e-9
 START_OFFSET = 1.45e-9
 RELEASE = 1e-9
@@ -38,11 +38,11 @@ TAIL = PERIOD / 4
 # 1.5 MHz at most, which costs well under a degree of phase, and every figure here is a difference of
 # edge times or is set by where the first reference edge is placed.
 
-# Step guard. In lock the oscillator's own edges lie near the reference source's edges less about
-# 60 ps, because fb's buffer is slower than the reference's. Breakpoints every GUARD_SPACING from
-# GUARD_EARLY before each reference source edge to GUARD_LATE after it keep the longest step there near
-# GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to GUARD_EARLY after the middle of the
-# period guard fb's falling edge. Without that guard an 0.8 ns step across fb's falling edge set DN in
+# Step guard. In lock the oscillator's own edges lie near the reference source's edges less 10 to 50 ps
+# and the loop's offset, because fb's driver is slower than the reference's buffer. Breakpoints every
+# GUARD_SPACING from GUARD_EARLY before each reference source edge to GUARD_LATE after it keep the
+# longest step there near GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to GUARD_EARLY
+# after the middle of the period guard fb's falling edge. Without that guard an 0.8 ns step across fb's falling edge set DN in
 # the detector's flip-flop once in about 100 cycles at typical, and the 4.8 ns DN pulses held the
 # loop in a limit cycle with wide asserted. The judged figures are refused if a judged rising fb edge
 # fell in a step longer than EDGE_STEP, or a falling one in a step longer than FALL_STEP.
@@ -155,7 +155,7 @@ def oscillator(fitted, vdd):
     return [".subckt settle_oscillator ctrl fb vdd vss",
             curve_source(fitted, vdd),
             f"xcore ctrl shift slow fb vdd vss phase_core fref={F_REF:g} ratio={RATIO} kfast=0 "
-            f"tau={fitted['tau']:.6e} start={FIRST_EDGE - START_OFFSET:.6e} edge={EDGE_RISE:.4g}",
+            f"tau={fitted['tau']:.6e} start={FIRST_EDGE - START_OFFSET:.6e} edge={phasedomain.q2_edge():.4g}",
             ".ends settle_oscillator"]
 
 
@@ -258,8 +258,9 @@ def figures(vectors, vdd):
                              f"{steps[worst] * 1e12:.1f} ps step, outside the guard")
     error = (judged[-1] - judged[0]) / (phase[-1] - phase[0]) - 1
 
-    # The detector sees both edges through kit buffers, whose difference is read on the waveforms in the
-    # judged cycles, where the guard holds the step short, and added to the first cycle's delay.
+    # The detector sees refclk through a kit buffer and fb through the counter's fb driver. Their difference
+    # is read on the waveforms in the judged cycles, where the guard holds the step short, and added to the
+    # first cycle's delay.
     fb_waves = measure.crossings(time, vectors["v(fb)"], level)
     ref_waves = measure.crossings(time, vectors["v(refclk)"], level)
     if fb_waves.size < 2 or ref_waves.size < 2:

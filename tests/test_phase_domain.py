@@ -31,6 +31,7 @@ def deck(lag):
              f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt",
              f".lib {MODELS / 'cornerCAP.lib'} cap_typ",
              f".include {PDK / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+             f".include {ROOT / 'circuits/modulus_counter.sp'}",
              f".include {ROOT / phasedomain.MODEL}",
              f"vdd vdd 0 {VDD}",
              f"vref ref_source 0 pulse(0 {VDD} {FIRST_EDGE - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
@@ -69,7 +70,7 @@ def waveform_delays(vectors):
 
 
 def test_fb_edges_hold_their_place_near_the_reference(runs):
-    # The detector sees the two kit buffers' outputs, whose difference is one constant for every lag.
+    # The detector sees the reference's kit buffer and fb's driver, whose difference is one constant for every lag.
     errors = np.concatenate([waveform_delays(vectors)[0] - lag for lag, vectors in runs.items()])
     assert np.ptp(errors) < 1e-12
 

@@ -1,6 +1,8 @@
 * Phase-domain oscillator and feedback divider for loop benches
 * The oscillator is held as its excess phase, so the time step follows the detector's edges and
-* not a 3.5 GHz waveform. ctrl sees the varactors as one cap_cmim, fb leaves through a kit buffer.
+* not a 3.5 GHz waveform. ctrl sees the varactors as one cap_cmim. The divided edge stands in for
+* the counter's q2 and leaves through the counter's own fb driver (fb_driver in the modulus counter's
+* netlist), so a deck that includes this file needs that netlist too.
 * The edge has no breakpoints of its own, so a bench puts a step guard where fb's divided edges lie in
 * lock and reads fb's edges from lead (benches/phasedomain.py).
 
@@ -28,9 +30,10 @@ blead vss lead i={time > 0 ? 1n*1e9*(v(shift)*1meg + kfast*(v(ctrl) - v(slow)))/
 clead lead vss 1n
 rlead lead vss 1e15
 
-* divided output, rising where the divided phase is whole, with 10-90% edges of about edge
-bedge divided vss v={v(vdd)*(1 + tanh(2.2/(2*pi*fref*edge)*sin(2*pi*fref*(time - start + v(lead)*1n))))/2}
-xdrive fb divided vdd vss sg13g2_buf_1
+* divided output as the counter's q2, falling where the divided phase is whole, with 10-90% edges
+* of about edge, and fb rising from the fb driver
+bedge q2 vss v={v(vdd)*(1 - tanh(2.2/(2*pi*fref*edge)*sin(2*pi*fref*(time - start + v(lead)*1n))))/2}
+xdrive q2 fb vdd vss fb_driver
 .ends phase_core
 
 * Linear tuning curve: f0 at ctrl = vcenter with slope kdc, and kfast on a fast step
