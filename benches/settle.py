@@ -41,15 +41,17 @@ TAIL = PERIOD / 4
 # Step guard. In lock the oscillator's own edges lie near the reference source's edges less 10 to 50 ps
 # and the loop's offset, because fb's driver is slower than the reference's buffer. Breakpoints every
 # GUARD_SPACING from GUARD_EARLY before each reference source edge to GUARD_LATE after it keep the
-# longest step there near GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to GUARD_EARLY
-# after the middle of the period guard fb's falling edge. Without that guard an 0.8 ns step across fb's falling edge set DN in
-# the detector's flip-flop once in about 100 cycles at typical, and the 4.8 ns DN pulses held the
-# loop in a limit cycle with wide asserted. The judged figures are refused if a judged rising fb edge
-# fell in a step longer than EDGE_STEP, or a falling one in a step longer than FALL_STEP.
+# longest step there near GUARD_SPACING / 2.5, and sparser ones from GUARD_EARLY before to at least
+# GUARD_EARLY after the middle of the period guard fb's falling edge. Without that guard an 0.8 ns step
+# across fb's falling edge set DN in the detector's flip-flop once in about 100 cycles at typical, and
+# the 4.8 ns DN pulses held the loop in a limit cycle with wide asserted. The judged figures are refused
+# if a judged rising fb edge fell in a step longer than EDGE_STEP, or a falling one in a step longer
+# than FALL_STEP. With the falling breakpoints 50 ps apart, every falling edge of the typical run fell
+# in a 25.6 ps step once fb came through the counter's driver, so they are 40 ps apart.
 GUARD_EARLY = 175e-12
 GUARD_LATE = 100e-12
 GUARD_SPACING = 25e-12
-FALL_SPACING = 50e-12
+FALL_SPACING = 40e-12
 EDGE_STEP = 12.5e-12
 FALL_STEP = 25e-12
 EDGE_RISE = 50e-12
@@ -141,7 +143,8 @@ def guard():
     """
     starts = [(-GUARD_EARLY + k * 4 * GUARD_SPACING, GUARD_SPACING)
               for k in range(int(np.ceil((GUARD_EARLY + GUARD_LATE) / (4 * GUARD_SPACING))))]
-    starts += [(PERIOD / 2 - GUARD_EARLY + k * 4 * FALL_SPACING, FALL_SPACING) for k in range(2)]
+    starts += [(PERIOD / 2 - GUARD_EARLY + k * 4 * FALL_SPACING, FALL_SPACING)
+               for k in range(int(np.ceil(2 * GUARD_EARLY / (4 * FALL_SPACING))))]
     lines = []
     for index, (start, spacing) in enumerate(starts):
         lines += [f"vguard{index} guard{index} 0 pulse(0 1 {FIRST_EDGE + start:.6e} {spacing:.4g} {spacing:.4g} "
