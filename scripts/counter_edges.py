@@ -6,6 +6,7 @@ Usage: scripts/counter_edges.py RUN_FOLDER CORNER, where RUN_FOLDER holds a divi
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -58,14 +59,15 @@ def main():
     work.mkdir(exist_ok=True)
     shutil.copy(source / "cells.spice", work / "cells.spice")
     (work / "edges.sp").write_text(deck((source / "run.sp").read_text(), "edges"))
-    subprocess.run(["ngspice", "-b", "edges.sp"], cwd=work, check=True, stdout=subprocess.DEVNULL,
-                   env={**os.environ, "SPICE_USERINIT_DIR": str(folder / "spice")})
+    with open(work / "edges.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "edges.sp"], cwd=work, check=True, stdout=log, stderr=subprocess.STDOUT,
+                       env={**os.environ, "SPICE_USERINIT_DIR": str(folder / "spice")})
 
     vectors = raw.read(work / "edges.raw")
     keep = vectors["time"] > SETTLED
     time = vectors["time"][keep]
     q2, fb = vectors["v(xcounter_a.q2)"][keep], vectors["v(fb_a)"][keep]
-    vdd = float(np.max(fb))
+    vdd = float(re.search(r"^\.param vdd=(\S+)", (source / "run.sp").read_text(), re.M).group(1))
     falls = measure.crossings(time, q2, vdd / 2, rising=False)
     rises = measure.crossings(time, fb, vdd / 2)
     delays = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
