@@ -80,7 +80,7 @@ The block bench (`benches/blocks/charge_pump.sp`, `signoff sim` at the three cor
 | Floor and clamp current at ctrl = 0.57 V (µA) | 27 and 147 | 26 and 138 | 29 and 162 |
 | Push lag after a V_B step, `model` bench (ns) | 8.2 | 12.7 | 6.1 |
 
-In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset, 8.5 to 31.9 ps early at typical, 20.6 to 49.9 ps at slow and 1.2 to 18.5 ps at fast, with the spur at −80.0 to −84.8 dBc (the `pfdcp` bench in the CI check of 5dd400b, schematic with mismatch). Hand runs of the same deck without mismatch (schematic, outside CI, on the circuits of this release) read fb 22, 38 and 10 ps early, because the phase-domain oscillator drives fb through a kit buf_1 into 20 fF, whose slow edge (216 ps at slow) the detector answers about 50 ps later than the reference's. In hand runs at slow with the divider's own output stage driving fb instead, the samples read −24.5 to +4.7 ps, so this stays in `signoff/pending` until the bench's fb driver matches the divider's output stage. The delay within a sample wanders by at most 2.0, 2.4 and 1.6 ps at typical, slow and fast, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
+In the `pfdcp` samples (ten a corner) fb settles further ahead than the block bench's offset. With fb driven through the counter's own fb driver, as in the chip, the samples read 23.3 ps early to 0.2 ps late at typical, 35.3 to 6.9 ps early at slow and 13.5 ps early to 3.4 ps late at fast, with the spur at −80.2 to −84.9 dBc, and the same deck without mismatch reads fb 11.0, 23.1 and 4.0 ps early (`signoff sim` of `pfdcp` at each corner on the commit that moved fb onto the driver, schematic, outside a CI check). The driver's edge rises in 183 ps at slow against 40 ps for refclk, and the detector answers a slow fb edge later, so at slow the 20 ps aim is missed even without mismatch and the item stays in `signoff/pending`. With the kit buf_1 that drove fb before, the deck without mismatch read 21.0, 37.5 and 9.5 ps early. The delay within a sample wanders by at most 1.47, 2.36 and 1.42 ps at typical, slow and fast in the same runs, judged by the project row `pump_wander`. The 12.8 ps that an earlier run read at slow was the bench's time grid (`doc/failures.md`). The replica loop has 64 to 80° of phase margin over out and V_B at the three corners, and its dump, replica and gate nodes are back within 6 ns of every pulse. In an earlier run of the same bench on the source-switched pump of the first loop (commit c09f428), fb settled 58 to 304 ps late and the spur read −52 to −56 dBc.
 
 ### Bandwidth controller and floor
 
@@ -210,8 +210,8 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
 | `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: the bank code that the search keeps at the corner (below), ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 2.0 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
-| `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`), in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
-| `settle` (`benches/settle.py`) | The same transistor blocks around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
+| `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`) whose divided edge stands in for the counter's q2 and drives fb through the counter's own fb driver, loaded by the detector, the 20 fF wire and the logic's clock input, in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
+| `settle` (`benches/settle.py`) | The same transistor blocks and fb driver around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
 | `inlock` (`benches/inlock.py`) | The whole transistor loop in adaptive mode, started in lock from its operating point as the agreement runs are (`benches/loopstart.py`). From one start, two runs move the reference by +200 and −200 ps from edge 12 on and run ten cycles more, and a third runs with no offset. The figures are read on half the pair's difference, which drops the drift they share. Each run counts the oscillator's cycles in every fb period | `lock_count`, `lock_correction`, `lock_correction_start` |
 | `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle` and `floor_hold` |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
@@ -258,7 +258,7 @@ Four deliberate test bugs are planted by signoff in copies of the project. `test
 - The loop benches start the bias block at its operating point, because its mirrors now take 140 to 230 ns to rise.
 - The agreement runs start in lock from the loop's operating point and correct ctrl from the loop's own frequency before the step. The open-loop copies miss the in-loop tuning by 600 to 1100 ppm from that start.
 - The model keeps to the chip's limits: tuning curves end at their measured points, the pump's current falls away towards the rails, cal charges ctrl through its measured network, and the fallback pin settles through its measured time constant.
-- The phase-domain oscillator's step guard sits where fb's divided edge lies in lock and around the reference's buffered edges, not only on the reference source's edges, because fb's kit buffer is 60 to 140 ps slower than the reference's, so in lock the divided edge lies that far ahead of the reference source. The falling edges are guarded too, because a 1 ns step across one stopped a run or set the detector's DN for a whole cycle.
+- The phase-domain oscillator's step guard sits where fb's divided edge lies in lock and around the reference's buffered edges, not only on the reference source's edges, because fb's driver is 10 to 50 ps slower than the reference's kit buffer, so in lock the divided edge lies that far ahead of the reference source. The falling edges are guarded too, because a 1 ns step across one stopped a run or set the detector's DN for a whole cycle.
 - The `settle` bench makes its guard from periodic pulse sources instead of one PWL, because a run of up to 2500 cycles would need a PWL of about 50,000 points.
 - The MASH runs only with spread on or a fraction other than 0, because after spread was cleared its accumulators kept the triangle's residue and dithered the divider by ±1 every 21 cycles.
 - Every loop bench and the model run the code that the logic's bank search keeps (`bank_code` in `model/tuning.py`), not the code whose ctrl for 3.5 GHz lies nearest the window centre. At the slow corner that moves them from code 1 to code 2.

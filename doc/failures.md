@@ -368,3 +368,11 @@ The `logic` bench's case `spread_toggle_step` set spread_on in lock at 14.0, cle
 ## The lock run still rang at 1.5 µs on the T-switch
 
 With the T-switch in the controller's charge path, the `lock` run at typical read 27.8 ppm and 7.0 ps over its last 32 cycles at 1.5 µs, against 12.6 ppm and 3.3 ps on the single charge switch. Both runs follow the same path, but the T-switch's NMOS leaves about 6 fC of each Δθ pulse out of C_BW, so the blanking is 40 ps longer at typical and the loop's overshoot decays more slowly. Read over windows ending every 50 ns, the error passes 7 ppm at 1.40 µs and rises again to 28 to 30 ppm up to 1.65 µs, and `wide` falls near 1.9 µs. The run now stops at 2.0 µs, where it reads 5.9 ppm and 3.8 ps (20.2 CPU-minutes against 14.6), which the plan's 2.2 µs allowed from the start.
+
+## The phase-domain benches drove fb through a kit buffer
+
+The phase-domain oscillator of the `pfdcp` and `settle` benches drove fb through a kit buf_1 into the 20 fF wire. Its edge rose in 216 ps (10 to 90%) at slow against 39 ps for refclk, and the detector answers a slow fb edge later than the reference's, so the samples read fb further ahead than the pump's own offset. In the chip fb comes from the modulus counter's 2u/1u output stage, which is now a subcircuit of its own (`fb_driver`) that the counter and the phase-domain model both instantiate. The model's divided edge stands in for the counter's q2 and falls in the time q2 takes in the divider chain at the corner (85, 119 and 64 ps at typical, slow and fast, from `scripts/counter_edges.py` with fb loaded by the 20 fF wire). fb carries the detector, the 20 fF wire and a kit buffer for the logic's clock input, as in the lock bench.
+
+The stage's own edge turned out nearly as slow as the kit buffer's. In the chain fb rises in 134, 198 and 89 ps at typical, slow and fast, and in the `pfdcp` bench in 123, 183 and 80 ps, against 29, 40 and 21 ps for refclk. Without mismatch the bench now reads fb 11.0, 23.1 and 4.0 ps early, against 21.0, 37.5 and 9.5 ps with the kit buffer and 13.5, 14.6 and 14.3 ps in the pump's block bench. The ten mismatch samples a corner read 23.3 ps early to 0.2 ps late at typical, 35.3 to 6.9 ps early at slow and 13.5 ps early to 3.4 ps late at fast, which puts them between 12.3 ps ahead of the figure without mismatch and 16.3 ps behind it. The spur stays at −80.2 dBc or below and every sample wanders at most 2.36 ps (`signoff sim` of `pfdcp` at each corner, schematic). A hand run at slow before this change had read −24.5 to +4.7 ps with the divider's stage driving fb, but its q2 edge and loads are not known, and with the chain's edge and the chip's loads the slow samples stay 7 to 35 ps early.
+
+With fb on the counter's driver, every falling edge of the typical `settle` run fell in a 25.6 ps step, over the 25 ps that the bench allows, because the 50 ps grid of the falling guard put the edge midway between two breakpoints. The falling guard's breakpoints are now 40 ps apart. With it `settle` meets its rows at typical, slow and fast with 0.27, 0.10 and 1.54 ppm, 0.07, 0.02 and 0.39 ps of wander and 1422, 1399 and 1438 ps at the start, and fb settles 10.2, 27.8 and 5.0 ps ahead of the reference, against 21.8, 39.6 and 9.2 ps with the kit buffer in the CI check of 85e2bff.
