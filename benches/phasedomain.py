@@ -9,8 +9,10 @@ from kentri import measure
 MODEL = "benches/models/phase_domain.sp"
 
 # The divided edge stands in for the counter's q2, which feeds the fb driver. In the divider bench's chain,
-# with fb loaded as at the top level, q2 falls in these 10-90% times (scripts/counter_edges.py).
-Q2_FALL = {"typical": 85e-12, "slow": 119e-12, "fast": 64e-12}
+# with fb loaded as at the top level, q2 falls in these 10-90% times at the typical, slow and fast
+# corners (scripts/counter_edges.py). They are taken by transistor corner, so a crossing that keeps
+# the corner's transistors keeps its edge.
+Q2_FALL = {"tt": 85e-12, "ss": 119e-12, "ff": 64e-12}
 
 # The oscillator's edge is a function of time with no breakpoints of its own, so a long step across it
 # moved single fb edges by up to 9 ps where a reference edge lay near, and by several ps elsewhere.
@@ -65,8 +67,8 @@ def fb_edges(vectors, instance, start, reference):
 
 
 def q2_edge():
-    """The q2 edge time of the corner that signoff runs, for the oscillator's edge parameter."""
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in Q2_FALL:
-        raise measure.MeasureError(f"no q2 edge time is known for the corner {corner}")
-    return Q2_FALL[corner]
+    """The q2 edge time of the transistor corner that signoff runs, for the oscillator's edge parameter."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process not in Q2_FALL:
+        raise measure.MeasureError(f"no q2 edge time is known for the transistor corner {process}")
+    return Q2_FALL[process]
