@@ -10,7 +10,7 @@ The locked corners tie each transistor corner to one temperature, one supply and
 | `slow_bcs` | ss | 1.14 V | 125 °C | bcs | corner `slow_bcs` in `signoff/crossing/kentri.toml` |
 | `fast_wcs` | ff | 1.26 V | −40 °C | wcs | corner `fast_wcs` in `signoff/crossing/kentri.toml` |
 
-`make crossing` runs `vco`, `drift`, `divider`, `startup`, `pfdcp` (ten mismatch samples) and `model` at `slow_cold`, `fast_hot_low`, `slow_bcs` and `fast_wcs` with `signoff sim`, two runs at a time (`CROSSING_CORES`). At `slow_cold` and `fast_hot_low` it also runs `inlock` and `settle`, and at `fast_hot_high` only `model`, because the floor is weakest there, and `divider`, which misses there. Each crossing's runs go to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. `lock` and the agreement benches are not run here. The block benches of a crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
+`make crossing` runs `vco`, `drift`, `divider`, `frontend`, `startup`, `pfdcp` (ten mismatch samples) and `model` at `slow_cold`, `fast_hot_low`, `slow_bcs` and `fast_wcs` with `signoff sim`, two runs at a time (`CROSSING_CORES`). At `slow_cold` and `fast_hot_low` it also runs `inlock` and `settle`, and at `fast_hot_high` only `model`, because the floor is weakest there, and `divider`, which misses there. Each crossing's runs go to `build/crossing/NAME/` and its printout to `build/crossing/NAME.log`. It exits non-zero when a bench fails or a row is missed. `lock` and the agreement benches are not run here. The block benches of a crossing took 27 to 39 CPU-minutes on the shared 8-core machine (`slow_cold` 38.9, `fast_hot_low` 36.2, `slow_bcs` 35.3, `fast_wcs` 26.8, the last one run at a time).
 
 signoff takes extra corners from a configuration that includes the project's own, so `signoff/crossing/kentri.toml` holds only the two passive-crossed corners, each a locked corner with its resistor, capacitor and HBT corners swapped. It lives in a folder of its own because `make test` runs every `signoff/*.toml`.
 
@@ -28,7 +28,11 @@ At `fast_hot_high` the `model` bench reads `floor_hold` at 11.16 mV against 10 m
 
 ### Divider chain at fast, hot and high supply
 
-An `inlock` run at `fast_hot_high` found the whole loop's divider giving 24 output cycles in every fb period, with N = 14 on the select pins, so the in-lock start could not reach 3.5 GHz at any ctrl. Two 120 ns runs of the loop with the reference held low, one from the loop's operating point and one with the chain held in the state it reaches from zero, divided by 24 in all 16 and 15 periods. The `divider` bench at this corner (`--corner fast --at temp=125 --at vdd=1.26`) counts one of the 20 periods of its 3.5 GHz chain wrong and all 22 of its 3.8 GHz chain right. The cause has not been traced. The in-lock start now stops at its first try with that count, where it used to walk ctrl out of the window for six tries.
+An `inlock` run at `fast_hot_high` found the whole loop's divider giving 24 output cycles in every fb period, with N = 14 on the select pins, so the in-lock start could not reach 3.5 GHz at any ctrl. Two 120 ns runs of the loop with the reference held low, one from the loop's operating point and one with the chain held in the state it reaches from zero, divided by 24 in all 16 and 15 periods. The `divider` bench at this corner (`--corner fast --at temp=125 --at vdd=1.26`) counted one of the 20 periods of its 3.5 GHz chain wrong and all 22 of its 3.8 GHz chain right. The in-lock start now stops at its first try with that count, where it used to walk ctrl out of the window for six tries.
+
+We traced it to charge sharing in the prescaler's input stages. Each stage had its clocked PMOS at the supply end of its stack, so while the clock was high the stack's inner nodes, charged during the low phase, were held off x only by the data devices. In the first flop q3 falls just after the rising edge, which opened XP1C and shared the stack's charge onto x1. The prescaler alone, with an ideal 0.5 GHz clock and mode held high at typical, shows x1 rising to 0.57 V within the high phase, so the second stage discharged y1, q1 took a 1 and the prescaler divided by 4. A slow clock shows it at every corner. At ff, 125 °C and 1.26 V it reaches the loop's own frequencies: the chain alone at N = 13 (hand runs, schematic without wire loads) gave 24 cycles a period from 3.0 and 3.5 GHz tanks and 26 from 4.0 GHz, which fits the loop's 24 at N = 14 and the bench's single miss near the edge of the range.
+
+The clocked PMOS of every input stage now sits next to its output node, as in the usual TSPC stage, so nothing reaches x while the clock is high (commit 025a951). The prescaler alone then divides by 5 with mode high at 0.5, 1.5 and 2.4 GHz at typical, `fast_hot_high` and `slow_bcs`, the chain alone counts right from 2.5 to 5.4 GHz at `fast_hot_high`, and the `divider` bench there counts all 42 periods right. The `inlock` bench at this crossing now starts in lock on code 3 and meets its rows, with no period miscounted, a correction of 18.3% and a start error of 199.9 ps (9.9 CPU-minutes). The modulus counter's flops keep the clocked PMOS at the supply end, but their stacks are two high and their clock is at most 500 MHz, and the chain at N = 13, 15 and 16 counts right there from 1.0 and 2.0 GHz tanks.
 
 ### Adaptive relock at slow and cold
 
@@ -52,6 +56,17 @@ At `slow_bcs` the chain at 3.8 GHz miscounts 19 periods and the chain at 3.5 GHz
 | `slow_bcs` | bias block, 113.8 µA | 361 mV | 194 ps | 3.90 GHz (fails at 3.93) |
 
 The divide-by-2 itself keeps dividing to at least 4.0 GHz in every case. The cvs_preamp's output rise slows as the swing falls, so its high phase narrows (116 ps at 3.8 GHz with the ideal source) and stops short of the rail, and the prescaler drops clocks. The bias block's current rises with the low rppd and recovers part of the swing, but the chain still fails from 3.93 GHz up, while the oscillator reaches 3.989 GHz at the top of the window and 3.966 GHz with code 0 and ctrl at the supply at this crossing. The chain must keep dividing above the oscillator's highest frequency, so this is a miss of the block and not only of the bench. At `fast_hot_low`, with the same bcs resistors, the chain divides to 4.2 GHz from either source (468 mV of swing, 100.5 µA from the bias block), so the miss needs ss transistors and bcs resistors together.
+
+The front end now has the margin (commit 025a951). The divide-by-2's bias diode is a third of a clock device instead of half, and its sense and latch pairs grew by half, so the MCML swing at this crossing is 584 mV at 3.5 GHz from the bias block's 113 µA. The clock devices kept their size, so the tank sees the same load. The preamp's first inverter has an NMOS wider than its PMOS, which holds the prescaler clock's high phase at 49% at 3.5 GHz here, and the prescaler's widths doubled. The `frontend` bench reads the chain's highest working tank frequency over a grid of 3.8 to 4.8 GHz, with the divide-by-2 biased from the bias block. Hand runs of the same deck with the blocks' estimated wire loads put back (3 fF on the divide-by-2's latch and clock nodes, 5 fF on its outputs, 2 fF on the preamp's xn and xp, 5 fF on its output and on the prescaler's clock and output, 2 fF on q2 and q2b), and with twice those loads, give the margin that extraction may take.
+
+| Corner | Bias block current | `fmax_ghz`, no wire loads | With the estimated loads | With twice the loads |
+|---|---|---|---|---|
+| typical | 99.6 µA | 4.8 or above | 4.8 or above | 4.8 or above |
+| slow | 94.7 µA | 4.8 or above | 4.8 or above | 4.7 |
+| fast | 103.6 µA | 4.8 or above | 4.8 or above | 4.8 or above |
+| `slow_bcs` | 112.9 µA | 4.8 or above | 4.8 or above | 4.8 or above |
+
+The grid stops at 4.8 GHz. Single-frequency runs of the chain alone with twice the loads fail from 5.1 GHz at the slow corners, in the prescaler's divide-by-4 loop. The `divider` bench counts all 42 periods right at typical, slow, fast, `slow_bcs` and `fast_hot_high`. The blocks draw 1.8, 0.38 and 0.15 mW at typical (divide-by-2 with its bias, preamp and prescaler at 3.5 GHz) and at most 2.2, 0.47 and 0.18 mW at fast, within their budgets.
 
 ### Model bench at fast, hot and low supply
 
