@@ -52,7 +52,11 @@ def lock_figures(time, ref, fb, outp, outn, vdd, ratio, cycles=32, stop=None):
     time = np.asarray(time, dtype=float)
     if stop is not None and time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"the waveform ends at {time[-1]:.4g} s, short of {stop:.4g} s")
+    # A reference edge counts once the reference has been low, so the buffer's settling from its
+    # start state is not taken for one.
     ref_edges = crossings(time, ref, vdd / 2)
+    low = np.nonzero(np.asarray(ref, dtype=float) < 0.1 * vdd)[0]
+    ref_edges = ref_edges[ref_edges > time[low[0]]] if low.size else ref_edges[:0]
     fb_edges = crossings(time, fb, vdd / 2)
     out_edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0)
     if len(ref_edges) < cycles + 2:

@@ -74,6 +74,16 @@ def test_start_error_is_the_first_delay_in_either_direction(delay):
     assert figures["start_error_ps"] == pytest.approx(1200, abs=2)
 
 
+def test_a_reference_that_starts_high_gives_no_start_edge():
+    # the reference buffer settles from its start state through vdd/2 before the source starts,
+    # while fb already has an edge 0.9 ns in
+    time, ref, fb, outp, outn = run(fb_delay=-1.3e-9)
+    ref = np.where(time < 0.5e-9, 0.62 - 0.04 * np.abs(np.sin(time / 0.1e-9)), np.where(time < 8.5e-9, 0.0, ref))
+    fb = np.where((time > 0.8e-9) & (time < 1.5e-9), VDD, fb)
+    figures = lock_figures(time, ref, fb, outp, outn, vdd=VDD, ratio=RATIO)
+    assert figures["start_error_ps"] == pytest.approx(1300, abs=2)
+
+
 def test_start_error_and_wander_differ_for_unequal_offsets():
     small = lock_figures(*run(fb_delay=0.3e-9), vdd=VDD, ratio=RATIO)
     large = lock_figures(*run(fb_delay=2.1e-9), vdd=VDD, ratio=RATIO)
