@@ -211,7 +211,7 @@ The plan was reviewed against the specification before design work began, and a 
      - moderate
      - The in-lock start stopped at two crossings: the judge's ``meas`` found no fb edge 12 when a try lagged, and the open-loop read refused a drifting copy.
      - The judge pauses after reference edge 11 and runs on to fb's next edge whichever way the try is off, and the open-loop read only seeds the tries. Where the loop's operating point falls back on a transient one, the divider chain is held at a state a short run reaches.
-     - ``inlock`` at ``slow_cold`` and ``fast_hot_low`` in ``make crossing`` (both met, ``doc/crossing.md``). At fast, 125 °C and 1.26 V the divider chain miscounts, so ``inlock`` stops there with the count (``crossing_divider_fast_hot_high`` in ``signoff/pending``).
+     - ``inlock`` at ``slow_cold`` and ``fast_hot_low`` in ``make crossing`` (both met, ``doc/crossing.md``). At fast, 125 °C and 1.26 V the divider chain miscounted because the prescaler shared charge onto its stage outputs. With the clocked PMOS moved next to each output the chain counts right there, and ``inlock`` at that crossing read a count of 0 and 18.3% correction in one ``signoff sim`` run (schematic, before the front end was drawn).
    * - N1
      - minor
      - With the system's externally managed Python first on PATH, pip refused and CI stopped in seconds.

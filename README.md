@@ -12,7 +12,7 @@ Kentri is a spread-spectrum LC clock generator IP in IHP SG13G2 (1.2 V, −40 to
                                                     bank[2:0], cal, fallback, en ◄──   bank_search, lock_detector, triangle, mash2
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices (PSP MOS, rppd, cap_cmim), with the coils as pi models. `circuits/kentri_core.sp` joins them. The logic is synthesisable SystemVerilog in `rtl/` (`doc/registers.md` has its ports, registers and sequence). After reset it enables the bias, holds ctrl at vmid through cal for 25 µs, searches the bank code by counting fb against refclk over 1024 reference cycles a trial, and then watches lock in windows of 256 cycles. It pins V_B in fallback or once locked with spread on, runs the spread triangle and the MASH on fb, guards the divider word against moduli outside 12 to 16, and falls back to vmid and a kept code when calibration cannot succeed or the reference stops. The MASH also runs inside the transistor loop through ngspice's `d_cosim` on Icarus, driving the divider's select pins through kit standard-cell buffers.
+Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices (PSP MOS, rppd, cap_cmim), with the coils as pi models. `circuits/kentri_core.sp` joins them. The divider front end (`divide_by_2`, `cvs_preamp`, `prescaler_45`) is also drawn, by one Magic script a block in `layout/` from the kit's device generators, and every bench that holds it simulates its extracted netlist. The logic is synthesisable SystemVerilog in `rtl/` (`doc/registers.md` has its ports, registers and sequence). After reset it enables the bias, holds ctrl at vmid through cal for 25 µs, searches the bank code by counting fb against refclk over 1024 reference cycles a trial, and then watches lock in windows of 256 cycles. It pins V_B in fallback or once locked with spread on, runs the spread triangle and the MASH on fb, guards the divider word against moduli outside 12 to 16, and falls back to vmid and a kept code when calibration cannot succeed or the reference stops. The MASH also runs inside the transistor loop through ngspice's `d_cosim` on Icarus, driving the divider's select pins through kit standard-cell buffers.
 
 ## Results
 
@@ -232,15 +232,17 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `circuits/` | One analog block a file, and the top level `kentri_core.sp` |
 | `rtl/` | The logic: `kentri_logic` with `registers`, `sequencer`, `bank_search`, `lock_detector`, `triangle` and `mash2` |
 | `model/` | The sampled loop model and its linearised loop |
-| `benches/` | Sign-off benches, the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
+| `benches/` | Sign-off benches, the drawn blocks' own benches (`drawn/`), the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
 | `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
-| `signoff/` | The sign-off configuration, the locked limits (a copy, never edited) and the pending list |
+| `layout/` | One Magic script a drawn block, writing its layout into `build/layout/` (`make layout`) |
+| `scripts/` | Setup, the layout plot (`make layout-plot`), the floorplan estimate (`make floorplan`) and the counter's edge read for the phase-domain benches |
+| `signoff/` | The sign-off configuration, the locked limits (a copy, never edited), the drawn blocks' own configurations of kind analog with their shared corners (`common/`), the crossing corners and the pending list |
 | `tests/` | Unit tests, the MASH and logic testbenches and the reset test (`rtl/`), the model's parameter sets (`cases/`), planted faults (`faults/`) |
-| `doc/` | The design review table, the notes on design failures, the logic's registers and sequence, the logic bench's cases and the crossing runs |
+| `doc/` | The design review table, the notes on design failures, the logic's registers and sequence, the logic bench's cases, the crossing runs and the plots (the front end's layout plot is made by `make layout-plot` from the built layout) |
 
 ## Planted faults and documents
 
-Four deliberate test bugs are planted by signoff in copies of the project. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (20 of the 22 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 263b311 read 0.630 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Five deliberate test bugs are planted by signoff in copies of the project. `tests/faults/divide_by_2_floating_tail_sources.patch` stops the metal1 from the divide-by-2's clock and diode sources 0.2 µm short of the substrate ring, so those sources float, and must fail the LVS check of `signoff/divide_by_2.toml` after the patched script has rebuilt the layout. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (20 of the 22 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 263b311 read 0.630 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
 
 ## Where the plan changed
 
@@ -262,4 +264,6 @@ Four deliberate test bugs are planted by signoff in copies of the project. `test
 - The phase-domain oscillator's step guard sits where fb's divided edge lies in lock and around the reference's buffered edges, not only on the reference source's edges, because fb's driver is 10 to 50 ps slower than the reference's kit buffer, so in lock the divided edge lies that far ahead of the reference source. The falling edges are guarded too, because a 1 ns step across one stopped a run or set the detector's DN for a whole cycle.
 - The `settle` bench makes its guard from periodic pulse sources instead of one PWL, because a run of up to 2500 cycles would need a PWL of about 50,000 points.
 - The MASH runs only with spread on or a fraction other than 0, because after spread was cleared its accumulators kept the triangle's residue and dithered the divider by ±1 every 21 cycles.
+- The divide-by-2 runs three times its bias current in each clock device (a 1:3 mirror instead of 1:2) with sense and latch pairs grown by half, the preamplifier's first inverter has an NMOS wider than its PMOS and a driver half as large again, and the prescaler's widths are doubled, because with ss transistors and bcs resistors the chain failed below the oscillator's top frequency once its wire loads were counted. The prescaler's clocked PMOS sits next to the stage's output in each flop, because at the supply end it shared charge onto the output and the prescaler divided by 4 with mode high at ff, 125 °C and 1.26 V.
+- The phase-domain benches drive fb through the counter's own output stage (`fb_driver` in `circuits/modulus_counter.sp`), fed by an edge shaped as the counter's q2 at the transistor corner, instead of a kit buffer into 20 fF.
 - Every loop bench and the model run the code that the logic's bank search keeps (`bank_code` in `model/tuning.py`), not the code whose ctrl for 3.5 GHz lies nearest the window centre. At the slow corner that moves them from code 1 to code 2.

@@ -376,3 +376,31 @@ The phase-domain oscillator of the `pfdcp` and `settle` benches drove fb through
 The stage's own edge turned out nearly as slow as the kit buffer's. In the chain fb rises in 134, 198 and 89 ps at typical, slow and fast, and in the `pfdcp` bench in 123, 183 and 80 ps, against 29, 40 and 21 ps for refclk. Without mismatch the bench now reads fb 11.0, 23.1 and 4.0 ps early, against 21.0, 37.5 and 9.5 ps with the kit buffer and 13.5, 14.6 and 14.3 ps in the pump's block bench. The ten mismatch samples a corner read 23.3 ps early to 0.2 ps late at typical, 35.3 to 6.9 ps early at slow and 13.5 ps early to 3.4 ps late at fast, which puts them between 12.3 ps ahead of the figure without mismatch and 16.3 ps behind it. The spur stays at −80.2 dBc or below and every sample wanders at most 2.36 ps (`signoff sim` of `pfdcp` at each corner, schematic). A hand run at slow before this change had read −24.5 to +4.7 ps with the divider's stage driving fb, but its q2 edge and loads are not known, and with the chain's edge and the chip's loads the slow samples stay 7 to 35 ps early.
 
 With fb on the counter's driver, every falling edge of the typical `settle` run fell in a 25.6 ps step, over the 25 ps that the bench allows, because the 50 ps grid of the falling guard put the edge midway between two breakpoints. The falling guard's breakpoints are now 40 ps apart. With it `settle` meets its rows at typical, slow and fast with 0.27, 0.10 and 1.54 ppm, 0.07, 0.02 and 0.39 ps of wander and 1422, 1399 and 1438 ps at the start, and fb settles 10.2, 27.8 and 5.0 ps ahead of the reference, against 21.8, 39.6 and 9.2 ps with the kit buffer in the CI check of 85e2bff.
+
+## The divider chain failed with ss transistors and bcs resistors
+
+At `slow_bcs` the divide-by-2 swung only 0.35 V at 3.5 GHz from its 1 kΩ loads, so the preamplifier's high phase narrowed and the prescaler dropped clocks. The chain failed from 4.2 GHz with the estimated wire loads and from 3.9 GHz with twice those loads, while the oscillator reaches 3.989 GHz there. The divide-by-2's bias diode is now a third of a clock device instead of half, so each clock device carries three times the bias current, and its sense and latch pairs grew by half (three fingers). The clock devices and loads stayed as they were, so the tank sees the same load (the `vco` bench at typical read 3.833 GHz at the top against 3.831). The swing at `slow_bcs` rose to 0.58 V. With the swing mended the prescaler became the limit (it divided by 5 in every cycle from 4.5 GHz with doubled loads), and the preamplifier's high phase fell to 37% at 4.8 GHz. The prescaler's widths were doubled, the preamplifier's first inverter got an NMOS wider than its PMOS and its driver grew by half. The chain now divides up to the frontend bench's top of 4.8 GHz at every corner and at `slow_bcs`, and to 4.7 GHz at the slow corner with doubled wire loads (hand runs of the bench on the schematic). The three blocks draw 1.8, 0.38 and 0.15 mW at typical at 3.5 GHz.
+
+## The prescaler divided by 4 with mode high
+
+At ff, 125 °C and 1.26 V the divider bench miscounted one period in 42, and in the whole loop the chain gave 24 cycles for N = 14. The prescaler alone, with mode held high, divided by 4 from 1.5 GHz at that corner (and from 0.5 GHz at typical with an ideal clock). The clocked PMOS sat at the supply end of each input stack, so when q3 fell just after the clock edge, the stack's inner charge spilled onto x1 and lifted it to 0.57 V, and over a long high phase the next stage took a 1. The clocked PMOS now sits next to x in all three flops. The prescaler then divides by 5 at 0.5, 1.5 and 2.4 GHz, the chain counts right from 2.5 to 5.4 GHz at that crossing, and `inlock` there reads a count of 0 and 18.3% correction (hand runs and one `signoff sim`, schematic). The modulus counter has the same stack order but counted right at that crossing at N = 13, 15 and 16, so it was left as it is.
+
+## The preamplifier bench drove the old divide-by-2's swing
+
+The preamplifier's own bench was first written for a 0.33 V drive, the swing of the divide-by-2 before its current was raised. At that drive the resized preamplifier reads a duty of 24.9% at typical and 29.0% at fast on the schematic, and at slow its output peaks at 0.67 V. The divide-by-2 as now sized keeps its swing above 0.5 V with ss transistors and bcs resistors, so the bench drives 0.5 V, where the extracted preamplifier reads about 46.5% at every corner. A divide-by-2 that swings much less than 0.5 V would again leave the prescaler short of clock.
+
+## Magic drew the rppd loads without their extraction block
+
+Magic writes rppd without the EXTBlock layer, and the kit's rule that should derive it drew nothing, so the resistors were not extracted and LVS lost them. The divide-by-2's script sets the flat cell's `MASKHINTS_EXTBLOCK` property over each resistor body, with the coordinates in microns as separate values (given as one quoted string, the value was lost and Magic wrote a meaningless box).
+
+## The generator's own vias got in the way of the wiring
+
+The kit's MOS generator puts via1 and metal2 over every contact stripe unless it is told otherwise, and on a single-finger device `conn_gates` draws a metal2 bar from stripe to stripe. Both blocked the rows' gate connections and broke metal2 spacing, and the bar added coupling. The preamplifier and prescaler now turn the source and drain vias off, join gates only on multi-finger devices, and put the NMOS gates on a 1.02 µm grid with the PMOS gates half a step off it, so gate risers from the two rows never meet. Long parallel metal3 tracks put 2.6 fF from q3 and 2.0 fF from q2 onto the prescaler's clock, and with the tracks reordered and one kept empty beside it the clock carries about 10 fF in all.
+
+## Integer arithmetic moved the divide-by-2's loads
+
+The divide-by-2's script centred each load resistor with `(a + b) / 2` on whole-micron box values, which Tcl rounds down, so the loads sat half a width off their wires. LVS still matched, and only a via-enclosure DRC error showed it. The script now divides by 2.0.
+
+## The lock run read its start from the reference buffer's start state
+
+With the extracted front end, the `lock` run at typical read `lock_typical_start` at 900.8 ps against its 1000 ps. The first reference edge still came 1354 ps after an fb edge, but the reference buffer settles from its start state through vdd/2 in the first picoseconds, and fb now rises 0.9 ns into the run from its own start state, so the read paired those two. A reference edge now counts only once the reference has been below a tenth of the supply, and the same run reads 1354.4 ps (`tests/test_measure.py` holds the case).
