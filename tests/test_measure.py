@@ -79,7 +79,7 @@ def test_a_reference_that_starts_high_gives_no_start_edge():
     # while fb already has an edge 0.9 ns in
     time, ref, fb, outp, outn = run(fb_delay=-1.3e-9)
     ref = np.where(time < 0.5e-9, 0.62 - 0.04 * np.abs(np.sin(time / 0.1e-9)), np.where(time < 8.5e-9, 0.0, ref))
-    fb = np.where((time > 0.8e-9) & (time < 1.5e-9), VDD, fb)
+    fb = np.where(time < 0.8e-9, 0.0, np.where(time < 1.5e-9, VDD, np.where(time < 7.0e-9, 0.0, fb)))
     figures = lock_figures(time, ref, fb, outp, outn, vdd=VDD, ratio=RATIO)
     assert figures["start_error_ps"] == pytest.approx(1300, abs=2)
 
