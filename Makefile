@@ -88,11 +88,26 @@ $(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
 	@mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -DKENTRI_INTEGER=14 -DKENTRI_FRACTION=0 -s mash2_loop -o $@ rtl/mash2.sv benches/cosim/mash2_loop.sv
 
+# The loop's configuration first, with a job a core, then the drawn blocks' own configurations side
+# by side, each with a third of the cores, since each is three short runs and a DRC
+DRAWN_CORES = $(shell n=$$(( $(SIGNOFF_CORES) / 3 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+
 signoff:
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || exit 1; \
-	done
+	@mkdir -p build
+	@status=0; \
+	$(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG) || status=1; \
+	jobs=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/signoff_$$name.log 2>&1 & \
+	  jobs="$$jobs $$!:$$name"; \
+	done; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  cat build/signoff_$${job#*:}.log; \
+	done; \
+	exit $$status
 
 # Benches at the crossings of the specification's ranges, outside CI. The passive crossings are
 # corners of their own in signoff/crossing/kentri.toml. Each entry is a crossing's name, its
