@@ -90,7 +90,7 @@ $(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
 
 # The loop's configuration first, with a job a core, then the drawn blocks' own configurations side
 # by side, each with a third of the cores, since each is three short runs and a DRC
-DRAWN_CORES = $(shell n=$$(( $(SIGNOFF_CORES) / 3 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+DRAWN_CORES = $(shell echo $$(( ( $(SIGNOFF_CORES) + 2 ) / 3 )))
 
 signoff:
 	@mkdir -p build
