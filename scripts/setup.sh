@@ -11,6 +11,19 @@ if [ -n "$missing" ]; then
   apt-get update -qq
   apt-get install -y -qq ngspice iverilog yosys make patch
 fi
+# Layout tools for the drawn front end and its sign-off
+missing=""
+for tool in magic klayout netgen; do
+  command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
+done
+if [ -n "$missing" ]; then
+  echo "setup: installing$missing"
+  apt-get update -qq
+  apt-get install -y -qq magic klayout netgen-lvs || true
+  for tool in $missing; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is missing and could not be installed"; exit 1; }
+  done
+fi
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed on this machine"; exit 1; }
 
 # Python packages
