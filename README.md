@@ -139,7 +139,7 @@ The `frontend` bench runs the whole chain (divide-by-2, preamplifier, prescaler 
 
 | Highest working tank frequency of the extracted chain (GHz) | typical | slow | fast | `slow_bcs` |
 |---|---|---|---|---|
-| `frontend` bench, row `frontend_speed` (at least 4.19) | 4.8 | 4.8 | 4.8 | FE_SBCS |
+| `frontend` bench, row `frontend_speed` (at least 4.19) | 4.8 | 4.8 | 4.8 | 4.8 |
 | Oscillator's highest frequency (`vco` bench, and `range_high` at `slow_bcs`) | 3.822 | 3.706 | 3.928 | 3.989 |
 
 The bound of 4.19 GHz is 5% above 3.989 GHz, the oscillator's highest frequency at any corner or crossing. The figures at typical, slow and fast come from `signoff sim` runs of the `frontend` and `vco` benches on the commit that brought the drawn blocks in, and the one at `slow_bcs` from `signoff sim` of `signoff/crossing/kentri.toml` (the oscillator's figure there is the schematic's, from the crossing runs). On the same netlists the `divider` bench counts all 42 periods right at `slow_bcs` and at ff, 125 °C and 1.26 V, where the schematic chain had miscounted 19 and 1 (`doc/failures.md`). In hand runs on the schematic with twice the estimated wire loads, the chain still divided to 4.7 GHz at the slow corner and 4.8 GHz elsewhere.
