@@ -34,7 +34,7 @@ DRAWN := divide_by_2 cvs_preamp prescaler_45
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
