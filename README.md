@@ -121,7 +121,7 @@ The tank is current-limited, not voltage-limited, so the tail stays at 3 mA. The
 
 ### Drawn front end
 
-The divider front end is drawn in Magic, one Tcl script a block in `layout/` (`make layout` writes `build/layout/CELL.mag`). Each script places the kit's generated devices (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `cap_cmim`) and wires them itself, with the ports labelled on metal in the top cell and one `vdd` and one `vss`. The divide-by-2 is one mirrored row of its 13 transistors inside a substrate ring, with each latch node a single metal4 line from its gate track to its load resistor above it, the paired tracks drawn to equal length, and the coupling capacitors under the gate channel. The preamplifier and prescaler are an NMOS row over its substrate tie and a PMOS row in an n-well, wired in metal2 up and down and metal3 across, with the prescaler's clock on a metal3 track of its own. Every bench that holds these blocks simulates their capacitance-only extraction (the `layout` keys in `signoff/kentri.toml`), and each block also has a configuration of its own, of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen and one row on that block alone.
+The divider front end is drawn in Magic, one Tcl script a block in `layout/` (`make layout` writes `build/layout/CELL.mag`). Each script places the kit's generated devices (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `cap_cmim`) and wires them itself (the preamplifier and prescaler give their rows, run levels and pins to the placement and wiring they share in `layout/rows.tcl`), with the ports labelled on metal in the top cell and one `vdd` and one `vss`. The divide-by-2 is one mirrored row of its 13 transistors inside a substrate ring, with each latch node a single metal4 line from its gate track to its load resistor above it, the paired tracks drawn to equal length, and the coupling capacitors under the gate channel. The preamplifier and prescaler are an NMOS row over its substrate tie and a PMOS row in an n-well, wired in metal2 up and down and metal3 across, with the prescaler's clock on a metal3 track of its own. Every bench that holds these blocks simulates their capacitance-only extraction (the `layout` keys in `signoff/kentri.toml`), and each block also has a configuration of its own, of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen and one row on that block alone.
 
 ![Layout of the divide-by-2, the preamplifier and the prescaler](doc/layout_front_end.png)
 
@@ -281,7 +281,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `model/` | The sampled loop model and its linearised loop |
 | `benches/` | Sign-off benches, the drawn blocks' own benches (`drawn/`), the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
 | `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
-| `layout/` | One Magic script a drawn block, writing its layout into `build/layout/` (`make layout`) |
+| `layout/` | One Magic script a drawn block, writing its layout into `build/layout/` (`make layout`), and the rows and wiring that the preamplifier and prescaler share (`rows.tcl`) |
 | `scripts/` | Setup, the layout plot (`make layout-plot`), the floorplan estimate (`make floorplan`) and the counter's edge read for the phase-domain benches |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited), the drawn blocks' own configurations of kind analog with their shared corners (`common/`), the crossing corners and the pending list |
 | `tests/` | Unit tests, the MASH and logic testbenches and the reset test (`rtl/`), the model's parameter sets (`cases/`), planted faults (`faults/`) |
