@@ -27,7 +27,9 @@ lock: setup
 # Build, own tests, then sign-off on every configuration
 test: setup layout cosim unit rtl-test reset-test synth-check signoff
 
-# The drawn front end: each Magic script writes its block into build/layout/CELL.mag
+# The drawn front end: each Magic script writes its block into build/layout/CELL.mag. The kit's
+# folder defaults to where signoff itself looks for it.
+export PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := divide_by_2 cvs_preamp prescaler_45
