@@ -52,6 +52,9 @@ if (top ge 0.9 * supply) & (bottom le 0.1 * supply)
   let duty_pct = 100 * high / total
 end
 print duty_pct
+
+* CPU time of this ngspice run
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 
 .end

@@ -44,6 +44,9 @@ tran 1p 18n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata divided.txt v(vdd) v(d4_1900) v(d4_2000) v(d4_2100) v(d4_2200) v(d4_2300) v(d4_2400) v(d4_2500) v(d4_2600) v(d4_2700) v(d4_2800) v(d5_1900) v(d5_2000) v(d5_2100) v(d5_2200) v(d5_2300) v(d5_2400) v(d5_2500) v(d5_2600) v(d5_2700) v(d5_2800)
+
+* CPU time of this ngspice run
+shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 
 .end

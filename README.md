@@ -16,52 +16,52 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit 85e2bff (2026-12-22). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit 931a21f (2026-12-23). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 5.87 ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 3.79 ps | typical | `lock` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 7.95 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 4.86 ps | typical | `lock` | schematic |
 | `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
-| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.42 ppm (0.17 typical, below 0.0001 fast) | slow | `settle` | schematic blocks around a fitted model |
-| `lock_settle_hold` | at most 10 ps | 0.151 ps (0.041 typical, 0.021 fast) | slow | `settle` | schematic blocks around a fitted model |
-| `lock_settle_start` | at least 1000 ps | 1357 ps (1389 typical, 1412 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.078 ppm (0.045 typical, 0.045 fast) | slow | `settle` | schematic blocks around a fitted model |
+| `lock_settle_hold` | at most 10 ps | 0.057 ps (0.011 typical, 0.020 slow) | fast | `settle` | schematic blocks around a fitted model |
+| `lock_settle_start` | at least 1000 ps | 1399 ps (1422 typical, 1438 fast) | slow | `settle` | schematic blocks around a fitted model |
 | `lock_count`, reference cycles of ten whose output count is not 28, both runs of the pair | 0 | 0 | all three | `inlock` | schematic |
-| `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 15.22% (15.28 typical, 16.43 fast) | slow | `inlock` | schematic |
-| `lock_correction_start`, starting offset of the pair | at least 50 ps | 199.8 ps | fast | `inlock` | schematic |
-| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.232 GHz | fast | `vco` | schematic |
-| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.715 GHz | slow | `vco` | schematic |
-| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 179.1% | slow | `vco` | schematic |
-| `kvco_bound`, largest DC or fast-step Kvco | at most 800 MHz/V | 624.9 MHz/V (581.7 typical, 513.7 slow) | fast | `vco` | schematic |
-| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 386.5 mV | fast | `vco` | schematic |
+| `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 19.53% (19.97 typical, 20.23 slow) | fast | `inlock` | schematic |
+| `lock_correction_start`, starting offset of the pair | at least 50 ps | 199.3 ps | typical | `inlock` | schematic |
+| `range_low`, lowest frequency over all codes in the ctrl window | at most 3.4125 GHz | 3.227 GHz | fast | `vco` | schematic |
+| `range_high`, highest frequency over all codes in the window | at least 3.5875 GHz | 3.706 GHz | slow | `vco` | schematic |
+| `bank_overlap`, least overlap of adjacent codes | at least 25% of a step | 181.3% | slow | `vco` | schematic |
+| `kvco_bound`, largest DC or fast-step Kvco | at most 800 MHz/V | 623.6 MHz/V (581.8 typical, 514.1 slow) | fast | `vco` | schematic |
+| `buffer_swing` (project row), single-ended swing at the top of the range | at least 300 mV | 386.1 mV | fast | `vco` | schematic |
 | `divider_counts` (project row), wrong output periods, N = 12 to 16 | 0 | 0 | all three | `divider` | schematic |
 | `frontend_speed` (project row), highest tank frequency that the chain divides right, from a grid of 3.8 to 4.8 GHz | at least 4.19 GHz | 4.8 GHz, the grid's top | all three | `frontend` | extracted front end |
-| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 52.6 MHz (61.5 typical, 79.6 fast) | slow | `drift` | schematic |
-| `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.214 slow) | fast | `startup` | schematic |
-| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.0 dBc (ten samples a corner, −80.0 to −84.8 dBc) | slow | `pfdcp` | schematic with mismatch |
-| `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.84 ps (2.02 typical, 1.19 fast) | slow | `pfdcp` | schematic with mismatch |
+| `temperature_hold` (project row), margin of the code chosen at one end of −40 to 125 °C at the other end | at least 0 MHz | 45.5 MHz (55.2 typical, 73.5 fast) | slow | `drift` | schematic |
+| `startup_stress` (project row), the pair's largest voltage over a power-up | at most 1.65 V | 1.408 V (1.321 typical, 1.215 slow) | fast | `startup` | schematic |
+| `reference_spur`, spread off, untrimmed, 800 MHz/V | at most −40 dBc | −80.2 dBc (ten samples a corner, −80.2 to −84.9 dBc) | slow | `pfdcp` | schematic with mismatch |
+| `pump_wander` (project row), spread of the delay over the 32 judged cycles of each `pfdcp` sample | at most 5 ps | 2.36 ps (1.47 typical, 1.42 fast) | slow | `pfdcp` | schematic with mismatch |
 | `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 4.8 mV (−1.3 typical, −8.1 slow) | fast | `model` | schematic |
 | `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 60.6 ns (39.9 typical, 26.9 fast) | slow | `model` | schematic |
 | `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 2.4 mV (1.8 typical, 1.8 fast) | slow | `model` | schematic |
-| `phase_margin_fallback` | at least 45° | 54.6° (59.3° typical, 61.1° slow) | fast | `model` | model |
-| `phase_margin_adaptive` | at least 45° | 57.1° (60.5° typical, 62.2° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.526 MHz | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.496 MHz (1.418 typical, 1.494 fast) | slow | `model` | model |
-| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.632 µs (1.256 typical, 1.584 fast) | slow | `model` | model |
-| `relock_fallback` | at most 8 µs | 3.736 µs (3.120 slow, 3.560 fast) | typical | `model` | model |
-| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4974 to 0.4994% | all three | `model` | model |
-| `spread_depth_fallback` | 0.45 to 0.55% | 0.4973 to 0.4991% | all three | `model` | model |
-| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 3.05% (2.00% typical, 2.10% fast) | slow | `agreement_fallback` | model against schematic |
-| `agreement_adaptive` | at most 20% | 7.74% (2.32% typical, 2.21% fast) | slow | `agreement_adaptive` | model against schematic |
+| `phase_margin_fallback` | at least 45° | 55.8° (59.0° typical, 60.9° slow) | fast | `model` | model |
+| `phase_margin_adaptive` | at least 45° | 58.1° (60.2° typical, 62.1° slow) | fast | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.572 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.627 MHz (1.523 typical, 1.591 slow) | fast | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.752 µs (1.256 typical, 1.600 fast) | slow | `model` | model |
+| `relock_fallback` | at most 8 µs | 3.584 µs (2.528 typical, 3.152 slow) | fast | `model` | model |
+| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4973 to 0.4996% | all three | `model` | model |
+| `spread_depth_fallback` | 0.45 to 0.55% | 0.4971 to 0.4994% | all three | `model` | model |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 5.21% (4.56% slow, 5.17% fast) | typical | `agreement_fallback` | model against schematic |
+| `agreement_adaptive` | at most 20% | 10.60% (4.57% typical, 6.77% fast) | slow | `agreement_adaptive` | model against schematic |
 | `logic_bench`, failed cases of the logic bench around the model | 0 | 0 of 22 | typical | `logic` | RTL around the model |
 | `logic_cases`, cases run | at least 6 | 22 | typical | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset in Icarus | 0 | 0 | typical | `logic` | RTL |
 
-The agreement runs started from 0.3, −9.2 and −17.5 ppm (fallback) and −11.4, −5.4 and 7.7 ppm (adaptive) at typical, slow and fast. In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `settle` figure at fast prints as 0.0000 ppm, below the bench's four decimals. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
+The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 17.4 ps ahead of the reference, with V_B at 0.348 V and `wide` fallen by 2.0 µs (lock bench in the CI check of 85e2bff, 308 transistors, 19.8 CPU-minutes). ctrl moves 30.8 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.73, 1.87 and 1.49 µs and V_B came within 10 mV of vfloor at 7.74, 10.12 and 6.00 µs at typical, slow and fast, with fb settled 21.8, 39.6 and 9.2 ps ahead of the reference.
+In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of 931a21f, 353 devices with the extracted front end, 21.1 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
 
-The `inlock` runs (CI check of 85e2bff, schematic) start in lock at −11.4, −5.4 and 7.7 ppm at typical, slow and fast. Their third run, with no offset, drifts by 4.25, −1.15 and 5.27 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
+The `inlock` runs (CI check of 931a21f, schematic with the extracted front end) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
 ### Loop benches on the searched code
 
@@ -243,7 +243,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 19.8 minutes of one core in the CI check of 85e2bff. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 21.1 minutes of one core in the CI check of 931a21f. |
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
 
@@ -266,7 +266,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `logic` (`benches/logic.py`, `benches/logic/`) | The model's block runs at typical, as the `model` bench makes them, then `kentri_logic` in Icarus under cocotb with its loops closed around the loop model: refclk and every fb edge from the model's times, sel sent back as each edge's modulus, cal, bank and fallback applied once a reference cycle. 22 cases cover calibration and lock in both modes, targets at 0.1 and 0.9 of a code step, cal from 0 V and 1.0 V, a search two codes off, calibration that cannot succeed on either side, spread with fb skewed by −1 to +1 ns, a steady 0.1% error, spread depth, spread toggled then a 17.5 MHz step, a stopped reference, a ratio loaded in lock, fallback toggled and bad register writes (`doc/logic_bench.md`). Every case checks that the RTL ends on the code of the model's rule. Then the RTL's reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code that the search keeps, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses once fb edge 12 has passed and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
 
-The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. At the slow corner this is code 2, where the code whose ctrl for 3.5 GHz lies nearest vmid would be code 1. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
+The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. With the extracted front end the search keeps codes 2, 1 and 3 at typical, slow and fast. Each pair of bracketing codes counts within about 1.5 of a tie (at typical 1034.0 against 1013.3 for 1024), so the oscillator's slowing by about 0.1% with the drawn front end on its tank (code 3 counts 1013.3 against 1014.4 before) moved each corner down one code from the 3, 2 and 4 that the schematic front end gave. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
 
 Every loop bench runs the code that the logic's bank search would keep at its corner. The bench holds oscillator copies at the vmid that its bias run gives, read as the `model` bench reads its own, and walks from code 3 until it holds the two codes that bracket 1024 fb counts over 1024 reference cycles (or an end code). `bank_code` in `model/tuning.py` then keeps the nearer of the two, the lower code on a tie, and the bench prints it as `code`. Only that code's tuning curve is measured for the preset. The in-lock start of `inlock` and the agreement benches takes its open-loop curve only as a seed, so a copy that still drifts in its read window is reported and not refused there, but the agreement model refuses it. Where the loop's operating point falls back on a transient op (the divider chain has no operating point at ss and −40 °C), the start also holds the chain after the divide-by-2 in the state that a 5 ns run from zero reaches.
 
