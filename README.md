@@ -247,7 +247,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make test` runs it on four configurations, so each prints its own verdict line, the loop's first and the three drawn blocks' after it, and Kentri is signed off only when all four read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
 
 ## Benches
 
