@@ -126,7 +126,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 931a21f, with the extracted front end (at most 5.21% in fallback and 10.60% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI check of 931a21f the pair corrected 19.97, 20.23 and 19.53% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
+     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI check of 18e4f83, with the extracted front end (at most 5.21% in fallback and 10.60% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI check of 18e4f83 the pair corrected 19.97, 20.23 and 19.53% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.

@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit 931a21f (2026-12-23). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit 18e4f83 (2026-12-23). Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -59,9 +59,9 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of 931a21f, 353 devices with the extracted front end, 21.1 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
+In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of 18e4f83, 353 devices with the extracted front end, 20.4 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
 
-The `inlock` runs (CI check of 931a21f, schematic with the extracted front end) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
+The `inlock` runs (CI check of 18e4f83, schematic with the extracted front end) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
 ### Loop benches on the searched code
 
@@ -133,7 +133,7 @@ The plot is made by `make layout-plot` (`scripts/layout_plot.py`) from the built
 | `cvs_preamp` | 8 MOS | 47.6 | 10.8 | 0 | match | `cvs_preamp_duty`, output high time at 2.1 GHz from a 0.5 V CML drive, 40 to 60% | 46.6 | 46.7 | 46.5 |
 | `prescaler_45` | 37 MOS | 222.2 | 60.1 | 0 | match | `prescaler_45_speed`, highest clock divided by both 4 and 5, at least 2.1 GHz | 2.8 | 2.4 | 2.8 |
 
-These figures come from `signoff run` on each block's configuration on the commit that brought the drawn blocks in (extracted layout). 5.4 GHz is the top of the divide-by-2 bench's grid, and a hand run of the same deck at slow divided up to 7.0 GHz. The area is the one that signoff's LVS check reports.
+These figures come from each block's own configuration in the CI check of 18e4f83 (extracted layout). 5.4 GHz is the top of the divide-by-2 bench's grid, and a hand run of the same deck at slow divided up to 7.0 GHz. The area is the one that signoff's LVS check reports.
 
 The `frontend` bench runs the whole chain (divide-by-2, preamplifier, prescaler and modulus counter at N = 13, fed from the bias block as in the loop) on the extracted netlists, as eleven copies on tanks from 3.8 to 4.8 GHz. 4.8 GHz is the top of its grid.
 
@@ -142,7 +142,7 @@ The `frontend` bench runs the whole chain (divide-by-2, preamplifier, prescaler 
 | `frontend` bench, row `frontend_speed` (at least 4.19) | 4.8 | 4.8 | 4.8 | 4.8 |
 | Oscillator's highest frequency (`vco` bench, and `range_high` at `slow_bcs`) | 3.822 | 3.706 | 3.928 | 3.989 |
 
-The bound of 4.19 GHz is 5% above 3.989 GHz, the oscillator's highest frequency at any corner or crossing. The figures at typical, slow and fast come from `signoff sim` runs of the `frontend` and `vco` benches on the commit that brought the drawn blocks in, and the one at `slow_bcs` from `signoff sim` of `signoff/crossing/kentri.toml` (the oscillator's figure there is the schematic's, from the crossing runs). On the same netlists the `divider` bench counts all 42 periods right at `slow_bcs` and at ff, 125 °C and 1.26 V, where the schematic chain had miscounted 19 and 1 (`doc/failures.md`). In hand runs on the schematic with twice the estimated wire loads, the chain still divided to 4.7 GHz at the slow corner and 4.8 GHz elsewhere.
+The bound of 4.19 GHz is 5% above 3.989 GHz, the oscillator's highest frequency at any corner or crossing. The figures at typical, slow and fast come from the `frontend` and `vco` benches in the CI check of 18e4f83, and the one at `slow_bcs` from one `signoff sim` run of `signoff/crossing/kentri.toml` on the same circuits and layouts (the oscillator's figure there is the schematic front end's, from the crossing runs). On the same netlists the `divider` bench counts all 42 periods right at `slow_bcs` and at ff, 125 °C and 1.26 V, where the schematic chain had miscounted 19 and 1 (`doc/failures.md`). In hand runs on the schematic with twice the estimated wire loads, the chain still divided to 4.7 GHz at the slow corner and 4.8 GHz elsewhere.
 
 The whole IP comes to about 0.53 mm² in a floorplan estimate (`make floorplan`, `scripts/floorplan.py`). The two coils dominate it, sized by the modified Wheeler formula as octagonal spirals with a 40 µm keep-out ring. The schematic blocks are sized from their devices' outlines with four times the transistor area for wiring and a packing of 0.75, the drawn blocks by their LVS area, and the logic by Yosys's cell area on the kit's typical library at 70% utilisation.
 
@@ -243,7 +243,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 21.1 minutes of one core in the CI check of 931a21f. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 20.4 minutes of one core in the CI check of 18e4f83. |
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
 
