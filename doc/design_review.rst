@@ -181,7 +181,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The benches still to come would push CI past its time, and CPU time differs threefold between machines.
      - CI is held to 90 minutes of wall time on a clean clone, every bench prints its CPU, and the README tables them from that run. The loop runs start from the operating point.
-     - One timed CI run on a clean clone, with the README's table of core-minutes by bench.
+     - One timed CI run on a clean clone, with the README's table of core-minutes by bench. The CI check of 18e4f83, the first with the extracted front end in every bench that holds it and the drawn blocks' own configurations, took 51 minutes 35 seconds and 292 core-minutes (189 in the check of 85e2bff, of which the new benches account for 63).
    * - C1
      - serious
      - Four rules picked the bank code. At typical the logic keeps code 3 (counts 1035.1 and 1014.4 for codes 2 and 3) while ``settle``, ``inlock`` and both agreement runs ran code 2, and at slow the logic keeps code 2 while the model and benches ran code 1.
@@ -201,7 +201,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - ``SIGNOFF_CORES`` was fixed at 7, so a machine of two cores would run seven jobs and stretch each run 3.5 times past its own limit.
      - The job count follows ``nproc``, and ``.ci/run`` prints the core count.
-     - One timed clean-clone CI run, with the README's table of core-minutes by bench: the CI check of 85e2bff printed 8 cores and 8 runs at a time, and took 29 minutes 25 seconds.
+     - One timed clean-clone CI run, with the README's table of core-minutes by bench: the CI check of 85e2bff printed 8 cores and 8 runs at a time, and took 29 minutes 25 seconds. The drawn blocks' configurations run side by side after the loop's, with a third of the cores each (rounded up).
    * - H1
      - moderate
      - At the fast corner, 125 °C and 1.14 V, V_B rested 10.8 mV above vfloor because the off charge switch leaked about 50 nA into R_BW, so ``settle`` never saw V_B reach its floor, and ``floor_hold`` read 11.2 mV at 125 °C and 1.26 V.

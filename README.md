@@ -214,28 +214,32 @@ The `floor_hold` miss at `fast_hot_high` was read on the single charge switch an
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-22, commit 85e2bff, with an empty HOME and a copy of the shared folder beside it) took 29 minutes 25 seconds of wall time, with `signoff run` eight jobs at a time (one a core). It exited 0 and ended SIGNOFF OPEN: 35 of 40 spec items passed, every failed item is on the pending list, and the faults check caught 4 of 4. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-23, commit 18e4f83, with an empty HOME, no PDK_ROOT in the environment and a copy of the shared folder beside it) took 51 minutes 35 seconds of wall time. `signoff run` ran the loop's configuration eight jobs at a time (one a core), then the three drawn blocks' configurations side by side, three jobs each. It exited 0. The loop's configuration ended SIGNOFF OPEN: 36 of 41 spec items passed, every failed item is on the pending list, and the faults check caught 4 of 4. The drawn blocks' configurations each ended SIGNOFF PASS, with zero DRC errors, an LVS match, their row met at three corners, and the layout fault caught at the divide-by-2. Each bench prints its own CPU minutes, and these are their sums.
 
 | Bench | Runs | Core-minutes | Each run |
 |---|---|---|---|
-| `agreement_adaptive` | 3 | 23.2 | 6.70 to 8.89 |
-| `agreement_fallback` | 3 | 25.2 | 7.04 to 9.90 |
-| `divider` | 3 | 3.4 | 1.11 to 1.17 |
-| `drift` | 3 | 3.1 | 0.94 to 1.19 |
-| `inlock` | 3 | 27.9 | 8.32 to 10.80 |
-| `lock` | 1 | 19.8 | 19.8 |
-| `logic` (block runs, 22 cases and the reset test) | 1 | 4.9 | 4.9 |
-| `model` (block runs) | 3 | 8.6 | 2.78 to 2.95 |
-| `pfdcp` | 30 | 24.2 | 0.68 to 0.97 |
-| `settle` | 3 | 23.6 | 6.20 to 9.82 |
-| `startup` | 3 | 7.1 | 2.22 to 2.55 |
-| `vco` | 3 | 6.7 | 2.17 to 2.26 |
-| fault `filter_capacitor_slip` (model) | 1 | 2.8 | |
-| fault `search_keeps_farther_code` (logic) | 1 | 5.0 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 3.5 | |
-| Sum | | 189.1 | |
+| `agreement_adaptive` | 3 | 28.1 | 8.22 to 10.86 |
+| `agreement_fallback` | 3 | 33.0 | 8.87 to 13.08 |
+| `divider` | 3 | 4.6 | 1.43 to 1.63 |
+| `drift` | 3 | 5.4 | 1.62 to 2.07 |
+| `frontend` | 3 | 26.7 | 8.06 to 9.93 |
+| `inlock` | 3 | 32.4 | 9.06 to 12.73 |
+| `lock` | 1 | 20.4 | 20.4 |
+| `logic` (block runs, 22 cases and the reset test) | 1 | 6.3 | 6.3 |
+| `model` (block runs) | 3 | 12.0 | 3.74 to 4.27 |
+| `pfdcp` | 30 | 22.4 | 0.60 to 1.00 |
+| `settle` | 3 | 26.1 | 6.79 to 10.95 |
+| `startup` | 3 | 10.3 | 3.21 to 3.63 |
+| `vco` | 3 | 12.1 | 3.78 to 4.24 |
+| `halfrate` (`divide_by_2` configuration) | 3 | 12.1 | 3.93 to 4.12 |
+| `duty` (`cvs_preamp` configuration) | 3 | 0.2 | 0.06 |
+| `speed` (`prescaler_45` configuration) | 3 | 24.2 | 7.63 to 8.36 |
+| fault `filter_capacitor_slip` (model) | 1 | 4.4 | |
+| fault `search_keeps_farther_code` (logic) | 1 | 6.5 | |
+| fault `swapped_swallow_bits` (divider) | 3 | 5.0 | |
+| Sum | | 292.2 | |
 
-The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus and prints no CPU minutes. The whole took 189 core-minutes against 297 in the CI check of 5dd400b (48 minutes of wall time, seven jobs at a time). The benches changed between the two and the machine's load differed too, and the two causes were not separated here, so the checks compare only loosely. The `lock` run now lasts 2.0 µs instead of 1.5 µs. CPU minutes differ about threefold between machines, so these are this machine's figures, and the budget is the 90 minutes of wall time.
+The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus, and the layout fault `divide_by_2_floating_tail_sources` reruns only the layout build and LVS, so neither prints CPU minutes. The whole took 292 core-minutes against 189 in the CI check of 85e2bff (29 minutes 25 seconds of wall time). Of the 103 more, 63 are new benches (`frontend` and the drawn blocks' own benches) and 40 are benches and faults that already ran. Those hold the extracted front end, but `startup`, which holds none of it, also rose from 7.1 to 10.3, so part of the rise is the machine's load and the extracted netlists' own cost is not separated from it here. An earlier CI check of 931a21f, whose decks differed only in that the preamplifier and prescaler benches printed no CPU minutes, gave the same figures for every row and took 54 minutes 20 seconds. CPU minutes differ about threefold between machines, so these are this machine's figures, and the budget is the 90 minutes of wall time.
 
 ## Using it
 
