@@ -1,3 +1,5 @@
 # Test cases
 
 `parameters_typical.json`, `parameters_slow.json` and `parameters_fast.json` are generated files. Each is the `parameters.json` that the `model` bench (`benches/model.py`) writes from its block runs, copied unchanged from `signoff sim signoff/kentri.toml model --corner CORNER` on the circuits of commit e4a6541. Run the bench again and copy its file over to renew one, and update the searched codes in `tests/test_model.py` if they move.
+
+The `logic_power_*` files are short samples typed by hand in the shape of the tools' reports, for the parsers of the logic power bench (`benches/logic_power.py`). `logic_power_stat.json` follows Yosys's `stat -json`, `logic_power_sta.txt` OpenSTA's `report_activity_annotation` and `report_power -format json`, and the two `logic_power_tb_*` files the gate-level testbench's output when it locks and when it stops on a failure.
