@@ -10,6 +10,9 @@ SIGNOFF ?= signoff
 SIGNOFF_CORES ?= $(shell nproc)
 CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
+# divider word of the MASH in the loop runs: N = 14 with spread off, the spread centre in the power bench
+COSIM_INTEGER ?= 14
+COSIM_FRACTION ?= 0
 IVERILOG ?= iverilog
 
 .PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
@@ -83,12 +86,12 @@ synth-check:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/kentri_logic_synth.log -p "read_slang $(RTL); synth -top kentri_logic; stat"
 
-# MASH for d_cosim, spread off (N = 14, fraction 0)
+# MASH for d_cosim
 cosim: $(COSIM_DIR)/mash2_loop.vvp
 
 $(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
 	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -DKENTRI_INTEGER=14 -DKENTRI_FRACTION=0 -s mash2_loop -o $@ rtl/mash2.sv benches/cosim/mash2_loop.sv
+	$(IVERILOG) -g2012 -DKENTRI_INTEGER=$(COSIM_INTEGER) -DKENTRI_FRACTION=$(COSIM_FRACTION) -s mash2_loop -o $@ rtl/mash2.sv benches/cosim/mash2_loop.sv
 
 # The loop's configuration first, with a job a core, then the drawn blocks' own configurations side
 # by side, each with a third of the cores, since each is three short runs and a DRC

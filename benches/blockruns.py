@@ -750,8 +750,9 @@ def search_walk(fast, first=SEARCH_FROM):
             break
 
 
-def search_code(settings, bias, folder):
-    """The code that the logic's bank search ends on, from copies held at the corner's vmid.
+def search_code(settings, bias, folder, frequency=None):
+    """The code that the logic's bank search ends on, from copies held at the corner's vmid, for an
+    output frequency (3.5 GHz by default; the spread's centre with spread on).
 
     Every copy is read as the model bench reads its own, so the bench and the model rank the codes alike.
     """
@@ -763,7 +764,7 @@ def search_code(settings, bias, folder):
         deck = tuning_deck(settings, bias, group, f"bank search, code {code} at vmid")
         vectors, _ = run_ngspice(deck, folder, f"search_{code}")
         curves.update(tuning_curves([vectors], [group]))
-        return search_counts(search_plan(curves, vmid))[code] >= SEARCH_CYCLES
+        return search_counts(search_plan(curves, vmid), frequency)[code] >= SEARCH_CYCLES
 
     search_walk(fast)
     measured = sorted(curves)
@@ -771,8 +772,8 @@ def search_code(settings, bias, folder):
     if not np.all(np.diff(frequencies) < 0):
         raise BenchError(f"at vmid the codes {measured} do not fall in frequency with the code ({frequencies / 1e9})")
     plan = search_plan(curves, vmid)
-    counts = search_counts(plan)
-    chosen = bank_code(plan)
+    counts = search_counts(plan, frequency)
+    chosen = bank_code(plan, frequency)
     print(f"bank search at vmid {vmid:.4f} V: "
           + ", ".join(f"code {known} counts {counts[known]:.1f}" for known in measured) + f", keeps code {chosen}")
     return chosen

@@ -1,6 +1,7 @@
 """The whole transistor loop started in lock from its operating point, shared by the agreement and inlock benches."""
 
 import copy
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +56,20 @@ CHAIN_SETTLE = 5e-9
 
 
 BenchError = runs.BenchError
+
+
+@dataclass
+class Variant:
+    """What a bench changes in the loop deck: its own includes, the lines that drive sel (the fixed
+    N = 14 by default), the core's subcircuit with any extra ports, and more lines and saved vectors."""
+    includes: tuple = ()
+    select: tuple = None
+    core: str = "kentri_core"
+    lines: tuple = ()
+    saves: str = ""
+
+
+PLAIN = Variant()
 
 
 # preset
@@ -193,14 +208,19 @@ def start_terms(settings, start, bias):
     return " ".join(f"v({node})={level:.6f}" for node, level in terms.items())
 
 
-def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None):
+def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None, variant=PLAIN):
     """The whole loop from its operating point in lock; with no edges the reference stays low."""
     lines = [f"* whole loop in lock, {title}", f".include {settings['header']}", f".include {settings['netlist']}",
-             f".include {ROOT / 'circuits/kentri_core.sp'}", f".include {STDCELLS}", "vdd vdd 0 {vdd}"]
+             f".include {ROOT / 'circuits/kentri_core.sp'}", f".include {STDCELLS}"]
+    lines += [f".include {path}" for path in variant.includes]
+    lines += ["vdd vdd 0 {vdd}"]
     for bit in range(3):
         lines += lock.logic_driver(f"bank{bit}", f"bank{bit}", "vdd" if (code >> bit) & 1 else 0)
-    for bit, value in enumerate(SELECT):
-        lines += lock.logic_driver(f"sel{bit}", f"sel{bit}", "vdd" if value else 0)
+    if variant.select is None:
+        for bit, value in enumerate(SELECT):
+            lines += lock.logic_driver(f"sel{bit}", f"sel{bit}", "vdd" if value else 0)
+    else:
+        lines += list(variant.select)
     lines += lock.logic_driver("en", "en", "vdd")
     lines += lock.logic_driver("cal", "cal", 0)
     if edges and mode == "adaptive":
@@ -212,12 +232,13 @@ def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None)
     lines += [reference_source(edges) if edges else "vref ref_source 0 0"]
     lines += [
         "xref_drive refclk ref_source vdd 0 sg13g2_buf_1",
-        "xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 kentri_core",
+        f"xcore refclk ckout_p ckout_n fb sel0 sel1 sel2 bank0 bank1 bank2 fallback cal en vdd 0 {variant.core}",
         # serializer clock load, 80 fF of cap_cmim a side
         "xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u",
         "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
+        *variant.lines,
         f".ic {start_terms(settings, start, bias)}",
-        f".save {SAVED}",
+        f".save {SAVED} {variant.saves}".rstrip(),
     ]
     if judge:
         lines += judge_control(settings, edges, title)
@@ -259,11 +280,11 @@ def judge_control(settings, edges, name):
     ]
 
 
-def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, name="start"):
+def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, name="start", variant=PLAIN):
     """The first fb edge from the start with the reference held low, and how far ctrl then stands above
     C1 before it. The DN that the edge sets moves ctrl only after it."""
-    vectors, text = runs.run_ngspice(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge"),
-                                      folder, name)
+    vectors, text = spice.run(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge", variant=variant),
+                              folder, name)
     if "transient op" in text.lower():
         if "chain" in start:
             raise BenchError(f"the loop's operating point did not converge in {name}, with the divider chain held too")
@@ -271,7 +292,7 @@ def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, nam
         # the chain in a state that it reaches from zero.
         print(f"the loop's operating point did not converge in {name}, so the start holds the divider chain too")
         start["chain"] = chain_state(settings, folder, start)
-        return first_feedback(settings, folder, code, start, bias, mode, stop, name)
+        return first_feedback(settings, folder, code, start, bias, mode, stop, name, variant)
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(fb)"], float(settings["vdd"]) / 2)
     if not edges.size or edges[0] < DUMP_READ:

@@ -26,6 +26,13 @@ if [ -n "$missing" ]; then
 fi
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed on this machine"; exit 1; }
 
+# OpenROAD, OpenSTA and the stock flow scripts for the logic's flow and power benches. None of them
+# is a Debian package, so they must come with the machine.
+for tool in openroad sta; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed on this machine"; exit 1; }
+done
+test -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "setup: no OpenROAD flow scripts in ${FLOW_HOME:-/opt/orfs/flow}"; exit 1; }
+
 # Python packages
 # An externally managed interpreter (Debian's own python3) refuses pip, so the packages then go into a
 # virtual environment in the build folder, which the Makefile puts first on PATH for every bench.
