@@ -12,7 +12,7 @@ CONFIG := signoff/kentri.toml
 COSIM_DIR ?= build/cosim
 IVERILOG ?= iverilog
 
-.PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
+.PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim flow signoff crossing clean
 
 all: test
 
@@ -82,6 +82,12 @@ reset-test:
 synth-check:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/kentri_logic_synth.log -p "read_slang $(RTL); synth -top kentri_logic; stat"
+
+# The logic through the kit's stock OpenROAD flow, as the flow bench runs it
+FLOW_THREADS ?= 2
+
+flow:
+	KENTRI_FLOW_THREADS=$(FLOW_THREADS) $(PYTHON) benches/flow.py --out build/flow
 
 # MASH for d_cosim, spread off (N = 14, fraction 0)
 cosim: $(COSIM_DIR)/mash2_loop.vvp

@@ -1,0 +1,4 @@
+# Global routing layers
+# A 0.3 capacity reduction on every signal layer leaves the detailed router room to close.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
