@@ -144,7 +144,7 @@ def main():
     arguments = parser.parse_args()
 
     work = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or ROOT / "build" / "flow").resolve()
-    # Sign-off runs its benches side by side, a core each
+    # Two threads unless told otherwise, because sign-off runs its benches side by side
     threads = int(os.environ.get("KENTRI_FLOW_THREADS", "2"))
     for folder in ("results", "logs", "reports", "objects", "timing"):
         shutil.rmtree(work / folder, ignore_errors=True)
