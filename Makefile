@@ -15,7 +15,7 @@ COSIM_INTEGER ?= 14
 COSIM_FRACTION ?= 0
 IVERILOG ?= iverilog
 
-.PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim signoff crossing clean
+.PHONY: all setup layout layout-plot floorplan lock test unit rtl-test reset-test synth-check cosim flow signoff crossing clean
 
 all: test
 
@@ -85,6 +85,12 @@ reset-test:
 synth-check:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/kentri_logic_synth.log -p "read_slang $(RTL); synth -top kentri_logic; stat"
+
+# The logic through the kit's stock OpenROAD flow, as the flow bench runs it
+FLOW_THREADS ?= 2
+
+flow:
+	KENTRI_FLOW_THREADS=$(FLOW_THREADS) $(PYTHON) benches/flow.py --out build/flow
 
 # MASH for d_cosim
 cosim: $(COSIM_DIR)/mash2_loop.vvp
