@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A bank of 3.26 to 3.74 GHz at typical misses 3.5875 GHz at slow and 3.4125 GHz at fast, and 1.4 steps of tuning a code leave 2 to 12% overlap.
      - The bank spans at least 3.21 to 3.79 GHz at typical, and each code tunes over at least 1.8 steps.
-     - ``vco`` rows ``range_low``, ``range_high``, ``bank_overlap`` and ``kvco_bound`` at all three corners (built). The crossing runs are not built yet.
+     - ``vco`` rows ``range_low``, ``range_high``, ``bank_overlap`` and ``kvco_bound`` at all three corners (built), and the ``vco`` bench at the four crossings of ``make crossing`` (built, run outside CI, figures in ``doc/crossing.md``).
    * - R3
      - serious
      - A three-step binary search can end a whole step from the target, ctrl rails and the sequencer hangs in acquisition.
@@ -46,12 +46,12 @@ The plan was reviewed against the specification before design work began, and a 
      - minor
      - The fb domain was to be timed at 8 ns, but fb runs at 6.0 ns during acquisition at the fast corner.
      - The flow times fb at 6.0 ns.
-     - ``flow`` slack rows. Not built yet.
+     - ``flow`` rows ``logic_setup_slack`` and ``logic_hold_slack`` (built, met: the routed logic times with fb at 6.0 ns and a 5% derate at the kit's slow and fast Liberty corners, worst setup slack 0.386 ns at slow and worst hold slack 0.100 ns at fast, with ``logic_route`` at 0). Closed.
    * - R8
      - minor
      - No transistor run changed sel, so the modulus counter's switching was never simulated.
      - A divider bench steps N through 12 to 16, and the power bench runs in lock with spread on.
-     - ``divider`` bench, row ``divider_counts`` at all three corners (built). The power bench is not built yet.
+     - ``divider`` bench, row ``divider_counts`` at all three corners (built), and the ``power`` bench (built): the whole transistor loop in lock at typical with the MASH co-simulated at the spread's centre word, where the counter runs moduli 13, 14 and 15 as the MASH asks, and the bench fails unless every counted period matches the MASH's sequence. Closed.
    * - R9
      - minor
      - The MASH adds 1.3 to 1.5 ps with spread on in fallback, and CI with fault reruns takes about 350 core-minutes.

@@ -56,6 +56,11 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `logic_bench`, failed cases of the logic bench around the model | 0 | 0 of 22 | typical | `logic` | RTL around the model |
 | `logic_cases`, cases run | at least 6 | 22 | typical | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset in Icarus | 0 | 0 | typical | `logic` | RTL |
+| `power`, whole IP with spread on: the transistor loop in lock plus the logic | at most 36 mW | 15.38 mW (10.13 analog, 5.25 logic) | typical | `power` | schematic with the extracted front end, and the synthesised logic |
+| `power_stretch` (stretch row, gates nothing) | at most 25 mW | 15.38 mW | typical | `power` | as `power` |
+| `logic_setup_slack`, worst setup slack of the routed logic, slow and fast Liberty with a 5% derate | at least 0 ns | 0.386 ns (1.404 fast) | slow | `flow` | routed logic |
+| `logic_hold_slack`, worst hold slack | at least 0 ns | 0.100 ns (0.157 slow) | fast | `flow` | routed logic |
+| `logic_route`, detailed-routing DRC and antenna violations | 0 | 0 (0 DRC, 0 antenna) | one run | `flow` | routed logic |
 
 The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
@@ -164,6 +169,44 @@ The whole IP comes to about 0.53 mm² in a floorplan estimate (`make floorplan`,
 | kentri_logic | Yosys cell area / utilisation | 92,700 |
 | IP | sum | 528,415 |
 
+### Power
+
+The `power` bench runs the whole transistor loop in lock at typical with spread on. The MASH is co-simulated at the triangle's centre word (N = 13.965), so sel moves on every fb edge, and the loop runs in fallback, because the logic pins V_B once it has declared lock with spread on. Each block's supply pin is metered on its own (the bench writes `kentri_core_metered`, the core with one supply port a block, from `circuits/kentri_core.sp`), and each block's power is its supply current averaged over 23 whole reference cycles. The bench first moves the preset until the output's mean frequency over those cycles is within 100 ppm of the spread's centre, and it fails unless every fb period counts the modulus that the MASH asked for. The logic's power comes from OpenSTA on its synthesised netlist (typical Liberty) with the switching activity of a gate-level Icarus run in an ideal loop, 4000 reference cycles in lock with spread on, which the bench runs itself (`benches/logic_power.py`, `benches/power/logic_tb.sv`).
+
+| Block | Power (mW) | Share | Plan's budget (mW) |
+|---|---|---|---|
+| `vco` | 3.671 | 23.9% | 3.8 |
+| `output_buffer`, into the serializer clock load | 3.080 | 20.0% | 3.6 |
+| `divide_by_2` | 1.766 | 11.5% | 2.4 |
+| `bias` | 0.675 | 4.4% | 0.6 |
+| `cvs_preamp` | 0.407 | 2.6% | 1.2 |
+| `charge_pump` | 0.183 | 1.2% | 0.5 with the detector and controller |
+| `prescaler_45` | 0.174 | 1.1% | 1.5 |
+| `bandwidth_control` | 0.102 | 0.7% | (with the pump) |
+| `pfd` | 0.049 | 0.3% | (with the pump) |
+| `modulus_counter` | 0.025 | 0.2% | 0.6 |
+| `loop_filter` (switch gates only) | 0.000 | 0.0% | |
+| `kentri_logic`, synthesised netlist | 5.246 | 34.1% | about 1 |
+| IP | 15.377 | | about 15 |
+
+These figures come from one `signoff sim` run of the `power` bench at typical on commit 6cfcf8c (schematic with the extracted front end, 11.4 CPU-minutes). The loop ran moduli 13, 14 and 15 in the averaged cycles, at 11.0 ppm below the spread's centre on bank code 3, which is the code the search keeps at the spread's centre at typical (it keeps code 2 for 3.5 GHz). The logic's figure is 5.05 mW internal, 0.19 mW switching and under 0.001 mW leakage, over 3691 cells and 673 flip-flops, every one clocked on each reference or fb cycle. It has no clock tree and no routed wire load, so its loads are pin capacitance only. OpenSTA's debug trace on one idle flip-flop shows it adding the kit's unconditional clock-pin table to the conditional ones, so the flip-flops' clock energy is probably counted about twice. One run outside the bench, on a copy of the typical Liberty without the 91 unconditional tables, read 2.54 mW for the logic. The bench reports the tool's sum, the higher of the two.
+
+### Logic on the stock flow
+
+The `flow` bench takes `kentri_logic` through the kit's stock OpenROAD flow (`benches/flow.py`, with `flow/config.mk`, the SDC `flow/kentri_logic.sdc` and the track and routing hooks in `flow/`) in its own folder, with a fixed seed and two threads, and then times the routed database with its extracted parasitics at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, one corner to an OpenROAD session, with a 5% derate. The flow repairs both corners (`CORNERS = slow fast`) with a 0.1 ns hold margin. The SDC times fb at 6.0 ns and refclk at 8 ns, and requires sel at the port within 3.0 ns of fb's edge, because the counter takes it at its next reload. Every path between the two clocks ends on a synchroniser's first stage, the settings bundle, the lock detector's Gray sample or the status read and cal, and is bounded at 4 ns with no hold check. The bundle is held for at least two fb cycles after its request, and each Gray count must arrive within one period of the faster clock. Detailed-routing DRC and antenna violations are counted by OpenROAD on the final database. The flow's own `make lvs` fails as installed, so the bench does not run it.
+
+| Figure (`flow` bench, routed logic) | Value |
+|---|---|
+| Setup slack, slow / fast | 0.386 / 1.404 ns |
+| Hold slack, slow / fast | 0.157 / 0.100 ns |
+| DRC and antenna violations | 0 and 0 |
+| Cells (fill excluded) | 5279 |
+| Standard-cell area | 85,476 µm² |
+| Core area | 174,037 µm² (45% utilisation) |
+| Synthesised netlist of the `power` bench, typical Liberty | 3691 cells, 64,905 µm² |
+
+The figures come from one `signoff sim` run of the `flow` bench on commit 6cfcf8c (13.0 CPU-minutes, 7.6 minutes of wall time on two threads). A run with four threads gave the same figures. The routed logic needs 174,037 µm² of core against the 92,700 µm² that the floorplan estimate takes from Yosys's area, so the IP comes to about 0.61 mm² with it.
+
 ### Crossing runs
 
 Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges (`make crossing`, `signoff sim` on each, schematic): ss at −40 °C (`slow_cold`), ff at 125 °C and 1.14 V (`fast_hot_low`), and the slow and fast corners with their passives swapped (`slow_bcs`, `fast_wcs`, corners of `signoff/crossing/kentri.toml`). `doc/crossing.md` says how each crossing is set, and traces every miss.
@@ -243,12 +286,13 @@ The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus
 
 ## Using it
 
-Two commands do everything on a fresh machine of this kind. Both first run `scripts/setup.sh`, which installs whatever of ngspice, Icarus, Yosys and the Python packages (numpy, scipy, control, pytest and cocotb) is missing. Where the Python on PATH is externally managed and refuses pip, the packages go into `build/venv`, which the Makefile puts first on PATH for every bench.
+Two commands do everything on a fresh machine of this kind. Both first run `scripts/setup.sh`, which installs whatever of ngspice, Icarus, Yosys and the Python packages (numpy, scipy, control, pytest and cocotb) is missing. Where the Python on PATH is externally managed and refuses pip, the packages go into `build/venv`, which the Makefile puts first on PATH for every bench. It also checks for OpenROAD, OpenSTA and the stock flow scripts (`FLOW_HOME`, /opt/orfs/flow by default), which no package provides, and stops if one is missing.
 
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 20.4 minutes of one core in the CI check of 18e4f83. |
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
+| `make flow` | The `flow` bench by hand into `build/flow` (`FLOW_THREADS`, two by default) |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make test` runs it on four configurations, so each prints its own verdict line, the loop's first and the three drawn blocks' after it, and Kentri is signed off only when all four read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so the release is not signed off. To run one bench at one corner while designing, use `signoff sim signoff/kentri.toml BENCH --corner typical`.
@@ -268,6 +312,8 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle` and `floor_hold` |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
 | `logic` (`benches/logic.py`, `benches/logic/`) | The model's block runs at typical, as the `model` bench makes them, then `kentri_logic` in Icarus under cocotb with its loops closed around the loop model: refclk and every fb edge from the model's times, sel sent back as each edge's modulus, cal, bank and fallback applied once a reference cycle. 22 cases cover calibration and lock in both modes, targets at 0.1 and 0.9 of a code step, cal from 0 V and 1.0 V, a search two codes off, calibration that cannot succeed on either side, spread with fb skewed by −1 to +1 ns, a steady 0.1% error, spread depth, spread toggled then a 17.5 MHz step, a stopped reference, a ratio loaded in lock, fallback toggled and bad register writes (`doc/logic_bench.md`). Every case checks that the RTL ends on the code of the model's rule. Then the RTL's reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
+| `power` (`benches/power.py`, `benches/logic_power.py`) | The bank code that the search keeps at the spread's centre and its open-loop tuning for the preset, then the whole transistor loop from its operating point in lock, in fallback, with the MASH co-simulated at the triangle's centre word and one supply meter a block, placed so that the MASH's phase averages zero over the run. A 16-cycle try and then up to three 32-cycle runs move the preset along the secant of their frequency errors until the output is within 100 ppm of the spread's centre over the 23 averaged cycles. Every fb period must count the MASH's modulus. Then Yosys synthesis of the logic on the typical Liberty, a gate-level Icarus run to lock with spread on and OpenSTA's `report_power` on 4000 cycles of its activity. It prints each block's power and share, `analog_mw`, `logic_mw` and `total_mw` | `power`, `power_stretch` |
+| `flow` (`benches/flow.py`, `flow/`) | The kit's stock OpenROAD flow on `kentri_logic` to a routed and filled database (fixed seed, two threads by default, `KENTRI_FLOW_THREADS`), then timing with extracted parasitics at the slow and at the fast Liberty corner with a 5% derate, and OpenROAD's DRC and antenna checks. A missing or unparsed report fails it. It runs once (`no_corners`) | `logic_setup_slack`, `logic_hold_slack`, `logic_route` |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code that the search keeps, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses once fb edge 12 has passed and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
 
 The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. With the extracted front end the search keeps codes 2, 1 and 3 at typical, slow and fast. Each pair of bracketing codes counts within about 1.5 of a tie (at typical 1034.0 against 1013.3 for 1024), so the oscillator's slowing by about 0.1% with the drawn front end on its tank (code 3 counts 1013.3 against 1014.4 before) moved each corner down one code from the 3, 2 and 4 that the schematic front end gave. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
@@ -285,6 +331,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `model/` | The sampled loop model and its linearised loop |
 | `benches/` | Sign-off benches, the drawn blocks' own benches (`drawn/`), the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
 | `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
+| `flow/` | The logic's configuration, SDC and routing hooks for the kit's stock OpenROAD flow |
 | `layout/` | One Magic script a drawn block, writing its layout into `build/layout/` (`make layout`), and the rows and wiring that the preamplifier and prescaler share (`rows.tcl`) |
 | `scripts/` | Setup, the layout plot (`make layout-plot`), the floorplan estimate (`make floorplan`) and the counter's edge read for the phase-domain benches |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited), the drawn blocks' own configurations of kind analog with their shared corners (`common/`), the crossing corners and the pending list |
@@ -317,4 +364,6 @@ Five deliberate test bugs are planted by signoff in copies of the project. `test
 - The MASH runs only with spread on or a fraction other than 0, because after spread was cleared its accumulators kept the triangle's residue and dithered the divider by ±1 every 21 cycles.
 - The divide-by-2 runs three times its bias current in each clock device (a 1:3 mirror instead of 1:2) with sense and latch pairs grown by half, the preamplifier's first inverter has an NMOS wider than its PMOS and a driver half as large again, and the prescaler's widths are doubled, because with ss transistors and bcs resistors the chain failed below the oscillator's top frequency once its wire loads were counted. The prescaler's clocked PMOS sits next to the stage's output in each flop, because at the supply end it shared charge onto the output and the prescaler divided by 4 with mode high at ff, 125 °C and 1.26 V.
 - The phase-domain benches drive fb through the counter's own output stage (`fb_driver` in `circuits/modulus_counter.sp`), fed by an edge shaped as the counter's q2 at the transistor corner, instead of a kit buffer into 20 fF.
+- The logic takes about 5.2 mW by OpenSTA's sum on its synthesised netlist (2.5 mW with the flip-flops' clock energy counted once) instead of about 1 mW, because all 673 flip-flops are clocked on every reference or fb cycle, with no clock gating. The analog blocks take 10.1 mW against about 14 mW planned, so the IP's 15.4 mW stays near the plan's sum.
+- The routed logic holds 5279 cells on 174,037 µm² of core at 45% utilisation, against Yosys's 64,905 µm² of cells at 70% in the floorplan estimate, so the IP grows from about 0.53 to 0.61 mm².
 - Every loop bench and the model run the code that the logic's bank search keeps (`bank_code` in `model/tuning.py`), not the code whose ctrl for 3.5 GHz lies nearest the window centre. At the slow corner that moves them from code 1 to code 2.

@@ -44,7 +44,7 @@ The logic in `rtl/` starts the loop, picks the oscillator bank code, watches the
 
 lock_lost, ref_lost and word_refused are sticky. Writing control with restart set clears them, clears calibration_done and calibration_failed, and starts again from the bias wait with en held high. Clearing enable drops en and returns the sequencer to its idle state.
 
-The status bits locked and ref_lost also take the watchdog's flag from the fb domain, so a read with refclk stopped shows ref_lost set and locked clear.
+The status bits locked and ref_lost also take the watchdog's flag from the fb domain, so a read with refclk stopped shows ref_lost set and locked clear. That flag reaches the read data and cal without a synchroniser, so those two status bits are asynchronous to refclk and a host should read status twice before acting on a change of either. The flow bounds these paths at 4 ns and checks no hold on them.
 
 The manual code is taken when the cal wait ends with bank_manual set, in place of the search. A later write to register 1 takes effect at the next calibration. During a search, register 1 reads the code under trial.
 
