@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kentri.usage import cpu_minutes  # noqa: E402
+
 FLOW = ROOT / "flow"
 SEED = 20261223
 PLATFORM = "ihp-sg13g2"
@@ -128,14 +131,6 @@ def timing(work, environment, corner):
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")],
         work, session, log)
     return log.read_text(errors="replace"), reports
-
-
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def main():

@@ -4,7 +4,6 @@
 import ast
 import json
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ from benches import blockruns as runs  # noqa: E402
 from benches.blockruns import BenchError  # noqa: E402
 from kentri import raw, spice  # noqa: E402
 from kentri.measure import MeasureError  # noqa: E402
+from kentri.usage import cpu_minutes  # noqa: E402
 
 CASES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
@@ -114,15 +114,6 @@ def report(entries):
             for line in entry["history"]:
                 print(f"    | {line}")
     return failures, len(expected_names())
-
-
-def cpu_minutes():
-    """This process and every child it waited for (ngspice, vvp, make)."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def main():

@@ -8,7 +8,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_figures_of_a_timing_session():
-    figures = parse_figures((CASES / "flow_timing_slow.log").read_text())
+    figures = parse_figures((CASES / "flow_timing_slow.txt").read_text())
     assert figures == {"cells": 5279, "area_um2": 85476.4, "core_area_um2": 174037.2,
                        "setup_slack_ns": 0.3856, "hold_slack_ns": -0.0125}
 
@@ -30,7 +30,7 @@ def test_drc_report_counts_each_violation():
 
 
 def test_antenna_pin_violations():
-    assert parse_antennas((CASES / "flow_timing_slow.log").read_text()) == 3
+    assert parse_antennas((CASES / "flow_timing_slow.txt").read_text()) == 3
 
 
 def test_missing_antenna_count_fails():

@@ -332,7 +332,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `rtl/` | The logic: `kentri_logic` with `registers`, `sequencer`, `bank_search`, `lock_detector`, `triangle` and `mash2` |
 | `model/` | The sampled loop model and its linearised loop |
 | `benches/` | Sign-off benches, the drawn blocks' own benches (`drawn/`), the frequency plan that they share (`plan.py`), the block runs and bank search that the loop benches share (`blockruns.py`), the in-lock start of the agreement and inlock runs (`loopstart.py`), the phase-domain oscillator's step guard and phase read (`phasedomain.py`), co-simulation pieces (`cosim/`), block test decks (`blocks/`) and behavioural models (`models/`) |
-| `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison) |
+| `kentri/` | The ngspice runner and the measurement code shared by the benches (edges, spur, spread depth, block figures, the agreement comparison, CPU time) |
 | `flow/` | The logic's configuration, SDC and routing hooks for the kit's stock OpenROAD flow |
 | `layout/` | One Magic script a drawn block, writing its layout into `build/layout/` (`make layout`), and the rows and wiring that the preamplifier and prescaler share (`rows.tcl`) |
 | `scripts/` | Setup, the layout plot (`make layout-plot`), the floorplan estimate (`make floorplan`) and the counter's edge read for the phase-domain benches |

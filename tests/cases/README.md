@@ -4,4 +4,4 @@
 
 The `logic_power_*` files are short samples typed by hand in the shape of the tools' reports, for the parsers of the logic power bench (`benches/logic_power.py`). `logic_power_stat.json` follows Yosys's `stat -json`, `logic_power_sta.txt` OpenSTA's `report_activity_annotation` and `report_power -format json`, and the two `logic_power_tb_*` files the gate-level testbench's output when it locks and when it stops on a failure.
 
-`flow_timing_slow.log` and `flow_drc.rpt` are typed by hand in the form that the flow bench's timing session and OpenROAD's DRC check write, with made-up counts, for the report parsers in `tests/test_flow.py`.
+`flow_timing_slow.txt` and `flow_drc.rpt` are typed by hand in the form that the flow bench's timing session and OpenROAD's DRC check write, with made-up counts, for the report parsers in `tests/test_flow.py`.
