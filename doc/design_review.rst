@@ -126,7 +126,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - A preset frequency error drifts fb by about 12 ps in ten cycles, so the in-lock correction and the agreement runs read the preset rather than the loop.
      - ``inlock`` runs twice from one preset with offsets of ±200 ps and judges half the difference. The agreement model starts from the frequency error measured over the transistor run's first cycles.
-     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI checks of 18e4f83 and b06af34, with the extracted front end (at most 5.21% in fallback and 10.60% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI checks of 18e4f83 and b06af34 the pair corrected 19.97, 20.23 and 19.53% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
+     - Agreement benches (built): they start from the loop's operating point, correct ctrl until the loop is within 20 ppm before the step, and start the model from the state measured there. Both are met at three corners in the CI checks of 18e4f83, b06af34 and 2672ef7, with the extracted front end (at most 5.21% in fallback and 10.60% in adaptive mode). ``inlock`` (built) runs the pair with ±200 ps from one start at three corners and judges half the difference, and its third run with zero offset prints the drift. In the CI checks of 18e4f83, b06af34 and 2672ef7 the pair corrected 19.97, 20.23 and 19.53% of 200 ps at typical, slow and fast with no miscount, and the zero-offset drift was 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of this test; one attempt to start in phase did not bring it down (``doc/failures.md``), and it stands in ``signoff/pending`` as ``inlock_zero_drift``.
    * - P4
      - serious
      - The first plan's benches need about 490 core-minutes of CI.
@@ -181,7 +181,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - The benches still to come would push CI past its time, and CPU time differs threefold between machines.
      - CI is held to 90 minutes of wall time on a clean clone, every bench prints its CPU, and the README tables them from that run. The loop runs start from the operating point.
-     - One timed CI run on a clean clone, with the README's table of core-minutes by bench. The CI check of 18e4f83, the first with the extracted front end in every bench that holds it and the drawn blocks' own configurations, took 51 minutes 35 seconds and 292 core-minutes (189 in the check of 85e2bff, of which the new benches account for 63). The CI check of b06af34, with the ``power`` and ``flow`` benches added, took 60 minutes 49 seconds and 343 core-minutes.
+     - One timed CI run on a clean clone, with the README's table of core-minutes by bench. The CI check of 18e4f83, the first with the extracted front end in every bench that holds it and the drawn blocks' own configurations, took 51 minutes 35 seconds and 292 core-minutes (189 in the check of 85e2bff, of which the new benches account for 63). The CI check of b06af34, with the ``power`` and ``flow`` benches added, took 60 minutes 49 seconds and 343 core-minutes. The CI check of 2672ef7, with the same benches and figures, took 62 minutes 41 seconds and 364 core-minutes.
    * - C1
      - serious
      - Four rules picked the bank code. At typical the logic keeps code 3 (counts 1035.1 and 1014.4 for codes 2 and 3) while ``settle``, ``inlock`` and both agreement runs ran code 2, and at slow the logic keeps code 2 while the model and benches ran code 1.

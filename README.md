@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit b06af34 (2026-12-23). Every row met before reads the same to the printed digit as in the CI check of 18e4f83. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI checks on clean clones of commits b06af34 and 2672ef7 (2026-12-23), which read the same to the printed digit. Every row met before reads the same to the printed digit as in the CI check of 18e4f83. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -64,9 +64,9 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of b06af34, 353 devices with the extracted front end, 23.2 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
+In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI checks of b06af34 and 2672ef7, 353 devices with the extracted front end, 23.2 and 25.2 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
 
-The `inlock` runs (CI checks of 18e4f83 and b06af34, schematic with the extracted front end, the same figures in both) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
+The `inlock` runs (CI checks of 18e4f83, b06af34 and 2672ef7, schematic with the extracted front end, the same figures in each) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
 ### Loop benches on the searched code
 
@@ -138,7 +138,7 @@ The plot is made by `make layout-plot` (`scripts/layout_plot.py`) from the built
 | `cvs_preamp` | 8 MOS | 47.6 | 10.8 | 0 | match | `cvs_preamp_duty`, output high time at 2.1 GHz from a 0.5 V CML drive, 40 to 60% | 46.6 | 46.7 | 46.5 |
 | `prescaler_45` | 37 MOS | 222.2 | 60.1 | 0 | match | `prescaler_45_speed`, highest clock divided by both 4 and 5, at least 2.1 GHz | 2.8 | 2.4 | 2.8 |
 
-These figures come from each block's own configuration in the CI check of b06af34, and are the same as in that of 18e4f83 (extracted layout). 5.4 GHz is the top of the divide-by-2 bench's grid, and a hand run of the same deck at slow divided up to 7.0 GHz. The area is the one that signoff's LVS check reports.
+These figures come from each block's own configuration in the CI checks of b06af34 and 2672ef7, and are the same as in that of 18e4f83 (extracted layout). 5.4 GHz is the top of the divide-by-2 bench's grid, and a hand run of the same deck at slow divided up to 7.0 GHz. The area is the one that signoff's LVS check reports.
 
 The `frontend` bench runs the whole chain (divide-by-2, preamplifier, prescaler and modulus counter at N = 13, fed from the bias block as in the loop) on the extracted netlists, as eleven copies on tanks from 3.8 to 4.8 GHz. 4.8 GHz is the top of its grid.
 
@@ -147,7 +147,7 @@ The `frontend` bench runs the whole chain (divide-by-2, preamplifier, prescaler 
 | `frontend` bench, row `frontend_speed` (at least 4.19) | 4.8 | 4.8 | 4.8 | 4.8 |
 | Oscillator's highest frequency (`vco` bench, and `range_high` at `slow_bcs`) | 3.822 | 3.706 | 3.928 | 3.989 |
 
-The bound of 4.19 GHz is 5% above 3.989 GHz, the oscillator's highest frequency at any corner or crossing. The figures at typical, slow and fast come from the `frontend` and `vco` benches in the CI checks of 18e4f83 and b06af34, and the one at `slow_bcs` from one `signoff sim` run of `signoff/crossing/kentri.toml` on the same circuits and layouts (the oscillator's figure there is the schematic front end's, from the crossing runs). On the same netlists the `divider` bench counts all 42 periods right at `slow_bcs` and at ff, 125 °C and 1.26 V, where the schematic chain had miscounted 19 and 1 (`doc/failures.md`). In hand runs on the schematic with twice the estimated wire loads, the chain still divided to 4.7 GHz at the slow corner and 4.8 GHz elsewhere.
+The bound of 4.19 GHz is 5% above 3.989 GHz, the oscillator's highest frequency at any corner or crossing. The figures at typical, slow and fast come from the `frontend` and `vco` benches in the CI checks of 18e4f83, b06af34 and 2672ef7, and the one at `slow_bcs` from one `signoff sim` run of `signoff/crossing/kentri.toml` on the same circuits and layouts (the oscillator's figure there is the schematic front end's, from the crossing runs). On the same netlists the `divider` bench counts all 42 periods right at `slow_bcs` and at ff, 125 °C and 1.26 V, where the schematic chain had miscounted 19 and 1 (`doc/failures.md`). In hand runs on the schematic with twice the estimated wire loads, the chain still divided to 4.7 GHz at the slow corner and 4.8 GHz elsewhere.
 
 The whole IP comes to about 0.53 mm² in a floorplan estimate (`make floorplan`, `scripts/floorplan.py`). The two coils dominate it, sized by the modified Wheeler formula as octagonal spirals with a 40 µm keep-out ring. The schematic blocks are sized from their devices' outlines with four times the transistor area for wiring and a packing of 0.75, the drawn blocks by their LVS area, and the logic by Yosys's cell area on the kit's typical library at 70% utilisation.
 
@@ -189,7 +189,7 @@ The `power` bench runs the whole transistor loop in lock at typical with spread 
 | `kentri_logic`, synthesised netlist | 5.246 | 34.1% | about 1 |
 | IP | 15.377 | | about 15 |
 
-These figures come from the `power` bench in the CI check of b06af34 (schematic with the extracted front end, 12.3 CPU-minutes), and two `signoff sim` runs of the same code before it gave the same figures. The loop ran moduli 13, 14 and 15 in the averaged cycles, at 11.0 ppm below the spread's centre on bank code 3, which is the code the search keeps at the spread's centre at typical (it keeps code 2 for 3.5 GHz). The logic's figure is 5.05 mW internal, 0.19 mW switching and under 0.001 mW leakage, over 3691 cells and 673 flip-flops, every one clocked on each reference or fb cycle. It has no clock tree and no routed wire load, so its loads are pin capacitance only. OpenSTA's debug trace on one idle flip-flop shows it adding the kit's unconditional clock-pin table to the conditional ones, so the flip-flops' clock energy is probably counted about twice. One run outside the bench, on a copy of the typical Liberty without the 91 unconditional tables, read 2.54 mW for the logic. The bench reports the tool's sum, the higher of the two.
+These figures come from the `power` bench in the CI checks of b06af34 and 2672ef7 (schematic with the extracted front end, 12.3 and 13.5 CPU-minutes), and two `signoff sim` runs of the same code before it gave the same figures. The loop ran moduli 13, 14 and 15 in the averaged cycles, at 11.0 ppm below the spread's centre on bank code 3, which is the code the search keeps at the spread's centre at typical (it keeps code 2 for 3.5 GHz). The logic's figure is 5.05 mW internal, 0.19 mW switching and under 0.001 mW leakage, over 3691 cells and 673 flip-flops, every one clocked on each reference or fb cycle. It has no clock tree and no routed wire load, so its loads are pin capacitance only. OpenSTA's debug trace on one idle flip-flop shows it adding the kit's unconditional clock-pin table to the conditional ones, so the flip-flops' clock energy is probably counted about twice. One run outside the bench, on a copy of the typical Liberty without the 91 unconditional tables, read 2.54 mW for the logic. The bench reports the tool's sum, the higher of the two.
 
 ### Logic on the stock flow
 
@@ -205,7 +205,7 @@ The `flow` bench takes `kentri_logic` through the kit's stock OpenROAD flow (`be
 | Core area | 174,037 µm² (45% utilisation) |
 | Synthesised netlist of the `power` bench, typical Liberty | 3691 cells, 64,905 µm² |
 
-The figures come from the `flow` bench in the CI check of b06af34 (13.8 CPU-minutes on two threads), and are the same as in a `signoff sim` run of the bench before it (7.6 minutes of wall time) and a run by hand with four threads. The routed logic needs 174,037 µm² of core against the 92,700 µm² that the floorplan estimate takes from Yosys's area, so the IP comes to about 0.61 mm² with it.
+The figures come from the `flow` bench in the CI checks of b06af34 and 2672ef7 (13.8 and 13.9 CPU-minutes on two threads, 9.1 minutes of wall time in the second), and are the same as in a `signoff sim` run of the bench before it (7.6 minutes of wall time) and a run by hand with four threads. The routed logic needs 174,037 µm² of core against the 92,700 µm² that the floorplan estimate takes from Yosys's area, so the IP comes to about 0.61 mm² with it.
 
 ### Crossing runs
 
@@ -257,34 +257,34 @@ The `floor_hold` miss at `fast_hot_high` was read on the single charge switch an
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-23, commit b06af34, with an empty HOME, no PDK_ROOT or FLOW_HOME in the environment and a copy of the shared folder beside it) took 60 minutes 49 seconds of wall time. `signoff run` ran the loop's configuration eight jobs at a time (one a core), then the three drawn blocks' configurations side by side, three jobs each. It exited 0. The loop's configuration ended SIGNOFF OPEN: 40 of 41 spec items passed, the one that failed (`random_jitter`) is on the pending list, and the faults check caught 4 of 4. The drawn blocks' configurations each ended SIGNOFF PASS, with zero DRC errors, an LVS match, their row met at three corners, and the layout fault caught at the divide-by-2. Each bench prints its own CPU minutes, and these are their sums.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-23, commit 2672ef7, with an empty HOME, no PDK_ROOT or FLOW_HOME in the environment and a read-only copy of the shared folder beside it, nothing else running on the machine) took 62 minutes 41 seconds of wall time. `signoff run` ran the loop's configuration eight jobs at a time (one a core), then the three drawn blocks' configurations side by side, three jobs each. It exited 0. The loop's configuration ended SIGNOFF OPEN: 40 of 41 spec items passed, the one that failed (`random_jitter`) is on the pending list, and the faults check caught 4 of 4. The drawn blocks' configurations each ended SIGNOFF PASS, with zero DRC errors, an LVS match, their row met at three corners, and the layout fault caught at the divide-by-2. pytest passed 241 tests, the MASH testbench 26 of 26 checks, the logic testbench 55 of 55 and the reset test 27 of 27. Each bench prints its own CPU minutes, and these are their sums, with those of the CI check of b06af34 (60 minutes 49 seconds, the same figures and verdicts) beside them.
 
-| Bench | Runs | Core-minutes | Each run |
-|---|---|---|---|
-| `agreement_adaptive` | 3 | 31.4 | 9.36 to 12.10 |
-| `agreement_fallback` | 3 | 36.4 | 9.57 to 14.72 |
-| `divider` | 3 | 5.6 | 1.77 to 1.96 |
-| `drift` | 3 | 6.5 | 1.97 to 2.46 |
-| `flow` (two threads) | 1 | 13.8 | 13.8 |
-| `frontend` | 3 | 30.8 | 9.54 to 11.19 |
-| `inlock` | 3 | 35.8 | 10.12 to 13.97 |
-| `lock` | 1 | 23.2 | 23.2 |
-| `logic` (block runs, 22 cases and the reset test) | 1 | 7.7 | 7.7 |
-| `model` (block runs) | 3 | 14.1 | 4.46 to 4.86 |
-| `pfdcp` | 30 | 21.3 | 0.62 to 0.83 |
-| `power` | 1 | 12.3 | 12.3 |
-| `settle` | 3 | 28.8 | 7.45 to 12.00 |
-| `startup` | 3 | 11.6 | 3.48 to 4.25 |
-| `vco` | 3 | 11.1 | 3.50 to 3.96 |
-| `halfrate` (`divide_by_2` configuration) | 3 | 12.4 | 4.01 to 4.23 |
-| `duty` (`cvs_preamp` configuration) | 3 | 0.2 | 0.06 |
-| `speed` (`prescaler_45` configuration) | 3 | 24.1 | 7.60 to 8.24 |
-| fault `filter_capacitor_slip` (model) | 1 | 4.3 | |
-| fault `search_keeps_farther_code` (logic) | 1 | 6.9 | |
-| fault `swapped_swallow_bits` (divider) | 3 | 4.9 | |
-| Sum | | 343.0 | |
+| Bench | Runs | Core-minutes, 2672ef7 | Each run | Core-minutes, b06af34 |
+|---|---|---|---|---|
+| `agreement_adaptive` | 3 | 32.0 | 9.75 to 12.16 | 31.4 |
+| `agreement_fallback` | 3 | 36.8 | 9.66 to 14.39 | 36.4 |
+| `divider` | 3 | 5.8 | 1.74 to 2.08 | 5.6 |
+| `drift` | 3 | 5.5 | 1.66 to 2.06 | 6.5 |
+| `flow` (two threads) | 1 | 13.9 | 13.9 | 13.8 |
+| `frontend` | 3 | 34.1 | 10.24 to 12.82 | 30.8 |
+| `inlock` | 3 | 37.9 | 11.09 to 14.71 | 35.8 |
+| `lock` | 1 | 25.2 | 25.2 | 23.2 |
+| `logic` (block runs, 22 cases and the reset test) | 1 | 7.2 | 7.2 | 7.7 |
+| `model` (block runs) | 3 | 14.6 | 4.52 to 5.37 | 14.1 |
+| `pfdcp` | 30 | 23.2 | 0.65 to 1.00 | 21.3 |
+| `power` | 1 | 13.5 | 13.5 | 12.3 |
+| `settle` | 3 | 31.7 | 8.47 to 13.06 | 28.8 |
+| `startup` | 3 | 12.1 | 3.80 to 4.45 | 11.6 |
+| `vco` | 3 | 13.5 | 4.25 to 4.64 | 11.1 |
+| `halfrate` (`divide_by_2` configuration) | 3 | 13.8 | 4.45 to 4.79 | 12.4 |
+| `duty` (`cvs_preamp` configuration) | 3 | 0.2 | 0.06 to 0.07 | 0.2 |
+| `speed` (`prescaler_45` configuration) | 3 | 26.5 | 8.77 to 8.90 | 24.1 |
+| fault `filter_capacitor_slip` (model) | 1 | 4.5 | | 4.3 |
+| fault `search_keeps_farther_code` (logic) | 1 | 6.6 | | 6.9 |
+| fault `swapped_swallow_bits` (divider) | 3 | 5.3 | 1.69 to 1.84 | 4.9 |
+| Sum | | 364.0 | | 343.0 |
 
-The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus, and the layout fault `divide_by_2_floating_tail_sources` reruns only the layout build and LVS, so neither prints CPU minutes. The whole took 343 core-minutes against 292 in the CI check of 18e4f83 (51 minutes 35 seconds). The new `power` and `flow` benches account for 26.1 of the 51 more. Of the benches that ran before, most rose by 10 to 22% and `pfdcp` and `vco` fell by 5 and 8%. `startup`, which no change of this release touches, rose from 10.3 to 11.6, and for the first ten minutes of this check a run of the flow bench outside CI shared the machine, so the rise is most likely the machine's load. The sum is past the 240 core-minutes of the earlier budget, which the 90 minutes of wall time replace. CPU minutes differ about threefold between machines, so these are this machine's figures.
+The figures come from the `cpu_minutes` line of each run's log under `build/signoff`, and the sums are of the unrounded figures. The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus, and the layout fault `divide_by_2_floating_tail_sources` reruns only the layout build and LVS, so neither prints CPU minutes. The two checks ran the same benches on the same circuits and printed the same figures, and 2672ef7 changed only how the flow and logic benches take their CPU time and the name of a test sample, so the 6% more core-minutes in the second are the machine's own variation, which ran from −15% (`drift`) to +22% (`vco`) by bench. Against the CI check of 18e4f83 (51 minutes 35 seconds, 292 core-minutes), the `power` and `flow` benches added about 26 core-minutes. The sum is past the 240 core-minutes of the earlier budget, which the 90 minutes of wall time replace. CPU minutes differ about threefold between machines, so these are this machine's figures.
 
 ## Using it
 
@@ -292,7 +292,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 23.2 minutes of one core in the CI check of b06af34. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 25.2 minutes of one core in the CI check of 2672ef7. |
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
 | `make flow` | The `flow` bench by hand into `build/flow` (`FLOW_THREADS`, two by default) |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |

@@ -404,3 +404,7 @@ The divide-by-2's script centred each load resistor with `(a + b) / 2` on whole-
 ## The lock run read its start from the reference buffer's start state
 
 With the extracted front end, the `lock` run at typical read `lock_typical_start` at 900.8 ps against its 1000 ps. The first reference edge still came 1354 ps after an fb edge, but the reference buffer settles from its start state through vdd/2 in the first picoseconds, and fb now rises 0.9 ns into the run from its own start state, so the read paired those two. A reference edge now counts only once the reference has been below a tenth of the supply, and the same run reads 1354.4 ps (`tests/test_measure.py` holds the case).
+
+## The logic takes five times its planned power
+
+The plan gave the logic about 1 mW. The `power` bench reads 5.246 mW from OpenSTA's `report_power` on the synthesised netlist at typical, with the activity of its own gate-level run to lock with spread on (CI checks of b06af34 and 2672ef7): 5.05 mW internal, 0.19 mW switching. All 673 flip-flops are clocked on every reference or fb cycle, with no clock gating. OpenSTA also adds the kit's unconditional clock-pin table to the conditional ones on each flip-flop, and a run outside the bench on a Liberty copy without the 91 unconditional tables read 2.54 mW. The IP still reads 15.38 mW against the 36 mW limit and the 25 mW stretch, because the analog blocks take 10.13 mW against about 14 mW planned. Not mended: clock gating of the registers that change only on a write, the search or the lock detector's window would bring the logic toward its plan, and is left for a later release.
