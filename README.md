@@ -64,7 +64,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI checks of b06af34 and 2672ef7, 353 devices with the extracted front end, 23.2 and 25.2 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
+In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI checks of b06af34 and 2672ef7, 353 devices with the extracted front end, 23.2 and 25.2 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI checks `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
 
 The `inlock` runs (CI checks of 18e4f83, b06af34 and 2672ef7, schematic with the extracted front end, the same figures in each) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
 
