@@ -60,6 +60,17 @@ class LoopParameters:
     vmid: float = None
     cal_resistance: float = 0.0
 
+    # detector and pump charge into ctrl over a reference cycle against skew (fb minus refclk), at
+    # the lock point with V_B on its floor: no mismatch first, then the pfdcp bench's samples
+    skew: list = dataclasses.field(default_factory=list)
+    skew_charge: list = dataclasses.field(default_factory=list)
+
+    # delay from the divider input edge that ends a count to fb's edge, by modulus
+    fb_delay: dict = dataclasses.field(default_factory=dict)
+
+    # small-signal capacitance at ctrl with the filter's C2, the varactors and the pump on it, none when unmeasured
+    c2_ctrl: float = None
+
     def __post_init__(self):
         self.tuning = {
             int(code): {"ctrl": [float(v) for v in curve["ctrl"]], "frequency": [float(f) for f in curve["frequency"]]}
@@ -70,6 +81,10 @@ class LoopParameters:
             setattr(self, name, [float(v) for v in np.ravel(getattr(self, name))])
         if self.vmid is not None:
             self.vmid = float(self.vmid)
+        self.skew_charge = [[float(q) for q in sample] for sample in self.skew_charge]
+        self.fb_delay = {int(modulus): float(delay) for modulus, delay in self.fb_delay.items()}
+        if self.c2_ctrl is not None:
+            self.c2_ctrl = float(self.c2_ctrl)
         self.check()
 
     @property
@@ -105,6 +120,9 @@ class LoopParameters:
             raise ValueError("vmid must lie inside the window")
         if not (len(self.out_levels) == len(self.up_scale) == len(self.dn_scale)):
             raise ValueError("out_levels, up_scale and dn_scale must have equal lengths")
+        if self.skew_charge and (len(self.skew) < 2 or np.any(np.diff(self.skew) <= 0)
+                                 or any(len(sample) != len(self.skew) for sample in self.skew_charge)):
+            raise ValueError("skew must increase, and every skew_charge sample must hold one charge a skew")
         if self.out_levels:
             levels = np.asarray(self.out_levels)
             scales = np.concatenate([self.up_scale, self.dn_scale])
@@ -124,6 +142,7 @@ class LoopParameters:
     def as_dict(self):
         data = dataclasses.asdict(self)
         data["tuning"] = {str(code): curve for code, curve in data["tuning"].items()}
+        data["fb_delay"] = {str(modulus): delay for modulus, delay in data["fb_delay"].items()}
         return data
 
     @classmethod
