@@ -3,7 +3,8 @@
 // cycles. A code that counts at least 1024 is kept, since a higher code runs slower, so after
 // three trials we hold c, the highest code counting at least 1024, and the count of c + 1. We
 // then keep whichever of the two lies nearer 1024 (c on a tie), counting code 0 once more when
-// the search never tried it.
+// the search never tried it. A count during which fb stalled says nothing about the code, so
+// that trial is counted again.
 
 `timescale 1ns/1ps
 
@@ -12,6 +13,7 @@ module bank_search (
   input  logic        rst_n,
   input  logic        start,
   input  logic [11:0] fb_count,
+  input  logic        stalled,
   output logic [2:0]  code,
   output logic        done,
   output logic [2:0]  result
@@ -19,11 +21,13 @@ module bank_search (
 
   localparam int SETTLE_CYCLES = 16;
   localparam int COUNT_CYCLES = 1024;
+  localparam int CHECK_CYCLES = 16;
 
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
-    COUNT
+    COUNT,
+    CHECK
   } state_t;
 
   state_t      state;
@@ -32,6 +36,7 @@ module bank_search (
   logic [1:0]  bit_index;
   logic [2:0]  best;
   logic        extra_count;
+  logic        disturbed;
 
   // Counts of the bracketing pair
   logic [11:0] low_count, high_count;
@@ -41,8 +46,9 @@ module bank_search (
   logic        fast;
   logic [2:0]  kept;
 
+  // Once a count is over, mark holds it
   assign count    = fb_count - mark;
-  assign fast     = count >= 12'(COUNT_CYCLES);
+  assign fast     = mark >= 12'(COUNT_CYCLES);
   assign kept     = fast ? code : best;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,6 +59,7 @@ module bank_search (
       bit_index   <= '0;
       best        <= '0;
       extra_count <= 1'b0;
+      disturbed   <= 1'b0;
       low_count   <= '0;
       high_count  <= '0;
       low_valid   <= 1'b0;
@@ -79,28 +86,46 @@ module bank_search (
           SETTLE: begin
             timer <= timer + 10'd1;
             if (timer == 10'(SETTLE_CYCLES - 1)) begin
-              state <= COUNT;
-              timer <= '0;
-              mark  <= fb_count;
+              state     <= COUNT;
+              timer     <= '0;
+              mark      <= fb_count;
+              disturbed <= 1'b0;
             end
           end
 
           COUNT: begin
             timer <= timer + 10'd1;
+            if (stalled)
+              disturbed <= 1'b1;
             if (timer == 10'(COUNT_CYCLES - 1)) begin
+              state <= CHECK;
+              timer <= '0;
+              mark  <= count;
+            end
+          end
+
+          // The stall flag lags fb by about 11 cycles, so we watch it a little longer before
+          // trusting the count
+          CHECK: begin
+            timer <= timer + 10'd1;
+            if (stalled)
+              disturbed <= 1'b1;
+            if (timer == 10'(CHECK_CYCLES - 1)) begin
               timer <= '0;
 
-              if (extra_count) begin
+              if (disturbed || stalled) begin
+                state <= SETTLE;
+              end else if (extra_count) begin
                 // Code 0 counted last
                 state  <= IDLE;
                 done   <= 1'b1;
-                result <= fast ? nearer(3'd0, count, high_count) : 3'd0;
+                result <= fast ? nearer(3'd0, mark, high_count) : 3'd0;
               end else begin
                 if (fast) begin
-                  low_count <= count;
+                  low_count <= mark;
                   low_valid <= 1'b1;
                 end else begin
-                  high_count <= count;
+                  high_count <= mark;
                   high_valid <= 1'b1;
                 end
                 best <= kept;
@@ -122,7 +147,7 @@ module bank_search (
                 end else begin
                   state  <= IDLE;
                   done   <= 1'b1;
-                  result <= nearer(kept, fast ? count : low_count, fast ? high_count : count);
+                  result <= nearer(kept, fast ? mark : low_count, fast ? high_count : mark);
                 end
               end
             end

@@ -61,6 +61,7 @@ module kentri_logic (
   logic [2:0]         search_code, search_result;
   logic [11:0]        fb_count;
   logic               detector_run, detector_clear, window_done, detector_locked, lock_loss;
+  logic               fb_stalled;
   logic signed [12:0] window_difference;
 
   logic               sequencer_cal, hold_centre, locked, lock_lost;
@@ -114,6 +115,7 @@ module kentri_logic (
     .window_difference  (window_difference),
     .detector_locked    (detector_locked),
     .lock_loss          (lock_loss),
+    .fb_stalled         (fb_stalled),
     .en                 (en),
     .cal                (sequencer_cal),
     .bank               (bank),
@@ -130,6 +132,7 @@ module kentri_logic (
     .rst_n    (ref_rst_n),
     .start    (search_start),
     .fb_count (fb_count),
+    .stalled  (fb_stalled),
     .code     (search_code),
     .done     (search_done),
     .result   (search_result)
@@ -146,7 +149,8 @@ module kentri_logic (
     .window_done       (window_done),
     .window_difference (window_difference),
     .locked            (detector_locked),
-    .loss              (lock_loss)
+    .loss              (lock_loss),
+    .stalled           (fb_stalled)
   );
 
   // Settings bundle, reference side

@@ -4,6 +4,7 @@
 // the same count however the MASH moves fb. Lock is declared after 8 windows that each count
 // exactly 256, and from then on the window errors are summed without clearing, so loss of lock
 // is declared once the sum reaches +2 or -2, even for a steady error below one count a window.
+// A count that stands still for 8 reference cycles flags fb as stalled.
 
 `timescale 1ns/1ps
 
@@ -18,11 +19,13 @@ module lock_detector (
   output logic               window_done,
   output logic signed [12:0] window_difference,
   output logic               locked,
-  output logic               loss
+  output logic               loss,
+  output logic               stalled
 );
 
   localparam int WINDOW = 256;
   localparam int LOCK_WINDOWS = 8;
+  localparam int STALL_CYCLES = 8;
 
   // fb edge counter
   logic [11:0] fb_binary;
@@ -64,6 +67,30 @@ module lock_detector (
       fb_count <= '0;
     else
       fb_count <= sample_binary;
+  end
+
+  // Stall watch
+  // A running fb is never slower than about 90 MHz, so the sampled count moves at least every
+  // second cycle, and its two low bits are enough to see it move.
+  logic [1:0] count_last;
+  logic [2:0] quiet;
+
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_last <= '0;
+      quiet      <= '0;
+      stalled    <= 1'b0;
+    end else begin
+      count_last <= fb_count[1:0];
+      if (fb_count[1:0] != count_last) begin
+        quiet   <= '0;
+        stalled <= 1'b0;
+      end else if (quiet == 3'(STALL_CYCLES - 1)) begin
+        stalled <= 1'b1;
+      end else begin
+        quiet <= quiet + 3'd1;
+      end
+    end
   end
 
   // Windows

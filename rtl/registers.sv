@@ -186,8 +186,13 @@ module registers (
   end
 
   // Reads
+  // The sequencer drops the old calibration's status a cycle after enable falls or restart is
+  // written, so we hide it from that write on.
   logic [4:0] word_integer;
   logic [7:0] fraction_low, fraction_middle, fraction_high, step_low, step_high;
+  logic       current;
+
+  assign current = enable && !restart;
 
   assign {word_integer, fraction_high, fraction_middle, fraction_low} = word;
   assign {step_high, step_low} = step;
@@ -196,8 +201,9 @@ module registers (
     case (address)
       4'(CONTROL):         read_data = {4'd0, bank_manual, fallback, spread_on, enable};
       4'(BANK):            read_data = {5'd0, code};
-      4'(STATUS):          read_data = {2'd0, word_refused, ref_lost, calibration_done,
-                                        calibration_failed, lock_lost, locked};
+      4'(STATUS):          read_data = {2'd0, word_refused, ref_lost, calibration_done && current,
+                                        calibration_failed && current, lock_lost && current,
+                                        locked && current};
       4'(INTEGER):         read_data = {3'd0, word_integer};
       4'(FRACTION_LOW):    read_data = fraction_low;
       4'(FRACTION_MIDDLE): read_data = fraction_middle;

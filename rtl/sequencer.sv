@@ -3,7 +3,8 @@
 // search, then release cal and wait for the lock detector. An acquisition that times out steps
 // the code once towards the frequency error, and a second timeout holds cal and flags the
 // calibration as failed. A loss of lock reacquires from the present code, and a second loss soon
-// after the first searches the bank again.
+// after the first searches the bank again. A stalled fb is no frequency error, so a stall keeps
+// the code and retries, and only a stall as long as the acquisition timeout fails.
 
 `timescale 1ns/1ps
 
@@ -30,6 +31,7 @@ module sequencer (
   input  logic signed [12:0] window_difference,
   input  logic               detector_locked,
   input  logic               lock_loss,
+  input  logic               fb_stalled,
 
   output logic               en,
   output logic               cal,
@@ -45,7 +47,6 @@ module sequencer (
   localparam int BIAS_CYCLES = 256;
   localparam int CAL_CYCLES = 3125;
   localparam int ACQUIRE_CYCLES = 8000;
-  localparam int EMPTY_WINDOW = -256;
 
   // The top bit of the state is cal itself, so cal moves on the same edge as the status bits
   // and never glitches on a state change
@@ -63,6 +64,7 @@ module sequencer (
   logic [12:0]        timer;
   logic [2:0]         code;
   logic               stepped;
+  logic               stalled;
   logic signed [17:0] acquire_error;
   logic [12:0]        loss_timer;
   logic               loss_recent;
@@ -74,8 +76,7 @@ module sequencer (
   // Detector outputs lag a clear by a cycle
   assign detector_valid = !detector_clear;
 
-  assign timeout = (timer == 13'(ACQUIRE_CYCLES - 1))
-                || (detector_valid && window_done && window_difference == 13'(EMPTY_WINDOW));
+  assign timeout = timer == 13'(ACQUIRE_CYCLES - 1);
 
   assign error_total = acquire_error
                      + ((detector_valid && window_done) ? 18'(window_difference) : 18'sd0);
@@ -86,6 +87,7 @@ module sequencer (
       timer              <= '0;
       code               <= '0;
       stepped            <= 1'b0;
+      stalled            <= 1'b0;
       acquire_error      <= '0;
       loss_timer         <= '0;
       loss_recent        <= 1'b0;
@@ -111,13 +113,14 @@ module sequencer (
       if (reference_returned && state != OFF)
         ref_lost <= 1'b1;
 
-      if (!enable) begin
-        state              <= OFF;
-        locked             <= 1'b0;
-        calibration_failed <= 1'b0;
-      end else if (restart) begin
-        state              <= BIAS_WAIT;
+      // Clearing enable drops the old calibration's status, as a restart does
+      if (!enable || restart) begin
+        if (enable)
+          state <= BIAS_WAIT;
+        else
+          state <= OFF;
         timer              <= '0;
+        stalled            <= 1'b0;
         locked             <= 1'b0;
         loss_recent        <= 1'b0;
         lock_lost          <= 1'b0;
@@ -148,6 +151,7 @@ module sequencer (
               end
             end
 
+          // The search counts a stalled trial again by itself, and we only time the stall
           SEARCH:
             if (ratio_changed || reference_returned) begin
               search_start <= 1'b1;
@@ -156,12 +160,30 @@ module sequencer (
               calibration_done <= 1'b1;
               start_acquire();
             end else begin
-              code <= search_code;
+              code    <= search_code;
+              stalled <= fb_stalled;
+              if (fb_stalled && !stalled)
+                timer <= '0;
+              else if (fb_stalled && timer == 13'(ACQUIRE_CYCLES - 1))
+                fail();
             end
 
+          // A stall holds the detector and drops the errors summed so far, and once fb runs
+          // again acquisition starts afresh on the same code
           ACQUIRE:
             if (reference_returned) begin
               start_acquire();
+            end else if (fb_stalled) begin
+              stalled        <= 1'b1;
+              acquire_error  <= '0;
+              detector_clear <= 1'b1;
+              if (!stalled)
+                timer <= '0;
+              else if (timer == 13'(ACQUIRE_CYCLES - 1))
+                fail();
+            end else if (stalled) begin
+              stalled <= 1'b0;
+              timer   <= '0;
             end else if (detector_valid && detector_locked) begin
               state  <= LOCKED;
               locked <= 1'b1;
@@ -173,8 +195,7 @@ module sequencer (
                 code <= code - 3'd1;
                 step_acquire();
               end else begin
-                state              <= FAILED;
-                calibration_failed <= 1'b1;
+                fail();
               end
             end else if (detector_valid && window_done) begin
               acquire_error <= error_total;
@@ -216,8 +237,15 @@ module sequencer (
     state          <= ACQUIRE;
     timer          <= '0;
     stepped        <= 1'b0;
+    stalled        <= 1'b0;
     acquire_error  <= '0;
     detector_clear <= 1'b1;
+  endtask
+
+  task automatic fail();
+    state              <= FAILED;
+    stalled            <= 1'b0;
+    calibration_failed <= 1'b1;
   endtask
 
   task automatic step_acquire();

@@ -215,6 +215,8 @@ module logic_power_tb;
       read_register(STATUS, data);
       if ((data & CALIBRATION_FAILED) != 0)
         fail($sformatf("calibration failed at reference cycle %0d, bank %0d", cycles, bank));
+      if ((data & CALIBRATION_DONE) != 0 && cal !== 1'b0)
+        fail($sformatf("calibration_done with cal %b at reference cycle %0d", cal, cycles));
     end while ((data & LOCKED) == 0 && cycles < lock_limit);
     if ((data & LOCKED) == 0)
       fail($sformatf("no lock within %0d reference cycles, status %h, bank %0d, cal %b",

@@ -77,6 +77,7 @@ module logic_tb;
   real         lock_error = 0.0;
   real         fixed_period = 8.0;
   real         skew = 1.0;
+  bit          fb_held = 1'b0;
 
   task automatic set_table(input int code, input real beyond);
     for (int c = 0; c < 8; c++)
@@ -104,6 +105,13 @@ module logic_tb;
   always begin : fb_source
     real period;
     real jitter;
+
+    // A stalled divider holds fb low, and the loop takes up its phase again on return
+    if (fb_held) begin
+      wait (!fb_held);
+      align = plant_mode == PLANT_LOCK;
+    end
+
     if (plant_mode == PLANT_LOCK) begin
       period = REFERENCE_PERIOD / (1.0 + lock_error);
       if (align) begin
@@ -531,6 +539,132 @@ module logic_tb;
       report("relock after the reference returns",
              (status_now & (LOCKED | REF_LOST | LOCK_LOST)) == (LOCKED | REF_LOST),
              $sformatf("locked after %0d cycles, status %h", waited, status_now));
+    end
+
+    // fb stalled for 5 us in lock
+    // No fb edge is no frequency error, so the code must stay and the loop relock on it.
+    calibrate("relock before the stall", 3, 0.3, 3);
+    begin
+      int moved;
+      moved = 0;
+      fb_held = 1'b1;
+      repeat (625) begin
+        @(posedge refclk);
+        if (bank !== 3'd3)
+          moved++;
+      end
+      read_status(status_now);
+      report("loss of lock in a stall", (status_now & (LOCKED | LOCK_LOST | CALIBRATION_FAILED))
+             == LOCK_LOST && cal === 1'b0,
+             $sformatf("status %h, cal %b after 5 us without fb", status_now, cal));
+      fb_held = 1'b0;
+      waited = 0;
+      do begin
+        @(posedge refclk);
+        if (bank !== 3'd3)
+          moved++;
+        read_status(status_now);
+        waited++;
+      end while ((status_now & LOCKED) == 0 && waited < 8000);
+      report("relock on the same code after a stall", (status_now & (LOCKED | LOCK_LOST |
+             CALIBRATION_FAILED)) == (LOCKED | LOCK_LOST) && moved == 0 && waited <= 9 * 256 + 20,
+             $sformatf("locked %0d cycles after fb returned, %0d cycles off code 3, status %h",
+                       waited, moved, status_now));
+    end
+
+    // Enable cleared in lock and set again
+    // Every status bit of the old calibration must read clear from the write on, and
+    // calibration_done only comes back when the new search ends.
+    begin
+      int early;
+      int search_cycles;
+      @(negedge refclk);
+      reg_addr  = 4'(CONTROL);
+      reg_wdata = 8'h00;
+      reg_write = 1'b1;
+      @(posedge refclk);
+      #0.1;
+      reg_write = 1'b0;
+      reg_addr  = 4'(STATUS);
+      #0.1;
+      status_now = reg_rdata;
+      report("status clear as enable falls", (status_now & 8'h1F) == 0,
+             $sformatf("status %h on the cycle of the write", status_now));
+      early = 0;
+      repeat (100) begin
+        @(posedge refclk);
+        read_status(status_now);
+        if ((status_now & 8'h1F) != 0)
+          early++;
+      end
+      report("status clear with enable low", early == 0 && en === 1'b0 && cal === 1'b0,
+             $sformatf("%0d cycles with a status bit, en %b, cal %b", early, en, cal));
+      write_register(CONTROL, 8'h01);
+      search_cycles = 0;
+      early = 0;
+      do begin
+        @(negedge refclk);
+        read_status(status_now);
+        if ((status_now & CALIBRATION_DONE) == 0 && cal === 1'b1)
+          early++;
+        search_cycles++;
+      end while ((status_now & CALIBRATION_DONE) == 0 && search_cycles < 3125 + 5 * 1100 + 400);
+      report("calibration_done after the new search", cal === 1'b0 && bank === 3'd3
+             && search_cycles >= 256 + 3125 + 3 * 1040 && early >= 3125 + 3 * 1040,
+             $sformatf("done %0d cycles after enable, cal high on %0d of them, code %0d", search_cycles,
+                       early, bank));
+      wait_status(LOCKED, LOCKED, 9 * 256 + 20, waited);
+      read_status(status_now);
+      report("lock after enable is set again",
+             (status_now & (LOCKED | LOCK_LOST | CALIBRATION_DONE)) == (LOCKED | CALIBRATION_DONE),
+             $sformatf("locked after %0d cycles, status %h", waited, status_now));
+    end
+
+    // fb stalled for 16 us in the middle of a search
+    // The disturbed trial must be counted again rather than read as a slow oscillator.
+    begin
+      int search_cycles;
+      set_table(3, 0.3);
+      write_register(CONTROL, 8'h11);
+      wait_cal(1'b1, 400, waited);
+      repeat (3125 + 1040 + 500) @(posedge refclk);
+      fb_held = 1'b1;
+      repeat (2000) @(posedge refclk);
+      fb_held = 1'b0;
+      search_cycles = 0;
+      do begin
+        @(negedge refclk);
+        read_status(status_now);
+        search_cycles++;
+      end while ((status_now & (CALIBRATION_DONE | CALIBRATION_FAILED)) == 0
+                 && search_cycles < 4 * 1100);
+      report("search through a stall", (status_now & (CALIBRATION_DONE | CALIBRATION_FAILED))
+             == CALIBRATION_DONE && bank === 3'd3 && cal === 1'b0,
+             $sformatf("status %h, code %0d, %0d cycles after fb returned", status_now, bank,
+                       search_cycles));
+      wait_status(LOCKED, LOCKED, 9 * 256 + 20, waited);
+      report("lock after a stalled search", waited <= 9 * 256 + 20, $sformatf("%0d cycles", waited));
+    end
+
+    // fb stalled in lock for longer than the acquisition timeout
+    begin
+      int moved;
+      int cycles;
+      moved = 0;
+      cycles = 0;
+      fb_held = 1'b1;
+      do begin
+        @(posedge refclk);
+        if (bank !== 3'd3)
+          moved++;
+        read_status(status_now);
+        cycles++;
+      end while ((status_now & CALIBRATION_FAILED) == 0 && cycles < 2 * 8000 + 1000);
+      report("a long stall fails on the same code", (status_now & CALIBRATION_FAILED) != 0
+             && cal === 1'b1 && moved == 0 && cycles >= 8000 && cycles <= 8000 + 2 * 256 + 40,
+             $sformatf("failed %0d cycles into the stall, %0d cycles off code 3, cal %b", cycles,
+                       moved, cal));
+      fb_held = 1'b0;
     end
 
     // Acquisition timeout, one step, then failure

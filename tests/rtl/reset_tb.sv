@@ -156,6 +156,8 @@ module reset_tb;
       check_unknown("in the cal wait");
     end
     report("cal asserted after the bias wait", cal === 1'b1, $sformatf("cal = %b", cal));
+    report("no stall with fb running", dut.fb_stalled === 1'b0,
+           $sformatf("fb_stalled = %b", dut.fb_stalled));
     report("sel stays 2", sel === 3'd2, $sformatf("sel = %b", sel));
 
     // Results
