@@ -3,7 +3,6 @@
 
 import ast
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,24 +21,15 @@ RTL = ROOT / "rtl"
 TOP = "kentri_logic"
 SEED = 20261220
 
-# Development only: a parameters.json from an earlier run of this bench stands in for the block runs.
-# CI never sets this, so there the bench always measures the model's parameters afresh.
-REUSE = "KENTRI_LOGIC_REUSE_PARAMETERS"
-
 
 def parameters(settings, folder):
+    """The model's parameters, measured by its own block runs at the corner in this run."""
+    from benches.model import measure
     from model.parameters import LoopParameters
 
+    values, _ = measure(settings, folder)
     path = folder / "parameters.json"
-    reused = os.environ.get(REUSE)
-    if reused:
-        print(f"note: parameters reused from {reused}, not measured")
-        parameters = LoopParameters.from_json(reused)
-    else:
-        from benches.model import measure
-        values, _ = measure(settings, folder)
-        parameters = LoopParameters(**values)
-    parameters.to_json(path)
+    LoopParameters(**values).to_json(path)
     return path
 
 

@@ -21,8 +21,8 @@ WINDOW = 256
 SPREAD_STEP = 587
 SPREAD_HALF = 2000
 
-# reset release to calibration_done: bias wait, cal wait and four counts of 16 + 1024 cycles come to
-# 7541, and the rest covers the synchronisers
+# reset release to calibration_done: bias wait, cal wait and four trials of 16 + 1024 + 16 cycles come
+# to 7605, and the rest covers the synchronisers
 SEARCH_LIMIT = 8500
 ACQUIRE_TIMEOUT = 8000
 LOCK_LIMIT = ACQUIRE_TIMEOUT
@@ -46,6 +46,10 @@ RELOCK_TOLERANCE = 20e-6
 RELOCK_HELD = 2e-6
 RELOCK_RUN = 5000
 REFERENCE_STOP = 20e-6
+FB_STOP = 5e-6
+# a stall in lock is a loss within two windows and the count's synchroniser
+STALL_LOSS = 2 * 256 + 8
+ENABLE_OFF = 3e-6
 WATCHDOG_EDGES = 16
 SPREAD_SETTLE = 1500
 SPREAD_WINDOW = 1e-6
@@ -595,6 +599,97 @@ async def reference_stop_spread(dut, result, benches):
 @case
 async def reference_stop_plain(dut, result, benches):
     await reference_stop(dut, result, benches, ENABLE)
+
+
+# F1: the divider stalls for 5 us in lock
+
+@case
+async def fb_stall_relock(dut, result, benches):
+    bench, expected = await lock_up(dut, result, benches)
+    await bench.run(WINDOW)
+    mark = len(bench.trace)
+    stop = bench.cycle
+    bench.stop_fb()
+    await bench.run(round(FB_STOP / bench.period))
+    status = bench.status()
+    result.check(status.lock_lost and not status.locked and not status.calibration_failed,
+                 f"status reads {status} after {FB_STOP * 1e6:.0f} us without fb")
+    lost = next((cycle for cycle, _, shown in bench.trace[mark:] if "lock_lost" in shown["status"].split(",")), None)
+    if lost is not None:
+        result.figure("loss_after_stop_us", (lost - stop) * bench.period * 1e6, "us")
+        result.check(lost - stop <= STALL_LOSS, f"lock_lost came {lost - stop} cycles after fb stopped")
+    else:
+        result.check(False, "lock_lost never set in the stall")
+
+    bench.start_fb()
+    relocked = await bench.until(lambda state: state["status"].locked, ACQUIRE_TIMEOUT)
+    result.require(relocked is not None, f"no relock within {ACQUIRE_TIMEOUT} cycles of fb's return")
+    result.figure("relock_after_return_us", relocked * bench.period * 1e6, "us")
+    relock = len(bench.trace) - 1
+    await bench.run(4 * WINDOW)
+
+    after = bench.trace[mark:]
+    codes = sorted({shown["bank"] for _, _, shown in after})
+    result.check(codes == [expected], f"the bank went through {codes} after the stall, the searched code is {expected}")
+    result.check(not any(shown["cal"] for _, _, shown in after), "cal rose after the stall (a new search)")
+    failed = [cycle for cycle, _, shown in after if "calibration_failed" in shown["status"].split(",")]
+    result.check(not failed, f"calibration_failed at cycle {failed[0]}" if failed else "calibration_failed")
+    unlocked = [cycle for cycle, _, shown in bench.trace[relock:] if "locked" not in shown["status"].split(",")]
+    result.check(not unlocked, f"lock dropped at cycle {unlocked[0]} after the relock" if unlocked
+                 else "lock held after the relock")
+    status = bench.status()
+    result.check(status.locked and status.lock_lost and status.calibration_done,
+                 f"status reads {status} four windows after the relock")
+    end_code(bench, result, expected)
+    result.summary = f"lock_lost in the stall, relocked on code {expected} {relocked} cycles after fb returned"
+
+
+# F3: enable cleared in lock and set again
+
+@case
+async def enable_cycle(dut, result, benches):
+    bench, expected = await lock_up(dut, result, benches)
+    await bench.run(WINDOW)
+    seen = []
+    bench.hooks.append(lambda state: seen.append((bench.cycle, state["status"])))
+    await bench.write(CONTROL, 0)
+    cleared = bench.cycle
+    await bench.run(round(ENABLE_OFF / bench.period))
+    result.check(not bench.state["en"] and not bench.state["cal"],
+                 f"en {bench.state['en']} and cal {bench.state['cal']} with enable clear")
+    await bench.write(CONTROL, ENABLE)
+    enabled = bench.cycle
+
+    # the search ends when cal falls after having risen
+    rise = await bench.until(lambda state: state["cal"], 2 * WINDOW)
+    result.require(rise is not None, f"cal did not rise within {2 * WINDOW} cycles of enable")
+    fall = await bench.until(lambda state: not state["cal"], SEARCH_LIMIT)
+    result.require(fall is not None, f"cal still high {SEARCH_LIMIT} cycles after it rose")
+    end = bench.cycle - 1
+    result.figure("search_end_after_enable_cycles", end - enabled)
+
+    # every read from the clear to the end of the search; the port reads nothing on the cycle after a
+    # write, so the first read after the clear is on the next one
+    before = [(cycle, status) for cycle, status in seen if cleared < cycle < end and status.word & 0x1F]
+    result.check(not before, f"status reads {before[0][1]} at cycle {before[0][0]}, between the clear at "
+                             f"{cleared} and the search's end at {end}" if before
+                 else "status clear from the clear to the end of the search")
+    result.check(any(cycle == cleared + 1 for cycle, _ in seen), "no status read on the cycle after the clear")
+    result.check(end - enabled >= 256 + CAL_WAIT + 3 * (1024 + 16),
+                 f"the search ended {end - enabled} cycles after enable, too soon for a bias wait, cal wait "
+                 f"and three counts")
+    status = bench.status()
+    result.check(status.calibration_done, f"status reads {status} as the search ends")
+    code = bench.state["bank"]
+    result.figure("search_code", code)
+    result.check(code == expected, f"the new search ended on code {code}, the rule gives {expected}")
+
+    await acquire(bench, result)
+    status = bench.status()
+    result.check(status.calibration_done and not status.lock_lost and not status.calibration_failed,
+                 f"status reads {status} in lock")
+    end_code(bench, result, expected)
+    result.summary = f"status clear from the clear until the new search ended, then locked on code {expected}"
 
 
 # P7: a new ratio through the shadow registers and the load

@@ -214,6 +214,16 @@ class Bench:
     def recorded(self, key):
         return np.asarray(self.record[key])
 
+    # a stalled divider
+
+    def stop_fb(self):
+        """The divider stops, so neither the RTL nor the model's detector sees an fb edge until start_fb."""
+        self.loop.target = math.inf
+
+    def start_fb(self):
+        """The divider runs again and counts a whole modulus from the oscillator's present phase."""
+        self.loop.target = self.loop.phase + 2 * (LOW_MODULUS + level(self.dut.sel, "sel"))
+
     # register port, driven at the falling edge of refclk and taken at the next rising edge
 
     def drive_port(self):

@@ -42,7 +42,7 @@ The logic in `rtl/` starts the loop, picks the oscillator bank code, watches the
 | 9 | load | any write loads the shadow word | 0x00 | write only, reads 0 |
 | 10 to 15 | unused | | 0x00 | writes are ignored, reads give 0 |
 
-lock_lost, ref_lost and word_refused are sticky. Writing control with restart set clears them, clears calibration_done and calibration_failed, and starts again from the bias wait with en held high. Clearing enable drops en and returns the sequencer to its idle state.
+lock_lost, ref_lost and word_refused are sticky. Writing control with restart set clears every status bit and starts again from the bias wait with en held high. Clearing enable drops en, returns the sequencer to its idle state and clears every status bit of the old calibration (locked, lock_lost, calibration_failed, calibration_done and ref_lost), so a host that sets enable again and polls for calibration_done only sees it once the new search has ended. word_refused reports a write, not a calibration, and only a restart clears it. The sequencer drops these bits one cycle after the write, and the status read hides locked, lock_lost, calibration_failed and calibration_done from the write's own edge on, so no read after the write shows the old calibration.
 
 The status bits locked and ref_lost also take the watchdog's flag from the fb domain, so a read with refclk stopped shows ref_lost set and locked clear. That flag reaches the read data and cal without a synchroniser, so those two status bits are asynchronous to refclk and a host should read status twice before acting on a change of either. The flow bounds these paths at 4 ns and checks no hold on them.
 
@@ -73,12 +73,15 @@ All times below are counted in reference cycles of 8 ns.
 | State | en | cal | Bank code | Leaves when | To |
 |---|---|---|---|---|---|
 | Idle | 0 | 0 | last | enable is set | Bias wait |
+| any | | | | enable is cleared, status cleared | Idle |
 | Bias wait | 1 | 0 | last | 256 cycles have passed | Cal wait |
 | Cal wait | 1 | 1 | last | 3125 cycles (25 µs) have passed | Search, or Acquire with bank_manual |
 | Search | 1 | 1 | trial | the search ends, calibration_done is set | Acquire |
+| | | | | fb stalled for 8000 cycles | Failed |
 | Acquire | 1 | 0 | searched | 8 windows count exactly 256 | Locked |
 | | | | | timeout, first time | Acquire on the neighbouring code |
 | | | | | timeout, second time, or no neighbour | Failed |
+| | | | | fb stalled for 8000 cycles | Failed |
 | Locked | 1 | 0 | searched | loss of lock, or the reference returns | Acquire |
 | | | | | second loss within 8000 cycles of the first | Cal wait |
 | Failed | 1 | 1 | kept | a load, or a restart | Cal wait, or Bias wait |
@@ -87,7 +90,7 @@ The cal wait lets ctrl settle at vmid (τ near 3 µs) before the first count, be
 
 ### Bank search
 
-Each trial sets a code, waits 16 cycles and counts fb edges over 1024 cycles. The target is 1024 counts, and since a higher code runs slower, a code that counts at least 1024 is kept. Three trials (4, then 2 or 6, then an odd code) leave c, the highest code that counts at least 1024, together with the count of c + 1. We keep whichever of c and c + 1 counts nearer 1024, and c on a tie. When no trial was kept, code 0 has not been counted yet, so it is counted once more. If it counts less than 1024 too, no code reaches the target and the result is 0. If every trial was kept, the result is 7. A search takes 3 or 4 counts of 1040 cycles, about 25 to 33 µs.
+Each trial sets a code, waits 16 cycles, counts fb edges over 1024 cycles and then watches the stall flag for 16 more cycles before it uses the count (see Stalled fb below). The target is 1024 counts, and since a higher code runs slower, a code that counts at least 1024 is kept. Three trials (4, then 2 or 6, then an odd code) leave c, the highest code that counts at least 1024, together with the count of c + 1. We keep whichever of c and c + 1 counts nearer 1024, and c on a tie. When no trial was kept, code 0 has not been counted yet, so it is counted once more. If it counts less than 1024 too, no code reaches the target and the result is 0. If every trial was kept, the result is 7. A search takes 3 or 4 trials of 1056 cycles, about 25 to 34 µs.
 
 For example, at typical code 2 counting 1035 and code 3 counting 1014 give c = 2, and since 1035 + 1014 is 2049, above 2048, the search keeps code 3.
 
@@ -97,9 +100,17 @@ With spread on, the triangle is held at its centre, T - 1000 * step / 2^24, duri
 
 On entering Acquire, cal falls and the lock detector starts its windows. The detector counts fb in windows of 256 cycles and declares lock after 8 consecutive windows that each count exactly 256, so lock takes 2048 cycles at best.
 
-Acquisition times out 8000 cycles (64 µs) after it starts, or at once on a window with no fb edge. The window errors (count - 256) are summed over the attempt, and their sign picks the neighbour. When fb counted more than the reference, the oscillator is fast and we step to code + 1, and when it counted less we step to code - 1. The next timeout, or a timeout with no neighbour in that direction (or a zero sum), holds cal high, keeps the code and sets calibration_failed. A load or a restart clears the failure and recalibrates.
+Acquisition times out 8000 cycles (64 µs) after it starts. The window errors (count - 256) are summed over the attempt, and their sign picks the neighbour. When fb counted more than the reference, the oscillator is fast and we step to code + 1, and when it counted less we step to code - 1. The next timeout, or a timeout with no neighbour in that direction (or a zero sum), holds cal high, keeps the code and sets calibration_failed. A load or a restart clears the failure and recalibrates.
 
 From lock on, the signed window errors are summed without clearing, and loss of lock is declared when the sum reaches +2 or -2. A steady error of 0.1% (0.256 counts a window) is therefore caught after about 8 windows, which no single window would show. On a loss, lock_lost is set, locked clears and acquisition starts again from the present code. A second loss within 8000 cycles of the first sends the sequencer back to the cal wait and a new search.
+
+### Stalled fb
+
+A count with no fb edge at all means that the divider or the oscillator has stopped. It says nothing about the bank code, so it is never read as a slow oscillator. The lock detector flags fb as stalled when its sampled count has not moved for 8 reference cycles. A running fb is never slower than about 90 MHz and moves the count at least every second cycle, so the flag only rises on a real stop, about 11 cycles after the last fb edge.
+
+In acquisition a stall holds the lock detector cleared and drops the window errors summed so far, and the sequencer keeps its code. When fb runs again, acquisition starts afresh on the same code with a full timeout, so a stall never makes the sequencer step to a neighbour. In the search, a trial whose count or the 16 cycles after it saw the flag is counted again on the same code, so neither the partial count as fb stops nor the one as it returns is used. In both states a stall that lasts 8000 cycles (64 µs) fails the calibration: cal is held, the code is kept and calibration_failed is set.
+
+A stall in lock first shows as a loss of lock, within two windows (the window it falls in reads low). For example, with fb stopped for 5 µs in lock, lock_lost is set about 2 µs into the stop, acquisition holds through the rest of it and then relocks on the searched code.
 
 ## MASH
 
@@ -134,8 +145,8 @@ With spread off the loaded word goes straight to the MASH, so 14.0 gives sel = 2
 | Target | Testbench | What it checks |
 |---|---|---|
 | `make rtl-test` | `tests/rtl/mash2_tb.sv` | MASH against its integer model |
-| | `tests/rtl/logic_tb.sv` | Register port and unused addresses, guard refusals (also on back-to-back writes), atomic load, search result against a frequency-per-code table, lock after 8 windows, lock held with fb dithered across the reference edge, loss of lock on a steady 0.1% error, spread corners and pin, watchdog, acquisition timeout and step |
-| `make reset-test` | `tests/rtl/reset_tb.sv` | No unknown bit on any output through reset and release with both clocks running, and every register's reset value |
+| | `tests/rtl/logic_tb.sv` | Register port and unused addresses, guard refusals (also on back-to-back writes), atomic load, search result against a frequency-per-code table, lock after 8 windows, lock held with fb dithered across the reference edge, loss of lock on a steady 0.1% error, spread corners and pin, watchdog, a 5 µs stall of fb in lock (relock on the same code), status cleared from the write that clears enable until the next search ends, a 16 µs stall during the search, a stall past the timeout (failure on the same code), acquisition timeout and step |
+| `make reset-test` | `tests/rtl/reset_tb.sv` | No unknown bit on any output through reset and release with both clocks running, every register's reset value, and no stall flag with fb running |
 | `make synth-check` | | The logic reads and maps in Yosys |
 
 The closed-loop cases around the model are in the `logic` bench.
