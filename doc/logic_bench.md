@@ -8,7 +8,7 @@ The model steps from the middle of one reference period to the middle of the nex
 
 Once a reference cycle, at the falling edge of refclk, the harness reads cal, bank and fallback and applies them to the model's next step. The register port is driven at the same falling edge and taken by the RTL at the next rising edge, one access a cycle. When no access is pending, reg_addr sits on the status register, so status is read every cycle.
 
-Because refclk comes from the model's times and not from a free-running clock, a case can stop it (the model then leaves out its reference edges) or move its frequency (refclk's period and the model's f_ref together). A skew between fb and refclk is added as a delay on one side only: a positive skew delays the RTL's fb, a negative one its refclk, so the edges reach the RTL in time order.
+Because refclk comes from the model's times and not from a free-running clock, a case can stop it (the model then leaves out its reference edges) or move its frequency (refclk's period and the model's f_ref together). A case can also stop the divider. The harness then puts the model's next fb edge out of reach, so neither the RTL nor the model's detector sees an fb edge while the oscillator runs on, and on restart the divider counts a whole modulus from the oscillator's present phase. A skew between fb and refclk is added as a delay on one side only: a positive skew delays the RTL's fb, a negative one its refclk, so the edges reach the RTL in time order.
 
 Every case starts with a reset of the RTL and a new model loop, and checks that the RTL ends on the code that `model.tuning.bank_code` gives for what its search saw (review finding C1). A case that raises, for example on an unknown output or on a modulus the model refuses, is a miss.
 
@@ -29,6 +29,8 @@ Every case starts with a reset of the RTL and a new model loop, and checks that 
 | `spread_toggle_step` | P1 | spread_on set in lock (pin within 16 cycles, lock held over a triangle, V_B on the floor) and cleared (pin released, sel back to 2), then a 17.5 MHz step of the oscillator: V_B above the wide threshold, 20 ppm held over the last 2 µs of 40 µs, V_B back on the floor, locked |
 | `reference_stop_spread`, `reference_stop_plain` | P2 | refclk stopped for 20 µs in lock, with spread on and off. ref_lost, cal and the pin set and locked clear by the 16th fb edge, then relock within 8000 cycles of the return with the bank unchanged, ref_lost held |
 | `ratio_load` | P7 | 13.93 written through the shadow registers and loaded in lock. The integer reads 14 until the load, lock is held for 4000 cycles, the output runs at 27.86 times the reference within 100 ppm |
+| `fb_stall_relock` | F1 | The divider stopped for 5 µs in lock and started again. lock_lost within two windows and 8 cycles of the stop and calibration_failed never set. Relock within 8000 cycles of fb's return, with the bank on the searched code (the rule's) throughout, cal low throughout (no new search) and lock held for four windows after |
+| `enable_cycle` | F3 | enable cleared in lock for 3 µs and set again. en and cal low while it is clear. locked, lock_lost, calibration_failed, calibration_done and ref_lost read clear on every cycle from the first read after the clear until the sample before cal falls at the end of the new search, which must take at least the bias wait, the cal wait and three trials. calibration_done set as cal falls, on the rule's code, then lock |
 | `fallback_toggle` | | fallback set and cleared in lock: the pin follows within 16 cycles and lock is held |
 | `bad_writes` | C3 | Writes to addresses 10 to 15 change nothing and read 0. Integer 13 is accepted with spread off, spread_on after it is refused with word_refused. After a restart, a step of 8389 with spread on is refused. The loop then calibrates and locks on the word in use |
 
@@ -65,4 +67,4 @@ The planted fault `tests/faults/search_keeps_farther_code.patch` (the search kee
 
 ## Running it
 
-The bench measures the model's parameters afresh every time, which takes about 2 CPU-minutes of ngspice. While working on the cases, `KENTRI_LOGIC_REUSE_PARAMETERS=path/to/parameters.json` makes it take an earlier run's file instead and says so in its output. CI never sets it. The bench writes `parameters.json`, `cases.jsonl` (one line a case, with every check), `cases.log` and `results.xml` into its run folder.
+The bench measures the model's parameters afresh on every run, which takes about 2 CPU-minutes of ngspice, and no setting makes it take them from an earlier run. It writes `parameters.json`, `cases.jsonl` (one line a case, with every check), `cases.log` and `results.xml` into its run folder.
