@@ -38,32 +38,36 @@ The bench also runs the RTL's own reset test (`make reset-test`) and prints its 
 
 ## Results
 
-Run with `signoff sim signoff/kentri.toml logic --corner typical` at commit 2178a9a, on the schematic block runs at typical. It took 5.56 CPU-minutes, about 2 of them the block runs, and printed `failures = 0`, `cases = 22` and `reset_unknown = 0`, so `logic_bench`, `logic_cases` and `logic_reset` are met. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw.
+Run with `signoff sim signoff/kentri.toml logic --corner typical` at commit 7f5e892, on the schematic block runs at typical. It took 6.35 CPU-minutes, about 2 of them the block runs, and printed `failures = 0`, `cases = 24` and `reset_unknown = 0`, so `logic_bench`, `logic_cases` and `logic_reset` are met. Codes are bank codes, and every case ended on the code that the rule gives for what its search saw. With today's block runs the rule gives code 2 for the plain word and code 3 for the spread's centre.
 
 | Case | Result | Code | Figures |
 |---|---|---|---|
-| `lock_adaptive` | pass | 3 | V_B on its floor at lock |
-| `lock_fallback` | pass | 3 | |
-| `target_faster_tenth` | pass | 3 | target 3.4742 GHz (reference 124.079 MHz) |
-| `target_faster_nine_tenths` | pass | 2 | target 3.5309 GHz (126.102 MHz) |
-| `target_slower_tenth` | pass | 3 | target 3.4600 GHz (123.572 MHz) |
-| `target_slower_nine_tenths` | pass | 4 | target 3.4030 GHz (121.535 MHz) |
-| `cal_from_0v`, `cal_from_1v` | pass | 3 | |
-| `search_two_codes_off` | pass | 4 | search on code 5, step after the 8000-cycle timeout, lock on code 4 |
-| `fail_slow_reference` | pass | 0 | code 0 tops out at 3.841 GHz against 3.920 GHz |
-| `fail_integer_12` | pass | 7 | code 7 bottoms out at 3.073 GHz against 3.000 GHz |
-| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | pass | 3 | lock 8.01 windows after the loop settled, V_B pinned |
-| `steady_error_loss` | pass | 3 | loss at a slip of 2 fb edges |
-| `spread_depth` | pass | 3 | depth 0.4976%, V_B pinned, lock held |
-| `spread_toggle_step` | pass | 3 | pin set and released, sel 2 on every fb edge after spread is cleared, adaptive relock back to the floor |
-| `reference_stop_spread`, `reference_stop_plain` | pass | 3 | watchdog at fb edge 15, relock without a search |
-| `ratio_load` | pass | 3 | 13.93 loaded in lock without loss of lock |
-| `fallback_toggle` | pass | 3 | |
+| `lock_adaptive` | pass | 2 | V_B 0.36 mV above its floor at lock |
+| `lock_fallback` | pass | 2 | |
+| `target_faster_tenth` | pass | 2 | target 3.5398 GHz (reference 126.423 MHz) |
+| `target_faster_nine_tenths` | pass | 1 | target 3.6016 GHz (128.628 MHz) |
+| `target_slower_tenth` | pass | 2 | target 3.5251 GHz (125.897 MHz) |
+| `target_slower_nine_tenths` | pass | 3 | target 3.4690 GHz (123.892 MHz) |
+| `cal_from_0v`, `cal_from_1v` | pass | 2 | ctrl at 0.574 V at the first count from either side |
+| `search_two_codes_off` | pass | 3 | search on code 4, step 8000 cycles after the search, lock on code 3 |
+| `fail_slow_reference` | pass | 0 | code 0 tops out at 3.831 GHz against 3.920 GHz |
+| `fail_integer_12` | pass | 7 | code 7 bottoms out at 3.068 GHz against 3.000 GHz |
+| `spread_skew_minus_1ns`, `spread_skew_0ns`, `spread_skew_plus_1ns` | pass | 3 | lock 8.69 to 8.70 windows after the loop settled, V_B pinned |
+| `steady_error_loss` | pass | 2 | loss after 6 windows at a slip of 2 fb edges |
+| `spread_depth` | pass | 3 | depth 0.4981%, V_B pinned, lock held |
+| `spread_toggle_step` | pass | 2 | pin set and released, sel 2 on every fb edge after spread is cleared, V_B peak 0.404 V after the step, 20 ppm from 1.27 µs on, back on the floor |
+| `reference_stop_spread`, `reference_stop_plain` | pass | 3, 2 | watchdog at fb edge 16, relock 18.5 µs after the return without a search |
+| `fb_stall_relock` | pass | 2 | lock_lost 2.04 µs after the stop, relock 16.4 µs after fb returned, on code 2 throughout |
+| `enable_cycle` | pass | 2 | status clear from the clear until the new search ended 6552 cycles after enable, then lock |
+| `ratio_load` | pass | 2 | output at 27.86000 times the reference |
+| `fallback_toggle` | pass | 2 | |
 | `bad_writes` | pass | 3 | unused writes ignored, integer 13 then spread_on and a step of 8389 refused, then a normal lock |
+
+Before commit 06386f3 the RTL had both faults that the review found (F1 and F3), and the two new cases, run by hand on the RTL of 93fa93d with the parameters of this run, both missed. With fb stopped in lock, the first acquisition window after the loss read no fb edge, which the sequencer took for a slow oscillator, so it stepped from code 2 to code 1 and relocked there 17.6 µs after fb returned. With enable cleared in lock, status still read calibration_done through the bias wait, the cal wait and the new search. A window with no fb edge is now a stall that keeps the code, and clearing enable clears the old calibration's status (`doc/registers.md`).
 
 Before commit 2178a9a, `spread_toggle_step` missed. Once spread_on was cleared the MASH was given integer 14 and fraction 0, but its first accumulator still held 806828 from the triangle, so the second one wrapped every 2^24 / 806828 fb cycles and sel read 3 and then 1 about every 21 fb cycles. Each pair moved fb by 571 ps and back, past the Δθ blanking, so after the 17.5 MHz step V_B stayed 132 mV above its floor and the output never held 20 ppm. The MASH now runs only with spread on or a fraction other than 0 (`doc/failures.md`).
 
-The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree and the cases rerun on parameters from an earlier run of the bench. Every case but `fail_slow_reference` and `fail_integer_12`, whose targets lie beyond the bank and never reach the comparison, then missed (20 of 22), most of them by ending on code 2 where the rule gives 3.
+The planted fault `tests/faults/search_keeps_farther_code.patch` (the search keeps the farther of the two bracketing codes) was applied to a copy of the tree at commit 7f5e892, and the whole bench was run there with `--out`, block runs included (6.44 CPU-minutes). It printed `failures = 22` of 24. Every case but `fail_slow_reference` and `fail_integer_12`, whose targets lie beyond the bank and never reach the comparison, missed, most of them by ending on code 3 where the rule gives 2.
 
 ## Running it
 
