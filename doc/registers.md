@@ -8,7 +8,7 @@ The logic in `rtl/` starts the loop, picks the oscillator bank code, watches the
 | `registers` | refclk | Register port, shadow word and word guard |
 | `sequencer` | refclk | Bias wait, cal wait, search, acquisition, lock, relock and failure |
 | `bank_search` | refclk | Binary search over the bank code, then the nearer of the bracketing pair |
-| `lock_detector` | fb and refclk | Gray counter of fb edges, count windows, lock and loss of lock |
+| `lock_detector` | fb and refclk | Gray counter of fb edges, count windows, lock, loss of lock and the stall flag |
 | `triangle` | fb | Spread ramp of the divider word |
 | `mash2` | fb | MASH 1-1, sel = N - 12 |
 
