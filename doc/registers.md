@@ -42,7 +42,7 @@ The logic in `rtl/` starts the loop, picks the oscillator bank code, watches the
 | 9 | load | any write loads the shadow word | 0x00 | write only, reads 0 |
 | 10 to 15 | unused | | 0x00 | writes are ignored, reads give 0 |
 
-lock_lost, ref_lost and word_refused are sticky. Writing control with restart set clears every status bit and starts again from the bias wait with en held high. Clearing enable drops en, returns the sequencer to its idle state and clears every status bit of the old calibration (locked, lock_lost, calibration_failed, calibration_done and ref_lost), so a host that sets enable again and polls for calibration_done only sees it once the new search has ended. word_refused reports a write, not a calibration, and only a restart clears it. The sequencer drops these bits one cycle after the write, and the status read hides locked, lock_lost, calibration_failed and calibration_done from the write's own edge on, so no read after the write shows the old calibration.
+lock_lost, ref_lost and word_refused are sticky. Writing control with restart set clears every status bit and starts again from the bias wait with en held high. Clearing enable drops en, returns the sequencer to its idle state and clears every status bit of the old calibration (locked, lock_lost, calibration_failed, calibration_done and ref_lost), so a host that sets enable again and polls for calibration_done only sees it once the new search has ended. word_refused reports a write, not a calibration, and only a restart clears it. The sequencer drops these bits one cycle after the write, and the status read hides locked, lock_lost, calibration_failed and calibration_done from the write's own edge on, so no read after the write shows them. ref_lost, which also carries the watchdog's live flag, is not hidden and clears with the sequencer a cycle later.
 
 The status bits locked and ref_lost also take the watchdog's flag from the fb domain, so a read with refclk stopped shows ref_lost set and locked clear. That flag reaches the read data and cal without a synchroniser, so those two status bits are asynchronous to refclk and a host should read status twice before acting on a change of either. The flow bounds these paths at 4 ns and checks no hold on them.
 
