@@ -56,6 +56,14 @@ EDGE_STEP = 12.5e-12
 FALL_STEP = 25e-12
 EDGE_RISE = 50e-12
 
+# The guard covers fb's edges only near lock. During acquisition they lie up to 1.4 ns early, and with
+# 1 ns steps every divided edge fell inside one step, so the detector read its edges up to a step late.
+# At ss, 1.14 V and -40 C such a step also left a NaN in the Newton solution, which no shorter retry
+# cleared, and the run stopped with a time step too small (first reported on the static en buffer,
+# the first node of the deck). Steps of at most 100 ps, under the slowest q2 edge, spread every edge
+# over two or more steps.
+MAX_STEP = 100e-12
+
 SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
 
 
@@ -198,7 +206,7 @@ def deck(settings, fitted, name):
     lines += [".ic " + " ".join(preset),
               f".options {pfdcp.OPTIONS}",
               ".save " + " ".join(f"v({node})" for node in SAVED),
-              f".tran 10p {stop:.6e} 0 {pfdcp.MAX_STEP:.4g}"]
+              f".tran 10p {stop:.6e} 0 {MAX_STEP:.4g}"]
     lines += control_block(vdd, name)
     lines += [".end"]
     return "\n".join(lines) + "\n"
