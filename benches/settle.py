@@ -56,12 +56,12 @@ EDGE_STEP = 12.5e-12
 FALL_STEP = 25e-12
 EDGE_RISE = 50e-12
 
-# The guard covers fb's edges only near lock. During acquisition they lie up to 1.4 ns early, and with
-# 1 ns steps every divided edge fell inside one step, so the detector read its edges up to a step late.
-# At ss, 1.14 V and -40 C such a step also left a NaN in the Newton solution, which no shorter retry
-# cleared, and the run stopped with a time step too small (first reported on the static en buffer,
-# the first node of the deck). Steps of at most 100 ps, under the slowest q2 edge, spread every edge
-# over two or more steps.
+# The guard holds fb's edges only near lock. During acquisition they lie up to 1.4 ns early, and with
+# 1 ns steps every divided edge fell inside one step, so the detector timed it only to that step. At
+# ss, 1.14 V and -40 C one such step also left a NaN in the Newton solution that no shorter retry
+# cleared, and the run stopped with a time step too small, named on the static en buffer because its
+# inner node is the deck's first free node. Steps of at most 100 ps, under the slowest q2 edge, spread
+# every edge over two or more steps at no extra CPU a simulated ns.
 MAX_STEP = 100e-12
 
 SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
@@ -107,7 +107,12 @@ def curve_source(fitted, vdd):
 
 def control_block(vdd, name):
     """Run until wide has risen and fallen, then until V_B is within FLOOR_BAND of vfloor, then CYCLES
-    more reference cycles. A stage that hits its limit writes what it has and ends the run."""
+    more reference cycles. A stage that hits its limit writes what it has and ends the run.
+
+    A stage that ends short of both its condition and its limit was aborted by ngspice. It ends the run
+    too, because a later resume would start the analysis again from zero and run it to its end with
+    no stop left, which cost 43 CPU-minutes after a failed run.
+    """
     half = vdd / 2
     wide_limit = FIRST_EDGE + WIDE_CYCLES * PERIOD
     floor_limit = FIRST_EDGE + FLOOR_CYCLES * PERIOD
@@ -118,12 +123,16 @@ def control_block(vdd, name):
              "run",
              "let now = time[length(time) - 1]",
              f"if now ge {wide_limit:.9e}", *give_up,
+             "let state = v(wide)[length(time) - 1]",
+             f"if state le {half:.4f}", *give_up,
              "delete all",
              f"stop when v(wide) < {half:.4f}",
              f"stop when time > {wide_limit:.9e}",
              "resume",
              "let now = time[length(time) - 1]",
              f"if now ge {wide_limit:.9e}", *give_up,
+             "let state = v(wide)[length(time) - 1]",
+             f"if state ge {half:.4f}", *give_up,
              "delete all",
              f"let level = v(vfloor)[length(time) - 1] + {FLOOR_BAND:.4f}",
              "stop when v(vb) < $&level",
@@ -131,6 +140,8 @@ def control_block(vdd, name):
              "resume",
              "let now = time[length(time) - 1]",
              f"if now ge {floor_limit:.9e}", *give_up,
+             "let state = v(vb)[length(time) - 1]",
+             "if state ge level", *give_up,
              "delete all",
              # the first judged reference edge is the first after the floor is reached
              f"let first = {FIRST_EDGE:.9e} + ceil((now - {FIRST_EDGE:.9e}) / {PERIOD:.9e}) * {PERIOD:.9e}",
