@@ -18,7 +18,7 @@ signoff takes extra corners from a configuration that includes the project's own
 
 The figures of every row at the four crossings are tabled in the README's section on crossing runs. Two rows miss, and the `model` bench stopped at two crossings before its reads were mended. Their causes follow.
 
-The loop benches and the new crossing were each run once with `signoff sim` on the commit that added them (schematic). `inlock` met its rows at `slow_cold` and `fast_hot_low` (the failure notes give the figures, under "The in-lock start stopped at the crossings"), and `settle` was run at `fast_hot_low` on the T-switch, where V_B came within 10 mV of its floor at 7.27 µs (942 cycles) and `wide` fell at 1.44 µs, with 0.088 ppm, 0.023 ps and 1402 ps against the `lock_settle` rows (6.5 CPU-minutes). On the single charge switch the same run ended its 2500 cycles with V_B 10.8 mV above its floor. `settle` has not been run at `slow_cold`. At `fast_hot_high` the `model` bench missed `floor_hold` on the single charge switch, and the divider chain miscounts, which follow.
+The loop benches and the new crossing were each run once with `signoff sim` on the commit that added them (schematic). `inlock` met its rows at `slow_cold` and `fast_hot_low` (the failure notes give the figures, under "The in-lock start stopped at the crossings"), and `settle` was run at `fast_hot_low` on the T-switch, where V_B came within 10 mV of its floor at 7.27 µs (942 cycles) and `wide` fell at 1.44 µs, with 0.088 ppm, 0.023 ps and 1402 ps against the `lock_settle` rows (6.5 CPU-minutes). On the single charge switch the same run ended its 2500 cycles with V_B 10.8 mV above its floor. `settle` at `slow_cold` first stopped with a time step too small in its first 100 ns, which follows, and now meets its rows there. At `fast_hot_high` the `model` bench missed `floor_hold` on the single charge switch, and the divider chain miscounts, which follow.
 
 ## Misses
 
@@ -67,6 +67,28 @@ The front end now has the margin (commit 025a951). The divide-by-2's bias diode 
 | `slow_bcs` | 112.9 µA | 4.8 or above | 4.8 or above | 4.8 or above |
 
 The grid stops at 4.8 GHz. Single-frequency runs of the chain alone with twice the loads fail from 5.1 GHz at the slow corners, in the prescaler's divide-by-4 loop. The `divider` bench counts all 42 periods right at typical, slow, fast, `slow_bcs` and `fast_hot_high`. The blocks draw 1.8, 0.38 and 0.15 mW at typical (divide-by-2 with its bias, preamp and prescaler at 3.5 GHz) and at most 2.2, 0.47 and 0.18 mW at fast, within their budgets.
+
+### Settling bench at slow and cold
+
+At `slow_cold` the `settle` run stopped in its first 100 ns with a time step too small, named on the inner node of the kit buffer that drives en. That buffer is static, and its inner node is only the first node of the deck that no source fixes. With ngspice's debug output on, the deck reports a NaN at that node in the Newton solution of the failing step. Every shorter retry ends in a NaN too, also with 100 Newton iterations a step, so the step falls to 1.25e-21 s and the run stops.
+
+The step guard holds fb's edges near the reference edges, where they lie in lock. In the first dozen cycles fb runs 1.4 to 1 ns early, and with the bench's largest step of 1 ns every divided edge fell inside one step (1 ns steps over each rising fb edge and 0.34 to 0.79 ns steps over each falling one in the first 100 ns). Each failure came on such a step, 0.5 ns before the divided edge: at 97.5 ns in a plain run of the deck, at 81.5 ns with the bench's stop on `wide`, and at 57.5 ns in the review's run. A breakpoint at 81.9 ns splits that step, and the run is then identical up to it and goes on. The same coarse steps come at typical too, over the first 12 cycles, and there they timed the detector's first pulses only to the step. The first 13 DN pulses read between 0.98 and 5.3 ns in no order, where the resolved run gives a steady fall from 1.57 to 0.83 ns.
+
+The 43 CPU-minutes of the failed run were spent after the failure. The bench's next `resume` started the analysis again from zero, the stop on V_B was met at its first point, the lines after it failed on a one-point vector, and the last `resume` ran the whole transient with no stop left.
+
+The bench now takes steps of at most 100 ps, under the slowest q2 edge (119 ps at ss), and a stage that stops short of both its condition and its limit ends the run at once. The judged figures stay within 3% at typical and slow, while the acquisition figures, which the coarse first cycles had set, move.
+
+| `settle` | typical, before | typical, after | slow, before | slow, after | `slow_cold`, after |
+|---|---|---|---|---|---|
+| `error_ppm` (at most 20) | 0.0454 | 0.0462 | 0.0784 | 0.0807 | 0.1959 |
+| `wander_ps` (at most 10) | 0.0113 | 0.0114 | 0.0195 | 0.0200 | 0.1776 |
+| `start_error_ps` (at least 1000) | 1421.9 | 1421.9 | 1398.7 | 1398.7 | 1398.6 |
+| `wide` falls (µs) | 1.661 | 1.511 | 1.902 | 1.522 | 1.265 |
+| V_B within 10 mV of its floor (µs) | 7.672 | 7.520 | 10.161 | 9.777 | 7.369 |
+| V_B's peak (V) | 0.414 | 0.407 | 0.431 | 0.410 | 0.429 |
+| CPU-minutes | 7.92 | 8.99 | 9.93 | 11.22 | 8.98 |
+
+The smaller step costs 13% more CPU over the whole bench, although the runs end a few dozen cycles sooner. At `slow_cold` the loop settles with fb 27.6 ps ahead of the reference on code 2.
 
 ### Model bench at fast, hot and low supply
 
