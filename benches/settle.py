@@ -61,7 +61,7 @@ EDGE_RISE = 50e-12
 # ss, 1.14 V and -40 C one such step also left a NaN in the Newton solution that no shorter retry
 # cleared, and the run stopped with a time step too small, named on the static en buffer because its
 # inner node is the deck's first free node. Steps of at most 100 ps, under the slowest q2 edge, spread
-# every edge over two or more steps at no extra CPU a simulated ns.
+# every edge over two or more steps for about 13% more CPU a run.
 MAX_STEP = 100e-12
 
 SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
