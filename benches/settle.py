@@ -225,8 +225,13 @@ def deck(settings, fitted, name):
 
 # figures
 
-def events(time, wide, gap, vdd, first_edge):
-    """When wide first falls after it has risen, and when V_B then first comes within FLOOR_BAND of vfloor."""
+def events(time, wide, vb, vfloor, vdd, first_edge):
+    """When wide first falls after it has risen, and when V_B then first comes within FLOOR_BAND of vfloor.
+
+    The floor is vfloor at the first point after wide's fall plus FLOOR_BAND, as the control block sets
+    its stop. V_B nears it by well under a microvolt a cycle, so vfloor read as it moves put the crossing
+    one reference edge past the control block's at fast, 125 C and 1.14 V, and left the run a cycle short.
+    """
     try:
         rise = blocks.crossing(time, wide, vdd / 2, True, 0.0)
     except measure.MeasureError:
@@ -236,10 +241,11 @@ def events(time, wide, gap, vdd, first_edge):
     except measure.MeasureError:
         raise BenchError(f"wide is still asserted {(time[-1] - first_edge) * 1e6:.2f} us after the first "
                          f"reference edge (limit {WIDE_CYCLES} cycles)") from None
+    level = vfloor[np.searchsorted(time, fall)] + FLOOR_BAND
     try:
-        floor = blocks.crossing(time, gap, FLOOR_BAND, False, fall)
+        floor = blocks.crossing(time, vb, level, False, fall)
     except measure.MeasureError:
-        raise BenchError(f"V_B is still {gap[-1] * 1e3:.1f} mV above its floor {(time[-1] - first_edge) * 1e6:.2f} us "
+        raise BenchError(f"V_B is still {(vb[-1] - vfloor[-1]) * 1e3:.1f} mV above its floor {(time[-1] - first_edge) * 1e6:.2f} us "
                          f"after the first reference edge (limit {FLOOR_CYCLES} cycles)") from None
     return fall, floor
 
@@ -248,8 +254,7 @@ def figures(vectors, vdd):
     time = vectors["time"]
     level = vdd / 2
     ideal = FIRST_EDGE + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD) + 1)
-    gap = vectors["v(vb)"] - vectors["v(vfloor)"]
-    wide_fall, floor_time = events(time, vectors["v(wide)"], gap, vdd, FIRST_EDGE)
+    wide_fall, floor_time = events(time, vectors["v(wide)"], vectors["v(vb)"], vectors["v(vfloor)"], vdd, FIRST_EDGE)
 
     # The run stops CYCLES after the first reference source edge at or past the step where V_B came
     # within the band, which can be one edge after the interpolated crossing, so the judged edges are
