@@ -76,19 +76,21 @@ The step guard holds fb's edges near the reference edges, where they lie in lock
 
 The 43 CPU-minutes of the failed run were spent after the failure. The bench's next `resume` started the analysis again from zero, the stop on V_B was met at its first point, the lines after it failed on a one-point vector, and the last `resume` ran the whole transient with no stop left.
 
-The bench now takes steps of at most 100 ps, under the slowest q2 edge (119 ps at ss), and a stage that stops short of both its condition and its limit ends the run at once. The judged figures stay within 3% at typical and slow, while the acquisition figures, which the coarse first cycles had set, move.
+The bench now takes steps of at most 100 ps, under the slowest q2 edge (119 ps at ss), and a stage that stops short of both its condition and its limit ends the run at once. The judged figures stay within 3% at typical and slow, while the acquisition figures, which the coarse first cycles had set, move. At fast `error_ppm` reads 0.082 against 0.045 ppm. The loop is still drifting there, and the same figure read over the 32 cycles ending one to five cycles earlier ranges from 0.011 to 0.033 ppm before and from 0.086 to 0.147 ppm after, so it follows where the judged window falls on that tail, about 240 times under its limit.
 
-| `settle` | typical, before | typical, after | slow, before | slow, after | `slow_cold`, after |
-|---|---|---|---|---|---|
-| `error_ppm` (at most 20) | 0.0454 | 0.0462 | 0.0784 | 0.0807 | 0.1959 |
-| `wander_ps` (at most 10) | 0.0113 | 0.0114 | 0.0195 | 0.0200 | 0.1776 |
-| `start_error_ps` (at least 1000) | 1421.9 | 1421.9 | 1398.7 | 1398.7 | 1398.6 |
-| `wide` falls (µs) | 1.661 | 1.511 | 1.902 | 1.522 | 1.265 |
-| V_B within 10 mV of its floor (µs) | 7.672 | 7.520 | 10.161 | 9.777 | 7.369 |
-| V_B's peak (V) | 0.414 | 0.407 | 0.431 | 0.410 | 0.429 |
-| CPU-minutes | 7.92 | 8.99 | 9.93 | 11.22 | 8.98 |
+| `settle` | typical, before | typical, after | slow, before | slow, after | fast, before | fast, after | `slow_cold`, after | `fast_hot_low`, after |
+|---|---|---|---|---|---|---|---|---|
+| `error_ppm` (at most 20) | 0.0454 | 0.0462 | 0.0784 | 0.0807 | 0.0453 | 0.0821 | 0.1959 | 0.3498 |
+| `wander_ps` (at most 10) | 0.0113 | 0.0114 | 0.0195 | 0.0200 | 0.0567 | 0.0441 | 0.1776 | 0.0864 |
+| `start_error_ps` (at least 1000) | 1421.9 | 1421.9 | 1398.7 | 1398.7 | 1438.2 | 1438.2 | 1398.6 | 1437.7 |
+| `wide` falls (µs) | 1.661 | 1.511 | 1.902 | 1.522 | 1.498 | 1.481 | 1.265 | 1.303 |
+| V_B within 10 mV of its floor (µs) | 7.672 | 7.520 | 10.161 | 9.777 | 6.008 | 5.992 | 7.369 | 7.136 |
+| V_B's peak (V) | 0.414 | 0.407 | 0.431 | 0.410 | 0.396 | 0.395 | 0.429 | 0.365 |
+| CPU-minutes | 7.92 | 8.99 | 9.93 | 11.22 | 6.58 | 7.55 | 9.18 | 8.17 |
 
-The smaller step costs 13% more CPU over the whole bench, although the runs end a few dozen cycles sooner. At `slow_cold` the loop settles with fb 27.6 ps ahead of the reference on code 2.
+The smaller step costs 13 to 15% more CPU over the whole bench, although the runs end up to a few dozen cycles sooner. At `slow_cold` the loop settles with fb 27.6 ps ahead of the reference on code 2.
+
+The first run of the mended bench at `fast_hot_low` then ended one judged cycle short. V_B nears its floor by about 0.6 µV a cycle there. The control block stops on vfloor as it stood when `wide` fell, while the bench read the crossing against vfloor as it moved, 1.5 µV lower by then, so its crossing came 8 ns later, just past the reference edge where the judged cycles begin. The bench now reads the crossing at the control block's own level (commit 05a25ed). Every other run above reads the same figures that way, and `fast_hot_low` meets its rows with the figures in the table.
 
 ### Model bench at fast, hot and low supply
 
