@@ -56,6 +56,14 @@ EDGE_STEP = 12.5e-12
 FALL_STEP = 25e-12
 EDGE_RISE = 50e-12
 
+# The guard holds fb's edges only near lock. During acquisition they lie up to 1.4 ns early, and with
+# 1 ns steps every divided edge fell inside one step, so the detector timed it only to that step. At
+# ss, 1.14 V and -40 C one such step also left a NaN in the Newton solution that no shorter retry
+# cleared, and the run stopped with a time step too small, named on the static en buffer because its
+# inner node is the deck's first free node. Steps of at most 100 ps, under the slowest q2 edge, spread
+# every edge over two or more steps for about 13% more CPU a run.
+MAX_STEP = 100e-12
+
 SAVED = ("refclk", "fb", "ctrl", "vb", "vfloor", "wide", "up", "dn", "xfilter.top", phasedomain.lead_node("xosc"))
 
 
@@ -99,7 +107,12 @@ def curve_source(fitted, vdd):
 
 def control_block(vdd, name):
     """Run until wide has risen and fallen, then until V_B is within FLOOR_BAND of vfloor, then CYCLES
-    more reference cycles. A stage that hits its limit writes what it has and ends the run."""
+    more reference cycles. A stage that hits its limit writes what it has and ends the run.
+
+    A stage that ends short of both its condition and its limit was aborted by ngspice. It ends the run
+    too, because a later resume would start the analysis again from zero and run it to its end with
+    no stop left, which cost 43 CPU-minutes after a failed run.
+    """
     half = vdd / 2
     wide_limit = FIRST_EDGE + WIDE_CYCLES * PERIOD
     floor_limit = FIRST_EDGE + FLOOR_CYCLES * PERIOD
@@ -110,12 +123,16 @@ def control_block(vdd, name):
              "run",
              "let now = time[length(time) - 1]",
              f"if now ge {wide_limit:.9e}", *give_up,
+             "let state = v(wide)[length(time) - 1]",
+             f"if state le {half:.4f}", *give_up,
              "delete all",
              f"stop when v(wide) < {half:.4f}",
              f"stop when time > {wide_limit:.9e}",
              "resume",
              "let now = time[length(time) - 1]",
              f"if now ge {wide_limit:.9e}", *give_up,
+             "let state = v(wide)[length(time) - 1]",
+             f"if state ge {half:.4f}", *give_up,
              "delete all",
              f"let level = v(vfloor)[length(time) - 1] + {FLOOR_BAND:.4f}",
              "stop when v(vb) < $&level",
@@ -123,6 +140,8 @@ def control_block(vdd, name):
              "resume",
              "let now = time[length(time) - 1]",
              f"if now ge {floor_limit:.9e}", *give_up,
+             "let state = v(vb)[length(time) - 1]",
+             "if state ge level", *give_up,
              "delete all",
              # the first judged reference edge is the first after the floor is reached
              f"let first = {FIRST_EDGE:.9e} + ceil((now - {FIRST_EDGE:.9e}) / {PERIOD:.9e}) * {PERIOD:.9e}",
@@ -198,7 +217,7 @@ def deck(settings, fitted, name):
     lines += [".ic " + " ".join(preset),
               f".options {pfdcp.OPTIONS}",
               ".save " + " ".join(f"v({node})" for node in SAVED),
-              f".tran 10p {stop:.6e} 0 {pfdcp.MAX_STEP:.4g}"]
+              f".tran 10p {stop:.6e} 0 {MAX_STEP:.4g}"]
     lines += control_block(vdd, name)
     lines += [".end"]
     return "\n".join(lines) + "\n"
@@ -206,8 +225,13 @@ def deck(settings, fitted, name):
 
 # figures
 
-def events(time, wide, gap, vdd, first_edge):
-    """When wide first falls after it has risen, and when V_B then first comes within FLOOR_BAND of vfloor."""
+def events(time, wide, vb, vfloor, vdd, first_edge):
+    """When wide first falls after it has risen, and when V_B then first comes within FLOOR_BAND of vfloor.
+
+    The floor is vfloor at the first point after wide's fall plus FLOOR_BAND, as the control block sets
+    its stop. V_B nears it by well under a microvolt a cycle, so vfloor read as it moves put the crossing
+    one reference edge past the control block's at fast, 125 C and 1.14 V, and left the run a cycle short.
+    """
     try:
         rise = blocks.crossing(time, wide, vdd / 2, True, 0.0)
     except measure.MeasureError:
@@ -217,10 +241,11 @@ def events(time, wide, gap, vdd, first_edge):
     except measure.MeasureError:
         raise BenchError(f"wide is still asserted {(time[-1] - first_edge) * 1e6:.2f} us after the first "
                          f"reference edge (limit {WIDE_CYCLES} cycles)") from None
+    level = vfloor[np.searchsorted(time, fall)] + FLOOR_BAND
     try:
-        floor = blocks.crossing(time, gap, FLOOR_BAND, False, fall)
+        floor = blocks.crossing(time, vb, level, False, fall)
     except measure.MeasureError:
-        raise BenchError(f"V_B is still {gap[-1] * 1e3:.1f} mV above its floor {(time[-1] - first_edge) * 1e6:.2f} us "
+        raise BenchError(f"V_B is still {(vb[-1] - vfloor[-1]) * 1e3:.1f} mV above its floor {(time[-1] - first_edge) * 1e6:.2f} us "
                          f"after the first reference edge (limit {FLOOR_CYCLES} cycles)") from None
     return fall, floor
 
@@ -229,8 +254,7 @@ def figures(vectors, vdd):
     time = vectors["time"]
     level = vdd / 2
     ideal = FIRST_EDGE + PERIOD * np.arange(int((time[-1] - FIRST_EDGE) / PERIOD) + 1)
-    gap = vectors["v(vb)"] - vectors["v(vfloor)"]
-    wide_fall, floor_time = events(time, vectors["v(wide)"], gap, vdd, FIRST_EDGE)
+    wide_fall, floor_time = events(time, vectors["v(wide)"], vectors["v(vb)"], vectors["v(vfloor)"], vdd, FIRST_EDGE)
 
     # The run stops CYCLES after the first reference source edge at or past the step where V_B came
     # within the band, which can be one edge after the interpolated crossing, so the judged edges are
