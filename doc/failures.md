@@ -408,3 +408,15 @@ With the extracted front end, the `lock` run at typical read `lock_typical_start
 ## The logic takes five times its planned power
 
 The plan gave the logic about 1 mW. The `power` bench reads 5.246 mW from OpenSTA's `report_power` on the synthesised netlist at typical, with the activity of its own gate-level run to lock with spread on (CI checks of b06af34 and 2672ef7): 5.05 mW internal, 0.19 mW switching. All 673 flip-flops are clocked on every reference or fb cycle, with no clock gating. OpenSTA also adds the kit's unconditional clock-pin table to the conditional ones on each flip-flop, and a run outside the bench on a Liberty copy without the 91 unconditional tables read 2.54 mW. The IP still reads 15.38 mW against the 36 mW limit and the 25 mW stretch, because the analog blocks take 10.13 mW against about 14 mW planned. Not mended: clock gating of the registers that change only on a write, the search or the lock detector's window would bring the logic toward its plan, and is left for a later release.
+
+## A stalled fb stepped the code
+
+The review stopped fb for 5 µs in lock at typical. Loss of lock came 2.04 µs after the stop, as it should, but in acquisition the next window held no fb edge, and the sequencer took that as a slow oscillator and stepped from the searched code 3 to code 2, the farther of the two bracketing codes, where the loop relocked 17.6 µs after fb returned. The bank search had the same flaw and read a stopped count as a slow code. The lock detector now flags fb as stalled when its sampled count has not moved for 8 reference cycles. A stall holds acquisition on the same code and retries it once fb returns, a search trial that saw the flag is counted again, and only a stall of 8000 cycles (64 µs) sets calibration_failed. The `logic` case `fb_stall_relock` reads lock_lost 2.04 µs after the stop and relock 16.4 µs after fb returned, on code 2 throughout (the rule's code with today's block runs).
+
+## calibration_done outlived a cleared enable
+
+With enable cleared after lock and set again, status still read calibration_done through the new bias wait, cal wait and search, because the sequencer cleared locked and calibration_failed on the clear but not calibration_done. A host polling for it would have gone on before the search ran. Clearing enable now clears the same status bits as a restart (word_refused, which reports a refused write, stays until a restart), and the status read hides them from the write's own edge. The `logic` case `enable_cycle` checks every read from the clear until cal falls.
+
+## settle stopped at slow and cold with a time step too small
+
+At `slow_cold` (ss, 1.14 V, −40 °C) the review's `settle` run stopped at 57.5 ns with "Timestep too small" on the inner node of the static kit buffer that drives en. With `set ngdebug` ngspice shows a NaN in the Newton solution of the failing step, and every shorter retry ends in a NaN too. The buffer's node is only named because it is the first node of the deck that no source fixes. The bench's step guard covered fb's edges near lock only, and its largest step was 1 ns, so in the first dozen cycles, while fb runs 1 to 1.4 ns early, each divided edge of the phase-domain oscillator fell inside one step. Each failure sat on such a step (57.5, 81.5 and 97.5 ns in three runs), and a breakpoint that splits it lets the same run go on. The same steps also mistimed the detector's first pulses at typical. The 43 CPU-minutes were spent after the failure, because the control block's next `resume` started the analysis again from zero and ran to its end with no stop left. The bench now takes steps of at most 100 ps, below the slowest q2 edge, and a stage that stops short of both its condition and its limit ends the run. The rows move by less than 3% at typical and slow, the run costs 13 to 15% more CPU, and `slow_cold` reads 0.196 ppm, 0.178 ps and 1398.6 ps (one `signoff sim` run, schematic). The first run at `fast_hot_low` after the fix was judged a cycle short, because the bench read the floor crossing against vfloor as it drifted while the stop used vfloor at wide's fall, and the bench now reads it at the stop's level.
