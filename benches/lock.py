@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blockruns  # noqa: E402
 from benches.plan import F_REF, F_TARGET, RATIO, STDCELLS, WINDOW  # noqa: E402
-from kentri import measure, netlist, raw, spice  # noqa: E402
+from kentri import blocks, measure, netlist, raw, spice  # noqa: E402
 
 # 20 steps a cycle, as in the agreement runs. The preset copies take the same step, so the trap
 # integrator's frequency offset (about 0.8% low at this step) is in the preset and the loop absorbs it.
@@ -160,7 +160,7 @@ def preset(settings, includes, folder, bias, code):
     return ctrl, frequencies
 
 
-def closed_run(settings, includes, folder, code, ctrl, nodes, bias, name, stop, ref_delay=None):
+def closed_run(settings, includes, folder, code, ctrl, nodes, bias, control, name, stop, ref_delay=None):
     """The whole loop from power-up, ctrl preset; with no ref_delay the reference stays low."""
     period = 1 / F_REF
     lines = [f"* lock bench closed loop, {name}"]
@@ -182,13 +182,59 @@ def closed_run(settings, includes, folder, code, ctrl, nodes, bias, name, stop, 
         "xload_p ckout_p 0 cap_cmim w=7.3u l=7.3u",
         "xload_n ckout_n 0 cap_cmim w=7.3u l=7.3u",
         ".ic " + " ".join(f"v({node})={ctrl:.6f}" for node in nodes) + f" v(xcore.tankp)={KICK} v(xcore.tankn)=0 "
-        + latch_start("xcore.xhalf", settings) + core_bias_start(bias),
-        ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)",
+        + latch_start("xcore.xhalf", settings) + core_bias_start(bias)
+        + "".join(f" v({node})={level:.5f}" for node, level in control.items()),
+        ".save v(refclk) v(fb) v(ckout_p) v(ckout_n) v(xcore.ctrl) v(xcore.vb) v(xcore.wide) v(xcore.up) v(xcore.dn)"
+        " v(xcore.xcontrol.below) v(xcore.xcontrol.dthetab)",
         f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
         *CONTROL,
         ".end",
     ]
     return run_ngspice("\n".join(lines) + "\n", folder, name)
+
+
+def controller_nodes():
+    """The controller's inner nodes, and the inner plate of each of its cap_cmim capacitors except C_BW's."""
+    ports = {"up", "dn", "fallback", "vfloor", "vb", "wide", "vdd", "vss", "0"}
+    counts = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2, "cparasitic": 2}
+    nodes = []
+    for line in (ROOT / "circuits/bandwidth_control.sp").read_text().split("\n"):
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        kind = next((word.lower() for word in words[1:] if word.lower() in counts), None)
+        if kind is None:
+            raise BenchError(f"no node count for the controller's device {words[0]}")
+        nodes += [word.lower() for word in words[1:1 + counts[kind]] if word.lower() not in ports]
+        if kind == "cap_cmim" and words[0].lower() != "xcbw":
+            nodes.append(f"{words[0].lower()}.1")
+    return sorted(set(nodes))
+
+
+def controller_point(settings, folder):
+    """The controller's operating point with the detector idle and fallback holding V_B on its floor.
+
+    By the time the chip starts acquisition its controller has sat powered for the bias and cal waits,
+    so the runs start it here rather than from 0 V.
+    """
+    nodes = controller_nodes()
+    lines = blockruns.head(settings, "controller operating point")
+    lines += [
+        "xbias hi ivco idiv ibuf ipump vmid vfloor vdd 0 bias",
+        "xpump lo hi lo hi vb ipump lo vmid out vdd 0 charge_pump",
+        "vout out vmid 0",
+        "xcontrol lo lo hi vfloor vb wide vdd 0 bandwidth_control",
+        ".control",
+        "op",
+    ]
+    for number, node in enumerate(nodes):
+        lines += [f"let node{number} = v(xcontrol.{node})", f'echo "node{number} = $&node{number}"']
+    lines += ["let wide = v(wide)", 'echo "wide = $&wide"', ".endc", ".end"]
+    _, text = blockruns.run_ngspice("\n".join(lines) + "\n", folder, "controller")
+    levels = blocks.read_figures(text, [f"node{number}" for number in range(len(nodes))] + ["wide"])
+    point = {f"xcore.xcontrol.{node}": levels[f"node{number}"] for number, node in enumerate(nodes)}
+    point["xcore.wide"] = levels["wide"]
+    return point
 
 
 def core_bias_start(bias):
@@ -201,13 +247,13 @@ def core_bias_start(bias):
     return " " + " ".join(terms)
 
 
-def first_feedback(settings, includes, folder, code, ctrl, nodes, bias):
+def first_feedback(settings, includes, folder, code, ctrl, nodes, bias, control):
     """The first fb edge after start-up, from the closed loop with the reference held low.
 
     The lock run is the same circuit from the same start, so it has this edge too, and its first
     reference edge can be placed a known time after it.
     """
-    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, "start", FIRST_FB + 3 / F_REF)
+    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, control, "start", FIRST_FB + 3 / F_REF)
     edges = measure.crossings(vectors["time"], vectors["v(fb)"], float(settings["vdd"]) / 2)
     late = edges[edges > FIRST_FB]
     if late.size == 0:
@@ -267,8 +313,10 @@ def main():
     print(f"ctrl_preset_v = {ctrl:.5f}")
 
     nodes = ["xcore.ctrl", "xcore.xfilter.lower"] if "filter" in groups else filter_nodes()
-    first_fb = first_feedback(settings, includes, folder, code, ctrl, nodes, bias)
-    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, "lock", STOP, first_fb + START_OFFSET)
+    control = {} if "pump" in groups else controller_point(settings, folder)
+    first_fb = first_feedback(settings, includes, folder, code, ctrl, nodes, bias, control)
+    vectors = closed_run(settings, includes, folder, code, ctrl, nodes, bias, control, "lock", STOP,
+                         first_fb + START_OFFSET)
     figures = measure.lock_figures(vectors["time"], vectors["v(refclk)"], vectors["v(fb)"], vectors["v(ckout_p)"],
                                    vectors["v(ckout_n)"], float(settings["vdd"]), RATIO, stop=STOP)
     texts = [Path(settings["netlist"]).read_text(), (ROOT / "circuits/kentri_core.sp").read_text()]
