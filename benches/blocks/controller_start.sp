@@ -11,9 +11,8 @@ Ren en_src en 1k
 Rlo lo 0 1k
 
 * The detector sees nothing until 350 ns, when the bias and the pinned V_B have settled at every
-* corner, and then fb lags
-* ref by 450 ps every cycle. The real detector makes UP and DN, because the lead that delta-theta
-* ignores depends on the detector's edges and its reset overlap as much as on the controller.
+* corner, and then fb lags ref by 450 ps every cycle. The real detector makes UP and DN, because the
+* lead that delta-theta ignores depends on the detector's edges as much as on the controller.
 Vref refr 0 pulse(0 {vdd} 350n 50p 50p 3.95n 8n)
 Vfb fbr 0 pulse(0 {vdd} 350.45n 50p 50p 3.95n 8n)
 
