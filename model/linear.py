@@ -13,8 +13,8 @@ def open_loop(params, current, resistance, kvco):
     The charge of each cycle is current times error, and the loop is sampled once a reference period by
     impulse invariance, so the detector's sampling delay is in the phase.
     """
-    total = params.c1 + params.c2
-    series = params.c1 * params.c2 / total
+    total = params.c1 + params.c2_loop
+    series = params.c1 * params.c2_loop / total
     tau = params.varactor_tau
 
     # filter zero and varactor zero over the integrator pair, filter pole and varactor pole

@@ -8,8 +8,9 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from model.divider import MODULUS_HIGH, MODULUS_LOW, SPREAD_INTEGER, Mash, Triangle
-from model.tuning import tunings
+from model.divider import FRACTION_ONE, MODULUS_HIGH, MODULUS_LOW, SPREAD_INTEGER, Mash, Triangle
+from model.parameters import INTEGER_MODULUS
+from model.tuning import bank_code, interpolate, tunings
 
 # largest move of a pump current over one interval, as a share of its value at vmid, and the shortest
 # interval that this may ask for
@@ -60,7 +61,7 @@ class Loop:
     """
 
     def __init__(self, params, code, fallback=False, ctrl=None, vb=None, phase_error=0.0,
-                 integer=14, fraction=0, spread=False, frequency_offset=0.0):
+                 integer=14, fraction=0, spread=False, frequency_offset=0.0, exact=False, sample=0):
         self.params = params
         self.curves = tunings(params)
         self.code = code
@@ -71,6 +72,9 @@ class Loop:
         self.spread = spread
         self.triangle = Triangle()
         self.mash = Mash()
+
+        # an exact divider counts the whole word each time, with no MASH and no quantisation
+        self.exact = exact
         self.frequency_offset = frequency_offset
 
         self.period = 1.0 / params.f_ref
@@ -85,6 +89,15 @@ class Loop:
                 params.out_levels, params.dn_scale, self.vmid, 0.0)
         else:
             self.ctrl_top, self.ctrl_bottom = params.vdd, 0.0
+        self.pump_vb_points = list(params.pump_vb)
+        self.pump_cache = {}
+        self.table_charge(sample)
+
+        # fb's delay by the modulus of the count it ends, taken from that at the spread-off modulus
+        self.delay_shift = {modulus: delay - params.fb_delay[INTEGER_MODULUS]
+                            for modulus, delay in params.fb_delay.items()}
+        self.edge_shift = 0.0
+
         self.cycle = 0
         self.ref_offset = 0.0
         self.time = -self.period / 2
@@ -103,6 +116,7 @@ class Loop:
         self.up = False
         self.dn = False
         self.reset_at = None
+        self.up_rise = self.dn_rise = None
         self.xor_start = None
         self.xor_credited = 0.0
         self.dtheta = 0.0
@@ -112,8 +126,57 @@ class Loop:
         self.target = 0.0
         self.last_fb = math.nan
         self.fb_edges = []
+        self.ref_phase = math.nan
         self.phase_error = phase_error
         self.set_phase_error(phase_error)
+
+    # detector and pump charge from the skew table
+
+    def table_charge(self, sample):
+        """Take the charge that the skew table gives beyond the model's own pump rule.
+
+        Both are taken at the table's lock point (V_B on its floor, ctrl where the searched code gives
+        the spread-off output), so the residual holds the pump's static offset and bend that the rule
+        lacks. The loop adds it at each detector reset, scaled with the pump current there.
+        """
+        p = self.params
+        self.skew_points, self.skew_residual = [], []
+        if not p.skew_charge:
+            return
+        lock_ctrl = tunings(p)[bank_code(p)].ctrl_for(p.ratio * p.f_ref)
+        up, dn = self._side_currents(p.vb_floor, p.vb_floor, lock_ctrl)
+        self.reference_current = up + dn
+        rule = [up * (max(skew, 0.0) + p.reset_delay) - dn * (max(-skew, 0.0) + p.reset_delay) for skew in p.skew]
+        self.skew_points = list(p.skew)
+        self.skew_residual = [charge - own for charge, own in zip(p.skew_charge[sample], rule)]
+
+    def _side_currents(self, push_vb, vb, ctrl):
+        """UP and DN currents with both switched on, at the given V_B levels and ctrl."""
+        key = (push_vb, vb)
+        if key not in self.pump_cache:
+            if len(self.pump_cache) > 64:
+                self.pump_cache.clear()
+            p = self.params
+            self.pump_cache[key] = (interpolate(push_vb, self.pump_vb_points, p.pump_up),
+                                    interpolate(vb, self.pump_vb_points, p.pump_dn))
+        up, dn = self.pump_cache[key]
+        if self.params.out_levels:
+            up *= interpolate(ctrl, self.up_levels, self.up_shares)
+            dn *= interpolate(ctrl, self.dn_levels, self.dn_shares)
+        else:
+            up *= ctrl < self.ctrl_top
+            dn *= ctrl > self.ctrl_bottom
+        return up, dn
+
+    def _residual_charge(self):
+        """Charge that the skew table adds at this reset, none for a skew beyond the table or with cal on."""
+        if not self.skew_points or self.cal or self.up_rise is None or self.dn_rise is None:
+            return 0.0
+        skew = self.dn_rise - self.up_rise
+        if not self.skew_points[0] <= skew <= self.skew_points[-1]:
+            return 0.0
+        scale = sum(self._side_currents(self.push_vb, self.vb, self.ctrl)) / self.reference_current
+        return interpolate(skew, self.skew_points, self.skew_residual) * scale
 
     # oscillator
 
@@ -123,7 +186,7 @@ class Loop:
         return ratio * ctrl - (ratio - 1) * varactor
 
     def frequency(self):
-        return float(self.curves[self.code](self.tuning_input(self.ctrl, self.varactor))) + self.frequency_offset
+        return self.curves[self.code].at(self.tuning_input(self.ctrl, self.varactor)) + self.frequency_offset
 
     def set_phase_error(self, error):
         """Place the oscillator phase so that the next fb edge comes `error` after the next reference edge,
@@ -138,7 +201,7 @@ class Loop:
             gain += self._span(self._pump_current(), error)[0]
             self.up = False
             self.ctrl, self.c1, self.varactor = saved
-        self.phase = self.target - gain
+        self.phase = self.target + self.edge_shift * self.frequency() - gain
         self.phase_error = error
 
     def settle_filter(self, ctrl):
@@ -154,31 +217,34 @@ class Loop:
         p = self.params
         if self.cal and p.cal_resistance > 0:
             return self._cal_trajectory(times)
-        total = p.c1 + p.c2
-        series = p.c1 * p.c2 / total
-        tau_filter = self._resistance() * series
+        c1, c2 = p.c1, p.c2_loop
+        total = c1 + c2
+        tau_filter = self._resistance() * c1 * c2 / total
         tau_varactor = p.varactor_tau
         if abs(tau_varactor / tau_filter - 1) < 1e-6:
             # the closed form divides by the difference of the two time constants
             tau_varactor *= 1 + 2e-6
 
-        charge = p.c1 * self.c1 + p.c2 * self.ctrl
+        charge = c1 * self.c1 + c2 * self.ctrl
         difference = self.ctrl - self.c1
-        difference_end = current * tau_filter / p.c2
-        decay = np.exp(-times / tau_filter)
-        charge_t = charge + current * times
-        difference_t = difference_end + (difference - difference_end) * decay
-        ctrl_t = (charge_t + p.c1 * difference_t) / total
-        c1_t = (charge_t - p.c2 * difference_t) / total
+        difference_end = current * tau_filter / c2
 
         # ctrl is offset + slope * t + fading * exp(-t / tau_filter); the varactor bias lags it
-        offset = (charge + p.c1 * difference_end) / total
+        offset = (charge + c1 * difference_end) / total
         slope = current / total
-        fading = p.c1 * (difference - difference_end) / total
+        fading = c1 * (difference - difference_end) / total
         follow = fading / (1 - tau_varactor / tau_filter)
-        forced_start = offset - slope * tau_varactor + follow
-        varactor_t = (offset + slope * (times - tau_varactor) + follow * decay
-                      + (self.varactor - forced_start) * np.exp(-times / tau_varactor))
+        lag = self.varactor - (offset - slope * tau_varactor + follow)
+
+        ctrl_t, c1_t, varactor_t = [], [], []
+        for time in times:
+            decay = math.exp(-time / tau_filter)
+            charge_t = charge + current * time
+            difference_t = difference_end + (difference - difference_end) * decay
+            ctrl_t.append((charge_t + c1 * difference_t) / total)
+            c1_t.append((charge_t - c2 * difference_t) / total)
+            varactor_t.append(offset + slope * (time - tau_varactor) + follow * decay
+                              + lag * math.exp(-time / tau_varactor))
         return ctrl_t, c1_t, varactor_t
 
     def _cal_trajectory(self, times):
@@ -202,7 +268,7 @@ class Loop:
         constant comes so close to one of the filter's that the modes cannot be separated."""
         p = self.params
         network = np.array([
-            [-(1 / p.cal_resistance + 1 / resistance) / p.c2, 1 / (resistance * p.c2), 0.0],
+            [-(1 / p.cal_resistance + 1 / resistance) / p.c2_loop, 1 / (resistance * p.c2_loop), 0.0],
             [1 / (resistance * p.c1), -1 / (resistance * p.c1), 0.0],
             [1 / p.varactor_tau, 0.0, -1 / p.varactor_tau]])
         rates, vectors = np.linalg.eig(network)
@@ -213,9 +279,10 @@ class Loop:
     def _span(self, current, duration):
         """Output cycles gained over the duration (Simpson's rule on the tuning curve), the frequency at
         its end and the filter and varactor voltages there."""
-        times = np.array([0.0, duration / 2, duration])
-        ctrl, c1, varactor = self._trajectory(current, times)
-        frequency = self.curves[self.code](self.tuning_input(ctrl, varactor)) + self.frequency_offset
+        ctrl, c1, varactor = self._trajectory(current, (0.0, duration / 2, duration))
+        curve = self.curves[self.code]
+        frequency = [curve.at(self.tuning_input(level, bias)) + self.frequency_offset
+                     for level, bias in zip(ctrl, varactor)]
         gain = duration * (frequency[0] + 4 * frequency[1] + frequency[2]) / 6
         return gain, frequency[2], (float(ctrl[2]), float(c1[2]), float(varactor[2]))
 
@@ -226,19 +293,25 @@ class Loop:
         self.time += duration
 
     def _run(self, current, duration):
-        """Advance by the duration, or only up to the fb edge if it comes first; True on an fb edge."""
+        """Advance by the duration, or only up to the fb edge if it comes first; True on an fb edge.
+
+        The count ends where the phase reaches its target, and fb follows by the divider's delay for the
+        modulus, which the phase at the edge carries at the edge's own frequency.
+        """
         span = self._span(current, duration)
-        if self.phase + span[0] < self.target:
+        if self.phase + span[0] < self.target + self.edge_shift * span[1]:
             self._apply(span, duration)
             return False
-        moment = (self.target - self.phase) / self.frequency()
+        frequency = self.frequency()
+        moment = (self.target + self.edge_shift * frequency - self.phase) / frequency
         for _ in range(2):
             moment = min(max(moment, 0.0), duration)
             span = self._span(current, moment)
-            moment -= (self.phase + span[0] - self.target) / span[1]
+            moment -= (self.phase + span[0] - self.target - self.edge_shift * span[1]) / span[1]
         moment = min(max(moment, 0.0), duration)
-        self._apply(self._span(current, moment), moment)
-        self.phase = max(self.phase, self.target)
+        span = self._span(current, moment)
+        self._apply(span, moment)
+        self.phase = max(self.phase, self.target + self.edge_shift * span[1])
         return True
 
     # detector, pump and controller
@@ -247,22 +320,18 @@ class Loop:
         """UP and DN currents at the present V_B, as with ctrl at vmid."""
         if self.cal:
             return 0.0, 0.0
-        p = self.params
-        up = float(np.interp(self.push_vb, p.pump_vb, p.pump_up)) if self.up else 0.0
-        dn = float(np.interp(self.vb, p.pump_vb, p.pump_dn)) if self.dn else 0.0
-        return up, dn
+        key = (self.push_vb, self.vb)
+        if key not in self.pump_cache:
+            self._side_currents(self.push_vb, self.vb, self.vmid)
+        up, dn = self.pump_cache[key]
+        return (up if self.up else 0.0), (dn if self.dn else 0.0)
 
     def _pump_current(self, ctrl=None):
         """Net current into the filter with ctrl at its present level or at the one given."""
-        up, dn = self._pump_sides()
-        ctrl = self.ctrl if ctrl is None else ctrl
-        if self.params.out_levels:
-            up *= float(np.interp(ctrl, self.up_levels, self.up_shares))
-            dn *= float(np.interp(ctrl, self.dn_levels, self.dn_shares))
-        else:
-            up *= ctrl < self.ctrl_top
-            dn *= ctrl > self.ctrl_bottom
-        return up - dn
+        if self.cal or not (self.up or self.dn):
+            return 0.0
+        up, dn = self._side_currents(self.push_vb, self.vb, self.ctrl if ctrl is None else ctrl)
+        return (up if self.up else 0.0) - (dn if self.dn else 0.0)
 
     def _pump_interval(self, duration):
         """The pump current for the interval ahead, taken at its start, and how long it may run.
@@ -277,7 +346,7 @@ class Loop:
         limit = self.ctrl_top if current > 0 else self.ctrl_bottom
 
         def ctrl_at(time):
-            return float(self._trajectory(current, np.array([time]))[0][0])
+            return float(self._trajectory(current, (time,))[0][0])
 
         ctrl_end = ctrl_at(duration)
         if (ctrl_end - limit) * current > 0:
@@ -294,6 +363,10 @@ class Loop:
             self.up = self.dn = False
             self.reset_at = None
         elif self.reset_at is None:
+            if up and not self.up:
+                self.up_rise = self.time
+            if dn and not self.dn:
+                self.dn_rise = self.time
             self.up = self.up or bool(up)
             self.dn = self.dn or bool(dn)
             if self.up and self.dn:
@@ -313,14 +386,23 @@ class Loop:
         self.xor_credited = asserted
 
     def _load(self, modulus):
-        """Count the next fb edge after `modulus` divider cycles, from the model's own MASH when None."""
-        if modulus is None:
-            modulus = self.mash.next(*self.word())
-        modulus = operator.index(modulus)
+        """Count the next fb edge after `modulus` divider cycles, from the model's own MASH when None, or
+        after the whole word when the divider is exact."""
+        if modulus is None and self.exact:
+            integer, fraction = self.word()
+            modulus = integer + fraction / FRACTION_ONE
+        elif modulus is None:
+            modulus = operator.index(self.mash.next(*self.word()))
+        else:
+            modulus = operator.index(modulus)
         if not MODULUS_LOW <= modulus <= MODULUS_HIGH:
             raise ValueError(f"modulus {modulus} at {self.time * 1e9:.3f} ns lies outside the divider's "
                              f"{MODULUS_LOW} to {MODULUS_HIGH}")
         self.target += 2 * modulus
+        if self.delay_shift and not self.exact:
+            if modulus not in self.delay_shift:
+                raise ValueError(f"fb_delay has no delay for modulus {modulus}")
+            self.edge_shift = self.delay_shift[modulus]
 
     def word(self):
         if self.spread:
@@ -397,9 +479,11 @@ class Loop:
                 if limit is not None:
                     self.ctrl = limit
             elif kind == "ref":
+                self.ref_phase = self.phase
                 self._detector(up=True)
                 ref_pending = False
             elif kind == "reset":
+                self.ctrl += self._residual_charge() / self.params.c2_loop
                 self._detector(reset=True)
             else:
                 break

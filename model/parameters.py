@@ -5,6 +5,9 @@ import json
 
 import numpy as np
 
+# the divider's modulus with spread off, at which fb keeps the model's timing
+INTEGER_MODULUS = 14
+
 
 @dataclasses.dataclass
 class LoopParameters:
@@ -77,7 +80,7 @@ class LoopParameters:
             for code, curve in self.tuning.items()
         }
         for name in ("pump_vb", "pump_up", "pump_dn", "charge_vb", "charge_current", "window",
-                     "out_levels", "up_scale", "dn_scale"):
+                     "out_levels", "up_scale", "dn_scale", "skew"):
             setattr(self, name, [float(v) for v in np.ravel(getattr(self, name))])
         if self.vmid is not None:
             self.vmid = float(self.vmid)
@@ -86,6 +89,11 @@ class LoopParameters:
         if self.c2_ctrl is not None:
             self.c2_ctrl = float(self.c2_ctrl)
         self.check()
+
+    @property
+    def c2_loop(self):
+        """C2 as the loop sees it: the measured capacitance at ctrl when there is one, else the filter's."""
+        return self.c2 if self.c2_ctrl is None else self.c2_ctrl
 
     @property
     def centre(self):
@@ -110,6 +118,8 @@ class LoopParameters:
             raise ValueError("charge tables must have equal lengths")
         values = [getattr(self, field.name) for field in dataclasses.fields(self)
                   if isinstance(getattr(self, field.name), float)]
+        values += self.skew + [charge for sample in self.skew_charge for charge in sample]
+        values += list(self.fb_delay.values())
         if not np.all(np.isfinite(values)):
             raise ValueError("a parameter is not finite")
         if not self.vb_floor < self.wide_off <= self.wide_on < self.vb_clamp:
@@ -123,6 +133,12 @@ class LoopParameters:
         if self.skew_charge and (len(self.skew) < 2 or np.any(np.diff(self.skew) <= 0)
                                  or any(len(sample) != len(self.skew) for sample in self.skew_charge)):
             raise ValueError("skew must increase, and every skew_charge sample must hold one charge a skew")
+        if self.skew and not self.skew_charge:
+            raise ValueError("skew is given without skew_charge")
+        if self.fb_delay and INTEGER_MODULUS not in self.fb_delay:
+            raise ValueError(f"fb_delay must hold modulus {INTEGER_MODULUS}, which the other delays are taken from")
+        if self.c2_ctrl is not None and not self.c2_ctrl > 0:
+            raise ValueError("c2_ctrl must be positive")
         if self.out_levels:
             levels = np.asarray(self.out_levels)
             scales = np.concatenate([self.up_scale, self.dn_scale])

@@ -23,6 +23,7 @@ def scaled(params, kvco=1.0, resistance=1.0, capacitance=1.0, current=1.0):
         r_filter=params.r_filter * resistance, r_filter_wide=params.r_filter_wide * resistance,
         r_bw=params.r_bw * resistance,
         c1=params.c1 * capacitance, c2=params.c2 * capacitance, c_bw=params.c_bw * capacitance,
+        c2_ctrl=None if params.c2_ctrl is None else params.c2_ctrl * capacitance,
         pump_up=(np.asarray(params.pump_up) * current).tolist(),
         pump_dn=(np.asarray(params.pump_dn) * current).tolist(),
     )

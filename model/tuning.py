@@ -1,6 +1,19 @@
 """Oscillator tuning per bank code (DC curve and local slopes) and the bank search's choice of code."""
 
+import bisect
+
 import numpy as np
+
+
+def interpolate(x, points, values):
+    """np.interp for one number on lists, which the stepped loop calls far too often for numpy's overhead."""
+    if x <= points[0]:
+        return values[0]
+    if x >= points[-1]:
+        return values[-1]
+    index = bisect.bisect_right(points, x) - 1
+    low, high = points[index], points[index + 1]
+    return values[index] + (x - low) * (values[index + 1] - values[index]) / (high - low)
 
 
 class Tuning:
@@ -10,9 +23,14 @@ class Tuning:
         self.ctrl = np.asarray(ctrl, dtype=float)
         self.frequency = np.asarray(frequency, dtype=float)
         self.slopes = np.diff(self.frequency) / np.diff(self.ctrl)
+        self.points = self.ctrl.tolist()
+        self.values = self.frequency.tolist()
 
     def __call__(self, ctrl):
         return np.interp(ctrl, self.ctrl, self.frequency)
+
+    def at(self, ctrl):
+        return interpolate(ctrl, self.points, self.values)
 
     def slope(self, ctrl):
         place = np.clip(np.searchsorted(self.ctrl, ctrl) - 1, 0, len(self.slopes) - 1)
