@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the loop model's parameters from block runs at the corner, then the model's figures."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -95,14 +96,26 @@ def main():
     parameters = LoopParameters(**values)
     parameters.to_json(folder / "parameters.json")
     report(values, extra)
-    print(f"cpu_minutes = {runs.children_cpu():.2f}")
+    print(f"cpu_minutes_blocks = {runs.children_cpu():.2f}")
 
     try:
         from model import figures
+        from model.spurs import spread_spurs
     except ImportError as error:
         raise BenchError(f"the parameters are written, but the model does not import: {error}") from None
     for name, value in figures(parameters).items():
         print(f"{name} = {value:.4f}")
+
+    # Without the skew table the model would only read back its own pump rule, so the spur figures are
+    # left out and their row fails.
+    if parameters.skew_charge:
+        for name, value in spread_spurs(parameters).items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    else:
+        print("no skew table in the parameters, so the spread spur figures are not printed")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {runs.children_cpu() + (own.ru_utime + own.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -67,3 +67,36 @@ def reference_spur(time, ctrl, kvco, frequency=125e6, cycles=32, end=None):
     """Amplitude in volts of the ripple at the reference frequency, and the spur it gives in dBc."""
     amplitude = tone_amplitude(time, ctrl, frequency, cycles, end=end)
     return amplitude, spur_dbc(amplitude, kvco, frequency)
+
+
+def phase_spur(phase, rate, skip_period=None):
+    """Largest sideband of a narrow-band phase modulation in dBc, and its offset in Hz.
+
+    `phase` is in radians, one sample a reference cycle at `rate`. The record must hold whole periods of
+    every line that matters, because the window is rectangular: a line then falls on its own bin with no
+    leakage, and whatever is not periodic in the record spreads over every bin. The mean is removed and
+    the DC bin left out. Each sideband of a tone of peak phase a lies a/2 below the carrier. Lines at
+    multiples of rate / skip_period are left out as well when it is given.
+    """
+    if phase is None:
+        raise SpurError("no phase record was given")
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 16:
+        raise SpurError("the phase record must be one-dimensional and hold at least 16 samples")
+    if not np.all(np.isfinite(phase)):
+        raise SpurError("the phase record holds a value that is not finite")
+    if not rate > 0:
+        raise SpurError("the sample rate must be positive")
+    if skip_period is not None and (phase.size % skip_period or skip_period < 2):
+        raise SpurError(f"the record of {phase.size} samples holds no whole number of periods of {skip_period}")
+    spectrum = np.fft.rfft(phase - phase.mean())
+    amplitude = 2 * np.abs(spectrum) / phase.size
+    if phase.size % 2 == 0:
+        amplitude[-1] /= 2
+    amplitude[0] = 0.0
+    if skip_period is not None:
+        amplitude[::phase.size // skip_period] = 0.0
+    index = int(np.argmax(amplitude))
+    if amplitude[index] == 0:
+        raise SpurError("the phase record is exactly constant, which no simulated loop gives")
+    return float(20 * np.log10(amplitude[index] / 2)), index * rate / phase.size
