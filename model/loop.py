@@ -143,7 +143,7 @@ class Loop:
         self.skew_points, self.skew_residual = [], []
         if not p.skew_charge:
             return
-        lock_ctrl = tunings(p)[bank_code(p)].ctrl_for(p.ratio * p.f_ref)
+        lock_ctrl = self.curves[bank_code(p)].ctrl_for(p.ratio * p.f_ref)
         up, dn = self._side_currents(p.vb_floor, p.vb_floor, lock_ctrl)
         self.reference_current = up + dn
         rule = [up * (max(skew, 0.0) + p.reset_delay) - dn * (max(-skew, 0.0) + p.reset_delay) for skew in p.skew]
@@ -169,12 +169,14 @@ class Loop:
         return up, dn
 
     def _residual_charge(self):
-        """Charge that the skew table adds at this reset, none for a skew beyond the table or with cal on."""
+        """Charge that the skew table adds at this reset, none with cal on.
+
+        Beyond the table's skews the residual at its nearer end is held, because dropping it would step
+        the pump's charge at the ends of the table by their residual.
+        """
         if not self.skew_points or self.cal or self.up_rise is None or self.dn_rise is None:
             return 0.0
         skew = self.dn_rise - self.up_rise
-        if not self.skew_points[0] <= skew <= self.skew_points[-1]:
-            return 0.0
         scale = sum(self._side_currents(self.push_vb, self.vb, self.ctrl)) / self.reference_current
         return interpolate(skew, self.skew_points, self.skew_residual) * scale
 
