@@ -29,13 +29,17 @@ class Mash:
         self.carry2_delayed = 0
 
     def next(self, integer, fraction):
+        modulus, state = self.following(integer, fraction)
+        self.accumulator1, self.accumulator2, self.carry2_delayed = state
+        return modulus
+
+    def following(self, integer, fraction):
+        """The next modulus and the state after it, leaving the MASH as it is."""
         sum1 = self.accumulator1 + fraction
         carry1, sum1 = sum1 >> FRACTION_BITS, sum1 & FRACTION_TOP
         sum2 = self.accumulator2 + sum1
         carry2, sum2 = sum2 >> FRACTION_BITS, sum2 & FRACTION_TOP
-        modulus = integer + carry1 + carry2 - self.carry2_delayed
-        self.accumulator1, self.accumulator2, self.carry2_delayed = sum1, sum2, carry2
-        return modulus
+        return integer + carry1 + carry2 - self.carry2_delayed, (sum1, sum2, carry2)
 
 
 class Triangle:

@@ -93,10 +93,12 @@ class Loop:
         self.pump_cache = {}
         self.table_charge(sample)
 
-        # fb's delay by the modulus of the count it ends, taken from that at the spread-off modulus
+        # fb's delay by the modulus of the count it starts, taken from that at the spread-off modulus
         self.delay_shift = {modulus: delay - params.fb_delay[INTEGER_MODULUS]
                             for modulus, delay in params.fb_delay.items()}
-        self.edge_shift = 0.0
+        self.earliest_shift = min([0.0, *self.delay_shift.values()])
+        self.sent_modulus = None
+        self.coming = None
 
         self.cycle = 0
         self.ref_offset = 0.0
@@ -203,7 +205,7 @@ class Loop:
             gain += self._span(self._pump_current(), error)[0]
             self.up = False
             self.ctrl, self.c1, self.varactor = saved
-        self.phase = self.target + self.edge_shift * self.frequency() - gain
+        self.phase = self.target + self._edge_shift() * self.frequency() - gain
         self.phase_error = error
 
     def settle_filter(self, ctrl):
@@ -301,20 +303,39 @@ class Loop:
         modulus, which the phase at the edge carries at the edge's own frequency.
         """
         span = self._span(current, duration)
-        if self.phase + span[0] < self.target + self.edge_shift * span[1]:
+        if self.phase + span[0] < self.target + self.earliest_shift * span[1]:
+            self._apply(span, duration)
+            return False
+        shift = self._edge_shift()
+        if self.phase + span[0] < self.target + shift * span[1]:
             self._apply(span, duration)
             return False
         frequency = self.frequency()
-        moment = (self.target + self.edge_shift * frequency - self.phase) / frequency
+        moment = (self.target + shift * frequency - self.phase) / frequency
         for _ in range(2):
             moment = min(max(moment, 0.0), duration)
             span = self._span(current, moment)
-            moment -= (self.phase + span[0] - self.target - self.edge_shift * span[1]) / span[1]
+            moment -= (self.phase + span[0] - self.target - shift * span[1]) / span[1]
         moment = min(max(moment, 0.0), duration)
         span = self._span(current, moment)
         self._apply(span, moment)
-        self.phase = max(self.phase, self.target + self.edge_shift * span[1])
+        self.phase = max(self.phase, self.target + shift * span[1])
         return True
+
+    def _edge_shift(self):
+        """fb's delay at the coming edge against that at the spread-off modulus.
+
+        The delay follows the modulus that the edge loads. The model's own MASH is asked for it ahead
+        of the edge without being clocked. A caller sends its modulus only after the edge, so there the
+        modulus it sent last stands in.
+        """
+        if not self.delay_shift or self.exact:
+            return 0.0
+        if self.sent_modulus is not None:
+            return self.delay_shift[self.sent_modulus]
+        if self.coming is None:
+            self.coming = self.mash.following(*self.word())
+        return self.delay_shift[self.coming[0]]
 
     # detector, pump and controller
 
@@ -390,21 +411,24 @@ class Loop:
     def _load(self, modulus):
         """Count the next fb edge after `modulus` divider cycles, from the model's own MASH when None, or
         after the whole word when the divider is exact."""
+        coming, self.coming = self.coming, None
         if modulus is None and self.exact:
             integer, fraction = self.word()
             modulus = integer + fraction / FRACTION_ONE
+        elif modulus is None and coming is not None:
+            modulus, state = coming
+            self.mash.accumulator1, self.mash.accumulator2, self.mash.carry2_delayed = state
         elif modulus is None:
-            modulus = operator.index(self.mash.next(*self.word()))
+            modulus = self.mash.next(*self.word())
         else:
             modulus = operator.index(modulus)
+            self.sent_modulus = modulus
         if not MODULUS_LOW <= modulus <= MODULUS_HIGH:
             raise ValueError(f"modulus {modulus} at {self.time * 1e9:.3f} ns lies outside the divider's "
                              f"{MODULUS_LOW} to {MODULUS_HIGH}")
+        if self.delay_shift and not self.exact and modulus not in self.delay_shift:
+            raise ValueError(f"fb_delay has no delay for modulus {modulus}")
         self.target += 2 * modulus
-        if self.delay_shift and not self.exact:
-            if modulus not in self.delay_shift:
-                raise ValueError(f"fb_delay has no delay for modulus {modulus}")
-            self.edge_shift = self.delay_shift[modulus]
 
     def word(self):
         if self.spread:

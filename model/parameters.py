@@ -5,6 +5,8 @@ import json
 
 import numpy as np
 
+from model.divider import MODULUS_HIGH, MODULUS_LOW
+
 # the divider's modulus with spread off, at which fb keeps the model's timing
 INTEGER_MODULUS = 14
 
@@ -135,8 +137,8 @@ class LoopParameters:
             raise ValueError("skew must increase, and every skew_charge sample must hold one charge a skew")
         if self.skew and not self.skew_charge:
             raise ValueError("skew is given without skew_charge")
-        if self.fb_delay and INTEGER_MODULUS not in self.fb_delay:
-            raise ValueError(f"fb_delay must hold modulus {INTEGER_MODULUS}, which the other delays are taken from")
+        if self.fb_delay and set(self.fb_delay) != set(range(MODULUS_LOW, MODULUS_HIGH + 1)):
+            raise ValueError(f"fb_delay must hold one delay for each modulus {MODULUS_LOW} to {MODULUS_HIGH}")
         if self.c2_ctrl is not None and not self.c2_ctrl > 0:
             raise ValueError("c2_ctrl must be positive")
         if self.out_levels:

@@ -71,13 +71,15 @@ def test_without_a_table_the_step_keeps_the_pump_rule(typical):
     assert cycle_charge(typical, 200e-12) == pytest.approx(rule, rel=0.002)
 
 
-def test_the_table_changes_only_the_charge_within_its_range(typical):
+def test_beyond_the_table_its_end_residual_is_held(typical):
     table = read_tables(TABLES[0])
     with_table = typical.replace(**dict(table, fb_delay={}, c2_ctrl=None))
-    beyond = table["skew"][-1] + 50e-12
-    assert cycle_charge(with_table, beyond) == pytest.approx(cycle_charge(typical, beyond), abs=1e-21)
-    inside = 300e-12
-    assert abs(cycle_charge(with_table, inside) - cycle_charge(typical, inside)) > 0.05e-15
+    end = table["skew"][-1]
+    residual = float(np.interp(end, table["skew"], table["skew_charge"][0])) - cycle_charge(typical, end)
+    assert abs(residual) > 0.05e-15
+    for beyond in (end + 20e-12, end + 300e-12):
+        added = cycle_charge(with_table, beyond) - cycle_charge(typical, beyond)
+        assert added == pytest.approx(residual, abs=5e-18)
 
 
 def test_the_residual_scales_with_the_pump_current(typical):
@@ -131,18 +133,50 @@ def edge_times(params, moduli):
     return np.array(times)
 
 
-def test_the_fb_delay_moves_the_edge_that_ends_a_count(typical):
-    delays = {"12": 500e-12, "13": 500e-12, "14": 500e-12, "15": 530e-12, "16": 500e-12}
-    delayed = typical.replace(fb_delay=delays)
-    moduli = [14, 14, 15, 14, 14, 13, 14]
+def own_edges(params, cycles, fraction):
+    loop = settled_loop(params, "fallback", 2 * (13 + fraction / FRACTION_ONE) * F_REF, integer=13,
+                        fraction=fraction)
+    return np.array([loop.step() for _ in range(cycles)])
 
-    # the same loop with the counts moved by hand, so that only the edge's delay differs
-    plain = edge_times(typical, moduli)
-    shifted = edge_times(delayed, moduli)
-    assert shifted[:3] == pytest.approx(plain[:3], abs=1e-15)
-    assert shifted[3] - plain[3] == pytest.approx(30e-12, abs=0.01e-12)
+
+DELAYS = {"12": 500e-12, "13": 500e-12, "14": 500e-12, "15": 530e-12, "16": 500e-12}
+
+
+def test_the_fb_delay_moves_the_edge_that_starts_a_count(typical):
+    # the first edge is placed where it is asked for, so it must start a count without the extra delay
+    fraction = int(0.9 * FRACTION_ONE)
+    mash = Mash()
+    moduli = [mash.next(13, fraction) for _ in range(40)]
+    first = moduli.index(15)
+    assert first > 0
+
+    plain = own_edges(typical, 40, fraction)
+    shifted = own_edges(typical.replace(fb_delay=DELAYS), 40, fraction)
+    assert shifted[:first] == pytest.approx(plain[:first], abs=1e-18)
+    assert shifted[first] - plain[first] == pytest.approx(30e-12, abs=0.01e-12)
 
     # the count after it starts from the divider's own edge, so the delay does not add up
+    assert moduli[first + 1] != 15
+    assert abs(shifted[first + 1] - plain[first + 1]) < 1e-12
+
+
+def test_the_own_mash_is_clocked_once_an_edge_with_a_delay_table(typical):
+    fraction = int(0.9 * FRACTION_ONE)
+    loop = settled_loop(typical.replace(fb_delay=DELAYS), "fallback", F_OUT, integer=13, fraction=fraction)
+    mash = Mash()
+    for _ in range(30):
+        loop.step()
+        mash.next(13, fraction)
+    assert vars(loop.mash) == vars(mash)
+
+
+def test_a_sent_modulus_sets_the_delay_of_the_next_edge(typical):
+    # a caller sends its modulus after the edge, so the modulus sent last stands in
+    moduli = [14, 14, 15, 14, 14, 13, 14]
+    plain = edge_times(typical, moduli)
+    shifted = edge_times(typical.replace(fb_delay=DELAYS), moduli)
+    assert shifted[:3] == pytest.approx(plain[:3], abs=1e-15)
+    assert shifted[3] - plain[3] == pytest.approx(30e-12, abs=0.01e-12)
     assert abs(shifted[4] - plain[4]) < 1e-12
 
 
@@ -150,11 +184,13 @@ def test_a_delay_table_at_one_value_changes_nothing(typical):
     flat = typical.replace(fb_delay={str(modulus): 480e-12 for modulus in range(12, 17)})
     moduli = [14, 15, 13, 12, 16, 14, 14]
     assert edge_times(flat, moduli) == pytest.approx(edge_times(typical, moduli), abs=1e-18)
+    fraction = int(0.9 * FRACTION_ONE)
+    assert own_edges(flat, 30, fraction) == pytest.approx(own_edges(typical, 30, fraction), abs=1e-18)
 
 
-def test_a_modulus_without_a_delay_is_refused(typical):
-    with pytest.raises(ValueError, match="modulus 14"):
-        typical.replace(fb_delay={"12": 1e-10, "13": 1e-10})
+def test_a_delay_table_without_every_modulus_is_refused(typical):
+    with pytest.raises(ValueError, match="each modulus"):
+        typical.replace(fb_delay={"12": 1e-10, "13": 1e-10, "14": 1e-10})
 
 
 # C2 at ctrl
