@@ -95,13 +95,13 @@ def triangle_spur(params, mode, sample=0, settle=SETTLE, periods=TRIANGLE_PERIOD
 
 
 def sample_sweep(params, mode, sample):
-    """Worst spur over the fixed fractions and the whole triangle for one sample of the skew table, and
-    the triangle's worst line on its own harmonics."""
-    results = [fixed_spur(params, mode, distance, sample) for distance in DISTANCES]
+    """Worst spur (dBc, Hz) over the fixed fractions and over the whole triangle for one sample of the
+    skew table, and the triangle's worst line on its own harmonics."""
+    fixed = max(fixed_spur(params, mode, distance, sample) for distance in DISTANCES)
     difference = triangle_difference(params, mode, sample)
-    results.append(phase_spur(difference, params.f_ref, skip_period=2 * SPREAD_HALF))
+    triangle = phase_spur(difference, params.f_ref, skip_period=2 * SPREAD_HALF)
     harmonics = difference.reshape(-1, 2 * SPREAD_HALF).mean(axis=0)
-    return max(results), phase_spur(harmonics, params.f_ref)
+    return {"fixed": fixed, "triangle": triangle, "profile": phase_spur(harmonics, params.f_ref)}
 
 
 def spread_spurs(params):
@@ -113,19 +113,22 @@ def spread_spurs(params):
     """
     samples = range(max(1, len(params.skew_charge)))
     fallback = {sample: sample_sweep(params, "fallback", sample) for sample in samples}
-    worst_sample = max(fallback, key=lambda sample: fallback[sample][0])
+    worst_sample = max(fallback, key=lambda sample: max(fallback[sample]["fixed"], fallback[sample]["triangle"]))
     adaptive = {sample: sample_sweep(params, "adaptive", sample) for sample in sorted({0, worst_sample})}
+
+    def worst(runs, *kinds):
+        return max(run[kind] for run in runs for kind in kinds)
 
     figures = {}
     for mode, results in (("adaptive", adaptive), ("fallback", fallback)):
-        dbc, offset = max(spur for spur, _ in results.values())
+        dbc, offset = worst(results.values(), "fixed", "triangle")
         figures[f"spur_spread_{mode}_dbc"] = dbc
         figures[f"spur_spread_{mode}_offset_khz"] = offset / 1e3
-    spurs = [spur for results in (adaptive, fallback) for spur, _ in results.values()]
-    dbc, offset = max(spurs)
-    figures["spur_spread_dbc"] = dbc
-    figures["spur_spread_offset_khz"] = offset / 1e3
+    every = [*adaptive.values(), *fallback.values()]
+    for name, kinds in (("spur_spread", ("fixed", "triangle")), ("spur_spread_fixed", ("fixed",)),
+                        ("spur_spread_triangle", ("triangle",)), ("spread_profile_line", ("profile",))):
+        dbc, offset = worst(every, *kinds)
+        figures[f"{name}_dbc"] = dbc
+        figures[f"{name}_offset_khz"] = offset / 1e3
     figures["spur_spread_worst_sample"] = worst_sample
-    lines = [line for results in (adaptive, fallback) for _, line in results.values()]
-    figures["spread_profile_line_dbc"] = max(lines)[0]
     return figures

@@ -302,3 +302,26 @@ def test_a_bend_in_the_table_raises_the_near_integer_spur(typical):
     flat = spurs.fixed_spur(straight, "fallback", distance)
     assert bent[1] == pytest.approx(distance * F_REF / FRACTION_ONE)
     assert bent[0] > flat[0] + 10
+
+
+@pytest.mark.parametrize("worst_sample", [1, 2])
+def test_the_figures_take_the_worst_over_samples_and_modes(typical, monkeypatch, worst_sample):
+    params = typical.replace(skew=[-1e-10, 1e-10], skew_charge=[[-3e-15, 3e-15]] * 3)
+    calls = []
+
+    def sweep(params, mode, sample):
+        calls.append((mode, sample))
+        level = -60.0 + 10 * (sample == worst_sample) + (5 if mode == "adaptive" else 0)
+        return {"fixed": (level, 15e3 * (sample + 1)), "triangle": (level - 3, 234e3),
+                "profile": (level + 1, 31.25e3)}
+
+    monkeypatch.setattr(spurs, "sample_sweep", sweep)
+    figures = spurs.spread_spurs(params)
+    assert sorted(calls) == sorted([("fallback", 0), ("fallback", 1), ("fallback", 2), ("adaptive", 0),
+                                    ("adaptive", worst_sample)])
+    assert figures["spur_spread_worst_sample"] == worst_sample
+    assert figures["spur_spread_fallback_dbc"] == -50.0
+    assert figures["spur_spread_adaptive_dbc"] == figures["spur_spread_dbc"] == -45.0
+    assert figures["spur_spread_offset_khz"] == pytest.approx(15 * (worst_sample + 1))
+    assert figures["spur_spread_triangle_dbc"] == -48.0
+    assert figures["spread_profile_line_dbc"] == -44.0
