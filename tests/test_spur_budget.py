@@ -27,7 +27,7 @@ def typical():
 
 
 def corner_of(path):
-    return json.loads(path.read_text()).get("corner", "typical")
+    return json.loads(path.read_text())["corner"]
 
 
 def loaded(path):
@@ -72,7 +72,7 @@ def test_without_a_table_the_step_keeps_the_pump_rule(typical):
 
 
 def test_beyond_the_table_its_end_residual_is_held(typical):
-    table = read_tables(TABLES[0])
+    table = read_tables(CASES / "tables_typed.json")
     with_table = typical.replace(**dict(table, fb_delay={}, c2_ctrl=None))
     end = table["skew"][-1]
     residual = float(np.interp(end, table["skew"], table["skew_charge"][0])) - cycle_charge(typical, end)
@@ -103,7 +103,7 @@ def test_the_residual_scales_with_the_pump_current(typical):
 
 
 def test_a_table_that_is_not_whole_is_refused(typical, tmp_path):
-    table = read_tables(TABLES[0])
+    table = read_tables(CASES / "tables_typed.json")
     for damage in ({"skew_charge": [table["skew_charge"][0][:-1]]}, {"fb_delay": {"12": 1e-10}},
                    {"skew_charge": []}):
         path = tmp_path / "tables.json"
@@ -285,7 +285,7 @@ def test_the_sweep_finds_the_mash_line_that_the_linear_loop_gives(typical):
 
 
 def test_the_ramp_stands_in_for_the_exact_divider(typical):
-    params = loaded(TABLES[0])
+    params = loaded(CASES / "tables_typical.json")
     distance = 1 << 14
     mash = spurs.fixed_phase(params, "fallback", distance, False)
     exact = spurs.fixed_phase(params, "fallback", distance, True)
@@ -293,10 +293,12 @@ def test_the_ramp_stands_in_for_the_exact_divider(typical):
     assert spurs.fixed_spur(params, "fallback", distance) == pytest.approx(two_runs, abs=1e-3)
 
 
-def test_a_bend_in_the_table_raises_the_near_integer_spur(typical):
-    params = loaded(TABLES[0])
-    straight = params.replace(skew_charge=[[q for q in np.interp(params.skew, params.skew[::14],
-                                                                  np.asarray(params.skew_charge[0])[::14])]])
+@pytest.mark.parametrize("path", TABLES, ids=lambda path: path.stem)
+def test_a_bend_in_the_table_raises_the_near_integer_spur(path):
+    params = loaded(path)
+    ends = [params.skew[0], params.skew[-1]]
+    charges = params.skew_charge[0]
+    straight = params.replace(skew_charge=[np.interp(params.skew, ends, [charges[0], charges[-1]]).tolist()])
     distance = min(spurs.DISTANCES)
     bent = spurs.fixed_spur(params, "fallback", distance)
     flat = spurs.fixed_spur(straight, "fallback", distance)
