@@ -8,4 +8,4 @@ The `logic_power_*` files are short samples typed by hand in the shape of the to
 
 `tables_typed.json` is typed by hand and measured by nothing. It stands for the tables that the model takes from the block runs at typical (the detector and pump's charge against skew, fb's delay by modulus and C2 at ctrl), so that `tests/test_spur_budget.py` has a table to load before measured ones exist. Its note gives the formula its charges were typed from. The tests load every `tables_*.json` here, each with the `parameters_CORNER.json` of the corner it names.
 
-`tables_typical.json` and `tables_slow.json` are generated files, copied unchanged from the block runs of the skew sweep, the divider's delay by modulus and C2 at ctrl. Their `generator` and `run` keys name the script and the bench run that wrote it.
+`tables_typical.json`, `tables_slow.json` and `tables_fast.json` are generated files, copied unchanged from the block runs of the skew sweep, the divider's delay by modulus and C2 at ctrl. Their `generator` and `run` keys name the script and the bench run that wrote it.
