@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). The first transistor loop was then reviewed with its runs (findings L1 to L7), and the updated plan once more (P1 to P7). The rebuilt pump and the loop model were reviewed with a clean-clone CI run (findings M1 and M2), and the as-built loop once more against the work still to come (V1 to V5). The loop at every corner was reviewed with its ``settle`` runs and a reading of the plan for the logic (C1 to C4 from the reading, H1, H2 and N1 from the runs). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, and a second reading of the plan added three cases later (S1 to S3). The first transistor loop was then reviewed with its runs (findings L1 to L7), and the updated plan once more (P1 to P7). The rebuilt pump and the loop model were reviewed with a clean-clone CI run (findings M1 and M2), and the as-built loop once more against the work still to come (V1 to V5). The loop at every corner was reviewed with its ``settle`` runs and a reading of the plan for the logic (C1 to C4 from the reading, H1, H2 and N1 from the runs). The logic, the drawn front end, the flow and power were then reviewed with a clean-clone CI run, the review's own logic cases and whole-loop runs at slow and fast (F1 to F6), together with a reading of the plan for jitter, the spread's spurs and the datasheet (J1 to J5). Each finding below has a failing case, a fix or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,58 @@ The plan was reviewed against the specification before design work began, and a 
      - With the system's externally managed Python first on PATH, pip refused and CI stopped in seconds.
      - ``scripts/setup.sh`` installs the packages (cocotb among them) into ``build/venv`` when the interpreter is externally managed, and the Makefile puts that environment first on PATH for every bench.
      - A clean clone with ``/usr/bin`` first on PATH ran ``make setup`` and ``make unit`` (183 passed) on the virtual environment.
+   * - J1
+     - serious
+     - Kicks at outp and outn alone miss the oscillator's slow paths: the varactor wells' 15 to 20 kΩ resistors, tail and bias-chain flicker through AM-to-FM, and the tap divider.
+     - Kicks also at the tail node and the tail source, each read at least 50 ns after it, and quasi-static sensitivities from small DC steps of the ``vco`` circuit for the slow sources, each source's share printed.
+     - Not built yet: the random-jitter issue (``jitter_estimate`` in ``signoff/pending``).
+   * - J2
+     - serious
+     - ``.noise`` works about the DC operating point only, the oscillator's ``.op`` lands on its balanced point, and a static pump, detector or divider reads the wrong noise or none.
+     - One held-bias deck a phase of the cycle, each holding source's current read through a CCVS, the pump's steered sources weighted by their duty, edge noise from the gate at its threshold over the real slew.
+     - Not built yet: the random-jitter issue.
+   * - J3
+     - serious
+     - With spread on and V_B pinned, the loop's tracking of the triangle leaves a 70 to 110 ps trapezoid in the band, and fb minus ref carries the divider's own dither, so neither is random jitter.
+     - Two stepped runs, with the MASH and with an exact fractional divider, whose difference in the oscillator's phase is the MASH's jitter; the tracking error printed as its own figure.
+     - Not built yet: the random-jitter issue (``jitter_spread_ps``).
+   * - J4
+     - serious
+     - The model's only nonlinearity was the pump's current mismatch, with no static offset, no divider delay by modulus and a C2 without the varactors and the pump, so a spur budget from it read back its assumptions.
+     - A detector-and-pump sweep of skew from −0.7 to +0.7 ns in 20 ps steps at the lock point with V_B on its floor, at three corners with the ``pfdcp`` bench's ten mismatch samples (``benches/blocks/skew_sweep.sp``), the fb delay by modulus from the divider circuit and C2 measured at ctrl, all measured by the ``model`` bench and taken by the model as tables (``model/loop.py``).
+     - The ``model`` bench at every corner and the project row ``spread_spur`` (built, missed, listed with its figure in ``signoff/pending``), and ``tests/test_spur_budget.py``, which loads each generated table in ``tests/cases`` and checks the model's charge, its fb delay and the spur read on cases with a known answer.
+   * - J5
+     - serious
+     - Twenty to fifty kicks 50 ns apart in one serial run cost 45 to 130 core-minutes, and kicks packed 3 ns apart fold each kick's tail into the next reading.
+     - About 20 kicks over three kicked copies beside one unkicked twin in one deck, started first in CI, with the README's CPU table.
+     - Not built yet: the random-jitter issue.
+   * - F1
+     - moderate
+     - fb stopped for 5 µs in lock: in acquisition the next window held no fb edge, the sequencer stepped from the searched code to the farther neighbour and relocked there 17.6 µs later.
+     - The lock detector flags a stall when its fb count has not moved for 8 reference cycles. A stall keeps the code and retries acquisition, a search trial that saw it is counted again, and only a stall of 64 µs fails (``rtl/lock_detector.sv``, ``rtl/sequencer.sv``, ``rtl/bank_search.sv``).
+     - ``logic`` case ``fb_stall_relock`` (built, met: lock_lost 2.04 µs after the stop, relock 16.4 µs after fb returned on the searched code), and the RTL testbench's stall checks in lock, in the search and past the timeout. Closed.
+   * - F2
+     - minor
+     - The ``logic`` bench read its model parameters from an earlier run when an environment variable named one.
+     - The switch is removed, so the bench always runs the model's block runs itself.
+     - ``benches/logic.py`` and ``tests/test_logic_bench.py``, which fails if the bench or its cases read any variable other than the two the bench sets. Closed.
+   * - F3
+     - minor
+     - Enable cleared after lock and set again: status kept calibration_done through the new bias wait, cal wait and search.
+     - Clearing enable clears every status bit of the old calibration, as a restart does, and the status read hides them from the write's own edge (``rtl/sequencer.sv``, ``rtl/registers.sv``).
+     - ``logic`` case ``enable_cycle`` (built, met: every read from the clear until cal falls shows the bits clear, then calibration_done and lock on the rule's code). Closed.
+   * - F4
+     - serious
+     - The whole transistor ``lock`` run at slow never widened: UP led DN by 430 to 470 ps for a microsecond, V_B only decayed from 0.32 V, and the run ended at 92.3 ppm.
+     - The start state is not the cause. At slow the controller ignores leads up to about 550 ps (the XOR's rise, the blanking and the NAND stack's slow pull on dthetab), so an acquisition error below that never charges C_BW. The lock bench now starts the controller from its own DC operating point, as the chip powers up. The circuit is not mended yet (failure notes, "The controller never widens at slow").
+     - Project row ``controller_start`` of ``benches/blocks/controller_start.sp`` (built: met at typical and fast, missed at slow, in ``signoff/pending``), and the ``lock`` run at slow outside CI (97.03 ppm, 24.12 ps, ``wide`` never held). Open.
+   * - F5
+     - moderate
+     - ``settle`` at ``slow_cold`` stopped at 57.5 ns with "Timestep too small" after 43 CPU-minutes.
+     - The bench's 1 ns largest step let each early fb edge of the phase-domain oscillator fall inside one step, and a stage that failed restarted the analysis from zero. Steps of at most 100 ps, and an aborted stage ends the run (``benches/settle.py``).
+     - ``settle`` at ``slow_cold`` (one ``signoff sim`` run, rows met: 0.196 ppm, 0.178 ps, 1398.6 ps; ``doc/crossing.md``), which ``make crossing`` runs. Closed.
+   * - F6
+     - serious
+     - On a host about half as fast CI summed 486 core-minutes, ran past 105 minutes and timed out ``flow`` and ``frontend``.
+     - Every bench's time limit is at least three times its CPU on the project's machine, the longest runs start first where the project orders them, the drawn blocks' configurations run beside the loop's faults, and repeated start-up work is cut.
+     - The CI check's wall time and the README's CPU table.
