@@ -1,6 +1,7 @@
 """Block runs at a corner for the loop model's parameters and the bank search, shared by the loop benches."""
 
 import os
+import re
 import resource
 import types
 from pathlib import Path
@@ -9,7 +10,8 @@ import numpy as np
 from scipy import optimize
 
 from benches.plan import CODES, F_REF, F_TARGET, RATIO, STDCELLS, WINDOW
-from kentri import blocks, spice
+from benches import phasedomain
+from kentri import blocks, measure, spice
 from model.tuning import SEARCH_CYCLES, bank_code, search_counts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -883,3 +885,322 @@ def bias_capacitors():
 
 
 BIAS_CAPACITORS = bias_capacitors()
+
+
+# Charge tables for the spur budget: the detector and pump's charge against skew, the fb delay by
+# modulus and the capacitance at ctrl
+
+SKEW_DECK = ROOT / "benches/blocks/skew_sweep.sp"
+SKEW_GRID = np.arange(-35, 36) * 20e-12
+SKEW_STEP = 20e-12
+# the sources' skew at the sweep's first printed point, the points printed, and how far a printed
+# skew may lie from the sources' plus the drivers' offset
+SKEW_FIRST = -0.78e-9
+SKEW_POINTS = 79
+SKEW_SCATTER = 5e-12
+SKEW_SAMPLES = range(1, 11)
+
+# signoff's header for a pfdcp sample: these model sections end in _mismatch, and seed is the sample
+MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+# fb delay: the prescaler clocked at half the 3.5 GHz output, sel registered on fb's falling edge
+DIVCLK_PERIOD = 2 / F_TARGET
+DIVCLK_EDGE = 50e-12
+DELAY_SETTLE = 20e-9
+DELAY_STOP = 190e-9
+DELAY_CHANGE = 8.4e-9
+DELAY_MODULI = (12, 16, 13, 15, 14, 12, 14, 16, 13, 12, 15, 14, 13, 16, 15, 12, 16, 14, 15, 13, 12)
+DELAY_LEAST = 2
+
+# C2 at ctrl: two oscillator copies with the idle pump on ctrl, one stepped by C2_STEP at C2_AT. The
+# charge difference is averaged over C2_WINDOW, which holds about 35 cycles of the varactors' ripple.
+C2_STEP = 0.02
+C2_AT = 40e-9
+C2_RAMP = 0.5e-9
+C2_STOP = 110e-9
+C2_WINDOW = 5e-9
+C2_FIRST = 2e-9
+
+
+def mismatch_header(settings, folder, seed):
+    """The corner's header with the kit's mismatch sections and the sample's seed, as signoff writes
+    it for a sampled row such as pfdcp's."""
+    text = Path(settings["header"]).read_text()
+    for name in MISMATCH_SECTIONS:
+        text, count = re.subn(rf"^(\.lib \S*/{re.escape(name)} )(\w+?)(_mismatch)?\s*$", r"\g<1>\g<2>_mismatch", text,
+                              flags=re.M)
+        if count != 1:
+            raise BenchError(f"the corner's header loads {name} {count} times, once expected")
+    text, count = re.subn(r"^(\.option.*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the corner's header sets no seed")
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def skew_deck(settings, header, lock):
+    """The skew sweep deck with the corner's models and netlist in place of its own includes."""
+    lines = SKEW_DECK.read_text().split("\n")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    values = {"lock": f"{lock:.5f}", "q2_edge": f"{phasedomain.q2_edge():.4g}"}
+    for name, value in values.items():
+        places = [k for k, line in enumerate(body) if line.startswith(f".param {name}=")]
+        if len(places) != 1:
+            raise BenchError(f"{SKEW_DECK.name} sets {name} {len(places)} times, once expected")
+        body[places[0]] = f".param {name}={value}"
+    return "\n".join([lines[0], f".include {header}", f".include {settings['netlist']}", f".include {STDCELLS}",
+                      *body]) + "\n"
+
+
+def skew_table(text):
+    """Charge into ctrl on SKEW_GRID from the sweep's printed points, and the drivers' offset.
+
+    The sources step the skew by exactly SKEW_STEP. The drivers add the same delay difference to every
+    point, which is read as the mean of the printed skews against the sources'. A single printed skew
+    carries a few ps of the time grid's interpolation, so the table is placed by the mean and
+    interpolated onto the grid.
+    """
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"^\s*(skew|charge)_(\d+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found.setdefault(int(match.group(2)), {})[match.group(1)] = float(match.group(3))
+    points = sorted(found)
+    if len(points) != SKEW_POINTS or any(len(found[k]) != 2 for k in points):
+        raise BenchError(f"the skew sweep printed {len(points)} whole points, {SKEW_POINTS} expected")
+    printed = np.array([found[k]["skew"] for k in points])
+    charge = np.array([found[k]["charge"] for k in points])
+    sources = SKEW_FIRST + SKEW_STEP * np.arange(SKEW_POINTS)
+    offset = float(np.mean(printed - sources))
+    if not np.all(np.isfinite(charge)) or np.max(np.abs(printed - sources - offset)) > SKEW_SCATTER:
+        raise BenchError(f"the printed skews lie up to {np.max(np.abs(printed - sources - offset)) * 1e12:.1f} ps "
+                         "from a constant offset on the sources' skews")
+    skew = sources + offset
+    if not (skew[0] <= SKEW_GRID[0] and skew[-1] >= SKEW_GRID[-1]):
+        raise BenchError(f"the sweep covers {skew[0] * 1e9:.3f} to {skew[-1] * 1e9:.3f} ns, short of the table")
+    return np.interp(SKEW_GRID, skew, charge), offset
+
+
+def zero_charge(charge):
+    """The skew at which the net charge crosses zero, once, rising."""
+    places = np.nonzero((charge[:-1] < 0) & (charge[1:] >= 0))[0]
+    if places.size != 1 or charge[0] >= 0 or charge[-1] <= 0:
+        raise BenchError("the net charge does not cross zero once between the ends of the skew table")
+    k = places[0]
+    return float(SKEW_GRID[k] + SKEW_STEP * -charge[k] / (charge[k + 1] - charge[k]))
+
+
+def lock_point(curves, vmid):
+    """The code that the bank search keeps and the ctrl at which it gives 3.5 GHz."""
+    code = bank_code(search_plan(curves, vmid))
+    curve = curves[code]
+    if not curve["frequency"][0] <= F_TARGET <= curve["frequency"][-1]:
+        raise BenchError(f"the searched code {code} does not reach {F_TARGET / 1e9:.2f} GHz")
+    return code, float(np.interp(F_TARGET, curve["frequency"], curve["ctrl"]))
+
+
+def delay_schedule():
+    """PWL text of the three sel sources stepping through DELAY_MODULI."""
+    sources = []
+    for bit in range(3):
+        points = []
+        for k, modulus in enumerate(DELAY_MODULI):
+            level = "{vdd}" if ((modulus - 12) >> bit) & 1 else "0"
+            if k:
+                points.append(f"{k * DELAY_CHANGE - 20e-12:.5g} {points[-1].split()[1]}")
+            points.append(f"{k * DELAY_CHANGE:.5g} {level}")
+        sources.append(f"vsel{bit}_set sel{bit}_src 0 pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def delay_deck(settings):
+    """Prescaler and counter from an ideal half-rate clock, sel registered on fb as the logic does."""
+    vdd = float(settings["vdd"])
+    lines = head(settings, "fb delay by modulus", cells=True)
+    lines += [
+        f"vdivclk divclk 0 pulse(0 {{vdd}} 1n {DIVCLK_EDGE:.4g} {DIVCLK_EDGE:.4g} "
+        f"{DIVCLK_PERIOD / 2 - DIVCLK_EDGE:.6g} {DIVCLK_PERIOD:.6g})",
+        "xprescaler divclk mode prescaled vdd 0 prescaler_45",
+        "xcounter prescaled sel0 sel1 sel2 mode fb vdd 0 modulus_counter",
+        "xwire_fb fb 0 cparasitic c=20f",
+        "xmash_clock mash_clock fb vdd 0 sg13g2_buf_1",
+        "cdetector fb 0 5f",
+        *delay_schedule(),
+        "asel_adc [sel0_src sel1_src sel2_src fb] [sel0_d sel1_d sel2_d fb_d] sel_adc",
+        "afb_inv fb_d fb_dn clock_inverter",
+    ]
+    for bit in range(3):
+        lines += [f"areg{bit} sel{bit}_d fb_dn NULL NULL sel{bit}_q NULL sel_register"]
+    lines += [
+        "asel_dac [sel0_q sel1_q sel2_q] [sel0_x sel1_x sel2_x] sel_dac",
+        f".model sel_adc adc_bridge(in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p)",
+        ".model clock_inverter d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model sel_register d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        f".model sel_dac dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=50p t_fall=50p)",
+    ]
+    for bit in range(3):
+        lines += [f"rsel{bit} sel{bit}_x sel{bit}_in 1k", f"xselbuf{bit} sel{bit} sel{bit}_in vdd 0 sg13g2_buf_1"]
+    # The registers only move on fb edges, so trtol keeps its default as in the divider bench.
+    lines += [".save v(divclk) v(prescaled) v(fb) v(sel0) v(sel1) v(sel2)",
+              ".control", "set num_threads=1", "set xtrtol=7",
+              f"tran 20p {DELAY_STOP:.5g} 0 20p uic", "write", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fb_delays(vectors, vdd):
+    """Delay from the clock edge that ends each count to fb's rising edge, by the count's modulus."""
+    time, level = vectors["time"], vdd / 2
+    clocks = measure.crossings(time, vectors["v(divclk)"], level)
+    prescaled = measure.crossings(time, vectors["v(prescaled)"], level)
+    edges = measure.crossings(time, vectors["v(fb)"], level)
+    edges = edges[edges > DELAY_SETTLE]
+    if edges.size < 10:
+        raise BenchError(f"the divider gives {edges.size} fb edges after {DELAY_SETTLE * 1e9:.0f} ns")
+    moduli = [12 + sum(int(blocks.value_at(time, vectors[f"v(sel{bit})"], edge) > level) << bit for bit in range(3))
+              for edge in edges]
+    found = {}
+    for k in range(1, edges.size):
+        counted = (edges[k] - edges[k - 1]) / DIVCLK_PERIOD
+        if abs(counted - moduli[k - 1]) > 0.25:
+            raise BenchError(f"an fb period of {counted:.2f} clock cycles where the modulus was {moduli[k - 1]}")
+        # the counter's clock edge before fb, then the divider input's edge before that one
+        launch = prescaled[prescaled < edges[k]][-1]
+        start = clocks[clocks < launch][-1]
+        if not (launch - start < DIVCLK_PERIOD and edges[k] - launch < 4 * DIVCLK_PERIOD):
+            raise BenchError(f"the fb edge at {edges[k] * 1e9:.2f} ns cannot be traced to a clock edge")
+        found.setdefault(moduli[k - 1], []).append(edges[k] - start)
+    short = [modulus for modulus in range(12, 17) if len(found.get(modulus, [])) < DELAY_LEAST]
+    if short:
+        raise BenchError(f"the divider run ends fewer than {DELAY_LEAST} counts with the moduli {short}")
+    delays = {modulus: float(np.mean(found[modulus])) for modulus in range(12, 17)}
+    spread = max(float(np.ptp(found[modulus])) for modulus in delays)
+    return delays, spread
+
+
+def c2_deck(settings, bias, code, lock):
+    """Two oscillator copies on the searched code at the lock point, each ctrl also holding an idle pump
+    with its bias block, and one ctrl stepped by C2_STEP."""
+    vdd = float(settings["vdd"])
+    lines, ic = head(settings, "capacitance at ctrl"), []
+    for k, step in enumerate((0.0, C2_STEP)):
+        source = (f"vctrl{k} ctrl{k} 0 pwl(0 {lock:.5f} {C2_AT:.5g} {lock:.5f} {C2_AT + C2_RAMP:.5g} "
+                  f"{lock + step:.5f})")
+        lines += [source, f"xwire_ctrl{k} ctrl{k} 0 cparasitic c=15f"]
+        for bit in range(3):
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
+        lines += [
+            f"ivco{k} vdd ibias_vco{k} {bias['ivco']:.6e}",
+            f"ibuf{k} vdd ibias_buf{k} {bias['ibuf']:.6e}",
+            f"idiv{k} vdd ibias_div{k} {bias['idiv']:.6e}",
+            f"xvco{k} ctrl{k} bank{k}_0 bank{k}_1 bank{k}_2 ibias_vco{k} tankp{k} tankn{k} vdd 0 vco",
+            f"xbuffer{k} tankp{k} tankn{k} ibias_buf{k} ckout_p{k} ckout_n{k} vdd 0 output_buffer",
+            f"xload_p{k} ckout_p{k} 0 cap_cmim w=7.3u l=7.3u",
+            f"xload_n{k} ckout_n{k} 0 cap_cmim w=7.3u l=7.3u",
+            f"xhalf{k} tankp{k} tankn{k} ibias_div{k} halfp{k} halfn{k} vdd 0 divide_by_2",
+            f"xwire_tankp{k} tankp{k} 0 cparasitic c=15f",
+            f"xwire_tankn{k} tankn{k} 0 cparasitic c=15f",
+            f"xwire_halfp{k} halfp{k} 0 cparasitic c=10f",
+            f"xwire_halfn{k} halfn{k} 0 cparasitic c=10f",
+            f"xbias_pump{k} hi ivco_pump{k} idiv_pump{k} ibuf_pump{k} ipump{k} vmid{k} vfloor{k} vdd 0 bias",
+            f"xpump{k} lo hi lo hi vfloor{k} ipump{k} lo vmid{k} ctrl{k} vdd 0 charge_pump",
+        ]
+        ic += [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
+    lines += [".ic " + " ".join(ic), ".save i(vctrl0) i(vctrl1) v(tankp0) v(tankn0)",
+              f".tran {STEP:.5g} {C2_STOP:.5g} 0 {STEP:.5g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def c2_capacitance(vectors):
+    """Quasi-static and fast capacitance at ctrl from the stepped copy's extra charge.
+
+    The charge is averaged over windows of many ripple cycles, so the varactors' large-signal average
+    is what is read. It is fitted as a fast part and a part that follows the varactor bias with its
+    own time constant.
+    """
+    time = vectors["time"]
+    # current into each ctrl node from its source
+    extra = -(vectors["i(vctrl1)"] - vectors["i(vctrl0)"])
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (extra[1:] + extra[:-1]) / 2)])
+
+    def mean(start):
+        inside = (time >= start) & (time <= start + C2_WINDOW)
+        return float(np.trapezoid(charge[inside], time[inside]) / np.ptp(time[inside]))
+
+    before = mean(C2_AT - C2_WINDOW)
+    starts = np.arange(C2_AT + C2_RAMP + C2_FIRST, C2_STOP - C2_WINDOW + 1e-12, 2.5e-9)
+    moments = starts + C2_WINDOW / 2 - (C2_AT + C2_RAMP / 2)
+    steps = np.array([mean(start) for start in starts]) - before
+
+    def shape(t, final, fast, tau):
+        return final - (final - fast) * np.exp(-t / tau)
+
+    try:
+        (final, fast, tau), _ = optimize.curve_fit(shape, moments, steps, p0=(steps[-1], steps[0], 10e-9))
+    except RuntimeError as error:
+        raise BenchError(f"the charge after the ctrl step does not fit a settling: {error}") from None
+    if not (1e-10 < tau < 100e-9 and final > 0 and fast > 0):
+        raise BenchError(f"the ctrl step's charge fits {final * 1e15:.1f} fC, {fast * 1e15:.1f} fC at once, "
+                         f"tau {tau * 1e9:.2f} ns")
+    return final / C2_STEP, fast / C2_STEP, tau
+
+
+def tables(settings, bias, folder, curves, c2_filter):
+    """The skew charge tables, fb delay by modulus and C2 at ctrl, for the model's spur budget."""
+    code, lock = lock_point(curves, bias["vmid"])
+    headers = [settings["header"]] + [mismatch_header(settings, folder, seed) for seed in SKEW_SAMPLES]
+    charges, offsets = [], []
+    for index, header in enumerate(headers):
+        _, text = run_ngspice(skew_deck(settings, header, lock), folder, f"skew_{index}")
+        charge, drivers = skew_table(text)
+        charges.append(charge)
+        offsets.append(zero_charge(charge))
+        if index == 0:
+            driver_offset = drivers
+
+    delays, delay_spread = fb_delays(run_ngspice(delay_deck(settings), folder, "fb_delay")[0], float(settings["vdd"]))
+    c2_slow, c2_fast, c2_tau = c2_capacitance(run_ngspice(c2_deck(settings, bias, code, lock), folder, "c2")[0])
+
+    values = {"skew": [float(s) for s in SKEW_GRID], "skew_charge": [[float(q) for q in c] for c in charges],
+              "fb_delay": delays, "c2_ctrl": c2_filter + c2_slow}
+    extra = {"lock_code": code, "lock_ctrl": lock, "skew_offsets": offsets, "driver_offset": driver_offset, "fb_delay_scatter": delay_spread,
+             "c2_oscillator_pump": c2_slow, "c2_oscillator_pump_fast": c2_fast, "c2_tau": c2_tau}
+    return values, extra
+
+
+def table_figures(parameters, extra):
+    """The tables' figures for the model bench's report."""
+    skew, charges = np.asarray(parameters["skew"]), np.asarray(parameters["skew_charge"])
+    nominal = charges[0]
+    offsets = np.asarray(extra["skew_offsets"])
+    worst = offsets[1:][np.argmax(np.abs(offsets[1:] - offsets[0]))]
+
+    # straight line through the table within 100 ps of its zero, and the bend at a whole divider
+    # clock period from the zero
+    near = np.abs(skew - offsets[0]) <= 100e-12
+    slope, level = np.polyfit(skew[near], nominal[near], 1)
+    bends = [float(np.interp(offsets[0] + side * DIVCLK_PERIOD, skew, nominal)
+                   - (slope * (offsets[0] + side * DIVCLK_PERIOD) + level)) for side in (-1, 1)]
+    spread = np.ptp(charges[1:], axis=0)
+    delays = parameters["fb_delay"]
+    figures = {
+        "lock_code": extra["lock_code"],
+        "lock_ctrl_v": extra["lock_ctrl"],
+        "skew_offset_ps": offsets[0] * 1e12,
+        "skew_offset_worst_ps": worst * 1e12,
+        "skew_offset_spread_ps": np.ptp(offsets[1:]) * 1e12,
+        "skew_slope_ua": slope * 1e6,
+        "skew_bend_early_fc": bends[0] * 1e15,
+        "skew_bend_late_fc": bends[1] * 1e15,
+        "skew_sample_spread_fc": float(np.max(spread)) * 1e15,
+        "skew_driver_offset_ps": extra["driver_offset"] * 1e12,
+    }
+    figures.update({f"fb_delay_{modulus}_ps": delays[modulus] * 1e12 for modulus in sorted(delays)})
+    figures["fb_delay_spread_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
+    figures["fb_delay_scatter_ps"] = extra["fb_delay_scatter"] * 1e12
+    figures["c2_ctrl_pf"] = parameters["c2_ctrl"] * 1e12
+    figures["c2_oscillator_pump_pf"] = extra["c2_oscillator_pump"] * 1e12
+    figures["c2_oscillator_pump_fast_pf"] = extra["c2_oscillator_pump_fast"] * 1e12
+    figures["c2_tau_ns"] = extra["c2_tau"] * 1e9
+    return figures

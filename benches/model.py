@@ -31,7 +31,13 @@ def measure(settings, folder):
     decks.update(runs.loop_decks(settings, bias))
     results = {name: runs.run_ngspice(deck, folder, name) for name, deck in decks.items()}
     curves = runs.tuning_curves([results[name][0] for name in groups], list(groups.values()))
-    return runs.loop_values(settings, bias, results, curves)
+    values, extra = runs.loop_values(settings, bias, results, curves)
+
+    # charge tables for the spur budget
+    tables, more = runs.tables(settings, bias, folder, curves, values["c2"])
+    values.update(tables)
+    extra.update(more)
+    return values, extra
 
 
 def kvco_near(curve, ctrl):
@@ -79,6 +85,7 @@ def report(parameters, extra):
         "f_code0_top_ghz": parameters["tuning"][0]["frequency"][-1] / 1e9,
         "f_code7_bottom_ghz": parameters["tuning"][7]["frequency"][0] / 1e9,
     }
+    figures.update(runs.table_figures(parameters, extra))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
