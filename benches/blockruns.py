@@ -11,7 +11,7 @@ from scipy import optimize
 
 from benches.plan import CODES, F_REF, F_TARGET, RATIO, STDCELLS, WINDOW
 from benches import phasedomain
-from kentri import blocks, measure, spice
+from kentri import blocks, measure, raw, spice
 from model.tuning import SEARCH_CYCLES, bank_code, search_counts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -903,23 +903,27 @@ SKEW_SAMPLES = range(1, 11)
 # signoff's header for a pfdcp sample: these model sections end in _mismatch, and seed is the sample
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
-# fb delay: the prescaler clocked at half the 3.5 GHz output, sel registered on fb's falling edge
+# fb delay: the prescaler clocked at half the 3.5 GHz output, sel registered on fb's falling edge.
+# An fb edge's delay follows the modulus that its reload takes, through the sel2 flop in the q2 stage
+# (about 9 ps shorter for 16 at typical), and hardly the modulus of the count that it ends, so the
+# delays are kept by the modulus that starts at the edge.
 DIVCLK_PERIOD = 2 / F_TARGET
 DIVCLK_EDGE = 50e-12
 DELAY_SETTLE = 20e-9
-DELAY_STOP = 190e-9
 DELAY_CHANGE = 8.4e-9
-DELAY_MODULI = (12, 16, 13, 15, 14, 12, 14, 16, 13, 12, 15, 14, 13, 16, 15, 12, 16, 14, 15, 13, 12)
+DELAY_MODULI = (14, 12, 16, 13, 15, 12, 14, 16, 15, 13, 12, 16, 14, 15, 13)
+DELAY_STOP = len(DELAY_MODULI) * DELAY_CHANGE + 4e-9
 DELAY_LEAST = 2
 
-# C2 at ctrl: two oscillator copies with the idle pump on ctrl, one stepped by C2_STEP at C2_AT. The
-# charge difference is averaged over C2_WINDOW, which holds about 35 cycles of the varactors' ripple.
+# C2 at ctrl: two oscillator copies on the searched code at the lock point, one stepped by C2_STEP at
+# C2_AT. Their charge difference is averaged over C2_WINDOW, about 35 cycles of the varactors' ripple.
+# The idle pump and the wire are read apart by an AC run at C2_FREQUENCY, because they are linear there.
 C2_STEP = 0.02
-C2_AT = 40e-9
+C2_AT = 25e-9
 C2_RAMP = 0.5e-9
-C2_STOP = 110e-9
+C2_STOP = 65e-9
 C2_WINDOW = 5e-9
-C2_FIRST = 2e-9
+C2_FREQUENCY = 1e6
 
 
 def mismatch_header(settings, folder, seed):
@@ -1044,12 +1048,18 @@ def delay_deck(settings):
     # The registers only move on fb edges, so trtol keeps its default as in the divider bench.
     lines += [".save v(divclk) v(prescaled) v(fb) v(sel0) v(sel1) v(sel2)",
               ".control", "set num_threads=1", "set xtrtol=7",
-              f"tran 20p {DELAY_STOP:.5g} 0 20p uic", "write", ".endc", ".end"]
+              f"tran 20p {DELAY_STOP:.5g} 0 20p uic", "write fb_delay_edges.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def divider_delays(settings, folder):
+    """The delay deck's run and its delays; the deck writes its own raw file after setting xtrtol."""
+    run_ngspice(delay_deck(settings), folder, "fb_delay")
+    return fb_delays(raw.read(folder / "fb_delay_edges.raw"), float(settings["vdd"]))
+
+
 def fb_delays(vectors, vdd):
-    """Delay from the clock edge that ends each count to fb's rising edge, by the count's modulus."""
+    """Delay from the clock edge that ends each count to fb's rising edge, by the modulus that starts there."""
     time, level = vectors["time"], vdd / 2
     clocks = measure.crossings(time, vectors["v(divclk)"], level)
     prescaled = measure.crossings(time, vectors["v(prescaled)"], level)
@@ -1069,24 +1079,22 @@ def fb_delays(vectors, vdd):
         start = clocks[clocks < launch][-1]
         if not (launch - start < DIVCLK_PERIOD and edges[k] - launch < 4 * DIVCLK_PERIOD):
             raise BenchError(f"the fb edge at {edges[k] * 1e9:.2f} ns cannot be traced to a clock edge")
-        found.setdefault(moduli[k - 1], []).append(edges[k] - start)
+        found.setdefault(moduli[k], []).append(edges[k] - start)
     short = [modulus for modulus in range(12, 17) if len(found.get(modulus, [])) < DELAY_LEAST]
     if short:
-        raise BenchError(f"the divider run ends fewer than {DELAY_LEAST} counts with the moduli {short}")
+        raise BenchError(f"the divider run starts fewer than {DELAY_LEAST} counts with the moduli {short}")
     delays = {modulus: float(np.mean(found[modulus])) for modulus in range(12, 17)}
     spread = max(float(np.ptp(found[modulus])) for modulus in delays)
     return delays, spread
 
 
 def c2_deck(settings, bias, code, lock):
-    """Two oscillator copies on the searched code at the lock point, each ctrl also holding an idle pump
-    with its bias block, and one ctrl stepped by C2_STEP."""
+    """Two oscillator copies at the lock point, the second with ctrl stepped by C2_STEP."""
     vdd = float(settings["vdd"])
-    lines, ic = head(settings, "capacitance at ctrl"), []
+    lines, ic = head(settings, "capacitance at ctrl, oscillator"), []
     for k, step in enumerate((0.0, C2_STEP)):
-        source = (f"vctrl{k} ctrl{k} 0 pwl(0 {lock:.5f} {C2_AT:.5g} {lock:.5f} {C2_AT + C2_RAMP:.5g} "
-                  f"{lock + step:.5f})")
-        lines += [source, f"xwire_ctrl{k} ctrl{k} 0 cparasitic c=15f"]
+        lines.append(f"vctrl{k} ctrl{k} 0 pwl(0 {lock:.5f} {C2_AT:.5g} {lock:.5f} {C2_AT + C2_RAMP:.5g} "
+                     f"{lock + step:.5f})")
         for bit in range(3):
             level = "{vdd}" if (code >> bit) & 1 else "0"
             lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
@@ -1103,25 +1111,39 @@ def c2_deck(settings, bias, code, lock):
             f"xwire_tankn{k} tankn{k} 0 cparasitic c=15f",
             f"xwire_halfp{k} halfp{k} 0 cparasitic c=10f",
             f"xwire_halfn{k} halfn{k} 0 cparasitic c=10f",
-            f"xbias_pump{k} hi ivco_pump{k} idiv_pump{k} ibuf_pump{k} ipump{k} vmid{k} vfloor{k} vdd 0 bias",
-            f"xpump{k} lo hi lo hi vfloor{k} ipump{k} lo vmid{k} ctrl{k} vdd 0 charge_pump",
         ]
         ic += [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
-    lines += [".ic " + " ".join(ic), ".save i(vctrl0) i(vctrl1) v(tankp0) v(tankn0)",
+    lines += [".ic " + " ".join(ic), ".save i(vctrl0) i(vctrl1)",
               f".tran {STEP:.5g} {C2_STOP:.5g} 0 {STEP:.5g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def c2_capacitance(vectors):
-    """Quasi-static and fast capacitance at ctrl from the stepped copy's extra charge.
+def pump_c2_deck(settings, lock):
+    """The idle pump with its bias block and V_B on the floor, and ctrl's wire, at the lock point."""
+    lines = head(settings, "capacitance at ctrl, pump")
+    lines += [
+        "xbias hi ivco idiv ibuf ipump vmid vfloor vdd 0 bias",
+        "xpump lo hi lo hi vfloor ipump lo vmid ctrl vdd 0 charge_pump",
+        "xwire_ctrl ctrl 0 cparasitic c=15f",
+        f"vctrl ctrl 0 dc {lock:.5f} ac 1",
+        ".control",
+        f"ac lin 1 {C2_FREQUENCY:g} {C2_FREQUENCY:g}",
+        f"let c_pump = -imag(i(vctrl))/(2*pi*{C2_FREQUENCY:g})",
+        'echo "c_pump = $&c_pump"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
-    The charge is averaged over windows of many ripple cycles, so the varactors' large-signal average
-    is what is read. It is fitted as a fast part and a part that follows the varactor bias with its
-    own time constant.
+
+def c2_capacitance(vectors):
+    """The oscillator's capacitance at ctrl, at once after the step and once its varactor bias has moved.
+
+    The charge is read as window means over many ripple cycles, so the varactors' large-signal
+    average over the tank's swing is what is read, and the twin's difference takes out its settling.
     """
     time = vectors["time"]
-    # current into each ctrl node from its source
-    extra = -(vectors["i(vctrl1)"] - vectors["i(vctrl0)"])
+    extra = vectors["i(vctrl0)"] - vectors["i(vctrl1)"]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (extra[1:] + extra[:-1]) / 2)])
 
     def mean(start):
@@ -1129,21 +1151,11 @@ def c2_capacitance(vectors):
         return float(np.trapezoid(charge[inside], time[inside]) / np.ptp(time[inside]))
 
     before = mean(C2_AT - C2_WINDOW)
-    starts = np.arange(C2_AT + C2_RAMP + C2_FIRST, C2_STOP - C2_WINDOW + 1e-12, 2.5e-9)
-    moments = starts + C2_WINDOW / 2 - (C2_AT + C2_RAMP / 2)
-    steps = np.array([mean(start) for start in starts]) - before
-
-    def shape(t, final, fast, tau):
-        return final - (final - fast) * np.exp(-t / tau)
-
-    try:
-        (final, fast, tau), _ = optimize.curve_fit(shape, moments, steps, p0=(steps[-1], steps[0], 10e-9))
-    except RuntimeError as error:
-        raise BenchError(f"the charge after the ctrl step does not fit a settling: {error}") from None
-    if not (1e-10 < tau < 100e-9 and final > 0 and fast > 0):
-        raise BenchError(f"the ctrl step's charge fits {final * 1e15:.1f} fC, {fast * 1e15:.1f} fC at once, "
-                         f"tau {tau * 1e9:.2f} ns")
-    return final / C2_STEP, fast / C2_STEP, tau
+    fast = (mean(C2_AT + C2_RAMP + 0.5e-9) - before) / C2_STEP
+    slow = (mean(C2_STOP - C2_WINDOW) - before) / C2_STEP
+    if not (0 < fast < 10e-12 and 0 < slow < 10e-12):
+        raise BenchError(f"the oscillator shows {fast * 1e12:.2f} pF at ctrl after the step and {slow * 1e12:.2f} pF later")
+    return slow, fast
 
 
 def tables(settings, bias, folder, curves, c2_filter):
@@ -1159,13 +1171,16 @@ def tables(settings, bias, folder, curves, c2_filter):
         if index == 0:
             driver_offset = drivers
 
-    delays, delay_spread = fb_delays(run_ngspice(delay_deck(settings), folder, "fb_delay")[0], float(settings["vdd"]))
-    c2_slow, c2_fast, c2_tau = c2_capacitance(run_ngspice(c2_deck(settings, bias, code, lock), folder, "c2")[0])
+    delays, delay_spread = divider_delays(settings, folder)
+    c2_slow, c2_fast = c2_capacitance(run_ngspice(c2_deck(settings, bias, code, lock), folder, "c2")[0])
+    c2_pump = blocks.read_figures(run_ngspice(pump_c2_deck(settings, lock), folder, "c2_pump")[1], ["c_pump"])["c_pump"]
+    if not 0 < c2_pump < 2e-12:
+        raise BenchError(f"the idle pump shows {c2_pump * 1e12:.3f} pF at ctrl")
 
     values = {"skew": [float(s) for s in SKEW_GRID], "skew_charge": [[float(q) for q in c] for c in charges],
-              "fb_delay": delays, "c2_ctrl": c2_filter + c2_slow}
-    extra = {"lock_code": code, "lock_ctrl": lock, "skew_offsets": offsets, "driver_offset": driver_offset, "fb_delay_scatter": delay_spread,
-             "c2_oscillator_pump": c2_slow, "c2_oscillator_pump_fast": c2_fast, "c2_tau": c2_tau}
+              "fb_delay": delays, "c2_ctrl": c2_filter + c2_slow + c2_pump}
+    extra = {"lock_code": code, "lock_ctrl": lock, "skew_offsets": offsets, "driver_offset": driver_offset,
+             "fb_delay_scatter": delay_spread, "c2_oscillator": c2_slow, "c2_oscillator_fast": c2_fast, "c2_pump": c2_pump}
     return values, extra
 
 
@@ -1180,6 +1195,7 @@ def table_figures(parameters, extra):
     # clock period from the zero
     near = np.abs(skew - offsets[0]) <= 100e-12
     slope, level = np.polyfit(skew[near], nominal[near], 1)
+    slope_wide = np.polyfit(skew, nominal, 1)[0]
     bends = [float(np.interp(offsets[0] + side * DIVCLK_PERIOD, skew, nominal)
                    - (slope * (offsets[0] + side * DIVCLK_PERIOD) + level)) for side in (-1, 1)]
     spread = np.ptp(charges[1:], axis=0)
@@ -1191,6 +1207,7 @@ def table_figures(parameters, extra):
         "skew_offset_worst_ps": worst * 1e12,
         "skew_offset_spread_ps": np.ptp(offsets[1:]) * 1e12,
         "skew_slope_ua": slope * 1e6,
+        "skew_slope_wide_ua": slope_wide * 1e6,
         "skew_bend_early_fc": bends[0] * 1e15,
         "skew_bend_late_fc": bends[1] * 1e15,
         "skew_sample_spread_fc": float(np.max(spread)) * 1e15,
@@ -1200,7 +1217,7 @@ def table_figures(parameters, extra):
     figures["fb_delay_spread_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
     figures["fb_delay_scatter_ps"] = extra["fb_delay_scatter"] * 1e12
     figures["c2_ctrl_pf"] = parameters["c2_ctrl"] * 1e12
-    figures["c2_oscillator_pump_pf"] = extra["c2_oscillator_pump"] * 1e12
-    figures["c2_oscillator_pump_fast_pf"] = extra["c2_oscillator_pump_fast"] * 1e12
-    figures["c2_tau_ns"] = extra["c2_tau"] * 1e9
+    figures["c2_oscillator_pf"] = extra["c2_oscillator"] * 1e12
+    figures["c2_oscillator_fast_pf"] = extra["c2_oscillator_fast"] * 1e12
+    figures["c2_pump_pf"] = extra["c2_pump"] * 1e12
     return figures
