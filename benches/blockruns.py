@@ -895,8 +895,8 @@ SKEW_GRID = np.arange(-35, 36) * 20e-12
 SKEW_STEP = 20e-12
 # the sources' skew at the sweep's first printed point, the points printed, and how far a printed
 # skew may lie from the sources' plus the drivers' offset
-SKEW_FIRST = -0.78e-9
-SKEW_POINTS = 79
+SKEW_FIRST = -0.82e-9
+SKEW_POINTS = 81
 SKEW_SCATTER = 5e-12
 SKEW_SAMPLES = range(1, 11)
 
@@ -1160,6 +1160,7 @@ def c2_capacitance(vectors):
 
 def tables(settings, bias, folder, curves, c2_filter):
     """The skew charge tables, fb delay by modulus and C2 at ctrl, for the model's spur budget."""
+    spent = children_cpu()
     code, lock = lock_point(curves, bias["vmid"])
     headers = [settings["header"]] + [mismatch_header(settings, folder, seed) for seed in SKEW_SAMPLES]
     charges, offsets = [], []
@@ -1180,7 +1181,8 @@ def tables(settings, bias, folder, curves, c2_filter):
     values = {"skew": [float(s) for s in SKEW_GRID], "skew_charge": [[float(q) for q in c] for c in charges],
               "fb_delay": delays, "c2_ctrl": c2_filter + c2_slow + c2_pump}
     extra = {"lock_code": code, "lock_ctrl": lock, "skew_offsets": offsets, "driver_offset": driver_offset,
-             "fb_delay_scatter": delay_spread, "c2_oscillator": c2_slow, "c2_oscillator_fast": c2_fast, "c2_pump": c2_pump}
+             "fb_delay_scatter": delay_spread, "c2_oscillator": c2_slow, "c2_oscillator_fast": c2_fast,
+             "c2_pump": c2_pump, "cpu": children_cpu() - spent}
     return values, extra
 
 
@@ -1220,4 +1222,5 @@ def table_figures(parameters, extra):
     figures["c2_oscillator_pf"] = extra["c2_oscillator"] * 1e12
     figures["c2_oscillator_fast_pf"] = extra["c2_oscillator_fast"] * 1e12
     figures["c2_pump_pf"] = extra["c2_pump"] * 1e12
+    figures["tables_cpu_minutes"] = extra["cpu"]
     return figures

@@ -33,10 +33,10 @@ xcontrol up dn fallback vfloor vb wide vdd 0 bandwidth_control
 xfilter ctrl wide vdd 0 loop_filter
 
 * The phase-domain oscillator of pfdcp holds these two: its varactor load on ctrl, then the fb
-* driver fed by a q2 edge. Here q2 falls 20 ps later against refclk every cycle, from 0.82 ns early
+* driver fed by a q2 edge. Here q2 falls 20 ps later against refclk every cycle, from 0.86 ns early
 * at the first reference edge, with linear edges of the counter's 10 to 90% time.
 xvaractors ctrl 0 cap_cmim w=21.6u l=21.6u
-vq2 q2 0 pulse({vdd} 0 {1.18n - 0.625*q2_edge} {1.25*q2_edge} {1.25*q2_edge} {4n - 1.25*q2_edge} 8.02n)
+vq2 q2 0 pulse({vdd} 0 {1.14n - 0.625*q2_edge} {1.25*q2_edge} {1.25*q2_edge} {4n - 1.25*q2_edge} 8.02n)
 xdrive q2 fb vdd 0 fb_driver
 
 * loads of the top level, as in pfdcp
@@ -65,13 +65,13 @@ vhold ctrl 0 {lock}
 
 .control
 set num_threads=1
-tran 10p 651n 0 1n
+tran 10p 667n 0 1n
 
 * Cycle k's charge is taken from 2 ns before its reference edge to 6 ns after it, so it holds the
 * pump's settling after both pulses. The first two cycles start the sweep and are left out.
 let vth = 0.5*v(vdd)[0]
 let k = 2
-while k lt 81
+while k lt 83
   let start = 2n + 8n*k - 2n
   let stop = start + 8n
   meas tran tref when v(refclk)=$&vth rise=1 td=$&start
