@@ -891,7 +891,7 @@ BIAS_CAPACITORS = bias_capacitors()
 # modulus and the capacitance at ctrl
 
 SKEW_DECK = ROOT / "benches/blocks/skew_sweep.sp"
-SKEW_GRID = np.arange(-35, 36) * 20e-12
+SKEW_GRID = np.round(np.arange(-35, 36) * 20e-12, 15)
 SKEW_STEP = 20e-12
 # the sources' skew at the sweep's first printed point, the points printed, and how far a printed
 # skew may lie from the sources' plus the drivers' offset
