@@ -58,9 +58,11 @@ xmash_clock mash_clock fb vdd 0 sg13g2_buf_1
 * ctrl held at the lock point; this source takes every charge that would go into the filter
 vhold ctrl 0 {lock}
 
-* The default chgtol of 10 fC moves a pulse's net charge by about 0.4 fC, as in pfdcp.
+* The default chgtol of 10 fC moves a pulse's net charge by about 0.4 fC, as in pfdcp. Under trap,
+* single cycles of the sweep at fast read up to 2.5 fC off (a run held at that skew agreed with the
+* neighbours), a different set with trtol 7, so the sweep integrates with gear.
 .ic v(xpfd.yup)={vdd} v(xpfd.ydn)={vdd}
-.options chgtol=1e-15 trtol=10
+.options chgtol=1e-15 trtol=10 method=gear
 .save v(vdd) v(refclk) v(fb) i(vhold) v(up) v(dn) v(vb)
 
 .control
