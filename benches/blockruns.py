@@ -894,11 +894,11 @@ SKEW_DECK = ROOT / "benches/blocks/skew_sweep.sp"
 SKEW_GRID = np.round(np.arange(-35, 36) * 20e-12, 15)
 SKEW_STEP = 20e-12
 # The sources' skew at the sweep's first printed point, the points printed, and how far a printed
-# skew may lie from the sources' plus the drivers' offset. A single crossing on the time grid reads up
-# to 5.2 ps off at slow, where fb's driver rises in about 180 ps, and within 3 ps elsewhere.
+# skew may lie from the sources' plus the drivers' offset. A single crossing on gear's time grid reads
+# up to 11 ps off, which the mean over the sweep averages out, and a missed edge is 8 ns.
 SKEW_FIRST = -0.82e-9
 SKEW_POINTS = 81
-SKEW_SCATTER = 10e-12
+SKEW_SCATTER = 25e-12
 SKEW_SAMPLES = range(1, 11)
 
 # signoff's header for a pfdcp sample: these model sections end in _mismatch, and seed is the sample

@@ -83,7 +83,7 @@ def test_skew_table_refuses_a_missing_point():
 
 def test_skew_table_refuses_skews_off_their_steps():
     with pytest.raises(BenchError):
-        skew_table(sweep_text(scatter=12e-12))
+        skew_table(sweep_text(scatter=30e-12))
 
 
 def test_skew_table_refuses_a_sweep_short_of_the_grid():
