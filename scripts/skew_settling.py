@@ -59,9 +59,9 @@ def main():
         if len(found) != 2:
             raise SystemExit(f"the held run at {skew * 1e12:.0f} ps printed no charge")
         point = str(round((skew - first) / STEP))
-        whole, first = float(found["whole"]), float(found["first"])
+        whole, half = float(found["whole"]), float(found["first"])
         print(f"source skew {skew * 1e12:6.0f} ps: held {whole * 1e15:8.3f} fC, sweep {float(printed[point]) * 1e15:8.3f} fC, "
-              f"after the first half cycle {(whole - first) * 1e15:6.3f} fC")
+              f"after the first half cycle {(whole - half) * 1e15:6.3f} fC")
 
 
 if __name__ == "__main__":
