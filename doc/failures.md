@@ -420,3 +420,25 @@ With enable cleared after lock and set again, status still read calibration_done
 ## settle stopped at slow and cold with a time step too small
 
 At `slow_cold` (ss, 1.14 V, −40 °C) the review's `settle` run stopped at 57.5 ns with "Timestep too small" on the inner node of the static kit buffer that drives en. With `set ngdebug` ngspice shows a NaN in the Newton solution of the failing step, and every shorter retry ends in a NaN too. The buffer's node is only named because it is the first node of the deck that no source fixes. The bench's step guard covered fb's edges near lock only, and its largest step was 1 ns, so in the first dozen cycles, while fb runs 1 to 1.4 ns early, each divided edge of the phase-domain oscillator fell inside one step. Each failure sat on such a step (57.5, 81.5 and 97.5 ns in three runs), and a breakpoint that splits it lets the same run go on. The same steps also mistimed the detector's first pulses at typical. The 43 CPU-minutes were spent after the failure, because the control block's next `resume` started the analysis again from zero and ran to its end with no stop left. The bench now takes steps of at most 100 ps, below the slowest q2 edge, and a stage that stops short of both its condition and its limit ends the run. The rows move by less than 3% at typical and slow, the run costs 13 to 15% more CPU, and `slow_cold` reads 0.196 ppm, 0.178 ps and 1398.6 ps (one `signoff sim` run, schematic). The first run at `fast_hot_low` after the fix was judged a cycle short, because the bench read the floor crossing against vfloor as it drifted while the stop used vfloor at wide's fall, and the bench now reads it at the stop's level.
+
+## The controller never widens at slow
+
+In the review's whole-loop `lock` run at slow (ss, 1.14 V, 125 °C) UP led DN by 430 to 470 ps for a microsecond, V_B rose only to 0.32 V and then decayed, and `wide` never held. The start state is not the cause. From its own DC operating point the controller behaves the same, and no second operating point was found: while the bias is still off the comparator's self-biased stages rest at their trip point and hold Δθ off, and once the bias is up `below` sits at 1.11 V. At slow the controller ignores any lead shorter than about 550 ps (350 ps at typical and 250 ps at fast). The XOR's output rises 193 ps after UP because its pull-up waits for the NOR, the blanking chain adds 238 ps, and with a 450 ps lead `error` and `errord` overlap for 149 ps, in which the four-high 2 µm NAND stack pulls dthetab only to 0.76 V, so XPCH never turns on. The model bench reads the blanking from 600 ps and 1 ns leads by a straight-line fit and never saw this range. The `lock` run at slow on the present circuit, with the controller started from its operating point, ends at 97.03 ppm and 24.12 ps (one `signoff sim` run, schematic, 19.1 CPU-minutes), and the new block test `controller_start` shows the miss on its own.
+
+The lock bench now starts the controller from its DC operating point (a deck of bias, pump and controller with fallback holding V_B on its floor gives an `.ic` for every inner node), as the chip powers up. The same run at typical reads 0.553 ppm, 3.87 ps and 1354.2 ps against 7.95 ppm, 4.86 ps and 1354 ps with the controller's nodes from 0 V, so the lock figure depends on where the controller starts while the loop still rings at 1.5 to 2 µs.
+
+Attempts, none kept:
+
+1. A two-inverter blanking chain, a 4 µm NAND stack and 2 µm XOR pull-ups. The dead zone fell to 165, 240 and 330 ps (fast, typical, slow) and the block test read 49, 89 and 169 ns, but the weak XOR pull-down stretched `error` about 190 ps past the lead, so the model bench's blanking read −113 ps at typical and stopped.
+2. A symmetric XOR, a faster chain and a 4 µm stack. The dead zone was about 200 ps at fast and 390 ps at slow, and at fast the phase margins, bandwidth, relock, pin and floor rows held, but `clamp_overshoot` read 12.49 mV against 10 mV, and at slow V_B was still rising (0.359 V) 400 ns after the lead began.
+3. Lower comparator gain (10 kΩ and 25 kΩ feedback, or 25 kΩ alone), and a lower gain with two inverters after it. The step past the clamp at fast fell to 0.35 mV with both resistors changed, but `below` no longer swung fully and Δθ stopped at slow. 25 kΩ alone read 9.1 mV at fast with an even slower rise at slow, and the buffered output 17.9 mV at fast.
+
+The dead zone is made of gate delays, about twice as long at slow as at fast, and the step past the clamp at fast grows as the blanking shrinks, because the comparator cuts about 400 ps late there. A copy of the model's overshoot run on the present circuit reads 8.4, 5.2 and 12.5 mV at fast for errors of 0.9, 1.0 and 1.1 ns, so `clamp_overshoot` passes at its one error length only (see `clamp_pulse_margin`). A mend needs a clamp cut that acts within one charge pulse at fast, and then a blanking short enough that a 450 ps lead charges C_BW at slow. The `controller_start` row stays in `signoff/pending` with its figures.
+
+## Trap glitches in the skew sweep at fast
+
+Single cycles of the first skew sweep at fast read up to 2.5 fC off their neighbours, so some samples' zeros moved to +45 ps, while a run held at one of those skews agreed with the neighbours. `trtol=7` only moved the glitches to other cycles. The sweep now integrates with gear, whose largest second difference is 0.26 to 0.59 fC at every corner. Gear moves the typical zero by about 4 ps against trap and costs about 30% more CPU.
+
+## The spread's fractional spurs miss by 35 dB in the model
+
+With the measured tables in it, the model reads the worst fractional spur with spread on at −5.1, −4.3 and −6.6 dBc at typical, slow and fast, all at 244 kHz on fixed fractions near the integer, against −40 dBc. Over the whole triangle it reads about −40 dBc. The detector and pump's charge against skew is S-shaped: its gain within about 100 ps of zero is 46 to 54 µA against 29 µA over the table, and it bends 10 to 14 fC away from the line through zero at ±571 ps. The MASH moves fb by up to ±571 ps every cycle, so that bend folds its error into a slowly varying charge near the integer, which the loop turns into phase inside its band, and at 3.5 GHz 1 ps of peak phase modulation is already −39 dBc. Even a linear pump gives −35 dBc with the MASH 1-1 undithered. Model runs that are not built read −26 and −35 dBc with a constant DN bleed of 2.3 and 3.6 µA, which keeps the detector on one side of its bend, and −45 dBc with LSB dither and a linear pump, but dither alone does nothing against the measured bend. A mend probably needs both an offset that keeps the detector out of its bend (with the table measured out to about 1.6 ns) and a dithered or higher-order MASH. The fixed-fraction figure is a quasi-static bound, because the triangle moves the fraction by 587 LSB every cycle. The `spread_spur` row stays in `signoff/pending` with its figures.
