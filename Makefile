@@ -99,26 +99,40 @@ $(COSIM_DIR)/mash2_loop.vvp: benches/cosim/mash2_loop.sv rtl/mash2.sv
 	@mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -DKENTRI_INTEGER=$(COSIM_INTEGER) -DKENTRI_FRACTION=$(COSIM_FRACTION) -s mash2_loop -o $@ rtl/mash2.sv benches/cosim/mash2_loop.sv
 
-# The loop's configuration first, with a job a core, then the drawn blocks' own configurations side
-# by side, each with a third of the cores, since each is three short runs and a DRC
+# The loop's configuration runs with a job a core. Once its spec check has ended only its planted
+# faults are left, which keep a few cores busy, so the drawn blocks' own configurations start then,
+# side by side with a third of the cores each, and their logs follow the loop's. Should the loop's run
+# end without printing its spec line, they start after it instead. Any configuration's failure fails.
 DRAWN_CORES = $(shell echo $$(( ( $(SIGNOFF_CORES) + 2 ) / 3 )))
+DRAWN_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+SPEC_ENDED = ^(PASS|FAIL|ERROR|OPEN|N/A) +spec( |$$$$)
 
 signoff:
 	@mkdir -p build
-	@status=0; \
-	$(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG) || status=1; \
-	jobs=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/signoff_$$name.log 2>&1 & \
-	  jobs="$$jobs $$!:$$name"; \
-	done; \
-	for job in $$jobs; do \
-	  wait $${job%%:*} || status=1; \
-	  cat build/signoff_$${job#*:}.log; \
-	done; \
-	exit $$status
+	@rm -f build/signoff_kentri.status
+	@{ $(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG); echo $$? > build/signoff_kentri.status; } | { \
+	  status=0; started=""; jobs=""; \
+	  start_drawn() { \
+	    started=yes; \
+	    for config in $(DRAWN_CONFIGS); do \
+	      name=$$(basename $$config .toml); \
+	      echo "Started $$config at $$(date -u +%H:%M:%S), log in build/signoff_$$name.log"; \
+	      $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/signoff_$$name.log 2>&1 < /dev/null & \
+	      jobs="$$jobs $$!:$$name"; \
+	    done; \
+	  }; \
+	  while IFS= read -r line; do \
+	    printf '%s\n' "$$line"; \
+	    if [ -z "$$started" ] && printf '%s\n' "$$line" | grep -Eq '$(SPEC_ENDED)'; then start_drawn; fi; \
+	  done; \
+	  [ -n "$$started" ] || start_drawn; \
+	  [ "$$(cat build/signoff_kentri.status 2>/dev/null)" = 0 ] || status=1; \
+	  for job in $$jobs; do \
+	    wait $${job%%:*} || status=1; \
+	    cat build/signoff_$${job#*:}.log; \
+	  done; \
+	  exit $$status; \
+	}
 
 # Benches at the crossings of the specification's ranges, outside CI. The passive crossings are
 # corners of their own in signoff/crossing/kentri.toml. Each entry is a crossing's name, its
