@@ -54,6 +54,11 @@ SELECT = (0, 1, 0)
 CHAIN_SPLIT = 0.1
 CHAIN_SETTLE = 5e-9
 
+# At typical the held loop's operating point fails plain Newton and both gmin ladders, and only
+# source stepping converges, after about 24 s of CPU spent in the ladders in every run. The loop
+# decks therefore skip the ladders, and a run whose source stepping fails goes again with them.
+SKIP_GMIN = ".option gminsteps=0"
+
 
 BenchError = runs.BenchError
 
@@ -242,8 +247,17 @@ def loop_deck(settings, code, start, bias, mode, edges, stop, title, judge=None,
     ]
     if judge:
         lines += judge_control(settings, edges, title)
-    lines += [f".tran {STEP:.5g} {stop:.9e} 0 {STEP:.5g}", ".end"]
+    lines += [SKIP_GMIN, f".tran {STEP:.5g} {stop:.9e} 0 {STEP:.5g}", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_loop(deck, folder, name):
+    """A loop deck through ngspice, run again with every operating point method where source
+    stepping alone found no operating point."""
+    vectors, text = spice.run(deck, folder, name)
+    if "transient op" in text.lower():
+        vectors, text = spice.run(deck.replace(SKIP_GMIN + "\n", ""), folder, name)
+    return vectors, text
 
 
 def judge_control(settings, edges, name):
@@ -283,8 +297,8 @@ def judge_control(settings, edges, name):
 def first_feedback(settings, folder, code, start, bias, mode, stop=FIRST_FB, name="start", variant=PLAIN):
     """The first fb edge from the start with the reference held low, and how far ctrl then stands above
     C1 before it. The DN that the edge sets moves ctrl only after it."""
-    vectors, text = spice.run(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge", variant=variant),
-                              folder, name)
+    vectors, text = run_loop(loop_deck(settings, code, start, bias, mode, [], stop, "first fb edge", variant=variant),
+                             folder, name)
     if "transient op" in text.lower():
         if "chain" in start:
             raise BenchError(f"the loop's operating point did not converge in {name}, with the divider chain held too")
@@ -317,8 +331,8 @@ def loop_run(settings, folder, code, start, bias, mode, name, offset, after, jud
     first = start["first"] - start["buffer"]
     edges = reference_edges(first, STEP_EDGE + after, offset)
     stop = edges[-1] + PERIOD / 2 + abs(offset)
-    vectors, text = spice.run(loop_deck(settings, code, start, bias, mode, edges, stop, name, judge=judge),
-                              folder, name)
+    vectors, text = run_loop(loop_deck(settings, code, start, bias, mode, edges, stop, name, judge=judge),
+                             folder, name)
     # a failed operating point falls back on a transient ramp, which drops every .ic
     if "transient op" in text.lower():
         raise BenchError(f"the loop's operating point did not converge in {name}")

@@ -145,7 +145,7 @@ def power_run(settings, folder, code, state, bias, blocks_variant, cycles, name)
     edges = [first + index * PERIOD for index in range(cycles)]
     stop = edges[-1] + PERIOD
     deck = loop.loop_deck(settings, code, state, bias, MODE, edges, stop, name, variant=blocks_variant)
-    vectors, text = spice.run(deck, folder, name)
+    vectors, text = loop.run_loop(deck, folder, name)
     if "transient op" in text.lower():
         raise BenchError(f"the loop's operating point did not converge in {name}")
     level = float(settings["vdd"]) / 2
