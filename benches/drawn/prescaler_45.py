@@ -1,10 +1,12 @@
-"""Period check of the prescaler bench: reads the outputs it wrote and prints fmax_ghz."""
+"""Period check of the prescaler bench: reads the outputs of its runs and prints fmax_ghz."""
 import math
 import os
 import re
 import sys
 
 SETTLE = 4e-9
+# clock frequencies of the deck's runs, in MHz
+GRID = list(range(1900, 2801, 100))
 
 
 def rising_edges(times, values, threshold):
@@ -28,28 +30,33 @@ def divides(times, values, threshold, ratio, period):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "divided.txt")
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if not rows:
-        sys.exit("divided.txt holds no samples")
-    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
-    times = columns[names[0]]
-    threshold = sum(columns["v(vdd)"]) / len(rows) / 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = sorted(path for path in os.listdir(folder) if re.fullmatch(r"divided_\d+\.txt", path))
+    if not paths:
+        sys.exit("the bench wrote no divided_MHZ.txt")
 
     results = {}
-    for name in names:
-        match = re.fullmatch(r"v\(d([45])_(\d+)\)", name)
-        if not match:
-            continue
-        ratio, megahertz = int(match.group(1)), int(match.group(2))
-        passed, count, worst = divides(times, columns[name], threshold, ratio, 1e-6 / megahertz)
-        results.setdefault(megahertz, []).append(passed)
-        print(f"divide by {ratio} at {megahertz / 1000:.1f} GHz: {'right' if passed else 'wrong'}, "
-              f"{count} periods, worst error {worst * 1e12:.1f} ps")
-    if not results or any(len(modes) != 2 for modes in results.values()):
-        sys.exit("the bench must write both moduli at every frequency")
+    for path in paths:
+        megahertz = int(re.fullmatch(r"divided_(\d+)\.txt", path).group(1))
+        with open(os.path.join(folder, path)) as handle:
+            names = handle.readline().split()
+            rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
+        if not rows:
+            sys.exit(f"{path} holds no samples")
+        columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+        times = columns[names[0]]
+        threshold = sum(columns["v(vdd)"]) / len(rows) / 2
+        for name in names:
+            match = re.fullmatch(r"v\(d([45])\)", name)
+            if not match:
+                continue
+            ratio = int(match.group(1))
+            passed, count, worst = divides(times, columns[name], threshold, ratio, 1e-6 / megahertz)
+            results.setdefault(megahertz, []).append(passed)
+            print(f"divide by {ratio} at {megahertz / 1000:.1f} GHz: {'right' if passed else 'wrong'}, "
+                  f"{count} periods, worst error {worst * 1e12:.1f} ps")
+    if sorted(results) != GRID or any(len(modes) != 2 for modes in results.values()):
+        sys.exit("the bench must write both moduli at every frequency of the grid")
 
     highest = 0.0
     for megahertz in sorted(results):

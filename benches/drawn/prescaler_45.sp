@@ -15,35 +15,24 @@ Xdut clk level divided vdd vss prescaler_45
 Xcounter divided vss vss vss counted_mode fb vdd vss modulus_counter
 .ends copy
 
-* grid: 1.9 to 2.8 GHz in 0.1 GHz steps, once dividing by 4 (mode low) and once by 5
-Xd4_1900 vss d4_1900 vdd vss copy freq=1.9e9
-Xd4_2000 vss d4_2000 vdd vss copy freq=2.0e9
-Xd4_2100 vss d4_2100 vdd vss copy freq=2.1e9
-Xd4_2200 vss d4_2200 vdd vss copy freq=2.2e9
-Xd4_2300 vss d4_2300 vdd vss copy freq=2.3e9
-Xd4_2400 vss d4_2400 vdd vss copy freq=2.4e9
-Xd4_2500 vss d4_2500 vdd vss copy freq=2.5e9
-Xd4_2600 vss d4_2600 vdd vss copy freq=2.6e9
-Xd4_2700 vss d4_2700 vdd vss copy freq=2.7e9
-Xd4_2800 vss d4_2800 vdd vss copy freq=2.8e9
-Xd5_1900 vdd d5_1900 vdd vss copy freq=1.9e9
-Xd5_2000 vdd d5_2000 vdd vss copy freq=2.0e9
-Xd5_2100 vdd d5_2100 vdd vss copy freq=2.1e9
-Xd5_2200 vdd d5_2200 vdd vss copy freq=2.2e9
-Xd5_2300 vdd d5_2300 vdd vss copy freq=2.3e9
-Xd5_2400 vdd d5_2400 vdd vss copy freq=2.4e9
-Xd5_2500 vdd d5_2500 vdd vss copy freq=2.5e9
-Xd5_2600 vdd d5_2600 vdd vss copy freq=2.6e9
-Xd5_2700 vdd d5_2700 vdd vss copy freq=2.7e9
-Xd5_2800 vdd d5_2800 vdd vss copy freq=2.8e9
+* One run a clock frequency of the grid, 1.9 to 2.8 GHz in 0.1 GHz steps, with a copy dividing
+* by 4 (mode low) and one by 5. Each run steps on its own clock's edges only, where copies at ten
+* frequencies in one run would all step on the edges of every clock.
+.param freq=1.9e9
+Xd4 vss d4 vdd vss copy freq={freq}
+Xd5 vdd d5 vdd vss copy freq={freq}
 
 .control
-tran 1p 18n 0 5p
-
-* outputs for the period check that follows the run
 set wr_singlescale
 set wr_vecnames
-wrdata divided.txt v(vdd) v(d4_1900) v(d4_2000) v(d4_2100) v(d4_2200) v(d4_2300) v(d4_2400) v(d4_2500) v(d4_2600) v(d4_2700) v(d4_2800) v(d5_1900) v(d5_2000) v(d5_2100) v(d5_2200) v(d5_2300) v(d5_2400) v(d5_2500) v(d5_2600) v(d5_2700) v(d5_2800)
+foreach megahertz 1900 2000 2100 2200 2300 2400 2500 2600 2700 2800
+  let frequency = $megahertz*1e6
+  alterparam freq = $&frequency
+  reset
+  tran 1p 18n 0 5p
+  * outputs for the period check that follows the runs
+  wrdata divided_{$megahertz}.txt v(vdd) v(d4) v(d5)
+end
 
 * CPU time of this ngspice run
 shell python3 -c "import os, operator; stat = lambda pid: open('/proc/' + str(pid) + '/stat').read().split(); parent = operator.itemgetter(3)(stat(os.getppid())); ticks = sum(map(int, operator.itemgetter(13, 14, 15, 16)(stat(parent)))); print('cpu_minutes', chr(61), round(ticks / os.sysconf('SC_CLK_TCK') / 60, 3))"
