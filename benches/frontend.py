@@ -64,21 +64,20 @@ def copy_lines(index, frequency):
     return lines, start
 
 
-def deck(settings, idiv):
-    lines = ["* front-end speed bench", f".include {settings['header']}", f".include {settings['netlist']}",
-             f".include {STDCELLS}", "vdd vdd 0 {vdd}", f".param idiv={idiv:.6e}"]
+def deck(settings, idiv, index, frequency):
+    """One copy of the chain on its own. Copies at other frequencies in the same run would cut every
+    copy's time steps at their own edges too."""
+    lines = [f"* front-end speed bench, {frequency / 1e9:.2f} GHz", f".include {settings['header']}",
+             f".include {settings['netlist']}", f".include {STDCELLS}", "vdd vdd 0 {vdd}", f".param idiv={idiv:.6e}"]
     for bit, level in enumerate(SELECT):
         lines += [f"vsel{bit}_set sel{bit}_set 0 {{{'vdd' if level else 0}}}",
                   f"xsel{bit}_drive sel{bit} sel{bit}_set vdd 0 sg13g2_buf_1"]
-    starts = []
-    for index, frequency in enumerate(GRID):
-        body, start = copy_lines(index, frequency)
-        lines += body
-        starts.append(start)
+    body, start = copy_lines(index, frequency)
+    lines += body
     lines += [
-        # the simulation is noiseless, so every master latch starts unbalanced
-        ".ic " + " ".join(starts),
-        ".save " + " ".join(f"v(fb{k})" for k in range(len(GRID))),
+        # the simulation is noiseless, so the master latch starts unbalanced
+        ".ic " + start,
+        f".save v(fb{index})",
         f".tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g} uic",
         ".end",
     ]
@@ -116,12 +115,13 @@ def main():
     bias = runs.bias_point(settings, folder)
     print(f"idiv_ua = {bias['idiv'] * 1e6:.2f}")
 
-    vectors, _ = spice.run(deck(settings, bias["idiv"]), folder, "frontend")
-    time = vectors["time"]
-    if time[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"the run stopped at {time[-1] * 1e9:.2f} ns, short of {STOP * 1e9:.2f} ns")
     wrong = []
     for index, frequency in enumerate(GRID):
+        name = f"frontend_{round(frequency / 1e6)}"
+        vectors, _ = spice.run(deck(settings, bias["idiv"], index, frequency), folder, name)
+        time = vectors["time"]
+        if time[-1] < STOP * (1 - 1e-6):
+            raise BenchError(f"the {name} run stopped at {time[-1] * 1e9:.2f} ns, short of {STOP * 1e9:.2f} ns")
         checked, count = judge(time, vectors[f"v(fb{index})"], frequency, vdd)
         print(f"copy at {frequency / 1e9:.2f} GHz: {checked} periods checked, {count} wrong")
         wrong.append(count)
