@@ -305,15 +305,16 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|---|
 | `vco` (`benches/vco.sp`) | VCO loaded by the output buffer (80 fF of cap_cmim a side) and the divide-by-2, every bank code held at five ctrl levels from 0.30 to 0.84 V from time zero, one 30 mV step a level for the fast gain, the divide-by-2 checked behind every code. ctrl is fed through 100 Ω into a copy of the filter's C2, as the loop loads it, and the bench fails when ctrl's mean strays 2 mV from its source | `range_low`, `range_high`, `bank_overlap`, `kvco_bound`, `buffer_swing` |
 | `divider` (`benches/divider.sp`) | The divider chain from a tank-like clock to fb, from zero state, N stepped through 12 to 16 with sel driven through kit buffers, every output period checked, with a 20 ps step and `xtrtol=7` for its XSPICE sel registers | `divider_counts` |
-| `frontend` (`benches/frontend.py`) | The bias block's operating point for the divide-by-2's current, then eleven copies of the divider chain side by side at N = 13 (the prescaler divides by 5, 4 and 4), one for each tank frequency from 3.8 to 4.8 GHz in 100 MHz steps, each fed as in `divider` and loaded with the core's wires, 50 steps a cycle at 4.8 GHz. It prints `fmax_ghz`, the highest grid frequency up to which every copy counts every output period right, and fails if the lowest copy miscounts | `frontend_speed` (project row) |
+| `frontend` (`benches/frontend.py`) | The bias block's operating point for the divide-by-2's current, then eleven runs of the divider chain at N = 13 (the prescaler divides by 5, 4 and 4), one for each tank frequency from 3.8 to 4.8 GHz in 100 MHz steps, so that each run steps on its own edges only, each fed as in `divider` and loaded with the core's wires, 50 steps a cycle at 4.8 GHz. It prints `fmax_ghz`, the highest grid frequency up to which every run counts every output period right, and fails if the lowest one miscounts | `frontend_speed` (project row) |
 | `drift` (`benches/drift.sp`) | The oscillator as in `vco` (ctrl fed the same way), with the bank code chosen at −40 °C and at 125 °C (nearest the spread's centre at vmid), each tuned to both window edges at both temperatures | `temperature_hold` |
-| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: the bank code that the search keeps at the corner (below), ctrl preset from its own open-loop oscillator run, the bias block at its operating point and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 2.0 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
+| `lock` (`benches/lock.py`) | The whole transistor loop with the MASH co-simulated: the bank code that the search keeps at the corner (below), ctrl preset from its own open-loop oscillator run, the bias block and the controller at their own operating points (fallback holding V_B on its floor) and every other node from zero state, 1.3 ns starting phase error, adaptive mode, 2.0 µs with trap and 20 steps a 3.5 GHz cycle. The MASH's XSPICE devices would make ngspice cut `trtol` to 1 for the whole circuit, so the decks set `xtrtol=7`, the default | `lock_typical`, `lock_typical_hold`, `lock_typical_start` |
 | `pfdcp` (`benches/pfdcp.py`) | Detector, pump, controller, filter and bias as transistors with a phase-domain oscillator and divider (`benches/models/phase_domain.sp`) whose divided edge stands in for the counter's q2 and drives fb through the counter's own fb driver, loaded by the detector, the 20 fF wire and the logic's clock input, in fallback, started at the skew of zero net pump charge found by one open-loop run whose fb edges sweep through it, 8 settling cycles and the 32 judged ones, ten mismatch samples a corner. A step guard (`benches/phasedomain.py`) puts breakpoints every 10 ps around the reference's edges and fb's, and the delays are read from the oscillator's phase node. The 125 MHz component of the ctrl ripple over the last 32 cycles is taken as narrow-band FM with the 800 MHz/V bound (`kentri/spur.py`) | `reference_spur`, `pump_wander` (project row) |
-| `settle` (`benches/settle.py`) | The same transistor blocks and fb driver around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500 | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
+| `settle` (`benches/settle.py`) | The same transistor blocks and fb driver around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode, with steps of at most 100 ps so that no divided edge falls inside one step. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500, and a stage that stops short of both its condition and its limit ends the run | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
 | `inlock` (`benches/inlock.py`) | The whole transistor loop in adaptive mode, started in lock from its operating point as the agreement runs are (`benches/loopstart.py`). From one start, two runs move the reference by +200 and −200 ps from edge 12 on and run ten cycles more, and a third runs with no offset. The figures are read on half the pair's difference, which drops the drift they share. Each run counts the oscillator's cycles in every fb period | `lock_count`, `lock_correction`, `lock_correction_start` |
-| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the loop model in `model/` | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle` and `floor_hold` |
+| `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the spur tables: the detector and pump's charge into ctrl over one reference cycle against skew from −0.7 to +0.7 ns in 20 ps steps at the lock point with V_B on its floor (`benches/blocks/skew_sweep.sp`, gear integration), without mismatch and for the `pfdcp` bench's ten samples, fb's delay by modulus from the prescaler and counter, and C2 at ctrl with the varactors and the idle pump on it. Then the loop model in `model/`, with the spread's fractional spur sweep (`model/spurs.py`) | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle`, `floor_hold` and `spread_spur` |
+| `controller_start` (`benches/blocks/controller_start.sp`) | The bias block, detector, pump and controller from power-up (supply and enable ramped from 0 in 20 ns, every node from 0 V, fallback holding V_B on its floor until the lead starts), then fb 450 ps behind the reference every cycle from 350 ns. It prints `clamp_reach_ns`, the time until V_B is within 10 mV of the level it settles at, only once V_B has settled within 30 mV of the clamp's DC level read by a sweep in the same deck, so a stalled controller never passes | `controller_start` (project row) |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
-| `logic` (`benches/logic.py`, `benches/logic/`) | The model's block runs at typical, as the `model` bench makes them, then `kentri_logic` in Icarus under cocotb with its loops closed around the loop model: refclk and every fb edge from the model's times, sel sent back as each edge's modulus, cal, bank and fallback applied once a reference cycle. 22 cases cover calibration and lock in both modes, targets at 0.1 and 0.9 of a code step, cal from 0 V and 1.0 V, a search two codes off, calibration that cannot succeed on either side, spread with fb skewed by −1 to +1 ns, a steady 0.1% error, spread depth, spread toggled then a 17.5 MHz step, a stopped reference, a ratio loaded in lock, fallback toggled and bad register writes (`doc/logic_bench.md`). Every case checks that the RTL ends on the code of the model's rule. Then the RTL's reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
+| `logic` (`benches/logic.py`, `benches/logic/`) | The model's block runs at typical, as the `model` bench makes them, then `kentri_logic` in Icarus under cocotb with its loops closed around the loop model: refclk and every fb edge from the model's times, sel sent back as each edge's modulus, cal, bank and fallback applied once a reference cycle. 24 cases cover calibration and lock in both modes, targets at 0.1 and 0.9 of a code step, cal from 0 V and 1.0 V, a search two codes off, calibration that cannot succeed on either side, spread with fb skewed by −1 to +1 ns, a steady 0.1% error, spread depth, spread toggled then a 17.5 MHz step, a stopped reference, a ratio loaded in lock, fallback toggled, bad register writes, fb stalled for 5 µs in lock and enable cleared and set again in lock (`doc/logic_bench.md`). Every case checks that the RTL ends on the code of the model's rule. Then the RTL's reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `power` (`benches/power.py`, `benches/logic_power.py`) | The bank code that the search keeps at the spread's centre and its open-loop tuning for the preset, then the whole transistor loop from its operating point in lock, in fallback, with the MASH co-simulated at the triangle's centre word and one supply meter a block, placed so that the MASH's phase averages zero over the run. A 16-cycle try and then up to three 32-cycle runs move the preset along the secant of their frequency errors until the output is within 100 ppm of the spread's centre over the 23 averaged cycles. Every fb period must count the MASH's modulus. Then Yosys synthesis of the logic on the typical Liberty, a gate-level Icarus run to lock with spread on and OpenSTA's `report_power` on 4000 cycles of its activity. It prints each block's power and share, `analog_mw`, `logic_mw` and `total_mw` | `power`, `power_stretch` |
 | `flow` (`benches/flow.py`, `flow/`) | The kit's stock OpenROAD flow on `kentri_logic` to a routed and filled database (fixed seed, two threads by default, `KENTRI_FLOW_THREADS`), then timing with extracted parasitics at the slow and at the fast Liberty corner with a 5% derate, and OpenROAD's DRC and antenna checks. A missing or unparsed report fails it. It runs once (`no_corners`) | `logic_setup_slack`, `logic_hold_slack`, `logic_route` |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code that the search keeps, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses once fb edge 12 has passed and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
@@ -322,7 +323,7 @@ The loop model steps once a reference cycle. It takes the detector's pulse width
 
 Every loop bench runs the code that the logic's bank search would keep at its corner. The bench holds oscillator copies at the vmid that its bias run gives, read as the `model` bench reads its own, and walks from code 3 until it holds the two codes that bracket 1024 fb counts over 1024 reference cycles (or an end code). `bank_code` in `model/tuning.py` then keeps the nearer of the two, the lower code on a tie, and the bench prints it as `code`. Only that code's tuning curve is measured for the preset. The in-lock start of `inlock` and the agreement benches takes its open-loop curve only as a seed, so a copy that still drifts in its read window is reported and not refused there, but the agreement model refuses it. Where the loop's operating point falls back on a transient op (the divider chain has no operating point at ss and −40 °C), the start also holds the chain after the divide-by-2 in the state that a 5 ns run from zero reaches.
 
-The lock bench starts the loop from zero state with the supply up, apart from the bias block, which starts at its own operating point (capacitors' inner nodes included) because its mirrors take 140 to 230 ns to rise from power-up, which the `startup` bench covers. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then, as the sequencer will before acquisition. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. Every bench that holds the divide-by-2 starts its master latch from an `.ic`. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`, and `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced.
+The lock bench starts the loop from zero state with the supply up, apart from the bias block, which starts at its own operating point (capacitors' inner nodes included) because its mirrors take 140 to 230 ns to rise from power-up, which the `startup` bench covers, and the controller, whose every inner node starts at the operating point of a deck of bias, pump and controller with fallback holding V_B on its floor, as the chip's controller settles while the bias comes up. The reference is held low until the oscillator runs, and fallback holds V_B at its floor until then. Note that the logic leaves fallback low during the bias wait, the cal wait and the search, so in the chip V_B can start acquisition anywhere between its floor and its clamp. The first reference edge comes 1.3 ns after an fb edge, found by a short run of the same circuit from the same start, and fallback is released just before it. Every bench that holds the divide-by-2 starts its master latch from an `.ic`. `lock` works out `error_ppm` (mean output frequency over the last 32 reference cycles against 28 times the reference), `wander_ps` (peak-to-peak delay from reference to feedback edge over those 32 cycles) and `start_error_ps` (that delay at the first detector cycle) with `kentri/measure.py`. Behavioural stand-ins for every block, with the same names and ports, are in `benches/models/behavioural.sp`, and `benches/lock.py --behavioural GROUPS` runs the loop with some blocks replaced.
 
 ## Layout of the repository
 
@@ -342,7 +343,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 
 ## Planted faults and documents
 
-Five deliberate test bugs are planted by signoff in copies of the project. `tests/faults/divide_by_2_floating_tail_sources.patch` stops the metal1 from the divide-by-2's clock and diode sources 0.2 µm short of the substrate ring, so those sources float, and must fail the LVS check of `signoff/divide_by_2.toml` after the patched script has rebuilt the layout. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (20 of the 22 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 263b311 read 0.630 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Five deliberate test bugs are planted by signoff in copies of the project. `tests/faults/divide_by_2_floating_tail_sources.patch` stops the metal1 from the divide-by-2's clock and diode sources 0.2 µm short of the substrate ring, so those sources float, and must fail the LVS check of `signoff/divide_by_2.toml` after the patched script has rebuilt the layout. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (22 of the 24 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 263b311 read 0.630 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
 
 ## Where the plan changed
 
