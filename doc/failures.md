@@ -433,7 +433,11 @@ Attempts, none kept:
 2. A symmetric XOR, a faster chain and a 4 µm stack. The dead zone was about 200 ps at fast and 390 ps at slow, and at fast the phase margins, bandwidth, relock, pin and floor rows held, but `clamp_overshoot` read 12.49 mV against 10 mV, and at slow V_B was still rising (0.359 V) 400 ns after the lead began.
 3. Lower comparator gain (10 kΩ and 25 kΩ feedback, or 25 kΩ alone), and a lower gain with two inverters after it. The step past the clamp at fast fell to 0.35 mV with both resistors changed, but `below` no longer swung fully and Δθ stopped at slow. 25 kΩ alone read 9.1 mV at fast with an even slower rise at slow, and the buffered output 17.9 mV at fast.
 
-The dead zone is made of gate delays, about twice as long at slow as at fast, and the step past the clamp at fast grows as the blanking shrinks, because the comparator cuts about 400 ps late there. A copy of the model's overshoot run on the present circuit reads 8.4, 5.2 and 12.5 mV at fast for errors of 0.9, 1.0 and 1.1 ns, so `clamp_overshoot` passes at its one error length only (see `clamp_pulse_margin`). A mend needs a clamp cut that acts within one charge pulse at fast, and then a blanking short enough that a 450 ps lead charges C_BW at slow. The `controller_start` row stays in `signoff/pending` with its figures.
+4. The XOR replaced by one AOI22 gate from up, dn and complements made inside the controller, with the two-inverter blanking and the 4 µm stack (no port change). Charge at a 450 ps lead rose to 94, 126 and 160 fC a cycle (slow, typical, fast), the model rows held at typical and slow, but the block test read 233.1 ns at slow, the model bench at fast stopped on a blanking of 1 ps, and the step past the clamp at fast read 11.87 mV for a 1 ns error.
+5. The same with 33 Ω between the charge node and V_B and the comparator sensing the charge side. The held error's DC clamp fell by the same drop, and the step past it read 12.64 mV.
+6. The 2.7 kΩ charge resistor replaced by a current source of 26 to 32 floor units from its own reference, switched by XPCH. The block test met 200 ns at every corner (185.1, 96.8 and 56.6 ns with 32 units), but the source's drain sits at vdd between pulses and dumps its charge into C_BW at every turn-on, and the locally made complements stretch `error` by an inverter, so the model bench read a negative blanking at every corner, and the step past the clamp at fast read 13.0 mV at 0.9 and 1.1 ns.
+
+The dead zone is made of gate delays, about twice as long at slow as at fast, and the step past the clamp at fast grows as the blanking shrinks, because the comparator cuts about 400 ps late there. A copy of the model's overshoot run on the present circuit reads 8.4, 5.2 and 12.5 mV at fast for errors of 0.9, 1.0 and 1.1 ns, so `clamp_overshoot` passes at its one error length only (see `clamp_pulse_margin`). At fast the comparator's `below` moves only about 0.2 V over 20 mV of V_B and lags it by several hundred picoseconds, so the last charge pulse runs to the end of the error. A mend needs a comparator whose output swings rail to rail within about 100 ps at fast, a charge current steered between V_B and a dummy node rather than switched off, and the detector's own complements (upb and dnb) for the XOR, which changes the controller's ports. It needs a clamp cut that acts within one charge pulse at fast, and then a blanking short enough that a 450 ps lead charges C_BW at slow. The `controller_start` row stays in `signoff/pending` with its figures.
 
 ## Trap glitches in the skew sweep at fast
 
