@@ -168,6 +168,13 @@ def oscillator(index, code, ctrl_source, bias, vdd):
     # as in the loop, fed through 100 ohm so that its level settles within a nanosecond.
     lines = [ctrl_source, f"rfeed{k} ctrl_set{k} ctrl{k} {FEED_OHMS:g}",
              f"xhold{k} ctrl{k} 0 cap_cmim w=54.8u l=54.8u", f"xwire_ctrl{k} ctrl{k} 0 cparasitic c=15f"]
+    lines += oscillator_core(k, code, bias)
+    return lines, oscillator_ic(k, vdd)
+
+
+def oscillator_core(k, code, bias):
+    """Bank drive, bias currents, oscillator, output buffer, divide-by-2 and their loads, copy k."""
+    lines = []
     for bit in range(3):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
@@ -185,9 +192,12 @@ def oscillator(index, code, ctrl_source, bias, vdd):
         f"xwire_halfp{k} halfp{k} 0 cparasitic c=10f",
         f"xwire_halfn{k} halfn{k} 0 cparasitic c=10f",
     ]
+    return lines
+
+
+def oscillator_ic(k, vdd):
     # the tank gets a small kick and the divider's master latch starts unbalanced
-    ic = [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
-    return lines, ic
+    return [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
 
 
 def tuning_deck(settings, bias, copies, title, fitted=True, step=STEP):
@@ -1096,24 +1106,8 @@ def c2_deck(settings, bias, code, lock):
     for k, step in enumerate((0.0, C2_STEP)):
         lines.append(f"vctrl{k} ctrl{k} 0 pwl(0 {lock:.5f} {C2_AT:.5g} {lock:.5f} {C2_AT + C2_RAMP:.5g} "
                      f"{lock + step:.5f})")
-        for bit in range(3):
-            level = "{vdd}" if (code >> bit) & 1 else "0"
-            lines += [f"vbank{k}_{bit} bank{k}_{bit}_set 0 {level}", f"rbank{k}_{bit} bank{k}_{bit}_set bank{k}_{bit} 1k"]
-        lines += [
-            f"ivco{k} vdd ibias_vco{k} {bias['ivco']:.6e}",
-            f"ibuf{k} vdd ibias_buf{k} {bias['ibuf']:.6e}",
-            f"idiv{k} vdd ibias_div{k} {bias['idiv']:.6e}",
-            f"xvco{k} ctrl{k} bank{k}_0 bank{k}_1 bank{k}_2 ibias_vco{k} tankp{k} tankn{k} vdd 0 vco",
-            f"xbuffer{k} tankp{k} tankn{k} ibias_buf{k} ckout_p{k} ckout_n{k} vdd 0 output_buffer",
-            f"xload_p{k} ckout_p{k} 0 cap_cmim w=7.3u l=7.3u",
-            f"xload_n{k} ckout_n{k} 0 cap_cmim w=7.3u l=7.3u",
-            f"xhalf{k} tankp{k} tankn{k} ibias_div{k} halfp{k} halfn{k} vdd 0 divide_by_2",
-            f"xwire_tankp{k} tankp{k} 0 cparasitic c=15f",
-            f"xwire_tankn{k} tankn{k} 0 cparasitic c=15f",
-            f"xwire_halfp{k} halfp{k} 0 cparasitic c=10f",
-            f"xwire_halfn{k} halfn{k} 0 cparasitic c=10f",
-        ]
-        ic += [f"v(tankp{k})={vdd - 0.1:.4f}", f"v(xhalf{k}.mp)={vdd:.4f}", f"v(xhalf{k}.mn)={vdd - 0.6:.4f}"]
+        lines += oscillator_core(k, code, bias)
+        ic += oscillator_ic(k, vdd)
     lines += [".ic " + " ".join(ic), ".save i(vctrl0) i(vctrl1)",
               f".tran {STEP:.5g} {C2_STOP:.5g} 0 {STEP:.5g}", ".end"]
     return "\n".join(lines) + "\n"

@@ -312,7 +312,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `settle` (`benches/settle.py`) | The same transistor blocks and fb driver around a phase-domain oscillator fitted at the corner by the bench's own runs (the tuning curve of the code that the bank search keeps, from fixed-ctrl copies, and the fast gain and varactor pole from one ctrl step), started from that code with about 1.4 ns of phase error in adaptive mode, with steps of at most 100 ps so that no divided edge falls inside one step. An ngspice control block stops the run once `wide` has fallen, once V_B is within 10 mV of vfloor, and 32 cycles after that, which are judged. It fails if `wide` has not fallen within 1500 cycles or V_B has not reached its floor within 2500, and a stage that stops short of both its condition and its limit ends the run | `lock_settle`, `lock_settle_hold`, `lock_settle_start` |
 | `inlock` (`benches/inlock.py`) | The whole transistor loop in adaptive mode, started in lock from its operating point as the agreement runs are (`benches/loopstart.py`). From one start, two runs move the reference by +200 and −200 ps from edge 12 on and run ten cycles more, and a third runs with no offset. The figures are read on half the pair's difference, which drops the drift they share. Each run counts the oscillator's cycles in every fb period | `lock_count`, `lock_correction`, `lock_correction_start` |
 | `model` (`benches/model.py`) | Block runs at the corner for the model's parameters (each code's DC tuning at four ctrl levels, and codes 0 and 7 also at 0 V and at the supply, with ctrl fed through C2 as in `vco`, 36 ns runs whose settling frequency is fitted from 8 ns on, one ctrl step for the fast gain, the pump currents over V_B and over out from 0.05 V to vdd − 0.05 V, the push current's lag after a V_B step, the cal network's resistance, the controller's charge current, clamp (1 mV sweep), `wide` levels and R_BW·C_BW, V_B's peak under 50 sustained 1 ns pulses, a fallback pin from that peak with the pulses going on, the filter's R and C, the detector's overlap and blanking), then the spur tables: the detector and pump's charge into ctrl over one reference cycle against skew from −0.7 to +0.7 ns in 20 ps steps at the lock point with V_B on its floor (`benches/blocks/skew_sweep.sp`, gear integration), without mismatch and for the `pfdcp` bench's ten samples, fb's delay by modulus from the prescaler and counter, and C2 at ctrl with the varactors and the idle pump on it. Then the loop model in `model/`, with the spread's fractional spur sweep (`model/spurs.py`) | the phase margin, bandwidth, relock and spread rows, and the project rows `clamp_overshoot`, `pin_settle`, `floor_hold` and `spread_spur` |
-| `controller_start` (`benches/blocks/controller_start.sp`) | The bias block, detector, pump and controller from power-up (supply and enable ramped from 0 in 20 ns, every node from 0 V, fallback holding V_B on its floor until the lead starts), then fb 450 ps behind the reference every cycle from 350 ns. It prints `clamp_reach_ns`, the time until V_B is within 10 mV of the level it settles at, only once V_B has settled within 30 mV of the clamp's DC level read by a sweep in the same deck, so a stalled controller never passes | `controller_start` (project row) |
+| `controller_start` (`benches/blocks/controller_start.sp`) | The bias block, detector, pump and controller from power-up (supply and enable ramped from 0 in 20 ns, every node from 0 V, fallback holding V_B on its floor until the error starts), then fb 450 ps behind the reference every cycle from 350 ns. It prints `clamp_reach_ns`, the time until V_B is within 10 mV of the level it settles at, only once V_B has settled within 30 mV of the clamp's DC level read by a sweep in the same deck, so a stalled controller never passes | `controller_start` (project row) |
 | `startup` (`benches/blocks/startup.sp`) | The bias block and three oscillator copies (code 0 at ctrl 0.84 V and at the supply, code 7 at 0.84 V) loaded as in the loop, supply ramped from 0 in 20 ns, 450 ns | `startup_stress` (project row) |
 | `logic` (`benches/logic.py`, `benches/logic/`) | The model's block runs at typical, as the `model` bench makes them, then `kentri_logic` in Icarus under cocotb with its loops closed around the loop model: refclk and every fb edge from the model's times, sel sent back as each edge's modulus, cal, bank and fallback applied once a reference cycle. 24 cases cover calibration and lock in both modes, targets at 0.1 and 0.9 of a code step, cal from 0 V and 1.0 V, a search two codes off, calibration that cannot succeed on either side, spread with fb skewed by −1 to +1 ns, a steady 0.1% error, spread depth, spread toggled then a 17.5 MHz step, a stopped reference, a ratio loaded in lock, fallback toggled, bad register writes, fb stalled for 5 µs in lock and enable cleared and set again in lock (`doc/logic_bench.md`). Every case checks that the RTL ends on the code of the model's rule. Then the RTL's reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `power` (`benches/power.py`, `benches/logic_power.py`) | The bank code that the search keeps at the spread's centre and its open-loop tuning for the preset, then the whole transistor loop from its operating point in lock, in fallback, with the MASH co-simulated at the triangle's centre word and one supply meter a block, placed so that the MASH's phase averages zero over the run. A 16-cycle try and then up to three 32-cycle runs move the preset along the secant of their frequency errors until the output is within 100 ppm of the spread's centre over the 23 averaged cycles. Every fb period must count the MASH's modulus. Then Yosys synthesis of the logic on the typical Liberty, a gate-level Icarus run to lock with spread on and OpenSTA's `report_power` on 4000 cycles of its activity. It prints each block's power and share, `analog_mw`, `logic_mw` and `total_mw` | `power`, `power_stretch` |
