@@ -370,3 +370,6 @@ Five deliberate test bugs are planted by signoff in copies of the project. `test
 - The logic takes about 5.2 mW by OpenSTA's sum on its synthesised netlist (2.5 mW with the flip-flops' clock energy counted once) instead of about 1 mW, because all 673 flip-flops are clocked on every reference or fb cycle, with no clock gating. The analog blocks take 10.1 mW against about 14 mW planned, so the IP's 15.4 mW stays near the plan's sum.
 - The routed logic holds 5279 cells on 174,037 µm² of core at 45% utilisation, against Yosys's 64,905 µm² of cells at 70% in the floorplan estimate, so the IP grows from about 0.53 to 0.61 mm².
 - Every loop bench and the model run the code that the logic's bank search keeps (`bank_code` in `model/tuning.py`), not the code whose ctrl for 3.5 GHz lies nearest the window centre. At the slow corner that moves them from code 1 to code 2.
+- The model takes the detector and pump's measured charge against skew, fb's delay by modulus and C2 at ctrl as tables (J4). C2 at ctrl with the varactors and the idle pump on it reads 5.3 to 5.8 pF against the filter's 4.5 pF, and the charge gain near zero skew is about 50 µA against the 27 µA floor current, so the model's relock figures fell (0.848 µs adaptive at typical against 1.256 µs) and its phase margins by about 1.5°.
+- The controller ignores a phase error shorter than about 550 ps at slow (350 ps at typical, 250 ps at fast), because its XOR, blanking chain and NAND stack are gate delays that double from fast to slow. An acquisition error of 450 ps therefore never widens the loop at slow. Six attempts on the circuit each lost the step past the clamp at fast or the model's blanking, so the mend (a faster clamp cut, steered charge current and the detector's own complements) is left open in `signoff/pending` (`doc/failures.md`).
+- The spread's fractional spurs miss −40 dBc by about 35 dB in the model with the measured tables, because the charge's bend near zero skew folds the MASH's ±571 ps error into tones near the integer. The row `spread_spur` stands in `signoff/pending`.
