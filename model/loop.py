@@ -19,6 +19,10 @@ SHORTEST_INTERVAL = 20e-12
 
 CHANGES = ("integer", "fraction", "spread", "code", "cal", "fallback")
 
+# The skew table is measured where the searched code gives the spread-off 3.5 GHz, whatever ratio or
+# reference a run then uses.
+TABLE_FREQUENCY = 3.5e9
+
 
 def pump_side(levels, scale, centre, rail):
     """Levels and current shares of one side of the pump, from the level nearest vmid out to the level
@@ -145,7 +149,7 @@ class Loop:
         self.skew_points, self.skew_residual = [], []
         if not p.skew_charge:
             return
-        lock_ctrl = self.curves[bank_code(p)].ctrl_for(p.ratio * p.f_ref)
+        lock_ctrl = self.curves[bank_code(p, TABLE_FREQUENCY)].ctrl_for(TABLE_FREQUENCY)
         up, dn = self._side_currents(p.vb_floor, p.vb_floor, lock_ctrl)
         self.reference_current = up + dn
         rule = [up * (max(skew, 0.0) + p.reset_delay) - dn * (max(-skew, 0.0) + p.reset_delay) for skew in p.skew]

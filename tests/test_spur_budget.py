@@ -102,6 +102,16 @@ def test_the_residual_scales_with_the_pump_current(typical):
     assert cycle_charge(doubled, 300e-12, vb=vb) == pytest.approx(own + residual, rel=0.01)
 
 
+def test_the_residual_is_taken_at_the_table_lock_point_whatever_the_reference(typical):
+    # the logic bench runs a 140 MHz reference that no code reaches, and the table still applies as measured
+    path = CASES / "tables_typical.json"
+    params = loaded(path)
+    nominal = Loop(params, bank_code(params))
+    fast_reference = params.replace(f_ref=140e6)
+    moved = Loop(fast_reference, bank_code(fast_reference))
+    assert moved.skew_residual == pytest.approx(nominal.skew_residual)
+
+
 def test_a_table_that_is_not_whole_is_refused(typical, tmp_path):
     table = read_tables(CASES / "tables_typed.json")
     for damage in ({"skew_charge": [table["skew_charge"][0][:-1]]}, {"fb_delay": {"12": 1e-10}},
