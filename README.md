@@ -16,15 +16,15 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/` on the kit'
 
 ## Results
 
-The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI checks on clean clones of commits b06af34 and 2672ef7 (2026-12-23), which read the same to the printed digit. Every row met before reads the same to the printed digit as in the CI check of 18e4f83. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
+The figures below come from the schematic (transistor netlists with the kit's junction estimates and estimated wire loads) or from the loop model, whose parameters the `model` bench measures at each corner from block runs of the same netlists. The divider front end is the exception: every bench that holds the divide-by-2, the preamplifier or the prescaler simulates their extracted layout, so "schematic" below means the schematic with the extracted front end in it. Every figure in the table comes from the CI check on a clean clone of commit e68a5c0 (2026-12-23). Rows of the oscillator, divider, front end, pump and controller blocks read the same to the printed digit as in the CI checks of b06af34 and 2672ef7. The loop model's rows moved, because the model now takes the measured skew charge, fb delay and C2 tables, and so did the `lock` and `settle` rows, whose benches now start the controller from its operating point and take steps of at most 100 ps. Rows of the specification without a met figure are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 7.95 ppm | typical | `lock` | schematic |
-| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 4.86 ps | typical | `lock` | schematic |
+| `lock_typical`, mean output frequency error over the last 32 reference cycles | at most 20 ppm | 0.553 ppm | typical | `lock` | schematic |
+| `lock_typical_hold`, peak-to-peak reference-to-feedback delay over those cycles | at most 10 ps | 3.87 ps | typical | `lock` | schematic |
 | `lock_typical_start`, delay at the first detector cycle | at least 1000 ps | 1354 ps | typical | `lock` | schematic |
-| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.078 ppm (0.045 typical, 0.045 fast) | slow | `settle` | schematic blocks around a fitted model |
-| `lock_settle_hold` | at most 10 ps | 0.057 ps (0.011 typical, 0.020 slow) | fast | `settle` | schematic blocks around a fitted model |
+| `lock_settle`, as `lock_typical` with the oscillator and dividers phase-domain and fitted at the corner | at most 20 ppm | 0.082 ppm (0.046 typical, 0.081 slow) | fast | `settle` | schematic blocks around a fitted model |
+| `lock_settle_hold` | at most 10 ps | 0.044 ps (0.011 typical, 0.020 slow) | fast | `settle` | schematic blocks around a fitted model |
 | `lock_settle_start` | at least 1000 ps | 1399 ps (1422 typical, 1438 fast) | slow | `settle` | schematic blocks around a fitted model |
 | `lock_count`, reference cycles of ten whose output count is not 28, both runs of the pair | 0 | 0 | all three | `inlock` | schematic |
 | `lock_correction`, share of the starting offset removed after ten cycles | at least 5% | 19.53% (19.97 typical, 20.23 slow) | fast | `inlock` | schematic |
@@ -43,30 +43,32 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `clamp_overshoot` (project row), V_B's peak under a sustained 1 ns error above the clamp's DC level | at most 10 mV | 4.8 mV (−1.3 typical, −8.1 slow) | fast | `model` | schematic |
 | `pin_settle` (project row), fallback edge to V_B within 10 mV of the floor | at most 100 ns | 60.6 ns (39.9 typical, 26.9 fast) | slow | `model` | schematic |
 | `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 2.4 mV (1.8 typical, 1.8 fast) | slow | `model` | schematic |
-| `phase_margin_fallback` | at least 45° | 55.8° (59.0° typical, 60.9° slow) | fast | `model` | model |
-| `phase_margin_adaptive` | at least 45° | 58.1° (60.2° typical, 62.1° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.572 MHz | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.627 MHz (1.523 typical, 1.591 slow) | fast | `model` | model |
-| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.752 µs (1.256 typical, 1.600 fast) | slow | `model` | model |
-| `relock_fallback` | at most 8 µs | 3.584 µs (2.528 typical, 3.152 slow) | fast | `model` | model |
-| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4973 to 0.4996% | all three | `model` | model |
-| `spread_depth_fallback` | 0.45 to 0.55% | 0.4971 to 0.4994% | all three | `model` | model |
-| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 5.21% (4.56% slow, 5.17% fast) | typical | `agreement_fallback` | model against schematic |
+| `phase_margin_fallback` | at least 45° | 54.2° (57.6° typical, 59.8° slow) | fast | `model` | model |
+| `phase_margin_adaptive` | at least 45° | 56.3° (58.7° typical, 60.9° slow) | fast | `model` | model |
+| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.565 MHz | typical | `model` | model |
+| `bandwidth_adaptive` | at most 2 MHz | 1.599 MHz (1.501 typical, 1.570 slow) | fast | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.368 µs (0.848 typical, 0.992 fast) | slow | `model` | model |
+| `relock_fallback` | at most 8 µs | 2.784 µs (2.024 typical, 2.352 slow) | fast | `model` | model |
+| `spread_depth_adaptive` | 0.45 to 0.55% | 0.4997 to 0.5007% | all three | `model` | model |
+| `spread_depth_fallback` | 0.45 to 0.55% | 0.4996 to 0.5004% | all three | `model` | model |
+| `agreement_fallback`, largest model-to-transistor difference after a 1 ns step, started within 20 ppm | at most 20% | 5.21% (4.54% slow, 5.17% fast) | typical | `agreement_fallback` | model against schematic |
 | `agreement_adaptive` | at most 20% | 10.60% (4.57% typical, 6.77% fast) | slow | `agreement_adaptive` | model against schematic |
-| `logic_bench`, failed cases of the logic bench around the model | 0 | 0 of 22 | typical | `logic` | RTL around the model |
-| `logic_cases`, cases run | at least 6 | 22 | typical | `logic` | RTL around the model |
+| `logic_bench`, failed cases of the logic bench around the model | 0 | 0 of 24 | typical | `logic` | RTL around the model |
+| `logic_cases`, cases run | at least 6 | 24 | typical | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset in Icarus | 0 | 0 | typical | `logic` | RTL |
-| `power`, whole IP with spread on: the transistor loop in lock plus the logic | at most 36 mW | 15.38 mW (10.13 analog, 5.25 logic) | typical | `power` | schematic with the extracted front end, and the synthesised logic |
-| `power_stretch` (stretch row, gates nothing) | at most 25 mW | 15.38 mW | typical | `power` | as `power` |
-| `logic_setup_slack`, worst setup slack of the routed logic, slow and fast Liberty with a 5% derate | at least 0 ns | 0.386 ns (1.404 fast) | slow | `flow` | routed logic |
-| `logic_hold_slack`, worst hold slack | at least 0 ns | 0.100 ns (0.157 slow) | fast | `flow` | routed logic |
+| `power`, whole IP with spread on: the transistor loop in lock plus the logic | at most 36 mW | 15.43 mW (10.13 analog, 5.30 logic) | typical | `power` | schematic with the extracted front end, and the synthesised logic |
+| `power_stretch` (stretch row, gates nothing) | at most 25 mW | 15.43 mW | typical | `power` | as `power` |
+| `logic_setup_slack`, worst setup slack of the routed logic, slow and fast Liberty with a 5% derate | at least 0 ns | 0.395 ns (1.346 fast) | slow | `flow` | routed logic |
+| `logic_hold_slack`, worst hold slack | at least 0 ns | 0.118 ns (0.168 slow) | fast | `flow` | routed logic |
 | `logic_route`, detailed-routing DRC and antenna violations | 0 | 0 (0 DRC, 0 antenna) | one run | `flow` | routed logic |
+| `controller_start` (project row), time for V_B to come within 10 mV of its clamp under a sustained 450 ps lead from power-up | at most 200 ns | missed at slow: V_B stays on its floor, 172.2 mV below the 0.423 V DC clamp (160.8 ns typical, 80.7 ns fast), in `signoff/pending` | slow | `controller_start` | schematic |
+| `spread_spur` (project row), worst fractional spur with spread on, V_B pinned, fixed fractions across the triangle and the whole triangle, both modes, worst mismatch sample | at most −40 dBc | missed: −4.30 dBc at 244 kHz (−5.25 typical, −6.56 fast; the whole triangle alone −40.2, −40.6 and −39.8 dBc), in `signoff/pending` | slow | `model` | model with tables from schematic block runs |
 
-The agreement runs started from −2.1, 14.6 and −4.0 ppm (fallback) and 3.4, 14.3 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
+The agreement runs started from −4.0, 13.0 and −4.0 ppm (fallback) and 3.4, 14.7 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop settles with fb 14.1 ps ahead of the reference, with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI checks of b06af34 and 2672ef7, 353 devices with the extracted front end, 23.2 and 25.2 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI checks `wide` fell at 1.66, 1.90 and 1.50 µs and V_B came within 10 mV of vfloor at 7.67, 10.16 and 6.01 µs at typical, slow and fast, with fb settled 13.5, 21.7 and 9.7 ps ahead of the reference (fb now leaves through the counter's own driver).
+In lock at typical the loop ends with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of e68a5c0, 353 devices with the extracted front end, 21.7 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.51, 1.52 and 1.48 µs and V_B came within 10 mV of vfloor at 7.52, 9.78 and 5.99 µs at typical, slow and fast. These come earlier than in the CI check of 2672ef7 (1.66, 1.90 and 1.50 µs, 7.67, 10.16 and 6.01 µs), because steps of up to 1 ns had mistimed the detector's first pulses.
 
-The `inlock` runs (CI checks of 18e4f83, b06af34 and 2672ef7, schematic with the extracted front end, the same figures in each) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 2.55, 2.95 and 8.67 ps over the ten cycles, above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The paired figures cancel that drift.
+The `inlock` runs (CI check of e68a5c0, schematic with the extracted front end) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 4.07, 2.90 and 8.67 ps over the ten cycles (2.55, 2.95 and 8.67 ps in the CI check of 2672ef7), above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The loop decks now skip ngspice's gmin ladders, and a start that differs by 1e-13 V moved the zero run's fb edges by up to 1.7 ps, so about 1.5 ps of that figure is the simulator's own scatter at 20 steps a cycle. The paired figures cancel that drift.
 
 ### Loop benches on the searched code
 
