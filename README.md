@@ -294,8 +294,8 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 25.2 minutes of one core in the CI check of 2672ef7. |
-| `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, then the three drawn blocks' side by side. This is what CI runs (`.ci/run`). |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 21.7 minutes of one core in the CI check of e68a5c0. |
+| `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, and the three drawn blocks' side by side with a third of the cores each, started once the loop's spec check has ended so that they run beside its faults. This is what CI runs (`.ci/run`). |
 | `make flow` | The `flow` bench by hand into `build/flow` (`FLOW_THREADS`, two by default) |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
 
