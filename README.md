@@ -66,7 +66,7 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 
 The agreement runs started from −4.0, 13.0 and −4.0 ppm (fallback) and 3.4, 14.7 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
-In lock at typical the loop ends with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of e68a5c0, 353 devices with the extracted front end, 21.7 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.51, 1.52 and 1.48 µs and V_B came within 10 mV of vfloor at 7.52, 9.78 and 5.99 µs at typical, slow and fast. These come earlier than in the CI check of 2672ef7 (1.66, 1.90 and 1.50 µs, 7.67, 10.16 and 6.01 µs), because steps of up to 1 ns had mistimed the detector's first pulses.
+In lock at typical the loop ends with V_B at 0.343 V and `wide` fallen by 2.0 µs (lock bench in the CI check of e68a5c0, 353 devices with the extracted front end, 19.5 CPU-minutes). ctrl moves 26.9 mV peak-to-peak within a reference cycle, nearly all of it the 2f0 ripple of the varactors. V_B falls back through R_BW with a time constant of about 2.4 to 3.6 µs over the corners, so the run ends before the controller returns to its floor. The `settle` bench runs until it does at every corner: in the same CI check `wide` fell at 1.51, 1.52 and 1.48 µs and V_B came within 10 mV of vfloor at 7.52, 9.78 and 5.99 µs at typical, slow and fast. These come earlier than in the CI check of 2672ef7 (1.66, 1.90 and 1.50 µs, 7.67, 10.16 and 6.01 µs), because steps of up to 1 ns had mistimed the detector's first pulses.
 
 The `inlock` runs (CI check of e68a5c0, schematic with the extracted front end) start in lock at 3.4, 14.3 and 7.6 ppm at typical, slow and fast. Their third run, with no offset, drifts by 4.07, 2.90 and 8.67 ps over the ten cycles (2.55, 2.95 and 8.67 ps in the CI check of 2672ef7), above the 2 ps of the review's test for P3, so `inlock_zero_drift` stays in `signoff/pending`. The loop decks now skip ngspice's gmin ladders, and a start that differs by 1e-13 V moved the zero run's fb edges by up to 1.7 ps, so about 1.5 ps of that figure is the simulator's own scatter at 20 steps a cycle. The paired figures cancel that drift.
 
@@ -177,9 +177,9 @@ The `power` bench runs the whole transistor loop in lock at typical with spread 
 
 | Block | Power (mW) | Share | Plan's budget (mW) |
 |---|---|---|---|
-| `vco` | 3.671 | 23.9% | 3.8 |
+| `vco` | 3.671 | 23.8% | 3.8 |
 | `output_buffer`, into the serializer clock load | 3.080 | 20.0% | 3.6 |
-| `divide_by_2` | 1.766 | 11.5% | 2.4 |
+| `divide_by_2` | 1.766 | 11.4% | 2.4 |
 | `bias` | 0.675 | 4.4% | 0.6 |
 | `cvs_preamp` | 0.407 | 2.6% | 1.2 |
 | `charge_pump` | 0.183 | 1.2% | 0.5 with the detector and controller |
@@ -188,10 +188,10 @@ The `power` bench runs the whole transistor loop in lock at typical with spread 
 | `pfd` | 0.049 | 0.3% | (with the pump) |
 | `modulus_counter` | 0.025 | 0.2% | 0.6 |
 | `loop_filter` (switch gates only) | 0.000 | 0.0% | |
-| `kentri_logic`, synthesised netlist | 5.246 | 34.1% | about 1 |
-| IP | 15.377 | | about 15 |
+| `kentri_logic`, synthesised netlist | 5.301 | 34.4% | about 1 |
+| IP | 15.433 | | about 15 |
 
-These figures come from the `power` bench in the CI checks of b06af34 and 2672ef7 (schematic with the extracted front end, 12.3 and 13.5 CPU-minutes), and two `signoff sim` runs of the same code before it gave the same figures. The loop ran moduli 13, 14 and 15 in the averaged cycles, at 11.0 ppm below the spread's centre on bank code 3, which is the code the search keeps at the spread's centre at typical (it keeps code 2 for 3.5 GHz). The logic's figure is 5.05 mW internal, 0.19 mW switching and under 0.001 mW leakage, over 3691 cells and 673 flip-flops, every one clocked on each reference or fb cycle. It has no clock tree and no routed wire load, so its loads are pin capacitance only. OpenSTA's debug trace on one idle flip-flop shows it adding the kit's unconditional clock-pin table to the conditional ones, so the flip-flops' clock energy is probably counted about twice. One run outside the bench, on a copy of the typical Liberty without the 91 unconditional tables, read 2.54 mW for the logic. The bench reports the tool's sum, the higher of the two.
+These figures come from the `power` bench in the CI check of e68a5c0 (schematic with the extracted front end, 8.9 CPU-minutes). The analog blocks read the same as in the CI checks of b06af34 and 2672ef7, and the logic reads 5.301 mW against 5.246 mW there, because the stall flag and the search's recount added 9 flip-flops (3767 cells against 3691). The loop ran moduli 13, 14 and 15 in the averaged cycles, at 11.0 ppm below the spread's centre on bank code 3, which is the code the search keeps at the spread's centre at typical (it keeps code 2 for 3.5 GHz). The logic's figure is 5.05 mW internal, 0.19 mW switching and under 0.001 mW leakage, over 3691 cells and 673 flip-flops, every one clocked on each reference or fb cycle. It has no clock tree and no routed wire load, so its loads are pin capacitance only. OpenSTA's debug trace on one idle flip-flop shows it adding the kit's unconditional clock-pin table to the conditional ones, so the flip-flops' clock energy is probably counted about twice. One run outside the bench, on a copy of the typical Liberty without the 91 unconditional tables, read 2.54 mW for the logic. The bench reports the tool's sum, the higher of the two.
 
 ### Logic on the stock flow
 
@@ -199,15 +199,15 @@ The `flow` bench takes `kentri_logic` through the kit's stock OpenROAD flow (`be
 
 | Figure (`flow` bench, routed logic) | Value |
 |---|---|
-| Setup slack, slow / fast | 0.386 / 1.404 ns |
-| Hold slack, slow / fast | 0.157 / 0.100 ns |
+| Setup slack, slow / fast | 0.395 / 1.346 ns |
+| Hold slack, slow / fast | 0.168 / 0.118 ns |
 | DRC and antenna violations | 0 and 0 |
-| Cells (fill excluded) | 5279 |
-| Standard-cell area | 85,476 µm² |
-| Core area | 174,037 µm² (45% utilisation) |
-| Synthesised netlist of the `power` bench, typical Liberty | 3691 cells, 64,905 µm² |
+| Cells (fill excluded) | 5273 |
+| Standard-cell area | 85,823 µm² |
+| Core area | 175,035 µm² (49% utilisation) |
+| Synthesised netlist of the `power` bench, typical Liberty | 3767 cells |
 
-The figures come from the `flow` bench in the CI checks of b06af34 and 2672ef7 (13.8 and 13.9 CPU-minutes on two threads, 9.1 minutes of wall time in the second), and are the same as in a `signoff sim` run of the bench before it (7.6 minutes of wall time) and a run by hand with four threads. The routed logic needs 174,037 µm² of core against the 92,700 µm² that the floorplan estimate takes from Yosys's area, so the IP comes to about 0.61 mm² with it.
+The figures come from the `flow` bench in the CI check of e68a5c0 (12.2 CPU-minutes on two threads, 7.9 minutes of wall time). The logic's stall repairs moved them a little from the CI check of 2672ef7 (setup 0.386 and 1.404 ns, hold 0.157 and 0.100 ns, 5279 cells on 174,037 µm² of core). The routed logic needs 175,035 µm² of core against the 92,700 µm² that the floorplan estimate takes from Yosys's area, so the IP comes to about 0.61 mm² with it.
 
 ### Crossing runs
 
@@ -259,34 +259,35 @@ The `floor_hold` miss at `fast_hot_high` was read on the single charge switch an
 
 ### CI time
 
-The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-23, commit 2672ef7, with an empty HOME, no PDK_ROOT or FLOW_HOME in the environment and a read-only copy of the shared folder beside it, nothing else running on the machine) took 62 minutes 41 seconds of wall time. `signoff run` ran the loop's configuration eight jobs at a time (one a core), then the three drawn blocks' configurations side by side, three jobs each. It exited 0. The loop's configuration ended SIGNOFF OPEN: 40 of 41 spec items passed, the one that failed (`random_jitter`) is on the pending list, and the faults check caught 4 of 4. The drawn blocks' configurations each ended SIGNOFF PASS, with zero DRC errors, an LVS match, their row met at three corners, and the layout fault caught at the divide-by-2. pytest passed 241 tests, the MASH testbench 26 of 26 checks, the logic testbench 55 of 55 and the reset test 27 of 27. Each bench prints its own CPU minutes, and these are their sums, with those of the CI check of b06af34 (60 minutes 49 seconds, the same figures and verdicts) beside them.
+The CI check on a clean clone (`.ci/run` on this 8-core machine, 2026-12-23, commit e68a5c0, with an empty HOME, no PDK_ROOT or FLOW_HOME in the environment and a read-only copy of the shared folder beside it, nothing else running on the machine) took 57 minutes 25 seconds of wall time and exited 0. `signoff run` ran the loop's configuration eight jobs at a time (one a core). Its spec check took 39 minutes, and the three drawn blocks' configurations started when it ended, with three jobs each, beside the loop's faults, which took 18 minutes. The loop's configuration ended SIGNOFF OPEN: 40 of 43 spec items passed, the three that failed (`random_jitter`, `controller_start` at slow and `spread_spur`) are on the pending list, and the faults check caught 4 of 4. The drawn blocks' configurations each ended SIGNOFF PASS. pytest passed 307 tests, the MASH testbench 26 of 26 checks, the logic testbench 68 of 68 and the reset test 28 of 28. Each bench prints its own CPU minutes, and these are their sums, with those of the CI check of 2672ef7 beside them.
 
-| Bench | Runs | Core-minutes, 2672ef7 | Each run | Core-minutes, b06af34 |
+| Bench | Runs | Core-minutes, e68a5c0 | Each run | Core-minutes, 2672ef7 |
 |---|---|---|---|---|
-| `agreement_adaptive` | 3 | 32.0 | 9.75 to 12.16 | 31.4 |
-| `agreement_fallback` | 3 | 36.8 | 9.66 to 14.39 | 36.4 |
-| `divider` | 3 | 5.8 | 1.74 to 2.08 | 5.6 |
-| `drift` | 3 | 5.5 | 1.66 to 2.06 | 6.5 |
-| `flow` (two threads) | 1 | 13.9 | 13.9 | 13.8 |
-| `frontend` | 3 | 34.1 | 10.24 to 12.82 | 30.8 |
-| `inlock` | 3 | 37.9 | 11.09 to 14.71 | 35.8 |
-| `lock` | 1 | 25.2 | 25.2 | 23.2 |
-| `logic` (block runs, 22 cases and the reset test) | 1 | 7.2 | 7.2 | 7.7 |
-| `model` (block runs) | 3 | 14.6 | 4.52 to 5.37 | 14.1 |
-| `pfdcp` | 30 | 23.2 | 0.65 to 1.00 | 21.3 |
-| `power` | 1 | 13.5 | 13.5 | 12.3 |
-| `settle` | 3 | 31.7 | 8.47 to 13.06 | 28.8 |
-| `startup` | 3 | 12.1 | 3.80 to 4.45 | 11.6 |
-| `vco` | 3 | 13.5 | 4.25 to 4.64 | 11.1 |
-| `halfrate` (`divide_by_2` configuration) | 3 | 13.8 | 4.45 to 4.79 | 12.4 |
-| `duty` (`cvs_preamp` configuration) | 3 | 0.2 | 0.06 to 0.07 | 0.2 |
-| `speed` (`prescaler_45` configuration) | 3 | 26.5 | 8.77 to 8.90 | 24.1 |
-| fault `filter_capacitor_slip` (model) | 1 | 4.5 | | 4.3 |
-| fault `search_keeps_farther_code` (logic) | 1 | 6.6 | | 6.9 |
-| fault `swapped_swallow_bits` (divider) | 3 | 5.3 | 1.69 to 1.84 | 4.9 |
-| Sum | | 364.0 | | 343.0 |
+| `model` (block runs, skew tables, the model and its spur sweep) | 3 | 46.7 | 14.71 to 16.23 | 14.6 |
+| `settle` | 3 | 29.2 | 7.91 to 11.79 | 31.7 |
+| `agreement_fallback` | 3 | 24.9 | 7.31 to 9.92 | 36.8 |
+| `inlock` | 3 | 23.9 | 7.02 to 9.17 | 37.9 |
+| `agreement_adaptive` | 3 | 22.5 | 6.57 to 8.60 | 32.0 |
+| `pfdcp` | 30 | 19.7 | 0.59 to 0.74 | 23.2 |
+| `lock` | 1 | 19.5 | 19.5 | 25.2 |
+| `frontend` | 3 | 19.4 | 6.37 to 6.55 | 34.1 |
+| `logic` (block runs with the skew tables, 24 cases and the reset test) | 1 | 15.6 | 15.6 | 7.2 |
+| `flow` (two threads) | 1 | 12.2 | 12.2 | 13.9 |
+| `startup` | 3 | 10.4 | 3.25 to 3.78 | 12.1 |
+| `vco` | 3 | 10.1 | 3.22 to 3.54 | 13.5 |
+| `power` | 1 | 8.9 | 8.9 | 13.5 |
+| `drift` | 3 | 5.6 | 1.68 to 2.14 | 5.5 |
+| `divider` | 3 | 4.7 | 1.48 to 1.64 | 5.8 |
+| `controller_start` | 3 | 3.3 | 1.03 to 1.13 | new |
+| `speed` (`prescaler_45` configuration) | 3 | 9.1 | 2.79 to 3.28 | 26.5 |
+| `halfrate` (`divide_by_2` configuration) | 3 | 3.3 | 1.08 to 1.13 | 13.8 |
+| `duty` (`cvs_preamp` configuration) | 3 | 0.2 | 0.06 | 0.2 |
+| fault `filter_capacitor_slip` (model) | 1 | 17.3 | | 4.5 |
+| fault `search_keeps_farther_code` (logic) | 1 | 17.1 | | 6.6 |
+| fault `swapped_swallow_bits` (divider) | 3 | 5.2 | 1.69 to 1.80 | 5.3 |
+| Sum | | 328.8 | | 364.0 |
 
-The figures come from the `cpu_minutes` line of each run's log under `build/signoff`, and the sums are of the unrounded figures. The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus, and the layout fault `divide_by_2_floating_tail_sources` reruns only the layout build and LVS, so neither prints CPU minutes. The two checks ran the same benches on the same circuits and printed the same figures, and 2672ef7 changed only how the flow and logic benches take their CPU time and the name of a test sample, so the 6% more core-minutes in the second are the machine's own variation, which ran from −15% (`drift`) to +22% (`vco`) by bench. Against the CI check of 18e4f83 (51 minutes 35 seconds, 292 core-minutes), the `power` and `flow` benches added about 26 core-minutes. The sum is past the 240 core-minutes of the earlier budget, which the 90 minutes of wall time replace. CPU minutes differ about threefold between machines, so these are this machine's figures.
+The figures come from the `cpu_minutes` line of each run's log under `build/signoff`, and the sums are of the unrounded figures. The fault `mash_second_stage_lags` runs the MASH and logic testbenches in Icarus, and the layout fault `divide_by_2_floating_tail_sources` reruns only the layout build and LVS, so neither prints CPU minutes. Against 2672ef7 the `model` bench added about 32 core-minutes (its skew sweeps take 9 to 10 minutes a corner and the spur sweep about 2), the logic bench and the two faults that rerun the model and the logic added about 31 more, because the block runs now hold the skew tables too, and `controller_start` added 3.3. The savings came from the loop decks, which no longer run ngspice's gmin ladders before source stepping finds their operating point (`agreement_*`, `inlock`, `power`, about 40 core-minutes), and from the front end's benches, which run one deck a frequency instead of copies side by side, so that no copy takes the time steps of another's edges (`frontend`, `speed`, `halfrate`, about 43 core-minutes). Every bench's limit is at least three times its largest run's CPU here, because CPU time differs about threefold between machines, so these are this machine's figures.
 
 ## Using it
 
@@ -294,7 +295,7 @@ Two commands do everything on a fresh machine of this kind. Both first run `scri
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 21.7 minutes of one core in the CI check of e68a5c0. |
+| `make lock` | The main job: the whole transistor loop locking at the typical corner (`signoff sim signoff/kentri.toml lock --corner typical`), printing its figures. It took 19.5 minutes of one core in the CI check of e68a5c0. |
 | `make test` | Draws the front end with Magic (`make layout`), builds the MASH for co-simulation, runs the project's own tests (`pytest`, the MASH and logic testbenches and the reset test in Icarus, a Yosys synthesis of `kentri_logic`), then `signoff run` on every configuration in `signoff/`: the loop's own with a job a core, and the three drawn blocks' side by side with a third of the cores each, started once the loop's spec check has ended so that they run beside its faults. This is what CI runs (`.ci/run`). |
 | `make flow` | The `flow` bench by hand into `build/flow` (`FLOW_THREADS`, two by default) |
 | `make layout-plot`, `make floorplan` | The front end's layout plot in `doc/`, and the IP's area estimate (after sign-off has run on the drawn blocks) |
@@ -345,7 +346,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 
 ## Planted faults and documents
 
-Five deliberate test bugs are planted by signoff in copies of the project. `tests/faults/divide_by_2_floating_tail_sources.patch` stops the metal1 from the divide-by-2's clock and diode sources 0.2 µm short of the substrate ring, so those sources float, and must fail the LVS check of `signoff/divide_by_2.toml` after the patched script has rebuilt the layout. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (22 of the 24 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of 263b311 read 0.630 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
+Five deliberate test bugs are planted by signoff in copies of the project. `tests/faults/divide_by_2_floating_tail_sources.patch` stops the metal1 from the divide-by-2's clock and diode sources 0.2 µm short of the substrate ring, so those sources float, and must fail the LVS check of `signoff/divide_by_2.toml` after the patched script has rebuilt the layout. `tests/faults/search_keeps_farther_code.patch` makes the bank search keep the farther of the two bracketing codes and must fail `logic_bench` (22 of the 24 cases ended on the wrong code on a patched copy, see `doc/logic_bench.md`). `tests/faults/swapped_swallow_bits.patch` swaps two select bits of the modulus counter and must fail `divider_counts`. `tests/faults/mash_second_stage_lags.patch` feeds the MASH's second stage one cycle late and must fail the MASH testbench. `tests/faults/filter_capacitor_slip.patch` types the side of the filter capacitor C1 as 145 µm instead of 245 µm and must fail `bandwidth_fallback` in the model bench, which is judged at typical alone (the patched copy in the CI check of e68a5c0 read 0.656 MHz against 0.6 MHz). It was aimed at `bandwidth_adaptive` while `bandwidth_fallback` was missed without it, and the split varactor has since lowered the adaptive bandwidth too far for the slip to lift it past 2 MHz. `doc/design_review.rst` keeps the review of the plan with the test or run that covers each finding, and `doc/failures.md` the design failures met so far with their causes and fixes.
 
 ## Where the plan changed
 
