@@ -342,7 +342,7 @@ The lock bench starts the loop from zero state with the supply up, apart from th
 | `scripts/` | Setup, the layout plot (`make layout-plot`), the floorplan estimate (`make floorplan`) and the counter's edge read for the phase-domain benches |
 | `signoff/` | The sign-off configuration, the locked limits (a copy, never edited), the drawn blocks' own configurations of kind analog with their shared corners (`common/`), the crossing corners and the pending list |
 | `tests/` | Unit tests, the MASH and logic testbenches and the reset test (`rtl/`), the model's parameter sets (`cases/`), planted faults (`faults/`) |
-| `doc/` | The design review table, the notes on design failures, the logic's registers and sequence, the logic bench's cases, the crossing runs and the plots (the front end's layout plot is made by `make layout-plot` from the built layout) |
+| `doc/` | The design review table, the notes on design failures, the logic's registers and sequence, the logic bench's cases, the crossing runs and the plots (the front end's layout plot is made by `make layout-plot` from the built layout). `doc/lock_typical.png` shows a lock run of the first loop, with fb settling about 200 ps late, and `doc/tuning_typical.png` the tuning curves of an earlier `vco` run, both older than the circuits as they stand, so they are to be made again from the final CI check with the datasheet |
 
 ## Planted faults and documents
 
