@@ -430,7 +430,7 @@ The lock bench now starts the controller from its DC operating point (a deck of 
 Attempts, none kept:
 
 1. A two-inverter blanking chain, a 4 µm NAND stack and 2 µm XOR pull-ups. The dead zone fell to 165, 240 and 330 ps (fast, typical, slow) and the block test read 49, 89 and 169 ns, but the weak XOR pull-down stretched `error` about 190 ps past the phase error, so the model bench's blanking read −113 ps at typical and stopped.
-2. A symmetric XOR, a faster chain and a 4 µm stack. The dead zone was about 200 ps at fast and 390 ps at slow, and at fast the phase margins, bandwidth, relock, pin and floor rows held, but `clamp_overshoot` read 12.49 mV against 10 mV, and at slow V_B was still rising (0.359 V) 400 ns after the lead began.
+2. A symmetric XOR, a faster chain and a 4 µm stack. The dead zone was about 200 ps at fast and 390 ps at slow, and at fast the phase margins, bandwidth, relock, pin and floor rows held, but `clamp_overshoot` read 12.49 mV against 10 mV, and at slow V_B was still rising (0.359 V) 400 ns after the error began.
 3. Lower comparator gain (10 kΩ and 25 kΩ feedback, or 25 kΩ alone), and a lower gain with two inverters after it. The step past the clamp at fast fell to 0.35 mV with both resistors changed, but `below` no longer swung fully and Δθ stopped at slow. 25 kΩ alone read 9.1 mV at fast with an even slower rise at slow, and the buffered output 17.9 mV at fast.
 
 4. The XOR replaced by one AOI22 gate from up, dn and complements made inside the controller, with the two-inverter blanking and the 4 µm stack (no port change). Charge at a 450 ps lead rose to 94, 126 and 160 fC a cycle (slow, typical, fast), the model rows held at typical and slow, but the block test read 233.1 ns at slow, the model bench at fast stopped on a blanking of 1 ps, and the step past the clamp at fast read 11.87 mV for a 1 ns error.
