@@ -45,9 +45,9 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `floor_hold` (project row), vfloor's largest excursion after the pin | at most 10 mV | 2.4 mV (1.8 typical, 1.8 fast) | slow | `model` | schematic |
 | `phase_margin_fallback` | at least 45° | 54.2° (57.6° typical, 59.8° slow) | fast | `model` | model |
 | `phase_margin_adaptive` | at least 45° | 56.3° (58.7° typical, 60.9° slow) | fast | `model` | model |
-| `bandwidth_fallback` | 0.4 to 0.6 MHz | 0.565 MHz | typical | `model` | model |
-| `bandwidth_adaptive` | at most 2 MHz | 1.599 MHz (1.501 typical, 1.570 slow) | fast | `model` | model |
-| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.368 µs (0.848 typical, 0.992 fast) | slow | `model` | model |
+| `bandwidth_fallback`, open-loop unity-gain frequency in fallback | 0.4 to 0.6 MHz | 0.565 MHz at the pump's DC floor current, missed at the lock point (about 1.1 to 1.4 MHz, below), in `signoff/pending` | typical | `model` | model |
+| `bandwidth_adaptive`, open-loop unity-gain frequency in adaptive mode | at most 2 MHz | 1.599 MHz (1.501 typical, 1.570 slow) | fast | `model` | model |
+| `relock_adaptive`, 17.5 MHz step to 20 ppm | at most 2 µs | 1.368 µs (0.848 typical, 0.992 fast) | slow | `model` | model without the filter switch's charge (below) |
 | `relock_fallback` | at most 8 µs | 2.784 µs (2.024 typical, 2.352 slow) | fast | `model` | model |
 | `spread_depth_adaptive` | 0.45 to 0.55% | 0.4997 to 0.5007% | all three | `model` | model |
 | `spread_depth_fallback` | 0.45 to 0.55% | 0.4996 to 0.5004% | all three | `model` | model |
@@ -63,6 +63,10 @@ The figures below come from the schematic (transistor netlists with the kit's ju
 | `logic_route`, detailed-routing DRC and antenna violations | 0 | 0 (0 DRC, 0 antenna) | one run | `flow` | routed logic |
 | `controller_start` (project row), time for V_B to come within 10 mV of its clamp under a sustained 450 ps lead from power-up | at most 200 ns | missed at slow: V_B stays on its floor, 172.2 mV below the 0.423 V DC clamp (160.8 ns typical, 80.7 ns fast), in `signoff/pending` | slow | `controller_start` | schematic |
 | `spread_spur` (project row), worst fractional spur with spread on, V_B pinned, fixed fractions across the triangle and the whole triangle, both modes, worst mismatch sample | at most −40 dBc | missed: −4.30 dBc at 244 kHz (−5.25 typical, −6.56 fast; the whole triangle alone −40.2, −40.6 and −39.8 dBc), in `signoff/pending` | slow | `model` | model with tables from schematic block runs |
+
+Both bandwidth rows are the linearised loop's open-loop unity-gain frequency, taken with the pump's DC current at the floor in fallback and at the clamp in adaptive mode. A large acquisition error sees the clamp's DC current, which is the gain that the adaptive row takes. In lock, though, the loop sees the detector and pump's charge gain at the locked skew. The `model` bench's skew sweep reads it at 46 to 54 µA, about twice the floor current, and with that gain the fallback loop's unity-gain frequency is about 1.1 to 1.4 MHz (model estimate on the skew tables of the `model` bench runs in `tests/cases`). `bandwidth_fallback` is therefore missed at the lock point and stands in `signoff/pending` as `lock_gain_slope`. CI reads it as met, because the skew tables reach only the stepped model and not its linearised loop.
+
+The stepped model switches the filter's resistance with `wide` and carries no charge from the switch, so its relock leaves out the disturbance when `wide` falls after the step. On transistors that disturbance can take the output outside 20 ppm again after the model's relock time, so the circuit's adaptive relock can be longer than the model's figure. No bench reads the output as `wide` falls after a step, because the agreement runs compare 38 cycles with `wide` steady and `settle` judges only once V_B is on its floor. In fallback `wide` stays low and the switch does not move.
 
 The agreement runs started from −4.0, 13.0 and −4.0 ppm (fallback) and 3.4, 14.7 and 7.6 ppm (adaptive) at typical, slow and fast, on the codes that the bank search keeps there (2, 1 and 3). In the adaptive spread run the model pins V_B after the 2048 cycles that the lock detector needs, as the logic does, so both spread rows are read with V_B at its floor. The `logic` bench's cases and their figures are in `doc/logic_bench.md`, and the planted search fault made 20 of its 22 cases miss in the same CI check.
 
@@ -213,7 +217,7 @@ The figures come from the `flow` bench in the CI check of e68a5c0 (12.2 CPU-minu
 
 Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges (`make crossing`, `signoff sim` on each, schematic): ss at −40 °C (`slow_cold`), ff at 125 °C and 1.14 V (`fast_hot_low`), and the slow and fast corners with their passives swapped (`slow_bcs`, `fast_wcs`, corners of `signoff/crossing/kentri.toml`). `doc/crossing.md` says how each crossing is set, and traces every miss.
 
-The figures come from the schematic (transistor netlists with estimated wire loads, no layout), with the circuits of commit f8aae84 as they stand at commit e165bd1. Each row is judged by its locked or project limit. `drift` sets −40 °C and 125 °C itself, so at `slow_cold` it repeats the slow corner's figure and at `fast_hot_low` it differs from the fast corner only in the supply. `bandwidth_fallback` is a typical-only row, and its figures are shown for reference.
+The figures come from the schematic (transistor netlists with estimated wire loads, no layout), with the circuits of commit f8aae84 as they stand at commit e165bd1. Each row is judged by its locked or project limit. `drift` sets −40 °C and 125 °C itself, so at `slow_cold` it repeats the slow corner's figure and at `fast_hot_low` it differs from the fast corner only in the supply. `bandwidth_fallback` is a typical-only row, and its figures are shown for reference. Like the typical figure, they are read at the pump's DC floor current and not at the lock point's charge gain.
 
 | Row | Bench | Limit | `slow_cold` | `fast_hot_low` | `slow_bcs` | `fast_wcs` |
 |---|---|---|---|---|---|---|
@@ -322,7 +326,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | `flow` (`benches/flow.py`, `flow/`) | The kit's stock OpenROAD flow on `kentri_logic` to a routed and filled database (fixed seed, two threads by default, `KENTRI_FLOW_THREADS`), then timing with extracted parasitics at the slow and at the fast Liberty corner with a 5% derate, and OpenROAD's DRC and antenna checks. A missing or unparsed report fails it. It runs once (`no_corners`) | `logic_setup_slack`, `logic_hold_slack`, `logic_route` |
 | `agreement_fallback`, `agreement_adaptive` (`benches/agreement.py`) | The block runs for the code that the search keeps, then the whole transistor loop started from its operating point held by `.ic` (every node of a block operating-point deck, C2 set below C1 by the varactors' start-up charge read in a 16 ns start run, the reference edges on the fb edges). Each try is a full-length run that pauses once fb edge 12 has passed and goes on only when the fb frequency over the eight cycles before it is within 20 ppm. Otherwise ctrl is corrected from the loop's own frequency, by the curve's slope and then along the secant of the tries, at most six tries. The 1 ns reference phase step comes on reference edge 12, 38 cycles are compared with the model started from the state measured just before the step (`kentri/compare.py`), and the bench prints `start_frequency_error_ppm` and fails above 20 ppm | `agreement_fallback`, `agreement_adaptive` |
 
-The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. It keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and bandwidth in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. With the extracted front end the search keeps codes 2, 1 and 3 at typical, slow and fast. Each pair of bracketing codes counts within about 1.5 of a tie (at typical 1034.0 against 1013.3 for 1024), so the oscillator's slowing by about 0.1% with the drawn front end on its tank (code 3 counts 1013.3 against 1014.4 before) moved each corner down one code from the 3, 2 and 4 that the schematic front end gave. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
+The loop model steps once a reference cycle. It takes the detector's pulse widths from the phase error, the pump charge at the present V_B (the push side through its measured lag), Δθ's charge into C_BW beyond the blanking and R_BW's discharge, the filter's exact update with R switched by `wide`, the oscillator's DC curve of the code in use with the varactor bias network's fast gain, and the MASH and triangle of the logic. The filter's switch is ideal and carries no charge, so the model leaves out the disturbance when `wide` falls after a step, which on transistors can take the output outside 20 ppm again after the model's relock time. The model keeps to the chip's limits. Each tuning curve is flat beyond its measured points (codes 0 and 7 are measured at the rails), the UP and DN currents fall with ctrl as the pump measures over the rails, so ctrl stops where they reach zero, cal charges the filter from vmid through its measured source resistance, and fallback pulls V_B to the floor with its measured time constant. Its linearised loop gives the phase margin and the open-loop unity-gain frequency in both modes, worst over the ctrl window of the codes that the bank search can leave the loop on (the code it ends on and its two neighbours). It takes the pump's DC current at the floor or the clamp, not the charge gain at the locked skew, which is about twice the floor current. Every run takes its code from the logic's search rule (`bank_code` in `model/tuning.py`), which keeps the nearer of the two codes whose fb counts at vmid bracket the target, and with spread on it aims at the middle of the triangle. With the extracted front end the search keeps codes 2, 1 and 3 at typical, slow and fast. Each pair of bracketing codes counts within about 1.5 of a tie (at typical 1034.0 against 1013.3 for 1024), so the oscillator's slowing by about 0.1% with the drawn front end on its tank (code 3 counts 1013.3 against 1014.4 before) moved each corner down one code from the 3, 2 and 4 that the schematic front end gave. Relock and spread depth come from the stepped loop, and spread depth is read from the output frequency averaged over 1 µs (`kentri/spread.py`). In adaptive mode the spread run leaves V_B free for the 2048 cycles that the lock detector needs and then pins it, as the sequencer does once lock is declared with spread on. For the logic bench, `Loop.edges()` runs one cycle as a generator. It yields the time of each fb edge, two in some cycles when the loop runs fast and none in some when it runs slow, and takes the modulus loaded at that edge from its caller (the RTL's sel) or, given None, from the model's own MASH and triangle. A cycle can leave out its reference edge, as with a stopped reference, and a modulus outside 12 to 16 raises an error instead of being clamped. `step()` runs one such cycle on the model's own MASH. `python3 -m model PARAMETERS.json` prints the figures of a parameter file that the `model` bench wrote.
 
 Every loop bench runs the code that the logic's bank search would keep at its corner. The bench holds oscillator copies at the vmid that its bias run gives, read as the `model` bench reads its own, and walks from code 3 until it holds the two codes that bracket 1024 fb counts over 1024 reference cycles (or an end code). `bank_code` in `model/tuning.py` then keeps the nearer of the two, the lower code on a tie, and the bench prints it as `code`. Only that code's tuning curve is measured for the preset. The in-lock start of `inlock` and the agreement benches takes its open-loop curve only as a seed, so a copy that still drifts in its read window is reported and not refused there, but the agreement model refuses it. Where the loop's operating point falls back on a transient op (the divider chain has no operating point at ss and −40 °C), the start also holds the chain after the divide-by-2 in the state that a 5 ns run from zero reaches.
 
