@@ -221,17 +221,17 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - Kicks at outp and outn alone miss the oscillator's slow paths: the varactor wells' 15 to 20 kΩ resistors, tail and bias-chain flicker through AM-to-FM, and the tap divider.
      - Kicks also at the tail node and the tail source, each read at least 50 ns after it, and quasi-static sensitivities from small DC steps of the ``vco`` circuit for the slow sources, each source's share printed.
-     - Not built yet: the random-jitter issue (``jitter_estimate`` in ``signoff/pending``).
+     - Not built yet: the random-jitter estimate (``jitter_estimate`` in ``signoff/pending``).
    * - J2
      - serious
      - ``.noise`` works about the DC operating point only, the oscillator's ``.op`` lands on its balanced point, and a static pump, detector or divider reads the wrong noise or none.
      - One held-bias deck a phase of the cycle, each holding source's current read through a CCVS, the pump's steered sources weighted by their duty, edge noise from the gate at its threshold over the real slew.
-     - Not built yet: the random-jitter issue.
+     - Not built yet: the random-jitter estimate.
    * - J3
      - serious
      - With spread on and V_B pinned, the loop's tracking of the triangle leaves a 70 to 110 ps trapezoid in the band, and fb minus ref carries the divider's own dither, so neither is random jitter.
      - Two stepped runs, with the MASH and with an exact fractional divider, whose difference in the oscillator's phase is the MASH's jitter; the tracking error printed as its own figure.
-     - Not built yet: the random-jitter issue (``jitter_spread_ps``).
+     - Not built yet: the random-jitter estimate (``jitter_spread_ps``).
    * - J4
      - serious
      - The model's only nonlinearity was the pump's current mismatch, with no static offset, no divider delay by modulus and a C2 without the varactors and the pump, so a spur budget from it read back its assumptions.
@@ -241,7 +241,7 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - Twenty to fifty kicks 50 ns apart in one serial run cost 45 to 130 core-minutes, and kicks packed 3 ns apart fold each kick's tail into the next reading.
      - About 20 kicks over three kicked copies beside one unkicked twin in one deck, started first in CI, with the README's CPU table.
-     - Not built yet: the random-jitter issue.
+     - Not built yet: the random-jitter estimate.
    * - F1
      - moderate
      - fb stopped for 5 µs in lock: in acquisition the next window held no fb edge, the sequencer stepped from the searched code to the farther neighbour and relocked there 17.6 µs later.

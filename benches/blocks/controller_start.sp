@@ -1,4 +1,4 @@
-Controller start: bias, detector, pump and controller from power-up, then a sustained 450 ps lead
+Controller start: bias, detector, pump and controller from power-up, then fb 450 ps late every cycle
 .include ../../circuits/bias.sp
 .include ../../circuits/pfd.sp
 .include ../../circuits/charge_pump.sp
@@ -12,7 +12,7 @@ Rlo lo 0 1k
 
 * The detector sees nothing until 350 ns, when the bias and the pinned V_B have settled at every
 * corner, and then fb lags ref by 450 ps every cycle. The real detector makes UP and DN, because the
-* lead that delta-theta ignores depends on the detector's edges as much as on the controller.
+* phase error that delta-theta ignores depends on the detector's edges as much as on the controller.
 Vref refr 0 pulse(0 {vdd} 350n 50p 50p 3.95n 8n)
 Vfb fbr 0 pulse(0 {vdd} 350.45n 50p 50p 3.95n 8n)
 
@@ -68,7 +68,7 @@ Xbwc2 hidc lodc lodc vfloor2 vb2 wide2 vddc 0 bandwidth_control
 set num_threads=1
 tran 10p 750n 0 100p
 
-* The clamp reached under the lead is V_B's mean over its last four cycles. V_B must have stopped
+* The clamp reached under that error is V_B's mean over its last four cycles. V_B must have stopped
 * there and within 30 mV of the DC clamp, or a stall or a slow rise would read as an early arrival.
 meas tran vsup find v(vdd) at=100n
 meas tran floor0 avg v(vfloor0) from=718n to=750n
