@@ -271,4 +271,4 @@ The plan was reviewed against the specification before design work began, and a 
      - serious
      - On a host about half as fast CI summed 486 core-minutes, ran past 105 minutes and timed out ``flow`` and ``frontend``.
      - Every bench's time limit is at least three times its CPU on the project's machine, the longest runs start first where the project orders them, the drawn blocks' configurations run beside the loop's faults, and repeated start-up work is cut.
-     - The CI check of e68a5c0 on a clean clone (57 minutes 25 seconds of wall time and 328.8 core-minutes on this 8-core machine, against 62 minutes 41 seconds and 364.0 before, with the new benches in it), and the README's CPU table, from which every bench's limit is at least three times its largest run. No run was made on a slower host.
+     - The CI check of e68a5c0 on a clean clone (57 minutes 25 seconds of wall time and 328.8 core-minutes on this 8-core machine, against 62 minutes 41 seconds and 364.0 before, with the new benches in it), and the README's CPU table, from which every bench's limit is at least three times its largest run. No run was made on a slower host. The CI check of 820e978, with the same code on the same machine running 1.3 to 1.9 times slower, took 87 minutes 49 seconds, and four limits fell under three times their run (``ci_time_margin`` in ``signoff/pending``). Open.
